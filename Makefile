@@ -1,0 +1,46 @@
+# Serlume: build, tests and benches. `make` builds everything from source; `make test` runs the tests.
+# Sign-off is `signoff run signoff/serlume.toml` (see README): only SIGNOFF PASS is signed off.
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/serlume.toml
+
+.PHONY: all rtl synth test test-python test-logic conversion bench signoff clean
+
+all: rtl synth
+
+# The logic as Icarus code for d_cosim (every transistor bench) and for its own bench.
+rtl: build/rtl/serlume_logic.vvp
+
+build/rtl/serlume_logic.vvp: rtl/*.sv rtl/build.sh
+	bash rtl/build.sh
+
+# The counter mapped to sg13g2_stdcell, as a SPICE netlist for the power bench.
+synth: build/rtl/counter_syn.spice
+
+build/rtl/counter_syn.spice: rtl/counter.sv flow/synth_counter.sh
+	bash flow/synth_counter.sh
+
+test: test-python test-logic
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-logic: rtl
+	bash benches/logic_run.sh
+
+# One transistor conversion of the 100 mV step at typical (untrimmed code 16), printing the code.
+conversion: all
+	$(SIGNOFF) sim $(CONFIG) conv --corner tt
+
+# One bench at one corner: make bench B=noise C=tt
+B ?= noise
+C ?= tt
+bench: all
+	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(C)
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,76 @@
+* azac: loop gain of the comparator's first stage in its auto-zero loop (column cell)
+* State: auto-zero (AZ = VDDA, AZ_N = 0), reset on (RG_N = 0: the pixel holds the column at
+* its reset level), sink on, RAMP at its start level through the rampgen's output impedance.
+* The AZ loop is out1 -> switch XS2 -> gc -> M2 -> out1; the cell stays whole. Two .ac runs
+* inject a 1 nA AC current, first into gc, then into out1, and give the 2x2 impedance matrix
+* of the nodes (out1, gc); its inverse is the nodal admittance matrix Y. The switch is the
+* only element between the two nodes besides the stage's forward transadmittance Y_og and
+* M2's C_gd; neglecting C_gd (~1 fF, < 0.5% of the switch's admittance at the loop's unity
+* gain), Y_go = -Y_s, and the return ratio of the stage's forward source is
+*   T = (Y_og - Y_go) * (-Y_go) / (Y_oo*Y_gg - Y_go^2)
+* (checked by hand on a one-pole gm/g_o model: T(0) = gm/g_o). pm_deg = 180 + phase(T) at |T| = 1.
+VA VDDA 0 {vdd}
+VD VDDD 0 {vddd}
+* bias as CONTRACT.md defines it, on its own VDDA source so i(VA) is the column's alone (the real bias cell replaces this at integration):
+* VBN = V_GS of one w=1u l=4u at 1 uA; VBNC from a w=0.5u l=10u diode at 1 uA (~VBN + 0.35 V)
+VAB VDDAB 0 {vdd}
+Iref VDDAB bn 1u
+Rref VDDAB bn 100MEG
+XB1 bn bn 0 0 sg13_hv_nmos w=1u l=4u ng=1
+Iref2 VDDAB bnc 1u
+Rref2 VDDAB bnc 100MEG
+XB2 bnc bnc 0 0 sg13_hv_nmos w=0.5u l=10u ng=1
+* reset drain 2.2 V, and the row lines at their reset-phase levels through the 1 kOhm driver
+VVRD vrd0 0 2.2
+RVRD vrd0 VRD 1k
+VRG rg0 0 0
+RRG rg0 RG_N 1k
+VTX tx0 0 0
+RTX tx0 TX 1k
+VSEL sel0 0 {vdd}
+RSEL sel0 SEL 1k
+* AZ lines from the azdrv through 2 kOhm, with the other columns' 20 pF
+VAZ az0 0 {vdd}
+RAZ az0 AZ 2k
+CAZ AZ 0 20p
+VAZN azn0 0 0
+RAZN azn0 AZ_N 2k
+CAZN AZ_N 0 20p
+* ramp at its start level: rampgen output through 1 kOhm, 20 pF of the other columns
+VR r0 0 1.5
+RR r0 RAMP 1k
+CR RAMP 0 20p
+* photodiode bench model (dark)
+.include pd_model.inc
+XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
+XCOL PD VRD RG_N TX SEL RAMP AZ AZ_N bn bnc CMP VDDA VDDD 0 column
+* CMP into a synchroniser flop input (~5 fF)
+CFF CMP 0 5f
+* AC probes: current injection into the loop's two nodes (one at a time)
+Igc 0 xcol.xcmp.gc DC 0 AC 0
+Iout 0 xcol.xcmp.out1 DC 0 AC 0
+.control
+save v(xcol.xcmp.gc) v(xcol.xcmp.out1)
+alter Igc acmag = 1n
+ac dec 40 1 10g
+alter Igc acmag = 0
+alter Iout acmag = 1n
+ac dec 40 1 10g
+let det = ac2.v(xcol.xcmp.out1)*ac1.v(xcol.xcmp.gc) - ac1.v(xcol.xcmp.out1)*ac2.v(xcol.xcmp.gc)
+let yoo = ac1.v(xcol.xcmp.gc)/det
+let yog = -ac1.v(xcol.xcmp.out1)/det
+let ygo = -ac2.v(xcol.xcmp.gc)/det
+let ygg = ac2.v(xcol.xcmp.out1)/det
+let tl = (yog - ygo)*(-ygo)/(yoo*ygg - ygo*ygo)
+let tldb = db(tl)
+let tlph = cph(tl)*180/pi
+let dc_gain_db = tldb[0]
+meas ac f_ugf when tldb=0 > /dev/null
+meas ac ph_ugf find tlph at=f_ugf > /dev/null
+let pm = 180 + ph_ugf
+let f_ugf_mhz = f_ugf/1e6
+echo "pm_deg = $&pm"
+echo "az_loop_ugf_mhz = $&f_ugf_mhz"
+echo "az_loop_dc_gain_db = $&dc_gain_db"
+.endc
+.end

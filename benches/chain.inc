@@ -1,0 +1,65 @@
+* chain.inc: the whole chain for a transistor conversion (included by conv.sp, dark.sp and
+* benches/chip.py): the analog top, the logic as RTL in d_cosim, the pinned-photodiode model and the
+* bench's sources, each through a real source impedance. Parameters below are defaults; a deck or
+* the command benches override them (the last .param wins).
+.include ../cells/serlume_top.spice
+.include logic_cosim.inc
+.include pd_model.inc
+
+.param trim_mode=0 long=0
+.param t4=1 t3=0 t2=0 t1=0 t0=0
+* reset drain: the chip's level; in trim mode VRD_T is the second reset's level
+.param vrd_hi=2.2 vrd_lo=2.2 vrd_lo2=2.2
+* photo charge collected by the photodiode over 1 us before the transfer
+* (0.375 fC: about 100 mV at FD at typical, benches/conv.sp prints the step it measures)
+.param qph=0.375f
+* a second conversion may start at tstart2 (trim pairs); VRD_T moves to vrd_lo2 before it
+.param tstart=100n tstart2=1 tstop=6.3u
+
+VA VDDA 0 {vdd}
+VD VDDD 0 {vddd}
+* IREF: 1.00 uA from the chip's bias into the pin, with a cascoded source's output resistance (1 GOhm)
+II VDDA IREF 1u
+RIREF VDDA IREF 1G
+* reset drain and the tester's second level, each through the chip's 100 ohm line
+VVRD VRDS 0 {vrd_hi}
+RVRD VRDS VRD 100
+VVRDT VRDTS 0 PWL(0 {vrd_lo} {tstart2-100n} {vrd_lo} {tstart2-90n} {vrd_lo2})
+RVRDT VRDTS VRD_T 100
+* trim pins: static 1.2 V levels from fuses, through 1 kOhm
+VT0 T0S 0 {t0*vddd}
+RT0 T0S T0 1k
+VT1 T1S 0 {t1*vddd}
+RT1 T1S T1 1k
+VT2 T2S 0 {t2*vddd}
+RT2 T2S T2 1k
+VT3 T3S 0 {t3*vddd}
+RT3 T3S T3 1k
+VT4 T4S 0 {t4*vddd}
+RT4 T4S T4 1k
+* counter clock 100 MHz, 100 ps edges, through 50 ohm
+VCLK CLKS 0 PULSE(0 {vddd} 5n 100p 100p 4.9n 10n)
+RCLK CLKS CLK 50
+* logic reset released at 40 ns, START a 20 ns pulse at tstart; mode pins static
+VRST RSTS 0 PWL(0 0 40n 0 40.2n {vddd})
+RRST RSTS RST_N 1k
+VSTART STARTS 0 PWL(0 0 {tstart} 0 {tstart+0.2n} {vddd} {tstart+20n} {vddd} {tstart+20.2n} 0
++ {tstart2} 0 {tstart2+0.2n} {vddd} {tstart2+20n} {vddd} {tstart2+20.2n} 0)
+RSTART STARTS START 1k
+VTM TMS 0 {trim_mode*vddd}
+RTM TMS TRIM_MODE 1k
+VLONG LONGS 0 {long*vddd}
+RLONG LONGS LONG 1k
+
+xlogic CLK RST_N START TRIM_MODE LONG CMP RG_N TXL SEL AZ_IN RAMP_RST STEP VRD_SEL
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 NEG OVF DONE serlume_logic
+xa PD VRD VRD_T VRD_SEL RG_N TX SEL IREF AZ_IN RAMP_RST STEP T0 T1 T2 T3 T4 CMP RAMP VDDA VDDD 0
++ serlume_analog
+* The row driver's shutter pulse for this row (TX during the conversion's first reset, through the
+* same line, 30 ns edges): it empties the photodiode and leaves the transfer gate's source node where
+* every frame's transfer leaves it, as in a sensor in use. In the chip it comes from the row
+* driver's shutter pointer, so the bench adds it in series with the logic's TX request. The
+* exposure then runs from 0.6 us to 1.6 us, before the signal's TX pulse.
+.param tshut=180n
+VSHUT TX TXL PWL(0 0 {tshut} 0 {tshut+30n} {vdd} {tshut+220n} {vdd} {tshut+250n} 0)
+xpd PD TX 0 pd_model iph={qph/1u} texp=1u tstart=600n

@@ -1,0 +1,159 @@
+"""The transistor chip: runs conversions of the whole chain in ngspice for the command benches.
+
+It builds each deck from benches/chain.inc (the circuit: analog top, logic in d_cosim, bench
+sources), the corner's header ($SIGNOFF_HEADER: models, temperature, parameters) and the cells
+($SIGNOFF_NETLIST), with its own .control section, and runs it in $SIGNOFF_DIR. Any ngspice error,
+a missing DONE or a missing code is a ChipError: no figure is made up.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from serlume.trim import ChipError  # noqa: E402
+
+BENCHES = ROOT / "benches"
+VVP = ROOT / "build" / "rtl" / "serlume_logic.vvp"
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open|"
+                   r"Too (few|many) parameters|no such vector|is not a valid", re.M)
+T_CLK = 10e-9
+
+
+def env(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise ChipError(f"${name} is not set: run this bench through signoff")
+    return value
+
+
+def corner_number(name):
+    return float(env(f"SIGNOFF_{name.upper()}"))
+
+
+def circuit_part():
+    """chain.inc with its includes made absolute and the logic linked into the run folder."""
+    out = []
+    for line in (BENCHES / "chain.inc").read_text().split("\n"):
+        if re.match(r"(?i)^\.end\s*$", line):
+            continue
+        match = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if match:
+            path = (BENCHES / match[1]).resolve()
+            if not path.is_file():
+                raise ChipError(f"chain.inc includes {match[1]}, which is missing")
+            if path.name == "logic_cosim.inc":
+                out.append(cosim_text(path))
+                continue
+            line = f".include {path}"
+        out.append(line)
+    return "\n".join(out)
+
+
+def cosim_text(path):
+    """The d_cosim wrapper with its compiled logic linked into the run folder (ngspice lowers a path's case)."""
+    if not VVP.is_file():
+        raise ChipError(f"{VVP} is missing: run make first")
+    folder = pathlib.Path(env("SIGNOFF_DIR"))
+    link = folder / "logic.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(VVP)
+    text = path.read_text()
+    text, count = re.subn(r'sim_args\s*=\s*\[\s*"[^"]*"', 'sim_args=["./logic.vvp"', text)
+    if count != 1:
+        raise ChipError(f"{path.name} holds {count} d_cosim sim_args, not one")
+    return text
+
+
+def bits(code):
+    return " ".join(f"t{bit}={(code >> bit) & 1}" for bit in range(5))
+
+
+def run_deck(name, params, control, at_trim_condition=False):
+    """Write and run one deck; returns the lines that the control section printed with 'chip:'."""
+    folder = pathlib.Path(env("SIGNOFF_DIR"))
+    lines = [f"* {name}: Serlume conversion bench (benches/chip.py) at {env('SIGNOFF_CORNER')}",
+             f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}", circuit_part()]
+    if at_trim_condition:
+        # production test condition on the corner's own process: trim_vdd, trim_vddd, trim_temp
+        lines += [f".temp {corner_number('trim_temp')}",
+                  f".param vdd={corner_number('trim_vdd')} vddd={corner_number('trim_vddd')}"]
+    lines += [".param " + " ".join(f"{key}={value}" for key, value in params.items()), ".control", control, ".endc", ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or ERROR.search(done.stdout + done.stderr):
+        found = ERROR.search(done.stdout + done.stderr)
+        raise ChipError(f"ngspice failed in {name} ({found[0] if found else f'exit {done.returncode}'}); see {log}")
+    return [line[5:].strip() for line in done.stdout.split("\n") if line.startswith("chip:")]
+
+
+def measure_conversion(index, vddd, rise=1):
+    """Control lines that read the conversion ending at DONE's rise number `rise` of the current tran into a
+    'chip:' line numbered index. Each conversion has measures of its own names: a failed measure keeps an
+    old value, so none is reused."""
+    half = vddd / 2
+    rows = [f"meas tran t_done{index} when v(done)={half} rise={rise}",
+            f"let t_read{index} = t_done{index} + 20n",
+            f"let t_stop{index} = t_done{index} + 120n"]
+    # each output's mean over 100 ns after DONE (the result register holds): a window, since a
+    # 'find ... at=' on one instant failed on a stable line in one run
+    window = f"from=$&t_read{index} to=$&t_stop{index}"
+    for bit in range(10):
+        rows.append(f"meas tran b{bit}_{index} avg v(code{bit}) {window}")
+    rows += [f"meas tran neg{index} avg v(neg) {window}", f"meas tran ovf{index} avg v(ovf) {window}"]
+    code = " + ".join(f"{1 << bit}*(b{bit}_{index} gt {half})" for bit in range(10))
+    rows += [f"let code{index} = {code}", f"let neg_{index} = neg{index} gt {half}", f"let ovf_{index} = ovf{index} gt {half}",
+             f'echo "chip: conversion {index} code $&code{index} neg $&neg_{index} ovf $&ovf_{index} done $&t_done{index}"']
+    return rows
+
+
+def parse(lines, what):
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["conversion"]:
+            found[int(words[1])] = {key: float(value) for key, value in zip(words[2::2], words[3::2])}
+    if not found:
+        raise ChipError(f"{what}: ngspice printed no conversion result")
+    return found
+
+
+def code_of(result):
+    """code = N_signal - N_reset as the counter gives it, with its clamps as signs."""
+    if result["neg"] > 0.5 and result["code"] == 0:
+        return -1  # below zero: the clamp hides how far
+    return int(round(result["code"]))
+
+
+class SpiceChip:
+    """The trim procedure's chip: a transistor bench at the production test condition."""
+
+    def __init__(self, tstop=6.3e-6):
+        self.tstop, self.trials = tstop, 0
+
+    def trial(self, code, vrd_t, delta1, delta2):
+        """Two trim conversions in one transient (d_cosim's logic runs once a deck): the second reset
+        lower by delta1, then by delta2; the tester moves VRD_T between the conversions."""
+        self.trials += 1
+        vddd = corner_number("trim_vddd")
+        second = self.tstop  # the second START, after the first conversion's DONE
+        control = ["save v(done) v(neg) v(ovf) " + " ".join(f"v(code{bit})" for bit in range(10)),
+                   f"tran 2n {2 * self.tstop}"]
+        control += measure_conversion(1, vddd, rise=1) + measure_conversion(2, vddd, rise=2)
+        params = {"trim_mode": 1, "long": 0, "vrd_hi": vrd_t, "vrd_lo": vrd_t - delta1, "vrd_lo2": vrd_t - delta2,
+                  "qph": 0, "tstart2": second, "tstop": 2 * self.tstop}
+        params |= dict(word.split("=") for word in bits(code).split())
+        found = parse(run_deck(f"trim_trial{self.trials}_code{code}", params, "\n".join(control), at_trim_condition=True),
+                      f"trim trial at code {code}")
+        if set(found) != {1, 2}:
+            raise ChipError(f"trim trial at code {code}: {len(found)} of 2 conversions gave a code")
+        first, second = (code_of(found[k]) for k in (1, 2))
+        print(f"* trim trial code {code}: delta {delta1 * 1e3:.1f} mV -> {first}, {delta2 * 1e3:.1f} mV -> {second}", file=sys.stderr)
+        return first, second

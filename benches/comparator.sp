@@ -1,0 +1,115 @@
+* comparator: R9, crossing-to-CMP delay after auto-zero and the STEP (column cell)
+* The whole column is simulated (pixel, sink, comparator, level shifter): the comparator's
+* column input is then the real column line (2 pF, follower output impedance, its settling),
+* and CMP drives its real next stage. Timing as the conversion (counts of 10 ns): RG_N low
+* 0..20, AZ high 0..70, STEP at 70, reset ramp from 78 for 64 counts, ramp reset 142..152,
+* TX 152..182, STEP at 242, signal ramp from 250 for 320 counts; a 100 mV FD signal.
+* RAMP: falling 0.42 mV per 10 ns after a +10 mV step, from an ideal PWL through the
+* rampgen's output impedance (1 kOhm) into the other columns' 20 pF.
+* Crossing: taken at the comparator's own input, the first-stage gate difference
+* gd = v(gr) - v(gc), against its static trip level: a second run releases the reset ramp
+* 32x slower (no signal) and takes gd at its CMP edge (gd_trip; the overdrive left at that
+* slope is ~3% of the delay's). In the nominal run the crossing is where gd falls through
+* gd_trip, so the switches' charge injection (both stages), the column's drift and the
+* stages' offsets count as offset (they cancel in CDS), and the delay is the comparator's
+* and shifter's own, recovery from the STEP included. cmp_delay_counts: worse of both ramps.
+* cmp_land_reset_count: CMP's edge in counts after the reset ramp's release (offset included).
+VA VDDA 0 {vdd}
+VD VDDD 0 {vddd}
+* bias as CONTRACT.md defines it, on its own VDDA source so i(VA) is the column's alone (replaced by cells/bias.spice at integration)
+VAB VDDAB 0 {vdd}
+Iref VDDAB bn 1u
+Rref VDDAB bn 100MEG
+XB1 bn bn 0 0 sg13_hv_nmos w=1u l=4u ng=1
+Iref2 VDDAB bnc 1u
+Rref2 VDDAB bnc 100MEG
+XB2 bnc bnc 0 0 sg13_hv_nmos w=0.5u l=10u ng=1
+VVRD vrd0 0 2.2
+RVRD vrd0 VRD 1k
+* row driver: 0/VDDA, 30 ns edges, 1 kOhm. A TX pulse at 2..18 counts empties the PD
+* (global reset with RG_N low), exposure 25..125 counts, signal TX 152..182.
+VRG rg0 0 PWL(0 0 200n 0 230n {vdd})
+RRG rg0 RG_N 1k
+VTX tx0 0 PWL(0 0 20n 0 50n {vdd} 150n {vdd} 180n 0 1520n 0 1550n {vdd} 1790n {vdd} 1820n 0)
+RTX tx0 TX 1k
+VSEL sel0 0 {vdd}
+RSEL sel0 SEL 1k
+* AZ lines: azdrv through 1 kOhm (assumed output resistance) with 20 pF (the other columns)
+VAZ az0 0 PULSE({vdd} 0 700n 2n 2n 100u 200u)
+RAZ az0 AZ 1k
+CAZ AZ 0 20p
+VAZN azn0 0 PULSE(0 {vdd} 700n 2n 2n 100u 200u)
+RAZN azn0 AZ_N 1k
+CAZN AZ_N 0 20p
+* ramp: 1.5 V start, +10 mV step (5 ns) at 730 ns, released at 780 ns, 0.042 mV/ns;
+* reset at 1420 ns; step at 2420 ns, released at 2500 ns for 320 counts.
+* The first STEP comes 3 counts after AZ falls (count 73, not 70): with both at count 70
+* the AZ switches are still closing (AZ_N's edge into 20 pF) while the ramp steps, the
+* first stage follows part of the step, and the reset ramp's step is up to 6 mV smaller
+* than the signal ramp's (a dark offset of up to ~15 codes). The sequencer must keep it so.
+VR r0 0 PWL(0 1.5 730n 1.5 735n 1.51 780n 1.51 1420n 1.48312 1430n 1.5 2420n 1.5 2425n 1.51 2500n 1.51 5700n 1.3756)
+RR r0 RAMP 1k
+CR RAMP 0 20p
+* pinned photodiode: 0.4 fC (about 100 mV at FD, C_FD ~ 4 fF)
+.include pd_model.inc
+XPD PD TX 0 pd_model iph=0.4n texp=1u tstart=250n
+XCOL PD VRD RG_N TX SEL RAMP AZ AZ_N bn bnc CMP VDDA VDDD 0 column
+* CMP into the synchroniser flop's D input (~5 fF; the column holds the wire estimate)
+CFF CMP 0 5f
+.options method=gear reltol=1e-4
+.control
+save v(CMP) v(VDDD) v(VDDA) v(xcol.xcmp.gr) v(xcol.xcmp.gc) i(VA) i(VD)
+op
+let vdl = v(VDDD)
+let vda = v(VDDA)
+set s_vdl = "$&vdl"
+set s_vda = "$&vda"
+* 1) the reset ramp 32x slower, no signal: the static trip level gd_trip
+alter VR pwl = [ 0 1.5 730n 1.5 735n 1.51 780n 1.51 16780n 1.489 ]
+alter VTX pwl = [ 0 0 20n 0 50n $s_vda 150n $s_vda 180n 0 ]
+tran 1n 9000n 0 5n
+let cmpn = v(CMP)/$s_vdl
+let gd = v(xcol.xcmp.gr) - v(xcol.xcmp.gc)
+meas tran t_sl when cmpn=0.5 rise=1 from=780n to=9000n > /dev/null
+meas tran gd_trip find gd at=t_sl > /dev/null
+set s_gdt = "$&gd_trip"
+* 2) the conversion, nominal ramp, with the signal
+alter VR pwl = [ 0 1.5 730n 1.5 735n 1.51 780n 1.51 1420n 1.48312 1430n 1.5 2420n 1.5 2425n 1.51 2500n 1.51 5700n 1.3756 ]
+alter VTX pwl = [ 0 0 20n 0 50n $s_vda 150n $s_vda 180n 0 1520n 0 1550n $s_vda 1790n $s_vda 1820n 0 ]
+tran 0.2n 5700n 0 1n
+let cmpn = v(CMP)/$s_vdl
+let dd = v(xcol.xcmp.gr) - v(xcol.xcmp.gc) - $s_gdt
+meas tran t_xr when dd=0 fall=1 from=780n to=1420n > /dev/null
+meas tran t_cr when cmpn=0.5 rise=1 from=780n to=1420n > /dev/null
+meas tran t_xs when dd=0 fall=1 from=2500n to=5700n > /dev/null
+meas tran t_cs when cmpn=0.5 rise=1 from=2500n to=5700n > /dev/null
+meas tran cmp_88 find cmpn at=880n > /dev/null
+meas tran cmp_258 find cmpn at=2580n > /dev/null
+meas tran tr10 when cmpn=0.1 rise=1 from=780n to=1420n > /dev/null
+meas tran tr90 when cmpn=0.9 rise=1 from=780n to=1420n > /dev/null
+meas tran ia avg i(VA) from=0 to=5700n > /dev/null
+meas tran id avg i(VD) from=0 to=5700n > /dev/null
+let dly_r = (t_cr - t_xr)/1e-8
+let dly_s = (t_cs - t_xs)/1e-8
+let land_r = (t_cr - 780e-9)/1e-8
+let dmax = dly_r
+if dly_s > dly_r
+  let dmax = dly_s
+end
+let low_after = 0
+if (cmp_88 < 0.2) & (cmp_258 < 0.2)
+  let low_after = 1
+end
+let edge = (tr90 - tr10)/1e-9
+let iva = -ia/1e-6
+let pls = -id*$s_vdl/1e-6
+echo "cmp_delay_counts = $&dmax"
+echo "cmp_delay_reset_counts = $&dly_r"
+echo "cmp_delay_signal_counts = $&dly_s"
+echo "cmp_land_reset_count = $&land_r"
+echo "cmp_low_after_step = $&low_after"
+echo "cmp_edge_ns = $&edge"
+echo "column_ivdda_ua = $&iva"
+echo "lvlshift_power_uw = $&pls"
+.endc
+.end

@@ -1,0 +1,332 @@
+`timescale 1ns / 1ps
+// logic_tb: self-checking bench of Serlume's logic (rtl/serlume_logic.sv) against a behavioural
+// reference model written from the timing table of CONTRACT.md.
+//
+// logic_tb       : many conversions with random comparator crossings (fixed seed): normal
+//                  crossings, early ones, the low-light region where CMP was high before STEP,
+//                  codes near 0 and below (NEG), near 1023 and beyond (OVF), CMP that never
+//                  rises, trim mode, short (320) and long (1088) signal ramps, START during a
+//                  conversion (ignored), RST_N during a conversion (also narrower than a clock).
+//                  Every cycle the outputs are compared with the model (the RG_N/TX/SEL/AZ/
+//                  RAMP_RST/STEP/VRD_SEL/DONE pattern always; CODE/NEG/OVF whenever the model
+//                  holds a result); each ramp's STEP/RAMP_RST pattern is also measured on the DUT's
+//                  own outputs and compared between the two ramps (design review R1).
+//                  Prints `failures = N` (failing cycles + failing pattern checks).
+// logic_reset_tb : RST_N asserted with every other input unknown, clocks running, then released
+//                  with known inputs; then a reset in the middle of a conversion. Prints
+//                  `reset_unknowns = N`, the number of output bits found X or Z at the checks.
+//
+// The model: the START and CMP 2-flop synchronisers and the RST_N release synchroniser are
+// modelled flop by flop; the conversion is a cycle count t from 0 (third clock edge after START
+// rises, START seen by two flops then its edge) and the table below. The count of a ramp is the
+// first cycle k >= 10 (blanking) at which the synchronised CMP is high, or the ramp length, and
+// code = N_signal - N_reset clamped to 0..1023 (NEG below 0, OVF above 1023).
+
+module logic_tb;
+    localparam real TCK = 10.0;                       // 100 MHz
+    logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, trim = 1'b0, lng = 1'b0, cmp = 1'b0;
+    wire [19:0] dout;
+    serlume_logic dut (.DIN({cmp, lng, trim, start, rst_n, clk}), .DOUT(dout));
+
+    always #(TCK / 2) clk = ~clk;                    // rising edges at 5, 15, 25 ... ns
+
+    // ------------------------------------------------------------------ reference model
+    int  m_r1, m_r2;                                  // reset release synchroniser
+    int  m_s1, m_s2, m_s3;                            // START synchroniser + edge
+    int  m_c1, m_c2;                                  // CMP synchroniser
+    int  m_busy, m_t, m_trim, m_long, m_done;
+    int  m_hist [0:2047];                             // synchronised CMP in each cycle t
+    int  m_valid, m_code, m_neg, m_ovf;               // a result (or the reset value) is held
+
+    task automatic model_reset();
+        m_r1 = 0; m_r2 = 0; m_s1 = 0; m_s2 = 0; m_s3 = 0; m_c1 = 0; m_c2 = 0;
+        m_busy = 0; m_t = 0; m_trim = 0; m_long = 0; m_done = 0;
+        m_valid = 1; m_code = 0; m_neg = 0; m_ovf = 0;
+    endtask
+
+    function automatic int sig_len(input int lg);
+        return lg ? 1088 : 320;
+    endfunction
+
+    // the count of one ramp: first k >= 10 with synchronised CMP high, else the ramp length
+    function automatic int ramp_count(input int t_rel, input int len);
+        for (int k = 10; k < len; k++)
+            if (m_hist[t_rel + k]) return k;
+        return len;
+    endfunction
+
+    always @(negedge rst_n) model_reset();
+
+    always @(posedge clk) begin
+        int in_rst, go, c2_new;
+        if (!rst_n) model_reset();
+        else begin
+            in_rst = (m_r2 == 0);                     // the DUT's flops still see reset at this edge
+            m_r2 = m_r1; m_r1 = 1;
+            if (!in_rst) begin
+                go = !m_busy && m_s2 && !m_s3;
+                m_s3 = m_s2; m_s2 = m_s1; m_s1 = start;
+                c2_new = m_c1; m_c2 = m_c1; m_c1 = cmp;
+                if (go) begin
+                    m_busy = 1; m_t = 0; m_trim = trim; m_long = lng; m_done = 0; m_valid = 0;
+                end else if (m_busy) begin
+                    m_t = m_t + 1;
+                    if (m_t == 270 + sig_len(m_long)) begin
+                        int nr, ns, d;
+                        m_busy = 0; m_done = 1;
+                        nr = ramp_count(98, 64);
+                        ns = ramp_count(270, sig_len(m_long));
+                        d  = ns - nr;
+                        m_neg = d < 0; m_ovf = d > 1023;
+                        m_code = d < 0 ? 0 : (d > 1023 ? 1023 : d);
+                        m_valid = 1;
+                    end
+                end
+                if (m_busy) m_hist[m_t] = c2_new;
+            end
+        end
+    end
+
+    // expected control outputs in the current cycle: {VRD_SEL STEP RAMP_RST AZ SEL TX RG_N DONE}
+    function automatic logic [7:0] exp_ctl();
+        logic rg_n_e, tx_e, sel_e, az_e, rr_e, step_e, vrd_e;
+        int   t, tend;
+        t = m_t; tend = 270 + sig_len(m_long);
+        rg_n_e = 1; tx_e = 0; sel_e = 0; az_e = 1; rr_e = 1; step_e = 0; vrd_e = 0;  // idle: AZ held
+        if (m_busy) begin
+            az_e = 0;
+            sel_e = 1;
+            if (t < 40) rg_n_e = 0;                                   // reset pulse
+            if (t < 90) az_e = 1;                                     // auto-zero
+            if ((t >= 93 && t < 162) || t >= 265) step_e = 1;         // STEP before both ramps
+            if ((t >= 98 && t < 162) || (t >= 270 && t < tend)) rr_e = 0; // ramps
+            if (t >= 172 && t < 202) begin
+                if (m_trim) rg_n_e = 0; else tx_e = 1;                // TX slot
+            end
+            if (m_trim && t >= 162) vrd_e = 1;                        // tester's second level
+        end
+        return {vrd_e, step_e, rr_e, az_e, sel_e, tx_e, rg_n_e, m_done[0]};
+    endfunction
+
+    // ------------------------------------------------------------------ checker
+    int failures = 0, checked = 0, code_checked = 0, shown = 0;
+    always @(negedge clk) begin
+        logic [7:0]  e, g;
+        logic [11:0] ec, gc;
+        e = exp_ctl();
+        g = {dout[19:13], dout[12]};
+        ec = {m_ovf[0], m_neg[0], m_code[9:0]};
+        gc = dout[11:0];
+        checked++;
+        if (g !== e || (m_valid && gc !== ec)) begin
+            failures++;
+            if (shown < 20) begin
+                shown++;
+                $display("FAIL at %0t ps: count %0d busy %0d; controls got %b expected %b; code got %b expected %b (valid %0d)",
+                         $time, m_t, m_busy, g, e, gc, ec, m_valid);
+            end
+        end
+        if (m_valid) code_checked++;
+    end
+
+    // R1: the STEP/RAMP_RST pattern around each ramp, measured on the DUT's own outputs
+    int step_rise [2], rr_fall [2], rr_rise [2], step_fall [2], nramp = 0, r1_checks = 0;
+    int cyc = 0;
+    always @(posedge clk) cyc++;
+    always @(posedge dout[18]) if (rst_n) step_rise[nramp % 2] = cyc;
+    always @(negedge dout[17]) if (rst_n) rr_fall[nramp % 2] = cyc;
+    always @(negedge dout[18]) if (rst_n) step_fall[nramp % 2] = cyc;
+    always @(posedge dout[17]) if (rst_n) begin                // a ramp ends
+        rr_rise[nramp % 2] = cyc;
+        if (nramp % 2 == 1) begin
+            r1_checks++;
+            if (rr_fall[0] - step_rise[0] != rr_fall[1] - step_rise[1] ||
+                rr_fall[0] - step_rise[0] != 5 ||
+                step_fall[0] != rr_rise[0] || step_fall[1] != rr_rise[1]) begin
+                failures++;
+                $display("FAIL R1 pattern: ramp1 step %0d rr %0d..%0d step off %0d; ramp2 step %0d rr %0d..%0d step off %0d",
+                         step_rise[0], rr_fall[0], rr_rise[0], step_fall[0],
+                         step_rise[1], rr_fall[1], rr_rise[1], step_fall[1]);
+            end
+        end
+        nramp++;
+    end
+    always @(negedge rst_n) nramp = 0;
+
+    // ------------------------------------------------------------------ stimulus
+    integer seed = 20261225;
+    function automatic real urand(input real lo, input real hi);
+        return lo + (hi - lo) * ($unsigned($random(seed)) % 1000000) / 1000000.0;
+    endfunction
+    function automatic int irand(input int lo, input int hi);   // lo..hi inclusive
+        return lo + ($unsigned($random(seed)) % (hi - lo + 1));
+    endfunction
+    // a crossing at x counts into a ramp, kept away from the clock edge (fraction 0.1..0.9)
+    function automatic real off_edge(input real x);
+        real f;
+        f = x - $floor(x);
+        if (f < 0.1) return $floor(x) + 0.1 + f;
+        if (f > 0.9) return $floor(x) + 0.9 - (f - 0.9);
+        return x;
+    endfunction
+
+    // CMP events of one conversion, applied in time order
+    real ev_t [0:15];
+    int  ev_v [0:15];
+    int  nev;
+    task automatic add_ev(input real t, input int v);
+        ev_t[nev] = t; ev_v[nev] = v; nev++;
+    endtask
+    task automatic sort_ev();
+        for (int i = 1; i < nev; i++)
+            for (int j = i; j > 0 && ev_t[j] < ev_t[j-1]; j--) begin
+                real tt; int vv;
+                tt = ev_t[j]; ev_t[j] = ev_t[j-1]; ev_t[j-1] = tt;
+                vv = ev_v[j]; ev_v[j] = ev_v[j-1]; ev_v[j-1] = vv;
+            end
+    endtask
+
+    int n_conv = 0, n_trim = 0, n_long = 0, n_neg = 0, n_ovf = 0, n_lowlight = 0,
+        n_reset_mid = 0, n_start_mid = 0, n_never = 0;
+
+    task automatic wait_until(input real t);
+        if (t > $realtime) #(t - $realtime);
+    endtask
+
+    task automatic conversion(input int k);
+        real ts, e1, t0, tr1, tr2, tend, xr, xs, rec, t_rst, t_st;
+        int  lg, tm, len, kind_r, kind_s, hi_before, left_high, do_rst, do_st;
+        lg  = (irand(0, 99) < 40);
+        tm  = (irand(0, 99) < 25);
+        len = lg ? 1088 : 320;
+        trim = tm; lng = lg;
+        // START at a time away from the clock edges
+        ts = $realtime + TCK * irand(3, 20) + urand(1.0, 4.0);
+        e1 = $ceil((ts - 5.0) / TCK) * TCK + 5.0;     // first rising edge after START
+        t0 = e1 + 2 * TCK;                            // count 0 starts at the third edge
+        tr1 = t0 + 98 * TCK; tr2 = t0 + 270 * TCK; tend = t0 + (270 + len) * TCK;
+        nev = 0;
+        // the reset ramp
+        kind_r = irand(0, 99);
+        hi_before = (kind_r < 15);                   // comparator high from before STEP
+        if (kind_r < 5) xr = -1;                      // never crosses
+        else if (kind_r < 25) xr = urand(0.0, 12.0);  // early
+        else xr = urand(12.0, 56.0);                  // the architecture's landing window
+        if (hi_before) begin
+            rec = urand(0.0, 9.0);                    // it falls after the step, within blanking
+            if (xr >= 0 && xr < rec + 1) xr = rec + 1 + urand(0.0, 5.0);
+            add_ev(ts - 30, 1);
+            add_ev(tr1 + TCK * off_edge(rec), 0);
+        end
+        if (xr >= 0) add_ev(tr1 + TCK * off_edge(xr), 1);
+        // the ramp reset brings it low again, unless it is left high into the signal ramp
+        left_high = (irand(0, 99) < 15);
+        kind_s = irand(0, 99);
+        if (kind_s < 5) begin xs = -1; n_never++; end                       // never: N_s = len
+        else if (kind_s < 25) xs = (xr < 0 ? 64 : xr) + urand(-15.0, 5.0);  // near 0 and below
+        else if (kind_s < 40 && lg) xs = (xr < 0 ? 60 : xr) + 1023 + urand(-4.0, 4.0); // near 1023
+        else if (kind_s < 55) xs = urand(0.0, 30.0);                      // low light
+        else xs = urand(0.0, len + 10.0);                                 // anywhere, beyond too
+        if (left_high) begin
+            n_lowlight++;
+            rec = urand(0.0, 9.0);
+            if (xs >= 0 && xs < rec + 1) xs = rec + 1 + urand(0.0, 20.0);
+            add_ev(tr2 + TCK * off_edge(rec), 0);
+        end else begin
+            add_ev(t0 + TCK * off_edge(162 + urand(1.0, 40.0)), 0);
+        end
+        if (xs >= 0 && xs < len + 5) add_ev(tr2 + TCK * off_edge(xs), 1);
+        add_ev(tend + TCK * off_edge(urand(1.0, 5.0)), 0);
+        sort_ev();
+        // an ignored START in the middle, or a reset in the middle
+        do_st  = (irand(0, 99) < 8);
+        do_rst = (irand(0, 99) < 8);
+        t_st  = t0 + TCK * off_edge(urand(20.0, len + 200.0));
+        t_rst = t0 + TCK * off_edge(urand(0.0, len + 240.0));
+        n_conv++; n_trim += tm; n_long += lg;
+        n_start_mid += do_st; n_reset_mid += do_rst;
+        fork
+            begin
+                wait_until(ts);       start = 1;
+                wait_until(ts + TCK * irand(2, 6)); start = 0;
+                if (do_st) begin
+                    wait_until(t_st); start = 1;
+                    wait_until(t_st + TCK * 3); start = 0;
+                end
+            end
+            begin
+                for (int i = 0; i < nev; i++) begin
+                    wait_until(ev_t[i]); cmp = ev_v[i];
+                end
+            end
+            begin
+                if (do_rst) begin
+                    wait_until(t_rst); rst_n = 0;
+                    #(urand(1.0, 40.0)); rst_n = 1;
+                end
+            end
+        join
+        wait_until(tend + TCK * 8);
+        if (m_valid) begin n_neg += m_neg; n_ovf += m_ovf; end
+    endtask
+
+    initial begin
+        model_reset();
+        #23 rst_n = 1;
+        #100;
+        for (int k = 0; k < 400; k++) conversion(k);
+        #200;
+        $display("conversions %0d (trim %0d, long %0d, CMP high before the signal STEP %0d, signal CMP never %0d), START mid %0d, RST_N mid %0d",
+                 n_conv, n_trim, n_long, n_lowlight, n_never, n_start_mid, n_reset_mid);
+        $display("results NEG %0d, OVF %0d; cycles checked %0d (with code %0d); R1 pattern checks %0d",
+                 n_neg, n_ovf, checked, code_checked, r1_checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+endmodule
+
+// ---------------------------------------------------------------------------------------------
+module logic_reset_tb;
+    logic clk = 1'b0, rst_n = 1'b1, start = 1'bx, trim = 1'bx, lng = 1'bx, cmp = 1'bx;
+    wire [19:0] dout;
+    serlume_logic dut (.DIN({cmp, lng, trim, start, rst_n, clk}), .DOUT(dout));
+    int unknowns = 0, checks = 0;
+    bit run_clk = 0;
+    always #5 if (run_clk) clk = ~clk;
+
+    task automatic check(input string where);
+        checks++;
+        for (int i = 0; i < 20; i++)
+            if (dout[i] !== 1'b0 && dout[i] !== 1'b1) begin
+                unknowns++;
+                $display("UNKNOWN %s at %0t ps: DOUT[%0d] is %b", where, $time, i, dout[i]);
+            end
+    endtask
+
+    initial begin
+        // power-up: nothing known, no clock yet; RST_N asserted
+        #2 rst_n = 0;
+        #1 check("reset, no clock");
+        // clocks running, other inputs still unknown, reset held
+        run_clk = 1;
+        repeat (10) @(negedge clk) check("reset, clock running, inputs X");
+        // inputs known, reset released: outputs stay known
+        start = 0; trim = 0; lng = 0; cmp = 0;
+        @(negedge clk) rst_n = 1;
+        repeat (30) @(negedge clk) check("after release");
+        // a conversion, then RST_N in the middle of it
+        start = 1;
+        repeat (5) @(negedge clk);
+        start = 0;
+        repeat (100) @(negedge clk);
+        cmp = 1;
+        #3 rst_n = 0;
+        #1 check("reset mid-conversion");
+        repeat (5) @(negedge clk) check("reset held mid-conversion");
+        rst_n = 1; cmp = 0;
+        repeat (20) @(negedge clk) check("after second release");
+        $display("reset checks %0d", checks);
+        $display("reset_unknowns = %0d", unknowns);
+        $finish;
+    end
+endmodule

@@ -1,0 +1,147 @@
+* noise: CDS-weighted read-noise estimate, the column's linear parts at the trip point
+* State: pixel after reset (TX off, RST held weakly on), sink on, SEL on, comparator first
+* stage balanced: its AZ switches held WEAKLY ON (R_AZ = 10 GOhm x rsw_scale), so each gate
+* sits at its drain (vbal_err_mv) while the loop's corner (A1/(2 pi R_AZ C_C) ~ 0.9 kHz at
+* 10 GOhm) stays below the CDS band and below the 10-100 kHz where the gain is taken.
+* RST weakly on at 10 TOhm (fixed): fd's DC is VRD plus its junction leakage x R (fd_dc_v,
+* up to ~90 mV at 85 C, near the real reset level VRD + feedthrough), and its reset noise is
+* low-passed at 1/(2 pi R C_FD) ~ 4 Hz, far below 1/T (it cancels in CDS on silicon; here
+* it adds < 20 uV). Each resistance is set in .control: a replica PMOS of the switch (same
+* w, l and well, at the switch's source voltage; V_DS = 10 mV minus a V_DS = 0 twin so
+* junction leakage cancels) is bisected on its gate voltage. rsw_scale = 10 (AZ switches
+* only) shows the figure's dependence on that bias (the integrator's < 2% check).
+* Outputs (the product integrator python3 -m serlume.cdsnoise reads them; nothing is
+* integrated here):
+*   noise_out.txt  freq, output noise V/sqrt(Hz) at v(xcol.xcmp.out1), 1 Hz .. 10 GHz, 20/dec
+*   gain.txt       freq, |H(FD -> out1)|: AC on VRD reaches fd only through RST (VRD has no
+*                  other load in the column), so v(out1)/v(fd) is the FD-to-out1 gain with
+*                  fd moved exactly as a signal moves it.
+* RAMP's source resistor is noiseless: row-common ramp noise is excluded by the specification.
+.param rsw_scale=1
+VA VDDA 0 {vdd}
+VD VDDD 0 {vddd}
+* bias as CONTRACT.md defines it, on its own source (replaced by cells/bias.spice at integration)
+VAB VDDAB 0 {vdd}
+Iref VDDAB bn 1u
+Rref VDDAB bn 100MEG
+XB1 bn bn 0 0 sg13_hv_nmos w=1u l=4u ng=1
+Iref2 VDDAB bnc 1u
+Rref2 VDDAB bnc 100MEG
+XB2 bnc bnc 0 0 sg13_hv_nmos w=0.5u l=10u ng=1
+VVRD vrd0 0 DC 2.2 AC 1
+RVRD vrd0 VRD 1k
+VRG rg0 0 0
+RRG rg0 RG_N 1k
+VTX tx0 0 0
+RTX tx0 TX 1k
+VSEL sel0 0 {vdd}
+RSEL sel0 SEL 1k
+* AZ low: the dummies conduct, as in the comparison phase; AZ_N sets the switches' resistance
+VAZ az0 0 0
+RAZ az0 AZ 2k
+CAZ AZ 0 20p
+VAZN azn0 0 0
+RAZN azn0 AZ_N 2k
+CAZN AZ_N 0 20p
+VR r0 0 1.5
+RR r0 RAMP 1k noisy=0
+CR RAMP 0 20p
+.include pd_model.inc
+XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
+XCOL PD VRD RG_N TX SEL RAMP AZ AZ_N bn bnc CMP VDDA VDDD 0 column
+CFF CMP 0 5f
+* replicas of the AZ switch (w=1u l=0.5u, well at VDDA as in the cell) and of RST
+* (w=0.3u l=0.45u, well at VDDA), for the bisection
+VRAS ras 0 2.3
+VRAD rad 0 2.29
+VRAZ raz 0 2.3
+XRA1 rad rg_a ras VDDA sg13_hv_pmos w=1u l=0.5u ng=1
+XRA0 raz rg_a ras VDDA sg13_hv_pmos w=1u l=0.5u ng=1
+VRGA rg_a 0 2.3
+VRRS rrs 0 2.2
+VRRD rrd 0 2.19
+VRRZ rrz 0 2.2
+XRR1 rrd rg_r rrs VDDA sg13_hv_pmos w=0.3u l=0.45u ng=1
+XRR0 rrz rg_r rrs VDDA sg13_hv_pmos w=0.3u l=0.45u ng=1
+VRGR rg_r 0 2.2
+.options gmin=1e-15 abstol=1e-15
+* carries rsw_scale into .control
+VSCL scl 0 {rsw_scale}
+.control
+save all
+* 1) balance with the switches fully on (loop state in shell variables: each op is a new plot)
+op
+let vb = v(xcol.xcmp.gc)
+let vbd = vb - 0.01
+let vrd_dc = v(vrd)
+let vrdd = vrd_dc - 0.01
+alter VRAS dc = vb
+alter VRAZ dc = vb
+alter VRAD dc = vbd
+alter VRRS dc = vrd_dc
+alter VRRZ dc = vrd_dc
+alter VRRD dc = vrdd
+let ra_t = 1e10*v(scl)
+let rr_t = 1e13
+let alo = vb - 1.5
+let ahi = vb + 0.5
+let rlo = vrd_dc - 1.5
+let rhi = vrd_dc + 0.5
+set s_rat = "$&ra_t"
+set s_rrt = "$&rr_t"
+set s_alo = "$&alo"
+set s_ahi = "$&ahi"
+set s_rlo = "$&rlo"
+set s_rhi = "$&rhi"
+* 2) bisect each replica's gate voltage for R = 10 GOhm (AZ) and 10 TOhm (RST) x rsw_scale
+repeat 28
+  let am = ($s_alo + $s_ahi)/2
+  let rm = ($s_rlo + $s_rhi)/2
+  set s_am = "$&am"
+  set s_rm = "$&rm"
+  alter VRGA dc = $s_am
+  alter VRGR dc = $s_rm
+  op
+  let ia = abs(i(VRAD) - i(VRAZ))
+  let ir = abs(i(VRRD) - i(VRRZ))
+  if 0.01/ia < $s_rat
+    set s_alo = "$s_am"
+  else
+    set s_ahi = "$s_am"
+  end
+  if 0.01/ir < $s_rrt
+    set s_rlo = "$s_rm"
+  else
+    set s_rhi = "$s_rm"
+  end
+end
+alter VAZN dc = $s_am
+alter VRG dc = $s_rm
+alter VRGA dc = $s_am
+alter VRGR dc = $s_rm
+op
+let r_az_g = 0.01/abs(i(VRAD) - i(VRAZ))/1e9
+let r_rst_t = 0.01/abs(i(VRRD) - i(VRRZ))/1e12
+let vbal = 1000*abs(v(xcol.xcmp.gc) - v(xcol.xcmp.out1))
+let vbal_r = 1000*abs(v(xcol.xcmp.gr) - v(xcol.xcmp.d1))
+echo "vbal_err_mv = $&vbal"
+echo "vbal_err_ramp_side_mv = $&vbal_r"
+echo "r_az_gohm = $&r_az_g"
+echo "r_rst_tohm = $&r_rst_t"
+let fd_dc = v(xcol.xpix.fd)
+echo "fd_dc_v = $&fd_dc"
+* 3) output noise spectrum at the first-stage output
+noise v(xcol.xcmp.out1) VVRD dec 20 1 10g
+* the current plot is the integrated noise (unweighted, not a figure); the spectrum plot is
+* the one before it
+setplot previous
+wrdata noise_out.txt onoise_spectrum
+
+* 4) FD -> out1 gain
+ac dec 20 1 10g
+let h = mag(v(xcol.xcmp.out1)/v(xcol.xpix.fd))
+wrdata gain.txt h
+meas ac h30k find h at=30k > /dev/null
+echo "gain_fd_out1_30k = $&h30k"
+.endc
+.end

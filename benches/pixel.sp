@@ -1,0 +1,121 @@
+* pixel: R4 (reset level, column headroom at full scale), R6 (k_RD), R8 (complete transfer)
+* The column cell is simulated whole (its comparator loads the column line as in use).
+* Row driver: RG_N, TX, SEL from 0/VDDA sources with 30 ns edges through 1 kOhm.
+* Sequence (tran 1): RG_N low 0..200 ns with a TX pulse 20..180 ns (the PD is emptied);
+* exposure 250..1250 ns, iph = 2 nA (Q_ph = 2 fC, about full scale on C_FD);
+* TX pulse 1 at 1500..1800 ns, TX pulse 2 at 3800..4100 ns; then a calibration charge:
+* an ideal 2 nA x 1 us current pulse into fd (6100..7100 ns), the same charge as Q_ph with
+* the opposite sign, takes FD back up over the same swing and gives C_FD there. Samples 2 us after each step (fully settled, so the
+* sub-LSB second-pulse figure is not a settling residue; the 60-count settle is R10's).
+*   fd_second_tx_lsb   |dFD| of pulse 2 in LSB (0.4883 mV)
+*   fd_transfer_err_pct  (dFD1 - dFD2)/(-dFD_cal) - 1: the PD's whole charge reaches FD
+*   c_fd_ff            Q_ph/|dFD_cal|
+* tran 2 repeats the reset at VRD - 0.1 V: k_rd = dFD/dVRD after reset (typical figure for
+* the trim). Column headroom: col_fs_v is the column at FD = V_R - 0.5 V (from the measured
+* transfer slope of pulse 1); the sink's compliance is taken on a second column instance with
+* its pixel deselected, its column line forced and swept (I_col 1% below its value at 1.5 V).
+* a_sf: small-signal follower gain at mid window (reset on, VRD = V_R - 0.25 V, .ac 10 kHz).
+VA VDDA 0 {vdd}
+VD VDDD 0 {vddd}
+* bias as CONTRACT.md defines it, on its own source (replaced by cells/bias.spice at integration)
+VAB VDDAB 0 {vdd}
+Iref VDDAB bn 1u
+Rref VDDAB bn 100MEG
+XB1 bn bn 0 0 sg13_hv_nmos w=1u l=4u ng=1
+Iref2 VDDAB bnc 1u
+Rref2 VDDAB bnc 100MEG
+XB2 bnc bnc 0 0 sg13_hv_nmos w=0.5u l=10u ng=1
+VVRD vrd0 0 DC 2.2 AC 0
+RVRD vrd0 VRD 1k
+VRG rg0 0 PWL(0 0 200n 0 230n {vdd})
+RRG rg0 RG_N 1k
+VTX tx0 0 PWL(0 0 20n 0 50n {vdd} 150n {vdd} 180n 0 1500n 0 1530n {vdd} 1770n {vdd} 1800n 0 3800n 0 3830n {vdd} 4070n {vdd} 4100n 0)
+RTX tx0 TX 1k
+VSEL sel0 0 {vdd}
+RSEL sel0 SEL 1k
+* AZ held (auto-zero) throughout: the comparator input is a fixed load on the column
+VAZ az0 0 {vdd}
+RAZ az0 AZ 2k
+CAZ AZ 0 20p
+VAZN azn0 0 0
+RAZN azn0 AZ_N 2k
+CAZN AZ_N 0 20p
+VR r0 0 1.5
+RR r0 RAMP 1k
+CR RAMP 0 20p
+.include pd_model.inc
+XPD PD TX 0 pd_model iph=2n texp=1u tstart=250n
+XCOL PD VRD RG_N TX SEL RAMP AZ AZ_N bn bnc CMP VDDA VDDD 0 column
+CFF CMP 0 5f
+* calibration charge into fd (ideal bench source, off except 6100..7100 ns)
+ICAL 0 xcol.xpix.fd PULSE(0 2n 6100n 1n 1n 1u 1)
+* second column, pixel deselected, for the sink's compliance: its column line forced
+VSEL2 sel2 0 0
+XPD2 PD2 TX2 0 pd_model iph=0 texp=1u tstart=10n
+XCOL2 PD2 VRD rg2 tx2 sel2 RAMP AZ AZ_N bn bnc CMP2 VDDA VDDD 0 column
+VRG2 rg2 0 {vdd}
+VTX2 tx2 0 0
+CFF2 CMP2 0 5f
+VFC fcol 0 1.5
+RFC fcol xcol2.col 1
+* tight tolerances and gmin: the second-pulse figure resolves 0.05 mV on a 2.2 V node (the
+* default reltol leaves ~0.2 mV of error, gmin 1e-12 S drains fd by ~1 mV/us)
+.options gmin=1e-15
+.options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15
+.control
+save v(xcol.xpix.fd) v(xcol.col) v(xcol.xpix.sfs) i(VFC)
+tran 1n 9150n 0 2n
+meas tran fd_r find v(xcol.xpix.fd) at=1450n > /dev/null
+meas tran col_r find v(xcol.col) at=1450n > /dev/null
+meas tran sfs_r find v(xcol.xpix.sfs) at=1450n > /dev/null
+meas tran fd_1 find v(xcol.xpix.fd) at=3790n > /dev/null
+meas tran col_1 find v(xcol.col) at=3790n > /dev/null
+meas tran fd_2 find v(xcol.xpix.fd) at=6090n > /dev/null
+meas tran fd_3 find v(xcol.xpix.fd) at=9100n > /dev/null
+let q_ph = 2e-15
+let dfd1 = fd_1 - fd_r
+let dfd2 = fd_2 - fd_1
+let dcal = fd_3 - fd_2
+let c_fd = 1e15*q_ph/abs(dcal)
+let xerr = 100*((dfd1 - dfd2)/(-dcal) - 1)
+let lsb2 = abs(dfd2)/0.48828e-3
+let vgs = fd_r - sfs_r
+let a_lg = (col_1 - col_r)/dfd1
+let col_fs = col_r - 0.5*a_lg
+echo "fd_reset_v = $&fd_r"
+echo "sf_vgs_v = $&vgs"
+echo "col_reset_v = $&col_r"
+echo "col_fs_v = $&col_fs"
+echo "fd_step_v = $&dfd1"
+echo "c_fd_ff = $&c_fd"
+echo "fd_transfer_err_pct = $&xerr"
+echo "fd_second_tx_lsb = $&lsb2"
+set s_fdr = "$&fd_r"
+set s_colfs = "$&col_fs"
+* sink compliance: sweep the forced column line of the deselected column
+dc VFC 1.5 0.05 -0.005
+let isk = -i(VFC)
+meas dc i15 find isk at=1.5 > /dev/null
+let isn = isk/i15
+meas dc v_cmp when isn=0.99 fall=1 > /dev/null
+let i_col_ua = i15*1e6
+let margin = $s_colfs - v_cmp
+echo "i_col_ua = $&i_col_ua"
+echo "sink_compliance_v = $&v_cmp"
+echo "col_fs_margin_v = $&margin"
+* k_RD: the same reset at VRD - 0.1 V
+alter VVRD dc = 2.1
+tran 1n 1460n 0 2n
+meas tran fd_rb find v(xcol.xpix.fd) at=1450n > /dev/null
+let k_rd = ($s_fdr - fd_rb)/0.1
+echo "k_rd = $&k_rd"
+* a_sf at mid window: reset on, VRD = V_R - 0.25 V
+alter VRG pwl = [ 0 0 1 0 ]
+let vmid = $s_fdr - 0.25
+alter VVRD dc = vmid
+alter VVRD acmag = 1
+ac lin 1 10k 10k
+let a_sf = mag(v(xcol.col)/v(xcol.xpix.fd))
+echo "a_sf = $&a_sf"
+.endc
+.end

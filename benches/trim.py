@@ -1,0 +1,74 @@
+"""trim bench (command): the production trim at the test condition, then the 100 mV conversion at the corner.
+
+1. At trim_vdd, trim_vddd, trim_temp on the corner's own process, serlume.trim bisects the trim code
+   on the transistor chip (benches/chip.py): each trial is two trim conversions (reset at VRD_T, then a
+   second reset lower by delta1 or delta2), one pair a trial since the transistor bench is noiseless.
+2. At the corner's own supplies and temperature, with that code, one conversion of a photo charge
+   that moves FD by about 100 mV. The step is measured at FD (it must lie within 100 +- 10 mV), and
+   the code is referred to 100 mV: code_100mv = code * 100 mV / dFD.
+
+Prints trim_code, delta_fd_mv, code_raw and code_100mv (the row's figure). Exits non-zero when a
+simulation fails, a code is missing or the stimulus is outside its window.
+"""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import chip  # noqa: E402
+from serlume import trim  # noqa: E402
+
+# Trim levels (architecture.md, Gain and trim): the segment from VRD_T - DELTA1 to VRD_T - DELTA2 is
+# centred mid-window, V_R - 0.25 V, with V_R = VRD = 2.20 V.
+VRD_NOMINAL, DELTA1, DELTA2 = 2.20, 0.020, 0.130
+VRD_T = VRD_NOMINAL - 0.25 + (DELTA1 + DELTA2) / 2
+# k_RD, FD per VRD in a trim conversion, from the pixel bench at typical (benches/pixel.sp, k_rd).
+K_RD = 1.0
+
+
+def conversion_at_corner(code):
+    vdd, vddd = chip.corner_number("vdd"), chip.corner_number("vddd")
+    control = ["save v(done) v(neg) v(ovf) v(tx) v(xa.xcol.xpix.fd) " + " ".join(f"v(code{bit})" for bit in range(10)),
+               "tran 2n 6.3u",
+               # the signal's TX pulse is TX's second (the first is the shutter, during the reset)
+               f"meas tran t_tx_on when v(tx)={vdd / 2} rise=2",
+               f"meas tran t_tx_off when v(tx)={vdd / 2} fall=2",
+               "let t_fd_reset = t_tx_on - 100n",
+               "let t_fd_signal = t_tx_off + 500n",
+               "meas tran fd_reset find v(xa.xcol.xpix.fd) at=$&t_fd_reset",
+               "meas tran fd_signal find v(xa.xcol.xpix.fd) at=$&t_fd_signal",
+               "let dfd = fd_reset - fd_signal",
+               'echo "chip: step dfd $&dfd"']
+    control += chip.measure_conversion(1, vddd)
+    params = {"trim_mode": 0, "long": 0} | dict(word.split("=") for word in chip.bits(code).split())
+    lines = chip.run_deck("conversion_100mv", params, "\n".join(control))
+    found = chip.parse(lines, "the 100 mV conversion")
+    steps = [line.split() for line in lines if line.startswith("step")]
+    if not steps:
+        raise chip.ChipError("the 100 mV conversion printed no FD step")
+    return chip.code_of(found[1]), float(steps[0][2])
+
+
+def main():
+    try:
+        result = trim.trim(chip.SpiceChip(), VRD_T, DELTA1, DELTA2, K_RD, pairs=1)
+        for one in result.trials:
+            print(f"* trial code {one.code}: {one.mean_delta_code:.1f} codes over {(DELTA2 - DELTA1) * 1e3:.0f} mV, "
+                  f"gain {one.gain:.1f}/V against {result.target_gain:.1f}/V, {'kept' if one.kept else 'cleared'}")
+        code, dfd = conversion_at_corner(result.code)
+    except (trim.TrimError, chip.ChipError) as error:
+        print(f"trim bench: error: {error}", file=sys.stderr)
+        return 1
+    if not 0.090 <= dfd <= 0.110:
+        print(f"trim bench: error: the FD step is {dfd * 1e3:.2f} mV, outside 100 +- 10 mV", file=sys.stderr)
+        return 1
+    print(f"trim_code = {result.code}")
+    print(f"delta_fd_mv = {dfd * 1e3:.4g}")
+    print(f"code_raw = {code}")
+    print(f"code_100mv = {code * 0.100 / dfd:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,37 @@
+* bias: IREF (1.00 uA into the pin) -> VBN, VBNC, VBC, VBO for every analog block.
+* Ports: IREF (1 uA in), VBN (NMOS source gate), VBNC (NMOS cascode gate), VBC (PMOS cascode gate),
+*        VBO (PMOS source gate), VDDA, VSS.
+* Definitions (CONTRACT.md): VBN = V_GS of one sg13_hv_nmos w=1u l=4u at 1.0 uA (diode, source at VSS);
+* VBO = V_SG of one sg13_hv_pmos w=2u l=4u at 1.0 uA; VBNC/VBC are wide-swing cascode gates made by
+* replicas: a unit cascode (nmos w=1u l=1u, pmos w=2u l=1u) at 1 uA over a long device of the same type
+* whose gate is the cascode gate (self-cascode); it sits near the edge of saturation, so its V_DS tracks
+* the users' saturation voltage over process and temperature (a poly resistor moved it 0.19-0.37 V over
+* the corners; this replica holds 0.26-0.30 V). A unit sink under a unit cascode then sits at ~0.27 V.
+* VBNC - VBN comes out 0.15-0.19 V (not the contract's rough 0.35 V): the unit cascode w=1u l=1u has a
+* lower V_GS than the 1u/4u sink, so the sink's V_DS (the real requirement, >= 0.2 V) is met with less.
+* Nothing is self-biased: every branch is a mirror of IREF, so there is no start-up state to escape.
+* The three mirror branches are not cascoded on purpose: a cascode in one would take its gate from
+* another branch that needs the first one running (a zero-current state). Their 1-3% lambda error only
+* moves the cascode replica currents, not VBN or VBO, which are the diodes themselves.
+* Current from VDDA: 3 uA (plus the 1 uA that IREF brings in).
+.subckt bias IREF VBN VBNC VBC VBO VDDA VSS
+* --- VBN: the IREF diode itself. The unit device of the definition; IREF pin = VBN line.
+XN0  IREF IREF VSS VSS sg13_hv_nmos w=1u l=4u ng=1   $ unit: defines VBN by construction
+XRF  IREF VBN VSS rppd w=0.5u l=20u                    $ 10 k series into the line: with XC0 a 10 ns filter that keeps line kicks off the pin
+* --- VBO: 1 uA copy of IREF pulled from a unit PMOS diode
+XN1  VBO  VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1     $ unit copy of IREF, l=4u for lambda < 1.5%/V
+XP1  VBO  VBO VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1   $ unit PMOS diode: defines VBO by construction
+* --- VBNC: unit PMOS source feeds a unit NMOS cascode diode over its self-cascode partner to VSS
+XP2  VBNC VBO VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1   $ unit copy, 1 uA into the VBNC replica
+XN2  VBNC VBNC NRC VSS sg13_hv_nmos w=1u l=1u ng=1    $ replica of the users' cascode (w=1u l=1u per uA), body at VSS as theirs
+XN2B NRC  VBNC VSS VSS sg13_hv_nmos w=1u l=8u ng=1    $ self-cascode bottom: l=8u (2x unit) sets its V_DS ~0.27 V at 1 uA
+* --- VBC: unit NMOS sink pulls 1 uA through a unit PMOS cascode diode over its self-cascode partner
+XN3  VBC  VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1     $ unit copy, 1 uA
+XP3  VBC  VBC PRC VDDA sg13_hv_pmos w=2u l=1u ng=1    $ replica of the users' PMOS cascode (w=2u l=1u per uA), body at VDDA
+XP3B PRC  VBC VDDA VDDA sg13_hv_pmos w=2u l=8u ng=1   $ self-cascode top: l=8u sets the users' source V_SD ~0.28 V at 1 uA
+* --- decoupling: each line held by 1 pF MIM to its own rail (switching kick from the users)
+XC0  VBN  VSS  cap_cmim w=25.8u l=25.8u               $ 1.0 pF
+XC1  VBNC VSS  cap_cmim w=25.8u l=25.8u               $ 1.0 pF
+XC2  VDDA VBO  cap_cmim w=25.8u l=25.8u               $ 1.0 pF, to VDDA so VBO rides the supply
+XC3  VDDA VBC  cap_cmim w=25.8u l=25.8u               $ 1.0 pF, to VDDA
+.ends bias

@@ -1,0 +1,60 @@
+* comparator: auto-zeroed two-stage comparator of the Serlume column.
+* Ports: RAMP (shared ramp), COL (column line), AZ (3.3 V, high = auto-zero),
+*        AZ_N (its complement), VBN (unit-sink gate bias), OUT2 (0..VDDA output, rises when
+*        the falling ramp crosses), VDDA, VSS.
+* Stage 1: NMOS pair, PMOS mirror. Ramp side (gr) on the mirror's diode side, column side
+* (gc) on the output side (out1): out1 FALLS when the ramp falls below the column level.
+* Auto-zero: each gate shorted to its own drain by a PMOS switch (AZ_N low); the gates sit
+* at VDDA - V_SG(mirror) = 2.1 V (ss_cold) .. 2.9 V (ff_hot), so C_C stores input minus balance.
+* A diode-connected PMOS on out1 clamps its upward swing and sets A1 ~ 28 (29 dB), so the
+* first stage tracks the ramp with a ~20 ns lag instead of railing after the STEP.
+* Stage 2: C_2-coupled common-source PMOS with its own gate-drain AZ switch; out1 falling
+* turns it on hard, so OUT2 rises with the PMOS's overdrive current.
+* Current: tail 4 x 1 uA + stage 2 2 x 1 uA = 6 uA from VDDA (stage 2 draws it only while
+* OUT2 is high or balanced).
+.subckt comparator RAMP COL AZ AZ_N VBN OUT2 VDDA VSS
+* C_C = 0.5 pF MIM each side (18.2u x 18.2u: 497 fF area + 3 fF fringe); matched pair,
+* 50x the gate's ~10 fF so the input attenuation is ~0.97 and the column's 2 pF sees little.
+XCR RAMP gr cap_cmim w=18.2u l=18.2u
+XCC COL  gc cap_cmim w=18.2u l=18.2u
+* input pair w=4u l=1u, 2 uA each: near weak inversion (gm ~ 50 uS) for speed; 4 um^2 each
+* keeps their 1/f after CDS well inside the comparator's 0.45 mV (offset is auto-zeroed).
+XM1 d1   gr tail VSS sg13_hv_nmos w=4u l=1u ng=1
+XM2 out1 gc tail VSS sg13_hv_nmos w=4u l=1u ng=1
+* mirror w=4u l=1u: V_SG ~ 0.9 V at 2 uA puts the balance >= 2.1 V at ss_cold so the PMOS
+* AZ switches stay on; l=1u: small drain capacitance on out1 (speed), gain set by the clamp.
+XM3 d1   d1 VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1
+XM4 out1 d1 VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1
+* tail: four unit sinks from VBN (4 uA), separate instances; no cascode so the tail node
+* keeps headroom when the ramp side swings 0.6 V down (common mode, rejected by the pair).
+XMT1 tail VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XMT2 tail VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XMT3 tail VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XMT4 tail VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+* AZ switches, PMOS w=1u l=0.5u, well at VDDA: R_on ~ 50 kOhm at V_SG >= 2 V, so the switch
+* zero (R_on x 0.5 pF) sits near the AZ loop's 5-6 MHz unity gain and PM stays ~97-100 deg;
+* identical on both sides so their charge injection is mostly common mode. No dummies on
+* gr/gc: their diffusions doubled the 85 C leakage into the 0.5 pF gate nodes.
+XS1 gr AZ_N d1   VDDA sg13_hv_pmos w=1u l=0.5u ng=1
+XS2 gc AZ_N out1 VDDA sg13_hv_pmos w=1u l=0.5u ng=1
+* clamp: diode-connected PMOS on out1, w=0.3u l=4u (~5% of the side current at balance).
+* Its conductance sets A1 ~ 28; when the STEP or the signal turns the column side off it
+* holds out1 ~0.3 V above balance instead of VDDA, so out1 recovers by tracking, not slewing.
+* out1's fall at the crossing (M2 pulling down) is not clamped.
+XCL out1 out1 VDDA VDDA sg13_hv_pmos w=0.3u l=4u ng=1
+* band limit at out1, after the clamp: out1's own capacitance (~35 fF: M2/M4/clamp/switch
+* drains and C_2 in series with g2) on the clamped conductance gives the first-stage pole
+* (~6 MHz, tau1 ~ 25 ns). No extra MIM: 10 fF more cost 1.5-3 counts of delay at ss_hot.
+* stage 2 coupling cap 25 fF (4u x 4u): ~65% of out1's swing reaches g2; larger loads out1.
+XC2 out1 g2 cap_cmim w=4u l=4u
+* CS PMOS w=4u l=1u on 2 uA (two unit sinks): gain ~60 at its AZ point; when out1 falls it
+* turns on hard and charges OUT2 (~20 fF) within a few ns.
+XM5 OUT2 g2 VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1
+XM6 OUT2 VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XM7 OUT2 VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+* stage-2 AZ: small PMOS gate-drain switch (g2 = OUT2 = VDDA - V_SG5 ~ 2.2 V during AZ),
+* w=0.4u l=0.45u: its injection onto g2 (~40 fF), referred to the input through A1, stays
+* below ~0.3 mV; half-size dummy on AZ takes part of the channel charge back.
+XS3 g2 AZ_N OUT2 VDDA sg13_hv_pmos w=0.4u l=0.45u ng=1
+XD3 g2 AZ g2 VDDA sg13_hv_pmos w=0.2u l=0.45u ng=1
+.ends comparator

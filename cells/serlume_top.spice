@@ -1,0 +1,30 @@
+* serlume_analog: the analog top of the macro: one column, the shared ramp generator, its bias,
+* the auto-zero driver and the reset-drain selector, with the loads that the other columns put on
+* the shared lines. Benches .include this file; signoff supplies the leaf cells column, rampgen,
+* bias and azdrv (schematic or extracted), and this file .includes the one shared leaf that is not
+* listed (vrdmux).
+* Ports: PD (photodiode node), VRD (reset drain, from the chip), VRD_T (the tester's second trim
+* level), VRD_SEL (1.2 V, from the sequencer), RG_N TX SEL (0/VDDA from the chip's row driver),
+* IREF (1.00 uA into the pin), AZ_IN RAMP_RST STEP (1.2 V from the sequencer), T0..T4 (1.2 V static
+* trim code, T4 the MSB), CMP (1.2 V to the counter), RAMP (observation), VDDA VDDD VSS.
+.include vrdmux.spice
+
+.subckt serlume_analog PD VRD VRD_T VRD_SEL RG_N TX SEL IREF AZ_IN RAMP_RST STEP T0 T1 T2 T3 T4 CMP RAMP
++ VDDA VDDD VSS
+xbias IREF VBN VBNC VBC VBO VDDA VSS bias
+xramp RAMP RAMP_RST STEP T0 T1 T2 T3 T4 VBN VBNC VBC VBO VDDA VDDD VSS rampgen
+xaz AZ_IN AZ AZ_N VDDA VDDD VSS azdrv
+xvrd VRD VRD_T VRD_SEL VRD_PIX VDDA VDDD VSS vrdmux
+xcol PD VRD_PIX RG_N TX SEL RAMP AZ AZ_N VBN VBNC CMP VDDA VDDD VSS column
+* The other columns: each has a 0.5 pF MIM coupling cap on RAMP and its AZ switch gates on AZ, AZ_N,
+* plus the lines' wire; 20 pF each stands for them (architecture.md), drawn as MIM so that it moves
+* with the cap corner as the real load does. 115.5 um square = 20.0 pF at 1.5 fF/um^2.
+xcload_ramp RAMP VSS cap_cmim w=115.5u l=115.5u
+xcload_az AZ VSS cap_cmim w=115.5u l=115.5u
+xcload_azn AZ_N VSS cap_cmim w=115.5u l=115.5u
+* Estimated wire loads of the bias lines that run along the row of columns (0.5 pF each).
+cw_vbn VBN VSS 0.5p
+cw_vbnc VBNC VSS 0.5p
+cw_vbc VBC VSS 0.5p
+cw_vbo VBO VSS 0.5p
+.ends serlume_analog

@@ -1,0 +1,124 @@
+`timescale 1ns / 1ps
+// sequencer: Serlume's conversion timing table (CONTRACT.md), counts of 10 ns at 100 MHz.
+//
+// One 11-bit cycle count t runs from 0 (the first clock after START was seen rising) to T_END.
+//   t   0..40   RG_N low (pixel reset)             AZ high 0..90 (comparator auto-zero)
+//               SEL rises at 0 with RG_N: the column line needs ~300 ns to settle through the
+//               follower before the reset ends, so that the first reset's feedthrough equals
+//               the trim mode's second reset's (a 20-count reset left 19 mV between them)
+//   t  93       STEP high (ramp steps up ~24 LSB), 3 counts after AZ falls, so that the AZ
+//               switches are open before the step (AZ_N's edge into 20 pF); RAMP_RST high until 98
+//   t  98..162  reset ramp, 64 counts: counter enabled, counting DOWN; BLANK 98..108
+//   t 162..172  ramp reset: RAMP_RST high, STEP low; trim mode: VRD_SEL high from 162 to DONE
+//   t 172..202  TX high (trim mode: a second RG_N low pulse instead, TX stays low)
+//   t 265       STEP high again, RAMP_RST low at 270: the same STEP/RAMP_RST pattern as before
+//               the reset ramp (design review R1), so both ramps start from the same level
+//   t 270..T_END signal ramp of T_SIG = 320 (LONG = 0) or 1088 (LONG = 1) counts: counter
+//               enabled, counting UP; BLANK 270..280
+//   t T_END     DONE high (held until the next START), RAMP_RST high, STEP low, SEL low.
+// SEL is high from t = 0 to T_END. 'a..b' means cycles a to b-1.
+// AZ is high while idle too: the comparator's coupled gates are never left floating (a defined
+// DC state at power-up and between conversions), and the conversion's AZ pulse is 0..70 as before.
+// START is asynchronous: two flops synchronise it and its rising edge starts a conversion when
+// idle; a START edge during a conversion is ignored. TRIM_MODE and LONG are static configuration
+// inputs, taken at that edge (they must be stable when START rises).
+// Every output is a flop: the decode of the next state is registered, so no output glitches.
+// RST_N (internal, already synchronised at the top) resets every flop to the idle state:
+// RG_N = 1, RAMP_RST = 1, AZ = 1, all other outputs 0.
+module sequencer (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic start,      // asynchronous, rising edge starts a conversion
+    input  logic trim_mode,  // 1: second reset pulse in the TX slot, VRD_SEL high 162..DONE
+    input  logic long_ramp,  // 1: signal ramp 1088 counts, 0: 320 counts
+    output logic rg_n,       // row driver requests (1.2 V)
+    output logic tx,
+    output logic sel,
+    output logic az,
+    output logic ramp_rst,
+    output logic step,
+    output logic vrd_sel,
+    output logic done,
+    output logic cnt_clr,    // counter: clear (cycle 0)
+    output logic cnt_en,     // counter: ramp window
+    output logic cnt_dn,     // counter: 1 = down (reset ramp)
+    output logic cnt_blank   // counter: ignore CMP
+);
+    // Timing table (counts). The signal-ramp lengths are the only two modes.
+    localparam int unsigned T_RG    = 40;   // end of the first RG_N low pulse
+    localparam int unsigned T_AZ    = 90;   // end of AZ
+    localparam int unsigned T_STEP1 = 93;   // first STEP
+    localparam int unsigned T_R1    = 98;   // reset ramp released
+    localparam int unsigned T_R1END = 162;  // reset ramp end (64 counts)
+    localparam int unsigned T_TX    = 172;  // TX (or second RG_N) pulse start
+    localparam int unsigned T_TXEND = 202;  // its end
+    localparam int unsigned T_STEP2 = 265;  // second STEP (5 counts before its ramp, as the first)
+    localparam int unsigned T_R2    = 270;  // signal ramp released
+    localparam int unsigned T_BLANK = 10;   // CMP ignored for the first 10 counts of each ramp
+    localparam int unsigned T_SHORT = 320;  // signal ramp, transistor runs
+    localparam int unsigned T_LONG  = 1088; // signal ramp, full conversion
+
+    logic        st_s1, st_s2, st_s3;   // START synchroniser + edge detector
+    logic        busy, trim_q, long_q, done_q;
+    logic [10:0] t;
+
+    logic        busy_n, trim_n, long_n, done_n;
+    logic [10:0] t_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) {st_s1, st_s2, st_s3} <= 3'b000;
+        else        {st_s1, st_s2, st_s3} <= {start, st_s1, st_s2};
+
+    wire        go    = ~busy & st_s2 & ~st_s3;
+    wire [10:0] t_end = long_q ? 11'(T_R2 + T_LONG) : 11'(T_R2 + T_SHORT);
+
+    // next state
+    always_comb begin
+        busy_n = busy;  t_n = t;  trim_n = trim_q;  long_n = long_q;  done_n = done_q;
+        if (go) begin
+            busy_n = 1'b1;  t_n = '0;  trim_n = trim_mode;  long_n = long_ramp;  done_n = 1'b0;
+        end else if (busy) begin
+            if (t + 11'd1 == t_end) begin
+                busy_n = 1'b0;  done_n = 1'b1;
+            end
+            t_n = t + 11'd1;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            busy <= 1'b0;  t <= '0;  trim_q <= 1'b0;  long_q <= 1'b0;  done_q <= 1'b0;
+        end else begin
+            busy <= busy_n;  t <= t_n;  trim_q <= trim_n;  long_q <= long_n;  done_q <= done_n;
+        end
+
+    // decode of the next state, registered
+    function automatic logic in_win(input logic [10:0] x, input int unsigned a, input int unsigned b);
+        return (x >= 11'(a)) && (x < 11'(b));
+    endfunction
+
+    wire ramp1_n = busy_n & in_win(t_n, T_R1, T_R1END);
+    wire ramp2_n = busy_n & (t_n >= 11'(T_R2));          // busy ends at T_END
+    wire slot_n  = busy_n & in_win(t_n, T_TX, T_TXEND);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            rg_n <= 1'b1;  tx <= 1'b0;  sel <= 1'b0;  az <= 1'b1;  ramp_rst <= 1'b1;
+            step <= 1'b0;  vrd_sel <= 1'b0;  done <= 1'b0;
+            cnt_clr <= 1'b0;  cnt_en <= 1'b0;  cnt_dn <= 1'b0;  cnt_blank <= 1'b0;
+        end else begin
+            rg_n      <= ~(busy_n & ((t_n < 11'(T_RG)) | (trim_n & slot_n)));
+            tx        <= slot_n & ~trim_n;
+            sel       <= busy_n;
+            az        <= ~busy_n | (t_n < 11'(T_AZ));
+            ramp_rst  <= ~(ramp1_n | ramp2_n);
+            step      <= busy_n & (in_win(t_n, T_STEP1, T_R1END) | (t_n >= 11'(T_STEP2)));
+            vrd_sel   <= busy_n & trim_n & (t_n >= 11'(T_R1END));
+            done      <= done_n;
+            cnt_clr   <= go;
+            cnt_en    <= ramp1_n | ramp2_n;
+            cnt_dn    <= ramp1_n;
+            cnt_blank <= busy_n & (in_win(t_n, T_R1, T_R1 + T_BLANK) |
+                                   in_win(t_n, T_R2, T_R2 + T_BLANK));
+        end
+endmodule

@@ -1,0 +1,1 @@
+"""Serlume product code: the CDS-weighted noise integrator and the trim procedure."""

@@ -1,0 +1,157 @@
+"""CDS-weighted read-noise estimate from an ngspice .noise run.
+
+ngspice's devices are silent in transient, and a .noise run at the comparator's quiescent point
+ignores correlated double sampling. The column's linear part (follower, sink, comparator first
+stage) is therefore run in .noise at its bias at the trip point, and its output PSD S(f) at the
+first-stage output is weighted by the CDS transfer |1 - exp(-j 2 pi f T)|^2 = 2 (1 - cos 2 pi f T),
+T being the time between the two samples:
+
+    v_out^2 = integral_{f_lo}^{f_hi} S(f) * 2 (1 - cos 2 pi f T) df        (S one-sided, V^2/Hz)
+    v_fd    = sqrt(v_out^2) / |H(FD -> out1)|  at mid band (10-100 kHz)
+
+The weight removes what is common to both samples (kTC of the reset, offsets and most 1/f) and
+doubles what is not. The result is an estimate: ngspice has no periodic noise analysis, so the
+switching of the auto-zero and the sampling of the comparator are not modelled; the figure says so.
+
+Numerics: S is known at the analysis points (log-spaced). Each interval is split into sub-intervals
+on which S is interpolated log-log (exact for power laws such as 1/f and the f^-2 skirt of a pole),
+and on each sub-interval S is taken linear in f, so that the oscillating weight is integrated in
+closed form: no aliasing of cos 2 pi f T however coarse the grid.
+
+Inputs are ngspice `wrdata` files: one line a point, the first column the frequency, the second the
+value (a third column, the imaginary part of a complex vector, is folded into a magnitude); lines
+that start with '#' are comments.
+"""
+
+import argparse
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+
+class NoiseInputError(Exception):
+    """A spectrum or gain file that is missing, empty or garbled: no figure can be given."""
+
+
+def read_wrdata(path, what):
+    """(freq, value) arrays from an ngspice wrdata file. Raises NoiseInputError on any defect."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise NoiseInputError(f"{what}: no file {path}")
+    freqs, values = [], []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise NoiseInputError(f"{what}: {path}:{number}: not a line of numbers: {line.strip()[:60]!r}") from None
+        if len(numbers) == 2:
+            value = numbers[1]
+        elif len(numbers) == 3:
+            value = math.hypot(numbers[1], numbers[2])
+        else:
+            raise NoiseInputError(f"{what}: {path}:{number}: expected 2 or 3 columns, found {len(numbers)}")
+        if not all(map(math.isfinite, numbers)):
+            raise NoiseInputError(f"{what}: {path}:{number}: a value is not finite")
+        freqs.append(numbers[0])
+        values.append(value)
+    if len(freqs) < 10:
+        raise NoiseInputError(f"{what}: {path} holds {len(freqs)} points; a spectrum needs at least 10")
+    freqs, values = np.array(freqs), np.array(values)
+    if freqs[0] <= 0 or np.any(np.diff(freqs) <= 0):
+        raise NoiseInputError(f"{what}: {path}: frequencies must be positive and rising")
+    if np.any(values < 0):
+        raise NoiseInputError(f"{what}: {path}: a negative value (a noise density or a gain magnitude is never negative)")
+    return freqs, values
+
+
+def _weighted_segment(f1, f2, s1, s2, omega):
+    """Integral over [f1, f2] of (s1 + (s2 - s1)(f - f1)/(f2 - f1)) * 2 (1 - cos(omega f)) df, arrays."""
+    slope = (s2 - s1) / (f2 - f1)
+    plain = 0.5 * (s1 + s2) * (f2 - f1)
+
+    # integral (a + b f) cos(w f) df = (a + b f) sin(w f)/w + b cos(w f)/w^2, with a + b f the line itself
+    def primitive(f, s):
+        return s * np.sin(omega * f) / omega + slope * np.cos(omega * f) / omega**2
+
+    return 2.0 * (plain - (primitive(f2, s2) - primitive(f1, s1)))
+
+
+def cds_variance(freqs, psd, t_cds, f_hi, f_lo=None, split=16):
+    """Output variance (V^2) of the CDS difference: integral of psd * 2 (1 - cos 2 pi f T) from f_lo to f_hi.
+
+    psd is one-sided in V^2/Hz at freqs (rising). f_hi must lie within the data: a spectrum that ends
+    below the upper limit can't be integrated to it, and no figure is made up past its end.
+    """
+    if t_cds <= 0:
+        raise NoiseInputError(f"the time between samples must be positive, not {t_cds}")
+    f_lo = freqs[0] if f_lo is None else f_lo
+    if f_hi > freqs[-1] * (1 + 1e-9) or f_lo < freqs[0] * (1 - 1e-9) or f_hi <= f_lo:
+        raise NoiseInputError(f"the spectrum covers {freqs[0]:g}..{freqs[-1]:g} Hz, not {f_lo:g}..{f_hi:g} Hz")
+    # Sub-grid: every interval split in log f, S interpolated log-log (S may be 0: then linear).
+    inner = (freqs > f_lo) & (freqs < f_hi)
+    nodes = np.concatenate(([f_lo], freqs[inner], [f_hi]))
+    fine = np.concatenate([np.geomspace(a, b, split + 1)[:-1] for a, b in zip(nodes[:-1], nodes[1:])] + [[f_hi]])
+    positive = np.all(psd > 0)
+    if positive:
+        values = np.exp(np.interp(np.log(fine), np.log(freqs), np.log(psd)))
+    else:
+        values = np.interp(fine, freqs, psd)
+    omega = 2 * math.pi * t_cds
+    return float(np.sum(_weighted_segment(fine[:-1], fine[1:], values[:-1], values[1:], omega)))
+
+
+def midband_gain(freqs, gain, f_from=10e3, f_to=100e3):
+    """|H(FD -> out1)| at the geometric centre of the band, and its spread across the band (ratio max/min)."""
+    if freqs[0] > f_from or freqs[-1] < f_to:
+        raise NoiseInputError(f"the gain data cover {freqs[0]:g}..{freqs[-1]:g} Hz, not the mid band {f_from:g}..{f_to:g} Hz")
+    centre = math.sqrt(f_from * f_to)
+    value = float(np.exp(np.interp(math.log(centre), np.log(freqs), np.log(np.maximum(gain, 1e-300)))))
+    band = (freqs >= f_from) & (freqs <= f_to)
+    spread = float(np.max(gain[band]) / np.min(gain[band])) if np.any(band) and np.min(gain[band]) > 0 else math.inf
+    if not value > 0:
+        raise NoiseInputError("the mid-band gain from FD to the first-stage output is zero")
+    return value, spread
+
+
+def read_noise(psd_file, gain_file, t_cds, limits, f_lo=None):
+    """{upper limit: FD-referred rms noise in V} and the mid-band gain, for each upper limit."""
+    freqs, density = read_wrdata(psd_file, "noise spectrum")
+    gfreqs, gain = read_wrdata(gain_file, "gain FD -> out1")
+    g, spread = midband_gain(gfreqs, gain)
+    psd = density**2  # ngspice's onoise_spectrum is in V/sqrt(Hz)
+    return {limit: math.sqrt(cds_variance(freqs, psd, t_cds, limit, f_lo)) / g for limit in limits}, g, spread
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("--psd", required=True, help="wrdata file of onoise_spectrum (V/sqrt(Hz)) at the first-stage output")
+    parser.add_argument("--gain", required=True, help="wrdata file of |H(FD -> first-stage output)|")
+    parser.add_argument("--tcds", type=float, required=True, help="time between the two samples, s")
+    parser.add_argument("--flo", type=float, default=None, help="lower limit, Hz (default: the spectrum's first point)")
+    parser.add_argument("--fhi", type=float, action="append", required=True,
+                        help="upper limit, Hz; give two to show convergence: the figure is taken at the last")
+    args = parser.parse_args(argv)
+    try:
+        figures, gain, spread = read_noise(args.psd, args.gain, args.tcds, args.fhi, args.flo)
+    except NoiseInputError as error:
+        print(f"cdsnoise: error: {error}", file=sys.stderr)
+        return 2
+    print(f"* CDS-weighted .noise estimate, T = {args.tcds:g} s, referred to FD by |H| = {gain:.5g} at 31.6 kHz")
+    print(f"gain_fd_out1 = {gain:.6g}")
+    print(f"gain_band_spread = {spread:.6g}")
+    for limit, value in figures.items():
+        print(f"read_noise_upto_1e{round(math.log10(limit))}hz_mv = {value * 1e3:.6g}")
+    values = list(figures.values())
+    if len(values) > 1:
+        print(f"read_noise_limit_change_pct = {abs(values[-1] / values[0] - 1) * 100:.4g}")
+    print(f"read_noise_mv = {values[-1] * 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,140 @@
+"""Ramp trim procedure: bisects the 5-bit trim code so that full scale at FD is 0.500 V.
+
+It runs once per die at the production test condition. For each trial code, MSB first, the chip
+makes pairs of trim conversions. In a trim conversion the reset sample is a reset at VRD_T and the
+signal sample is a second reset lower by delta (the sequencer's trim mode swaps the TX pulse for a
+second reset and switches the reset drain to the tester's second level). Two such conversions, at
+delta1 ~ 20 mV and delta2 ~ 130 mV, give the converter's gain at FD:
+
+    gain = (code2 - code1) / ((delta2 - delta1) * k_rd)        codes per volt at FD
+
+k_rd is the FD-per-VRD transfer of the pixel (from the pixel bench at typical). The target is
+1024 codes over full scale: gain_target = 1024 / 0.500 V.
+
+The ramp current grows with the code, I(code) ~ 0.8 + 0.0129 code (in units of I0), so the gain
+falls as the code rises. A plain keep/clear bisection truncates (it lands up to one whole step from
+the target). Here each bit is decided against the gain that half a step lower would give,
+
+    keep the bit  <=>  gain(trial) * I(trial) / I(trial - 1/2) > gain_target,
+
+so the result is the code nearest the target: within half a step (0.65%) of it, before the code
+quantization of the measurement. N pairs are averaged per trial (1 where the chip is noiseless,
+at least 1024 where reset kTC noise is real: two resets per conversion do not cancel in CDS).
+"""
+
+import argparse
+import dataclasses
+import json
+import math
+import sys
+
+BITS = 5
+DAC_BASE, DAC_STEP = 0.8, 0.0129  # I_INT = I0 * (DAC_BASE + code * DAC_STEP): the trim DAC's law
+
+
+class ChipError(Exception):
+    """A trim conversion that did not give a code: no trim code is chosen."""
+
+
+class TrimError(Exception):
+    """The procedure could not choose a code."""
+
+
+@dataclasses.dataclass
+class Trial:
+    code: int
+    mean_delta_code: float
+    gain: float  # codes per volt at FD
+    kept: bool
+
+
+@dataclasses.dataclass
+class Result:
+    code: int
+    trials: list
+    target_gain: float
+
+    def as_dict(self):
+        return {"code": self.code, "target_gain": self.target_gain, "trials": [dataclasses.asdict(t) for t in self.trials]}
+
+
+def dac_current(code):
+    return DAC_BASE + DAC_STEP * code
+
+
+def trim(chip, vrd_t, delta1=0.020, delta2=0.130, k_rd=1.0, full_scale=0.500, pairs=1024):
+    """Bisect the trim code, MSB first. chip.trial(code, vrd_t, delta1, delta2) -> (code1, code2).
+
+    pairs defaults to the silicon's 1024: each trim conversion holds two separate resets, so four
+    resets' kTC (about 2.4 mV rms at FD) stand in each difference; 1024 pairs bring its 3-sigma
+    share of the gain to about 0.2%. A noiseless chip (a transistor bench) passes pairs=1.
+    """
+    if not 0 < delta1 < delta2:
+        raise TrimError(f"the two reset steps must satisfy 0 < delta1 < delta2, not {delta1}, {delta2}")
+    if pairs < 1 or k_rd <= 0 or full_scale <= 0:
+        raise TrimError("pairs, k_rd and full_scale must be positive")
+    target = 1024 / full_scale
+    code, trials = 0, []
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        deltas = []
+        for _ in range(pairs):
+            try:
+                first, second = chip.trial(trial, vrd_t, delta1, delta2)
+            except ChipError as error:
+                raise TrimError(f"trial code {trial}: {error}") from None
+            for value in (first, second):
+                if not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise TrimError(f"trial code {trial}: the chip gave {value!r}, not a code")
+            deltas.append(second - first)
+        mean = sum(deltas) / len(deltas)
+        gain = mean / ((delta2 - delta1) * k_rd)
+        if gain <= 0:
+            raise TrimError(f"trial code {trial}: the larger reset step gave no larger code ({mean:+.3g} codes)")
+        kept = gain * dac_current(trial) / dac_current(trial - 0.5) > target
+        code = trial if kept else code
+        trials.append(Trial(trial, mean, gain, kept))
+    return Result(code, trials, target)
+
+
+class ModelChip:
+    """A stand-in chip whose gain follows the DAC's law exactly: gain(code) = g_ideal / I(code).
+
+    centre is the real-valued code at which the gain is on target. Codes are rounded to integers, and
+    sigma adds Gaussian noise (codes rms) to each conversion, from a fixed seed.
+    """
+
+    def __init__(self, centre, sigma=0.0, seed=1, offset=3.0, full_scale=0.5, fail_at=None):
+        import random
+        self.g_ideal = 1024 / full_scale * dac_current(centre)
+        self.sigma, self.offset, self.fail_at = sigma, offset, fail_at
+        self.random = random.Random(seed)
+
+    def gain(self, code):
+        return self.g_ideal / dac_current(code)
+
+    def trial(self, code, vrd_t, delta1, delta2):
+        if self.fail_at is not None and code == self.fail_at:
+            raise ChipError("the conversion gave no DONE")
+        return tuple(round(self.offset + self.gain(code) * d + self.random.gauss(0, self.sigma)) for d in (delta1, delta2))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim against the stand-in chip (the transistor chip is benches/trim.py).")
+    parser.add_argument("--centre", type=float, required=True, help="code at which the stand-in chip is on target")
+    parser.add_argument("--sigma", type=float, default=0.0)
+    parser.add_argument("--pairs", type=int, default=1024)
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args(argv)
+    try:
+        result = trim(ModelChip(args.centre, args.sigma, args.seed), vrd_t=2.0, pairs=args.pairs)
+    except TrimError as error:
+        print(f"trim: error: {error}", file=sys.stderr)
+        return 2
+    print(json.dumps(result.as_dict(), indent=1))
+    print(f"trim_code = {result.code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

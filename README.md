@@ -1,0 +1,73 @@
+# Serlume
+
+Serlume is a hard macro for a CMOS image sensor on IHP SG13G2: one pixel column and the shared
+ramp generator of a 10-bit single-slope converter with digital correlated double sampling (CDS),
+counted at 100 MHz. Full scale is trimmed in production to 0.500 V at the floating diffusion
+(1 LSB = 0.488 mV), by a trim procedure that ships with it. Analog blocks are thick-oxide
+(sg13_hv) at VDDA = 3.3 V; the logic is sg13g2_stdcell at VDDD = 1.2 V.
+
+```
+ row driver (chip)          COLUMN CORE (cell "column")                          LOGIC 1.2 V (per column)
+ RG_N TX SEL ───────►┌───────┐ COL ┌──────────────────┐ CMP3 ┌──────────┐ CMP ┌──────────────────┐
+ PD (bench model) ──►│ pixel ├──┬─►│ comparator, AZ   ├─────►│ lvlshift ├────►│ counter 10b u/d  ├─► CODE[9:0]
+ VRD ──►┌────────┐──►└───────┘  │  └──▲─────────▲─────┘      └──────────┘     └──────▲───────────┘   NEG OVF
+ VRD_T ►│ vrdmux │     col_sink ┘     │AZ,AZ_N  │ RAMP (+20 pF: the other columns)   │
+        └───▲────┘                    │         │                                    │
+ SHARED ────┼─────────────────────────┼─────────┼────────────────────────────────────┼─────────────
+ IREF ─►┌──────┐ VBN VBNC VBC VBO ┌───┴───┐ ┌───┴──────────────────────┐  ┌──────────┴─────┐
+        │ bias ├─────────────────►│ azdrv │ │ rampgen: folded-cascode  │◄─┤ sequencer      │◄ CLK 100 MHz
+        └──────┘                  └───────┘ │ OTA, C_INT 10 pF, 5-bit  │  │ (timing table) │◄ START, RST_N,
+ TRIM[4:0] (1.2 V, static) ────────────────►│ trim DAC, reset + STEP   │  └────────────────┘  TRIM_MODE, LONG
+            VRD_SEL from the sequencer ─────┴──────────────────────────┘
+```
+
+The top that every bench includes is `cells/serlume_analog` (cells/serlume_top.spice); the leaf
+blocks are cells/column.spice (pixel, col_sink, comparator, lvlshift), rampgen.spice (ota, trimdac,
+lvlup), bias.spice, azdrv.spice and vrdmux.spice. The logic is rtl/ (sequencer, counter); in every
+transistor bench it runs as RTL in ngspice's d_cosim with Icarus (benches/logic_cosim.inc). The
+product code that measures is serlume/: the CDS-weighted noise integrator (`python3 -m
+serlume.cdsnoise`) and the trim procedure (serlume/trim.py).
+
+## Results
+
+From `signoff run signoff/serlume.toml` and `signoff sim signoff/serlume.toml BENCH --corner C`
+on this tree. **All figures are from the schematics** (no block is drawn yet, so nothing is from
+an extracted layout), and none from the model (not built yet). Worst corner unless stated; the
+corners are tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -20 C), ss_hot (3.0 V, 1.08 V, 85 C)
+and ff_hot (3.6 V, 1.32 V, 85 C).
+
+RESULTS_TABLE
+
+The noise figure is an estimate: a `.noise` run of the column at its trip point, weighted by the
+CDS transfer 2(1 - cos 2 pi f T) with T = 3.7 us and referred to FD by the mid-band gain (ngspice has
+no periodic noise analysis and its devices are silent in transient).
+
+One transistor conversion (the whole chain, 6.3 us simulated, logic in d_cosim) takes
+CONV_SECONDS s of ngspice time on this machine (one thread); the trim bench runs 11 such
+conversions a corner in sequence, which sets CI's length.
+
+Rows not met yet, and parts not built yet (the chain model, the column's layout, and the faults
+that come with them), stand in signoff/pending with their best figure and reason; records of
+attempts are in docs/attempts/.
+
+## Use
+
+    bash .ci/run                            # CI: installs, builds, tests, then signoff run whole
+    make && make test                       # build from source (RTL, counter netlist), run the tests
+
+One bench at one corner: `make bench B=noise C=tt` (or `signoff sim signoff/serlume.toml noise
+--corner tt`); one conversion at typical: `make conversion`.
+
+`signoff` is a required tool: it is the project's sign-off (read `signoff help`), and it is not
+part of this repository. Its last line is the verdict, and only **SIGNOFF PASS** is signed off;
+SIGNOFF OPEN means that all that failed is on the pending list.
+
+## Files
+
+- cells/: one block a file, hand-written SPICE, each device's size explained beside it.
+- rtl/: the sequencer, the counter and the logic's top (synthesisable SystemVerilog).
+- benches/: plain ngspice decks and the command benches (trim, power) with their chip driver.
+- serlume/: the noise integrator and the trim procedure; tests/ their tests.
+- flow/: the stock OpenROAD flow on the logic, and the counter's netlist for the power bench.
+- signoff/: the configuration, the locked limits (a copy) and the pending list.
+- docs/: the design-review table, the design-failure notes and the records of attempts.

@@ -1,0 +1,85 @@
+# Design failures
+
+Each design failure met while building Serlume: what failed, its cause, and the fix. Newest last
+within each block.
+
+## Logic and flow
+
+- **Clock on a bus bit broke the extraction.** The first flow used the d_cosim view's `DIN[0]` as
+  the clock port; the clock-buffer nets were named `clkbuf_*_DIN\[0\]`, 57 SPEF lines did not match
+  (STA-1650) and the clock tree was timed without parasitics. Fix: the flow's top is
+  `serlume_logic_core` with named ports, and `flow/run.sh` fails on any STA-1650.
+- **`>` in a control-section `let`.** ngspice read it as an output redirection ("ambiguous output
+  redirect"). Fix: the relational operator `gt`.
+- **RST_N high from t = 0 under d_cosim.** The flops never left X, every output stayed 0 (RAMP_RST
+  0, RG_N 0) and no conversion started. Fix: every bench holds RST_N low for the first 40 ns
+  (4 clocks); benches/logic_cosim.inc says so.
+- **Power run of the counter's netlist too slow.** A 20 ps print step also capped the time step:
+  over 10 minutes. Fix: 0.1 ns print step and a 0.5 ns step cap, about 3 minutes; the figure
+  moved by 0.1%.
+- **Bench bug in the R1 check.** The check paired the wrong ramps, because SEL falls on the edge
+  where the second ramp ends. Fix: count every RAMP_RST rise after reset.
+
+## Column core (pixel, sink, comparator, level shifter)
+
+- **Photodiode model as a charge source.** A B-source I = ddt(q(V)) with the collapsing capacitance
+  went into relaxation oscillation, and a behavioural `C='expr(v)'` stayed constant. Fix: a linear
+  10 fF well node with a one-directional transfer path, G max(0, min(v_PD, V_PIN) - v_w).
+- **First clamp on the first stage.** A PMOS from out1 to the other drain, gate at the tail, was
+  strongly on at balance and cut the first stage's gain to about 3. Fix: a diode-connected PMOS on
+  out1 carrying about 5% of the side current.
+- **First stage with gain 155 and a 60 fF band limit.** Its pole lagged the ramp by about 200 ns:
+  13-19 counts of true delay, hidden at first behind offsets by a crossing taken at the ramp.
+  Fix: gain about 28 through the clamp and no extra MIM: delay 5.4-6.4 counts.
+- **STEP together with the AZ fall.** The AZ switches were still closing (AZ_N's edge into 20 pF),
+  the first stage followed part of the step and the reset landing moved 11-17 counts. Fix: STEP
+  three counts after AZ falls (sequencer).
+- **Small source follower (1u/0.5u or 2.5u/1u).** The column settled with 110-150 ns, because the
+  floating FD follows the column through C_gs. Fix: 5u/0.45u.
+- **Reset turn-off step.** RST w=0.5u made a +90 mV step on FD and a slow column tail. Fix:
+  w=0.3u l=0.45u.
+- **Leakage at 85 C in the noise deck.** Diffusions of the AZ switch and its dummies leaked through
+  the weakly-on 10 GOhm switch (vbal_err 1.5 mV). Putting the switch wells at their source
+  forward-biased a junction when out1 fell, so it was reverted. Fix: no first-stage dummies.
+- **Solver tolerances for the noise bias and the second-pulse figure.** abstol 1e-12 could not
+  resolve the microvolt balance through 100 GOhm; reltol 1e-4 and gmin 1e-12 gave errors above the
+  0.05 mV threshold of the second-pulse figure. Fix: abstol 1e-15 in the noise deck; reltol 1e-6,
+  vntol 1e-9, gmin 1e-15 in the pixel deck.
+- **Crossing taken at the ramp.** It counted the comparator's offset as delay and gave negative
+  delays. Fix: the crossing is taken at the first-stage gate difference against its static trip
+  level.
+
+## Shared analog (bias, ramp generator, AZ driver, shifters)
+
+- **Bias replica with an rhigh resistor.** Its corner spread and temperature coefficient moved the
+  sink's V_DS between 0.19 and 0.37 V, with 10% current lost at ff_hot. Fix: a self-cascode MOS
+  replica (l = 8u partner): 0.27-0.30 V.
+- **First OTA too slow.** With a 20 uA tail the loop crossed at 1.2 MHz and only 4.6 of the 10 mV
+  step had arrived when the ramp was released 80 ns later. Fix: 48 uA tail, 36 uA folding
+  sources: 3.7 MHz.
+- **Start level reference at 2 uA.** The STEP gate shares the OTA's input gate charge with it; it
+  took about 1 us to recover, bent the first 100 counts and made the second step differ from the
+  first by 62 uV. Fix: 10 uA with a 1 kOhm step resistor and a smaller input pair: 2.6 uV.
+- **Trim-code sweep along one ramp (bench).** Changing the code mid-ramp disturbed the DAC's gate
+  line, whose recovery through its 0.25 uA reference takes about 1.6 us: a false -2.6 LSB step.
+  Fix: one run per code, since the trim is static in use.
+
+## The chain
+
+- **No operating point with the logic in place.** d_cosim gives 0 on every output before the RTL
+  has run, so at the operating point AZ was low (the comparator's coupled gates floating), the ramp
+  free and the pixel in reset; gmin and source stepping failed, and the event-driven loop gave up
+  ("Too many iterations without convergence", at the node of CMP). Fix: AZ is high while idle
+  (the comparator's gates are never left floating), and the bench adaptor (benches/logic_cosim.sv)
+  hands the idle-high lines (RG_N, AZ, RAMP_RST) out inverted, to be inverted back by XSPICE
+  inverters, so that the DC state is the logic's idle state.
+- **d_cosim runs once a deck.** After `reset`, the second transient of a trim trial never saw
+  DONE: the co-simulated logic does not restart. Fix: both trim conversions of a trial in one
+  transient, the second START after the first DONE, VRD_T moved between them.
+- **First reset too short for the column line.** With SEL rising at count 0 and the reset ending
+  at 20, the column line (through the follower, about 300 ns to settle after SEL) was still
+  rising when the reset ended, and the first reset's feedthrough on FD came to 67 mV against
+  48 mV for the trim mode's second reset: 19 mV (about 40 codes) between the two samples of a
+  trim conversion, which pushed the 130 mV trim conversion past the end of the 320-count ramp.
+  Fix: the reset is 40 counts and the whole table after it moves by 20 counts; the two
+  feedthroughs then agree within about 1 mV (hand run at tt).
