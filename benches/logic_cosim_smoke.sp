@@ -2,8 +2,8 @@
 * (320-count signal ramp). CMP is a PWL standing for the comparator, crossing at 30.5 counts
 * into the reset ramp and at 130.5 counts into the signal ramp.
 * Expected: cosim_code = 100 (N_reset = 32, N_signal = 132: each crossing is counted 2 clocks
-* late by the synchroniser, the same in both ramps), NEG = OVF = 0, cosim_done_us = 5.70 (DONE at count
-* 570 = 250 + 320 after count 0, which starts at 125 ns).
+* late by the synchroniser, the same in both ramps), NEG = OVF = 0, cosim_done_us = 5.90 (DONE at count
+* 590 = 270 + 320 after count 0, which starts at 125 ns).
 .include logic_cosim.inc
 
 VDDREF vref 0 {vddd}
@@ -53,8 +53,8 @@ CC9 CODE9 0 5f
 
 .control
 save v(vref) v(done) v(neg) v(ovf) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-tran 0.5n 6u
-* read the outputs at the last point (6 us, after DONE) without .meas, which would print each
+tran 0.5n 6.3u
+* read the outputs at the last point (6.3 us, after DONE) without .meas, which would print each
 * bit as a figure
 let n = length(time) - 1
 let th = v(vref)[n]/2

@@ -23,8 +23,9 @@ from serlume import trim  # noqa: E402
 # centred mid-window, V_R - 0.25 V, with V_R = VRD = 2.20 V.
 VRD_NOMINAL, DELTA1, DELTA2 = 2.20, 0.020, 0.130
 VRD_T = VRD_NOMINAL - 0.25 + (DELTA1 + DELTA2) / 2
-# k_RD, FD per VRD in a trim conversion, from the pixel bench at typical (benches/pixel.sp, k_rd).
-K_RD = 1.0
+# k_RD, FD per VRD in a trim conversion: the pixel bench at typical (benches/pixel.sp, figure k_rd,
+# schematic) gave 0.9785 and 0.9798 in two runs; the corners lie within 0.979-0.982.
+K_RD = 0.979
 
 
 def conversion_at_corner(code):
