@@ -8,7 +8,7 @@
 * M2's C_gd; neglecting C_gd (~1 fF, < 0.5% of the switch's admittance at the loop's unity
 * gain), Y_go = -Y_s, and the return ratio of the stage's forward source is
 *   T = (Y_og - Y_go) * (-Y_go) / (Y_oo*Y_gg - Y_go^2)
-* (checked by hand on a one-pole gm/g_o model: T(0) = gm/g_o). pm_deg = 180 + phase(T) at |T| = 1.
+* (checked against a one-pole gm/g_o model: T(0) = gm/g_o). pm_deg = 180 + phase(T) at |T| = 1.
 VA VDDA 0 {vdd}
 VD VDDD 0 {vddd}
 * bias as CONTRACT.md defines it, on its own VDDA source so i(VA) is the column's alone (the real bias cell replaces this at integration):

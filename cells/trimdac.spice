@@ -14,7 +14,7 @@
 * ratio holds over temperature (slope ss_cold vs ss_hot: 0.13%). Trim span: code 0 -> 62/78 = -20.5%,
 * code 31 -> 93/78 = +19.2% of code 16.
 * Supply: I_OUT rises 0.3-0.4% from VDDA 3.0 to 3.6 V (units at V_SD = VDDA - X, the reference at V_SG);
-* a shared PMOS cascode under VBC, tried by hand, removed only a third of that (the rest comes from the
+* a shared PMOS cascode under VBC, tried in a separate run, removed only a third of that (the rest comes from the
 * reference chain), so it is left out of this first cut.
 .subckt trimdac IOUT TN0 TN1 TN2 TN3 TN4 VBN VBNC VDDA VSS
 * --- reference: 0.25 uA = four unit NMOS in series (one device of 4x length at the unit's density),

@@ -36,15 +36,41 @@ an extracted layout), and none from the model (not built yet). Worst corner unle
 corners are tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -20 C), ss_hot (3.0 V, 1.08 V, 85 C)
 and ff_hot (3.6 V, 1.32 V, 85 C).
 
-RESULTS_TABLE
+Run: the whole `signoff run signoff/serlume.toml` on this tree (2026-12-25; its table is
+build/signoff/serlume/spec/table.md), verdict SIGNOFF OPEN: every miss is on signoff/pending.
+
+| row | limit | figure (worst corner) | corners | from |
+|---|---|---|---|---|
+| 100 mV FD step after trim, typical | 205 +- 4 | 206.1 (trim code 18) | tt | schematic, trim bench |
+| 100 mV FD step after trim, every corner | 205 +- 8 | 201.8 at ff_hot (206.1, 205.0, 202.0, 201.8; codes 18, 26, 26, 11) | all four | schematic, trim bench |
+| full scale after trim | 0.500 V +- 1.5% | not built (the chain model) | | pending |
+| read noise at FD (CDS-weighted .noise estimate) | <= 0.8 mV (stretch 0.5) | 0.255 mV at ff_hot (0.226 tt, 0.208 ss_cold, 0.246 ss_hot) | all four | schematic, noise bench + serlume.cdsnoise |
+| column offset sigma after CDS, dark, 20 mismatch samples | <= 1 LSB | 0.874 LSB at tt (0.073 ss_cold of 19, 0.286 ss_hot, 0.306 ff_hot); one ss_cold sample has no operating point | all four | schematic, dark bench; pending |
+| INL FD to code | <= 0.5% FS | not built (the chain model) | | pending |
+| power: column, ramp generator (with bias and AZ driver), counter | <= 0.9 mW | 0.395 mW (analog 350.5 uW, counter 44.6 uW) | tt | schematic and the counter's synthesised netlist, power bench |
+| model against transistors, 100 mV code | <= 3 LSB | not built (the chain model) | | pending |
+| ramp integrator phase margin into 20 pF | >= 60 deg | 85.1 deg (OTA gain 80.0 dB worst) | all four | schematic, rampac |
+| comparator first stage, AZ loop phase margin | >= 60 deg | 97.0 deg | all four | schematic, azac |
+| logic against its reference model / unknowns after reset | 0 / 0 | 0 / 0 (400 conversions) | RTL | logic bench (Icarus) |
+| stock flow: route violations, setup and hold slack (slow and fast, 5% derate) | 0, >= 0, >= 0 | 0, 6.855 ns, 0.104 ns | flow's corners | routed logic |
+
+Blocks (schematic, the same run): ramp slope at the untrimmed code 16 0.377 (ss) to 0.467 (ff)
+mV per count, trim span -20.5/+19.2%, ramp INL 0.15% (ss_hot) over 1088 counts, step 8.5-10.2 mV;
+follower gain 0.841-0.855, C_FD 3.92-3.98 fF, k_RD 0.979-0.982; comparator delay 6.35 counts
+(ss_hot), reset crossing at count 27.4-29.9; 1.2-to-3.3 V shifters switch at every mixed supply
+pair, worst delay 3.1-4.0 ns. The dark input gives a pedestal of 2.0 (ss_cold) to 14.3 (tt) LSB
+from the transfer gate's charge injection at FD; the complete-transfer rows (design review R8)
+are missed at full scale (pending, docs/attempts/transfer.md).
 
 The noise figure is an estimate: a `.noise` run of the column at its trip point, weighted by the
 CDS transfer 2(1 - cos 2 pi f T) with T = 3.7 us and referred to FD by the mid-band gain (ngspice has
 no periodic noise analysis and its devices are silent in transient).
 
-One transistor conversion (the whole chain, 6.3 us simulated, logic in d_cosim) takes
-CONV_SECONDS s of ngspice time on this machine (one thread); the trim bench runs 11 such
-conversions a corner in sequence, which sets CI's length.
+One transistor conversion (the whole chain, 6.3 us simulated, logic in d_cosim) takes about
+100 s of ngspice time on this machine (one thread; 96-116 s over five runs of the conv bench at
+tt), against the 60 s that the plan budgeted. The trim bench runs 11 such conversions a corner
+in sequence (five trials of two, then the 100 mV conversion), about 22 minutes, which sets CI's
+length: the whole sign-off took 34 minutes of its spec check on 8 cores.
 
 Rows not met yet, and parts not built yet (the chain model, the column's layout, and the faults
 that come with them), stand in signoff/pending with their best figure and reason; records of

@@ -83,3 +83,10 @@ within each block.
   trim conversion, which pushed the 130 mV trim conversion past the end of the 320-count ramp.
   Fix: the reset is 40 counts and the whole table after it moves by 20 counts; the two
   feedthroughs then agree within about 1 mV (hand run at tt).
+- **A mismatch sample with no operating point.** In one of 80 dark samples (ss_cold, seed 10)
+  gmin and source stepping failed, and ngspice's transient fallback (10 us by default) left the
+  trim DAC's reference node unsettled: about 20 pF of unit gates on a 0.25 uA diode, a time
+  constant near 3 us. The ramp did not fall, the reset crossing came at count 76 and the signal
+  crossing was lost. A 200 us fallback let it run (landing 34.9) but gave an offset of 9.4 LSB
+  against about 2 in the other samples, so it was not taken. Open (signoff/pending): a faster
+  DAC reference.
