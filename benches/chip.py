@@ -73,9 +73,22 @@ def bits(code):
     return " ".join(f"t{bit}={(code >> bit) & 1}" for bit in range(5))
 
 
+def run_text(name, text):
+    """Run one deck's text as NAME.sp in $SIGNOFF_DIR, its log in NAME.log; returns ngspice's output.
+    Any ngspice error or a non-zero exit is a ChipError."""
+    folder = pathlib.Path(env("SIGNOFF_DIR"))
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+    found = ERROR.search(done.stdout + done.stderr)
+    if done.returncode != 0 or found:
+        raise ChipError(f"ngspice failed in {name} ({found[0] if found else f'exit {done.returncode}'}); see {log}")
+    return done.stdout
+
+
 def run_deck(name, params, control, at_trim_condition=False):
     """Write and run one deck; returns the lines that the control section printed with 'chip:'."""
-    folder = pathlib.Path(env("SIGNOFF_DIR"))
     lines = [f"* {name}: Serlume conversion bench (benches/chip.py) at {env('SIGNOFF_CORNER')}",
              f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}", circuit_part()]
     if at_trim_condition:
@@ -83,15 +96,8 @@ def run_deck(name, params, control, at_trim_condition=False):
         lines += [f".temp {corner_number('trim_temp')}",
                   f".param vdd={corner_number('trim_vdd')} vddd={corner_number('trim_vddd')}"]
     lines += [".param " + " ".join(f"{key}={value}" for key, value in params.items()), ".control", control, ".endc", ".end"]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
-    log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or ERROR.search(done.stdout + done.stderr):
-        found = ERROR.search(done.stdout + done.stderr)
-        raise ChipError(f"ngspice failed in {name} ({found[0] if found else f'exit {done.returncode}'}); see {log}")
-    return [line[5:].strip() for line in done.stdout.split("\n") if line.startswith("chip:")]
+    stdout = run_text(name, "\n".join(lines) + "\n")
+    return [line[5:].strip() for line in stdout.split("\n") if line.startswith("chip:")]
 
 
 def measure_conversion(index, vddd, rise=1):

@@ -9,7 +9,6 @@ Prints analog_uw, counter_uw and power_mw (the row's figure).
 
 import pathlib
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -42,17 +41,12 @@ def analog_power():
 
 def counter_power():
     """The counter's netlist deck, run through the corner's header; its own figure line counter_power_uw."""
-    folder = pathlib.Path(chip.env("SIGNOFF_DIR"))
     deck = (ROOT / "benches" / "logic_power.sp").read_text().split("\n")
     body = [line for line in deck[1:] if not re.match(r"(?i)^\.end\s*$", line)]
     body = [re.sub(r"(?i)^\.include\s+(\S+)", lambda m: f".include {(ROOT / 'benches' / m[1]).resolve()}", line) for line in body]
     text = "\n".join([f"* counter power at {chip.env('SIGNOFF_CORNER')}", f".include {chip.env('SIGNOFF_HEADER')}", *body, ".end"])
-    (folder / "counter_power.sp").write_text(text + "\n")
-    done = subprocess.run(["ngspice", "-b", "counter_power.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / "counter_power.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or chip.ERROR.search(done.stdout + done.stderr):
-        raise chip.ChipError("ngspice failed on the counter's netlist; see counter_power.log")
-    match = re.search(r"(?m)^counter_power_uw\s*=\s*(\S+)", done.stdout)
+    stdout = chip.run_text("counter_power", text + "\n")
+    match = re.search(r"(?m)^counter_power_uw\s*=\s*(\S+)", stdout)
     if not match:
         raise chip.ChipError("the counter deck printed no counter_power_uw")
     return float(match[1]) * 1e-6
