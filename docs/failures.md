@@ -90,3 +90,8 @@ within each block.
   crossing was lost. A 200 us fallback let it run (landing 34.9) but gave an offset of 9.4 LSB
   against about 2 in the other samples, so it was not taken. Open (signoff/pending): a faster
   DAC reference.
+  The whole sign-off run of 2026-12-25 (clean clone) shows the same fallback, with figures in
+  range, in the conv bench at ss_cold, the pixel bench at tt and dark sample 16 at tt: signoff
+  notes it under those benches. Their DC operating point is found only by ngspice's transient
+  fallback, so a slow node may start unsettled; the faster DAC reference (pending dac-reference)
+  and nodesets for the DC solution are the work that remains.
