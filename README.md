@@ -112,7 +112,7 @@ comparator's tail share one centroid. doc/column_layout.png shows it (layout/ren
 decks ran on it by hand on 2026-12-25 with the sign-off's options (ihp-sg13g2.drc deep for the
 front end and flat for the back end, and sg13g2_maximal.drc): 0 violations in each.
 
-Rows not met yet, and parts not built yet (the chain model, its fault and the datasheet), stand
+Rows not met yet, and parts not built yet (the chain model, its fault and the datasheet's plots), stand
 in signoff/pending with their best figure and reason; records of attempts are in doc/attempts/,
 the design failures in doc/failures.md, the design-review table in doc/design_review.rst and the
 crossing-corner runs in doc/crossings.md.
@@ -138,5 +138,5 @@ SIGNOFF OPEN means that all that failed is on the pending list.
 - flow/: the stock OpenROAD flow on the logic, and the counter's netlist for the power bench.
 - signoff/: the configuration, the locked limits (a copy) and the pending list.
 - layout/: the column core's layout script and its picture's generator.
-- doc/: the design-review table, the design-failure notes, the crossing runs and the records of
-  attempts.
+- doc/: the datasheet (doc/datasheet.md), the design-review table, the design-failure notes, the
+  crossing runs and the records of attempts.

@@ -1,0 +1,399 @@
+# Serlume datasheet
+
+Serlume is a hard macro for a CMOS image sensor on IHP SG13G2. It holds one pixel column and the
+ramp generator that every column of the array shares, and together they make a 10-bit
+single-slope converter with digital correlated double sampling (CDS), counted at 100 MHz. Each
+conversion samples the floating diffusion (FD) after reset and after transfer, and the counter
+returns the difference of the two ramp counts as the code. Full scale is trimmed in production to
+0.500 V at FD, so 1 LSB is 0.4883 mV at FD.
+
+The analog blocks use thick-oxide devices (sg13_hv) on VDDA = 3.3 V, and the logic uses
+sg13g2_stdcell on VDDD = 1.2 V. You place one column core per pixel column at a 25 um pitch, and one
+ramp generator, bias cell and auto-zero driver per macro.
+
+## Block diagram
+
+```
+                  column core, one per column
+                +------------------------------------------------------+
+  RG_N TX SEL ->| +-------+ COL  +------------+ OUT2 +----------+      |  CMP  +--------------+
+  PD ---------->| | pixel |--+-->| comparator |----->| lvlshift |------+------>| counter      |--> CODE[9:0]
+                | +---^---+  |   +--^----^----+      +----------+      |       | 10 bit u/d   |--> NEG, OVF
+                |     |  col_sink   |    |                             |       +------^-------+
+                +-----|-------------|----|-----------------------------+              |
+                      | VRD_PIX     |    | AZ, AZ_N                            +-------+-------+
+  VRD ------->+-------+--+          |    |                                     | sequencer     |<-- CLK, RST_N
+  VRD_T ----->|  vrdmux  |<---------|----|--------------- VRD_SEL -------------|               |<-- START
+              +----------+          |    |                                     |               |<-- TRIM_MODE
+                                    |    +-----------+                         |               |<-- LONG
+                                    |    |   azdrv   |<---------- AZ ----------|               |--> DONE
+                                    |    +-----------+                         |               |--> RG_N TX SEL
+                              RAMP  |                                          +---+-------+---+    requests
+                             +------+-----+                                        |       |
+                             |   rampbuf  |                                        |       |
+                             +------^-----+                                        |       |
+                                    | RAMPI                                        |       |
+                             +------+--------------------+                         |       |
+  TRIM[4:0] (static) ------->| rampgen: OTA, C_INT       |<-------- RAMP_RST ------+       |
+                             | 8.5 pF, 5-bit trim DAC    |<-------- STEP ------------------+
+                             +---------------------------+
+  IREF ---> bias ---> VBN, VBNC, VBC, VBO to every analog block
+```
+
+The pixel's source follower drives the column line, which a cascoded 3 uA sink loads. The
+comparator is AC-coupled to the column line and to the ramp through two 0.5 pF capacitors, and it
+is auto-zeroed at the start of each conversion. Its output is shifted to 1.2 V and stops the
+counter. The integrator of the ramp generator is fed by the trim DAC, and it reaches the columns
+through rampbuf, eight copies of the pixel's follower, so that the ramp carries the follower's gain
+and its drift with temperature and the FD-to-code gain does not. The reset-drain selector vrdmux
+switches the pixel's reset drain from VRD to the tester's second level VRD_T in trim mode.
+
+## Pins
+
+### Macro
+
+| Pin | Direction | Level | Driven by | Function |
+|---|---|---|---|---|
+| VDDA | supply | 3.3 V (3.0-3.6 V) | chip | analog supply, row lines |
+| VDDD | supply | 1.2 V (1.08-1.32 V) | chip | logic, level shifters' low side |
+| VSS | supply | 0 V | chip | ground |
+| IREF | input | 1.00 uA into the pin | chip's bias, cascoded source | reference of every bias line |
+| VRD | input | 2.20 V (1.9-2.3 V) | chip, or the tester in trim | pixel reset drain |
+| VRD_T | input | 1.9-2.3 V | tester | reset drain of the second reset in trim mode |
+| T0..T4 | input | 1.2 V, static | fuses | trim code TRIM[4:0], T4 the MSB |
+| CLK | input | 1.2 V, 100 MHz | chip | counter and sequencer clock |
+| RST_N | input | 1.2 V, active low | chip's power-on reset | asynchronous reset, released through two flops |
+| START | input | 1.2 V, rising edge | chip | starts a conversion; asynchronous, synchronised by two flops |
+| TRIM_MODE | input | 1.2 V, static | tester | trim conversion: a second reset in the TX slot |
+| LONG | input | 1.2 V, static | chip | signal ramp of 1088 counts (1) or 320 counts (0) |
+| CODE[9:0] | output | 1.2 V | counter | result, valid while DONE is high |
+| NEG | output | 1.2 V | counter | result below 0; CODE reads 0 |
+| OVF | output | 1.2 V | counter | result above 1023; CODE reads 1023 |
+| DONE | output | 1.2 V | sequencer | end of conversion, held until the next START |
+| RG_N, TX, SEL (requests) | output | 1.2 V | sequencer | row timing to the chip's row driver |
+| RG_N, TX, SEL (row lines) | input | 0/VDDA, 30 ns edges | chip's row driver | reset gate (active low), transfer gate, row select |
+| PD | analog | - | photodiode | pinned photodiode at the transfer gate; a bench model in simulation |
+| RAMP | output | analog | rampbuf | the shared ramp at the columns, for observation |
+
+Every logic output is a flop, so no output glitches. After RST_N the logic is idle, with RG_N,
+RAMP_RST and AZ high and every other output low. START, TRIM_MODE and LONG are taken at START's
+synchronised edge, so TRIM_MODE and LONG must be stable when START rises; a START edge during a
+conversion is ignored. The logic's timing budgets are 2 ns on every input and 10 fF on every
+output (flow/constraint.sdc).
+
+### Lines between the blocks
+
+| Line | From | To | Level | Function |
+|---|---|---|---|---|
+| AZ_IN | sequencer (AZ) | azdrv | 1.2 V | auto-zero request, high while idle |
+| AZ, AZ_N | azdrv | comparators | 0/VDDA, 20 pF each | auto-zero switches closed while AZ is high |
+| RAMP_RST | sequencer | rampgen | 1.2 V | high: C_INT shorted, ramp held |
+| STEP | sequencer | rampgen | 1.2 V | high: held level stepped up by about 10 mV at RAMP |
+| VRD_SEL | sequencer | vrdmux | 1.2 V | high: reset drain switched to VRD_T |
+| CMP | lvlshift | counter | 1.2 V | high once the falling ramp crossed the column |
+| COL | pixel | comparator, col_sink | analog, about 0.9-1.4 V | column line, 2 pF of array wire |
+| RAMPI | rampgen | rampbuf | analog | integrator output |
+| VBN, VBNC, VBC, VBO | bias | every analog block | analog | sink gate, NMOS cascode gate, PMOS cascode gate, PMOS source gate |
+
+In the d_cosim view (rtl/serlume_logic.sv) the logic has one input and one output vector:
+
+| Bits | Pin |
+|---|---|
+| DIN[0] | CLK |
+| DIN[1] | RST_N |
+| DIN[2] | START |
+| DIN[3] | TRIM_MODE |
+| DIN[4] | LONG |
+| DIN[5] | CMP |
+| DOUT[9:0] | CODE[9:0] |
+| DOUT[10] | NEG |
+| DOUT[11] | OVF |
+| DOUT[12] | DONE |
+| DOUT[13] | RG_N |
+| DOUT[14] | TX |
+| DOUT[15] | SEL |
+| DOUT[16] | AZ |
+| DOUT[17] | RAMP_RST |
+| DOUT[18] | STEP |
+| DOUT[19] | VRD_SEL |
+
+d_cosim maps the ports by position and lists a vector MSB first, so the single vectors keep the map
+the same whatever order a generator gives the ports.
+
+## Conversion
+
+A rising START begins a conversion. Count 0 is the third clock edge after START rises (two flops
+synchronise START and a third takes its edge). The sequencer then runs the table below, in counts
+of 10 ns; a..b means counts a to b-1.
+
+| Counts | Event |
+|---|---|
+| 0..40 | RG_N low: the pixel is reset to VRD. SEL rises at 0 and stays high until the end. |
+| 0..90 | AZ high: the comparator is auto-zeroed. |
+| 93 | STEP rises, 3 counts after AZ falls, so that the switches are open before the step. |
+| 98..162 | Reset ramp, 64 counts: RAMP_RST low, the counter counts down. CMP is ignored for 98..108. |
+| 162..172 | Ramp reset: RAMP_RST high, STEP low. In trim mode VRD_SEL rises at 162 and stays high until DONE. |
+| 172..202 | TX high: the photodiode's charge moves to FD. In trim mode TX stays low and RG_N is low instead. |
+| 202..265 | Settle after TX. |
+| 265 | STEP rises again, the same pattern as before the reset ramp. |
+| 270..T_END | Signal ramp: RAMP_RST low, the counter counts up. CMP is ignored for 270..280. |
+| T_END | DONE rises; RAMP_RST high, STEP low, SEL low. |
+
+T_END is 590 with LONG low (signal ramp 320 counts, 5.90 us) and 1358 with LONG high (1088 counts,
+13.58 us). A full-scale conversion needs LONG high. The 320-count ramp covers about 290 codes
+(0.14 V at FD) after the reset landing; it serves the trim conversions and the transistor benches.
+
+The counter holds an 11-bit signed value. It is cleared at count 0, counts down through the reset
+ramp and up through the signal ramp, and each ramp's count stops at the first clock at which the
+synchronised CMP is high after the 10 blanking counts. The blanking keeps a CMP left high from
+before STEP from stopping the count. The result is N_signal - N_reset:
+
+| Result | CODE | NEG | OVF |
+|---|---|---|---|
+| 0 to 1023 | the result | 0 | 0 |
+| below 0 | 0 | 1 | 0 |
+| above 1023 | 1023 (the count holds, it never wraps) | 0 | 1 |
+
+The value also holds at -1024, which the 64-count reset ramp never reaches. CODE, NEG and OVF
+follow the counter during a conversion, so read them while DONE is high.
+
+The ramp is stepped up by STEP before both ramps in the same way, so the comparator's delay and the
+start transient are the same in both samples and cancel in the difference. The reset sample lands
+28-29 counts into the reset ramp (row cmp_landing below), inside the 12 to 56 counts that the
+64-count ramp leaves for offsets and delay.
+
+## Power-up
+
+Raise VDDA, VDDD, VRD and IREF together; hold RST_N low for at least two clocks after VDDD is up.
+The ramp slope is within 0.1% and the held level within 1 mV of their final values 18.8 us after the
+supplies start to rise in 10 us (row powerup_ready), so allow 20 us before the first conversion
+that counts. While idle the comparator stays in auto-zero (AZ high), so its coupled gates are never
+left floating.
+
+## Operating conditions
+
+| Corner | Process | VDDA | VDDD | Temperature | MIM, resistors, HBT |
+|---|---|---|---|---|---|
+| tt | typical | 3.3 V | 1.2 V | 27 C | typical |
+| ss_cold | slow | 3.0 V | 1.08 V | -20 C | slow (wcs) |
+| ss_hot | slow | 3.0 V | 1.08 V | 85 C | slow (wcs) |
+| ff_hot | fast | 3.6 V | 1.32 V | 85 C | fast (bcs) |
+
+The trim runs once per die at the production test condition, 3.3 V, 1.2 V and 27 C, on the die's own
+process; every figure at a corner is then taken at that corner's supplies and temperature with the
+trim code found at the test condition. IREF is 1.00 uA, VRD 2.20 V and CLK 100 MHz at every corner.
+doc/crossings.md gives the shortest bench of each block at five further corners where the ranges
+cross (for example slow transistors with fast passives); no block fails there that passes at the
+four corners.
+
+## Electrical characteristics
+
+Every figure comes from the CI run of commit c6e9f44 on a clean clone, unless another run is named.
+Typ is the tt figure, and min and max are taken over the corners at which the row runs, with the
+corner in brackets. A dash means that the run gives no separate figure there. The source column says which
+netlist made the figure:
+
+- **extracted**: the column core is the C-only extraction of its layout (layout/column.py); the
+  ramp generator, rampbuf, the bias and the AZ driver are schematics.
+- **schematic**: every block in the bench is a schematic.
+- **model**: the real-number chain model.
+- **RTL** or **routed**: the logic as RTL in Icarus, or its routed netlist in the stock flow.
+
+The bench of each row is named after the source; the rows and their limits are those of
+signoff/serlume.limits.toml, signoff/column.limits.toml (column read noise) and the project's own
+rows of signoff/serlume.toml.
+
+| Row | Parameter | Limit | Min | Typ | Max | Unit | Source | Result |
+|---|---|---|---|---|---|---|---|---|
+| code_100mv_tt | code of a 100 mV FD step after trim, tt | 201 to 209 | - | 200.6 | - | code | extracted, trim | **not met** |
+| code_100mv | code of a 100 mV FD step after trim | 197 to 213 | 200.6 (tt, ff_hot) | 200.6 | 203.3 (ss_cold) | code | extracted, trim | met |
+| fs_trimmed | full scale at FD after trim | 492.5 to 507.5 | - | - | - | mV | model | not built yet (chain model) |
+| fs_untrimmed | full-scale error before trim | reported | - | - | - | % | model | not built yet (chain model) |
+| inl | INL from FD to code | at most 0.5 (stretch 0.2) | - | - | - | % FS | model | not built yet (chain model) |
+| agreement | model against transistors, 100 mV code | at most 3 | - | - | - | LSB | model | not built yet (chain model) |
+| read_noise | read noise at FD, CDS-weighted .noise estimate | at most 0.8 (stretch 0.5) | 0.180 (ss_cold) | 0.197 | 0.226 (ff_hot) | mV rms | extracted, noise | met, stretch met |
+| column_read_noise | the same, column configuration alone | at most 0.8 | 0.180 (ss_cold) | 0.197 | 0.226 (ff_hot) | mV rms | extracted, noise | met |
+| offset_sigma | column offset sigma after CDS, dark, 20 mismatch samples | at most 1 | 0.03 (ss_cold, 18 samples) | 0.22 | 0.22 (tt) | LSB | extracted, dark | **not met**: 2 of 80 runs give no value |
+| dark_landing | reset crossing in every mismatch sample | 12 to 56 | 30.0 | - | 41.8 | count | extracted, dark | **not met**: 78 of 80 samples land, 2 give no value |
+| power | one column, ramp generator with rampbuf, bias, AZ driver, counter | at most 0.9, tt | - | 0.510 | - | mW | extracted, counter's synthesised netlist, power | met |
+| ramp_pm | ramp integrator phase margin into 20 pF | at least 60 | 85.2 (ff_hot) | 85.5 | 86.1 (ss_hot) | deg | schematic, rampac | met |
+| ota_gain | integrator OTA DC gain | at least 60 | 80.0 (ss_hot) | 81.7 | 82.4 (ss_cold) | dB | schematic, rampac | met |
+| az_pm | comparator first stage, auto-zero loop phase margin | at least 60 | 97.9 (ff_hot) | 99.2 | 100.8 (ss_cold) | deg | extracted, azac | met |
+| conv_code_untrimmed | 100 mV conversion at the untrimmed code 16 | reported | 189 (ff_hot) | 207 | 230 (ss_cold) | code | extracted, conv | reported |
+| fd_reset_hard | FD after reset | 2.2 to 2.3 | 2.220 (ss_cold) | 2.223 | 2.227 (ff_hot) | V | extracted, pixel | met |
+| column_headroom | column line at full scale above the sink's compliance | at least 0.3 | 0.507 (ss_hot) | 0.606 | 0.661 (ff_hot) | V | extracted, pixel | met |
+| sf_vgs | source follower V_GS | at most 1.10 | 0.757 (ff_hot) | 0.850 | 0.936 (ss_cold) | V | extracted, pixel | met |
+| transfer_complete | FD moved by a second TX pulse at full scale | at most 0.1 | 0.125 (ff_hot) | 0.201 | 0.907 (ss_hot) | LSB | extracted, pixel | **not met** |
+| transfer_gain | FD step against Q/C_FD at full scale | -1 to 1 | -3.23 (ss_hot) | -2.99 | -1.24 (ss_cold) | % | extracted, pixel | **not met** |
+| cmp_delay | comparator and shifter delay after the crossing | at most 8 | 6.13 (ss_cold) | 6.33 | 7.03 (ss_hot) | count | extracted, comparator | met |
+| cmp_landing | reset crossing, counts after the reset ramp's release | 12 to 56 | 28.2 (ff_hot) | 28.3 | 29.4 (ss_hot) | count | extracted, comparator | met |
+| cmp_clear_after_step | CMP low again within the blanking after STEP | 1 | 1 | 1 | 1 | flag | extracted, comparator | met |
+| cmp_edge | CMP edge into the counter | at most 2 | 1.47 (tt) | 1.47 | 1.84 (ss_hot) | ns | extracted, comparator | met |
+| ramp_swing | ramp swing below the stepped level, fastest trim code | at least 0.6 | 0.731 (ss_hot) | 0.810 | 0.905 (ff_hot) | V | schematic, ramp | met |
+| ramp_buf_headroom | rampbuf slope at count 1400 against its mean, code 31 | at least 95 | 97.5 (ff_hot) | 98.7 | 99.2 (ss_cold) | % | schematic, ramp | met |
+| trim_monotonic | smallest trim step against the mean step | at least 0.5 | 0.9979 (ff_hot) | 0.9980 | 0.9986 (ss_hot) | step | schematic, ramp | met |
+| lvlup_mixed_supplies | every 1.2 to 3.3 V shifter switches at VDDD 1.08/1.32 V against VDDA 3.0/3.6 V | 1 | 1 | 1 | 1 | flag | schematic, lvlup | met |
+| lvlup_delay | worst up-shifter delay over the four supply pairs | at most 10 | 3.05 (ss_cold) | 3.10 | 4.03 (ss_hot) | ns | schematic, lvlup | met |
+| noise_bias_point | first-stage balance in the noise deck | at most 1 | 0.00003 (ss_cold) | 0.0022 | 0.832 (ff_hot) | mV | extracted, noise | met |
+| noise_upper_limit | CDS integral, 1 GHz against 10 GHz upper limit | at most 2 | 0.167 (ss_hot) | 0.199 | 0.203 (ss_cold) | % | extracted, noise | met |
+| gain_drift | FD-to-code gain change from -20 to 85 C, slow process, trim code 26 | -0.4 to 0.4 | - | - | +0.251 (ss_cold) | % | extracted, gaindrift | met |
+| settle_after_tx | dark code change, settle after TX 60 against 120 counts | at most 0.1 | 0.305 (tt) | 0.305 | 0.523 (ss_hot) | LSB | extracted, dark_settle | **not met** |
+| powerup_ready | ready after supplies and IREF rise in 10 us | at most 20 | 16.8 (ff_hot) | - | 18.8 (ss_cold) | us | schematic, powerup | met |
+| powerup_settled | last three ramp slopes of the power-up run agree | at most 100 | 0 | - | 0 | ppm | schematic, powerup | met |
+| logic_bench | logic against its reference model | 0 | - | 0 | - | count | RTL, logic | met |
+| logic_reset | outputs unknown after reset | 0 | - | 0 | - | count | RTL, logic | met |
+| cosim_known_code | CMP edges 100 counts apart give code 100 through d_cosim | 100 | 100 | 100 | 100 | code | RTL in d_cosim, cosim_smoke | met |
+| cosim_done_time | DONE after count 0, 320-count signal ramp | 5.89 to 5.91 | 5.900 | 5.900 | 5.900 | us | RTL in d_cosim, cosim_smoke | met |
+| route_violations | violations after routing, stock flow | 0 | - | 0 | - | count | routed, flow | met |
+| setup_slack | worst setup slack, slow and fast corners, 5% derate | at least 0 | - | 6.855 | - | ns | routed, flow | met |
+| hold_slack | worst hold slack, slow and fast corners, 5% derate | at least 0 | - | 0.104 | - | ns | routed, flow | met |
+
+The logic and flow rows run once: the logic bench has no process corner, and the flow times its own
+slow and fast corners in one run. The trim codes that the trim bench found are 20 (tt), 27 (ss_cold),
+27 (ss_hot) and 12 (ff_hot); the FD step of the 100 mV rows is 98.2-99.4 mV, and the code is referred
+to 100 mV. The offset_sigma figures per corner are 0.22 LSB (tt), 0.03 (ss_cold, 18 samples), 0.05
+(ss_hot) and 0.08 (ff_hot), from the dark bench's samples in the same run.
+
+Block figures of the crossing runs (doc/crossings.md, extracted column): C_FD 6.41-6.55 fF, k_RD
+(FD per VRD after reset) 0.990-0.991, rampbuf gain 0.839-0.855, trim span -20.5% (code 0) and +19.2%
+(code 31) of the slope at code 16, and ramp INL 0.03-0.17% of the drop over counts 10 to 1088.
+
+### Rows not met
+
+- **code_100mv_tt**: the trimmed 100 mV code is 200.6 at tt against 201 to 209. A conversion with
+  TX carries an offset of about -2.2 codes that the trim's pairs of resets cancel, because the
+  held level of the ramp moves by about 1.4 mV between the two ramps (doc/attempts/code_100mv.md).
+- **offset_sigma** and **dark_landing**: 2 of the 20 ss_cold samples (1 and 9) find no DC
+  operating point, and ngspice's transient fallback leaves the trim DAC's reference loop unsettled,
+  so the ramp does not fall within the conversion. Every other sample meets both rows
+  (doc/attempts/offset_sigma.md).
+- **transfer_complete** and **transfer_gain**: at full scale the transfer gate turns off while
+  still in its linear region, so part of its channel charge stays on the photodiode side
+  (doc/attempts/transfer.md).
+- **settle_after_tx**: the shared bias lines move by about 1 mV during a conversion, and the held
+  level with them, so the dark code depends on the settle after TX.
+
+These rows stand in signoff/pending with their figures; doc/failures.md keeps the causes found so
+far.
+
+## Trim
+
+The trim sets the ramp slope, and so full scale, once per die. The ramp current is
+I_INT = (62 + code) x I_U from the 5-bit DAC, with I_U = 0.25 uA / 48 = 5.21 nA by design, so the
+converter's gain falls as the code rises and the code spans -20.5% to +19.2% of the slope at code 16.
+The procedure is serlume/trim.py; benches/trim.py runs it on the transistor chain.
+
+The procedure measures the gain at FD with two trim conversions that need no light. In a trim
+conversion (TRIM_MODE high) the pixel is reset to VRD as usual, and in the TX slot it is reset a
+second time, to VRD_T through vrdmux. The code of such a conversion is the difference of the two
+reset levels at FD. Two trim conversions whose second levels differ give the gain:
+
+    gain = (code2 - code1) / ((delta2 - delta1) x k_RD)      codes per volt at FD
+
+where delta1 and delta2 are the steps of VRD_T below VRD and k_RD = 0.990 is FD's share of a VRD
+step after reset (pixel bench on the extracted column). The target is 1024 codes over 0.500 V, that
+is 2048 codes per volt.
+
+To trim a die, set the test condition (3.3 V, 1.2 V, 27 C) and then:
+
+1. Set VRD to 2.025 V, TRIM_MODE high and LONG low.
+2. Start with the trim code at 0 and try each bit from T4 down to T0: set the trial code (the code
+   so far with this bit set) on TRIM[4:0].
+3. For each pair, run a conversion with VRD_T at VRD - 20 mV (2.005 V), then one with VRD_T at
+   VRD - 130 mV (1.895 V), and take the difference of the two codes. The two steps place the
+   measured segment on 1.95 V, the middle of the FD window below the 2.20 V reset level.
+4. Average the differences over the pairs and compute the gain as above.
+5. Keep the bit if gain x I(trial) / I(trial - 1/2) is above 2048 per volt, where
+   I(c) = 0.8 + 0.0129 c is the DAC's law; otherwise clear it.
+6. After T0, program the code into the fuses that drive T0..T4.
+
+Step 5 decides each bit against the gain that half a step lower would give, so the result is the
+code nearest the target, within half a step (0.65%) of it; a plain keep-or-clear bisection would
+truncate by up to one step. A trial whose larger step gives no larger code, or a conversion without
+DONE, stops the trim without a code.
+
+Each trim conversion holds two separate resets, so the kTC noise of four resets (about 2.4 mV rms at
+FD) stands in each difference: use 1024 pairs a trial, which bring its 3-sigma share of the gain to
+about 0.2%. A trim conversion takes about 593 counts from START (5.93 us), so 5 trials of 1024 pairs take
+61 ms of conversions, plus the time that your tester needs to move VRD_T between conversions. The
+transistor bench is noiseless and uses one pair a trial. tests/test_trim.py checks the rounding
+from both sides of a half code and with 4.8 codes rms of noise on each difference.
+
+## Read noise
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the read noise
+is an estimate. benches/noise.sp holds the column at the comparator's trip point: the pixel after
+reset, the sink and SEL on, and the comparator's first stage balanced through its auto-zero switches
+held weakly on (10 GOhm, set by a replica of the switch; row noise_bias_point checks the balance). It
+writes the output noise spectrum S(f) at the first-stage output from 1 Hz to 10 GHz and the gain
+|H(FD to out1)|. serlume/cdsnoise.py then weights S by the CDS transfer and refers the result to FD:
+
+    v_out^2 = integral S(f) x 2 (1 - cos 2 pi f T) df
+    v_FD = v_out / |H(FD to out1)| at 31.6 kHz (the middle of 10-100 kHz)
+
+The weight removes what is common to both samples (reset kTC, offsets and most 1/f noise) and
+doubles what is not. T is the time between the two samples, (T_R2 - T_R1 + code) x 10 ns from the
+sequencer's table, so 1.72 us for a dark pixel and 11.95 us at full scale; the figure is the worst
+over the codes of the FD window (the largest T passes the most 1/f noise), with the dark figure
+beside it (0.171-0.209 mV in the same run). The integral is taken to 1 GHz and to 10 GHz and must
+agree within 2% (row noise_upper_limit). S is interpolated log-log between the analysis points and
+the weight is integrated in closed form on each sub-interval, so a coarse grid does not alias the
+cosine.
+
+The estimate leaves out:
+
+- the auto-zero switching and the comparator's sampling, which only a periodic analysis sees;
+- the second stage, the level shifter and the comparator's decision, since the spectrum is taken at
+  the first stage's output;
+- quantization noise of the counter;
+- noise of the ramp and of rampbuf, which is common to every column of a row (about 20 uV rms after
+  CDS for kT/C on the 20 pF line, by hand);
+- reset kTC, which cancels in CDS on silicon; in the deck the reset switch is held at 10 TOhm, which
+  low-passes it at about 4 Hz and adds less than 20 uV;
+- photon shot noise and the photodiode's dark current, since the deck has no photo charge;
+- the follower's bias across the FD window, since the deck is biased at the reset level.
+
+tests/test_cdsnoise.py checks the integrator on one-pole and white spectra with known answers and
+fails on missing, garbled and swapped inputs.
+
+## Layout
+
+The column core (pixel, column sink, comparator and level shifter) is drawn from the kit's PCells by
+layout/column.py (`make layout`, build/layout/column.gds, not committed). It is a strip 25.00 um wide
+and 126.55 um tall (3163.8 um^2). Its extraction passes LVS and DRC in `signoff run
+signoff/column.toml`, and every bench that lists the column simulates its C-only extraction.
+
+![Column core layout](column_layout.png)
+
+The pitch is set by the two 0.5 pF coupling MIMs. Copies abut at the 25 um pitch: the row and bias
+lines and the supplies cross the strip on full-width Metal3 tracks at fixed heights and join the
+next copy. `make layout` also writes build/layout/column_x2.gds, two copies abutted at the pitch; the
+kit's DRC decks found no violation in it (hand run with the sign-off's options).
+
+| Pin | Layer | Where | Height (um) |
+|---|---|---|---|
+| CMP | Metal2 | bottom edge, x = 13.53 um | 0 |
+| VSS | Metal3 | crossing | 0.50, 9.51, 41.53, 90.63, 97.04, 103.44, 109.25, 123.65 |
+| VDDD | Metal3 | crossing | 1.10 |
+| VBN | Metal3 | crossing | 10.11, 90.03, 96.44, 102.84 |
+| AZ_N | Metal3 | crossing | 13.51, 31.12 |
+| AZ | Metal3 | crossing | 14.11 |
+| VDDA | Metal3 | crossing | 22.92, 32.92, 42.73, 123.05 |
+| RAMP | Metal3 | crossing | 61.33 |
+| VBNC | Metal3 | crossing | 109.85 |
+| TX | Metal3 | crossing | 111.65 |
+| RG_N | Metal3 | crossing | 112.25 |
+| PD | Metal2 | the transfer gate's pad, x = 2.53 um | 113.90 |
+| SEL | Metal3 | crossing | 124.25 |
+| VRD | Metal3 | crossing | 125.45 |
+| COL | Metal4 | top edge, x = 21.30 um | 126.55 |
+
+Heights are track centres from the strip's lower edge. COL leaves at the top towards the pixel
+array's column line and CMP at the bottom towards the counter. PD has no track: the photodiode abuts
+the transfer gate, and a wire on PD would add a capacitance that the pixel does not have. The input
+pair of the comparator is drawn A B B A between dummies, the mirror with dummies, the two coupling
+MIMs as identical neighbours, and the column sink's and the comparator tail's unit sinks share one
+centroid. FD lies on the pixel channel's lowest track, away from the RG_N and TX tracks.
+
+The ramp generator, rampbuf, the bias and the AZ driver are not drawn; the sign-off simulates them
+as schematics.
