@@ -48,6 +48,66 @@ through rampbuf, eight copies of the pixel's follower, so that the ramp carries 
 and its drift with temperature and the FD-to-code gain does not. The reset-drain selector vrdmux
 switches the pixel's reset drain from VRD to the tester's second level VRD_T in trim mode.
 
+## Blocks
+
+| Block | Cell | Function | Current from VDDA, by design |
+|---|---|---|---|
+| pixel | cells/pixel.spice | 4T pixel: PMOS reset to VRD (active-low RG_N), so FD is reset hard at every corner; transfer gate; source follower; row select | the column sink's 3 uA |
+| col_sink | cells/col_sink.spice | cascoded NMOS column sink, three 1 uA units from VBN under cascodes at VBNC | 3 uA |
+| comparator | cells/comparator.spice | two-stage comparator, AC-coupled to RAMP and COL through 0.5 pF each and auto-zeroed; OUT2 rises when the falling ramp crosses the column | 10 uA: tail 8 uA, stage 2 2 uA while OUT2 is high or balanced |
+| lvlshift | cells/lvlshift.spice | OUT2 (0 to VDDA) to CMP (0/VDDD): a thick-oxide inverter on VDDD, then a thin-oxide inverter | none static |
+| rampgen | cells/rampgen.spice | Miller integrator with C_INT = 8.5 pF fed by the trim DAC, reset switch across C_INT, held level and STEP, own up-shifters for RAMP_RST, STEP and T0..T4 | about 91 uA: OTA 72, held level 10, trim DAC about 9 |
+| ota | cells/ota.spice | folded-cascode OTA of the integrator: NMOS pair on a 48 uA tail, PMOS folding sources of 36 uA, wide-swing cascoded NMOS mirror | 72 uA |
+| trimdac | cells/trimdac.spice | 5-bit binary PMOS current DAC with a base of 62 units, each unit a separate 2u/16u device | 0.25 uA reference, 8 uA follower |
+| rampbuf | cells/rampbuf.spice | replica follower: eight copies of the pixel's follower and select at its current density, into the columns' load on RAMP | 24 uA |
+| bias | cells/bias.spice | IREF to VBN, VBNC, VBC and VBO; every branch is a mirror of IREF, so there is no start-up state | 3 uA, plus IREF |
+| azdrv | cells/azdrv.spice | AZ_IN to AZ and AZ_N through one up-shifter and two inverters each, driving 20 pF each | none static; C x VDDA^2 = 218 pJ a line per auto-zero at 3.3 V |
+| vrdmux | cells/vrdmux.spice | thick-oxide transmission gates that select VRD or VRD_T for the pixel's reset drain, with their own up-shifter | none static |
+| lvlup | cells/lvlup.spice | 1.2 to 3.3 V shifter: ratioed cross-coupled latch with buffered true and complement outputs | none static |
+
+cells/serlume_top.spice is the analog top, serlume_analog, which every bench includes; cells/column.spice
+is the column core. The analog top carries the loads of the rest of the array:
+
+| Node | Load | Stands for |
+|---|---|---|
+| COL | 2 pF | the column line through the pixel array |
+| CMP | 10 fF | the wire to the counter's synchroniser |
+| RAMP, AZ, AZ_N | 20 pF MIM each | the other columns' coupling capacitors and switch gates, with the lines' wire |
+| VBN, VBNC, VBC, VBO | 0.5 pF each | the bias lines' wire along the row of columns |
+
+The bias lines are defined by unit devices, and every user sizes its devices as multiples of them:
+
+| Line | Definition |
+|---|---|
+| VBN | V_GS of one sg13_hv_nmos w=1u l=4u at 1.0 uA: the IREF diode itself |
+| VBO | V_SG of one sg13_hv_pmos w=2u l=4u at 1.0 uA |
+| VBNC | gate of a unit NMOS cascode (1u/1u) over a self-cascode partner (1u/8u) at 1 uA, so that a unit sink under a unit cascode sits at about 0.27 V; VBN + 0.15 to 0.19 V |
+| VBC | gate of a unit PMOS cascode (2u/1u) over a self-cascode partner (2u/8u) at 1 uA, so that a PMOS source under a cascode sits at about 0.28 V |
+
+Each line is held by 1 pF of MIM, VBN and VBNC to VSS and VBO and VBC to VDDA. IREF enters VBN
+through 10 kOhm, which with the line's capacitor keeps switching kicks off the pin.
+
+### Comparator
+
+The first stage is an NMOS pair with a PMOS mirror. The ramp side drives the mirror's diode side and
+the column side drives the output, out1, so out1 falls when the ramp falls below the column level.
+During auto-zero each input gate is shorted to its own drain by a PMOS switch, and the coupling
+capacitors store the input minus the balance level, VDDA less the mirror's V_SG. A diode-connected
+PMOS on out1 sets the first stage's gain to about 28, so the stage tracks the ramp with a short lag
+instead of railing after STEP. The second stage is a common-source PMOS coupled from out1 through
+25 fF, with its own auto-zero switch; when out1 falls it turns on hard and OUT2 rises.
+
+### Ramp generator
+
+While RAMP_RST is high the reset switch shorts C_INT and the OTA follows its input VP, so the ramp
+holds. VP is VRB, two stacked NMOS diodes at 10 uA, or with STEP high VRA = VRB + 10 uA x 1.17 kOhm,
+about 11.7 mV higher (about 10 mV at RAMP after rampbuf). When RAMP_RST falls the integrator starts
+from that level and the DAC current I_INT = (62 + code) x I_U falls the ramp at I_INT / C_INT. The
+ramp at the columns is the integrator's output through rampbuf, whose gain of about 0.85 follows the
+pixel follower's over temperature. The OTA's output swings from about 0.45 V to VDDA - 0.5 V, and
+its input common mode spans 1.2 V to VDDA - 0.6 V. The OTA's offset only moves the held level, to
+which the AC-coupled comparators are blind.
+
 ## Pins
 
 ### Macro
@@ -355,6 +415,53 @@ The estimate leaves out:
 
 tests/test_cdsnoise.py checks the integrator on one-pole and white spectra with known answers and
 fails on missing, garbled and swapped inputs.
+
+## Verification benches
+
+Every bench runs through the sign-off, one bench at one corner with `signoff sim
+signoff/serlume.toml BENCH --corner CORNER` (or `make bench B=BENCH C=CORNER`). Decks are plain
+ngspice; command benches are Python scripts that build their decks from benches/chain.inc.
+
+| Bench | File | What it runs | Figures it prints |
+|---|---|---|---|
+| trim | benches/trim.py | the trim at the test condition on the corner's process (one pair a trial), then a conversion of about 100 mV at the corner with that code; the FD step must lie within 100 +- 10 mV and the code is referred to 100 mV | trim_code, delta_fd_mv, code_raw, code_100mv |
+| conv | benches/conv.py | one conversion of about 100 mV at the untrimmed code 16, 320-count ramp | conv_code, conv_delta_fd_mv |
+| power | benches/power.py | the mean of VDDA x I(VDDA) + VDDD x I(VDDD) over one conversion, START to DONE, plus the counter's synthesised netlist counting at 100 MHz (benches/logic_power.sp) | analog_uw, counter_uw, power_mw |
+| dark | benches/dark.sp | a dark conversion, one mismatch sample a run; the offset is real-valued, from each ramp's CMP edge counted from that ramp's release | reset_landing_counts, offset_lsb |
+| dark_settle | benches/dark_settle.py | the dark conversion with the settle after TX at 60 counts and, from a second build of the logic, 60 counts longer | dark_settle_shift_lsb |
+| noise | benches/noise.sp | the column at the trip point in .noise and its FD-to-out1 gain, for serlume/cdsnoise.py | vbal_err_mv, read_noise_mv, read_noise_dark_mv, read_noise_limit_change_pct |
+| pixel | benches/pixel.sp | reset, a full-scale transfer and a second TX pulse, a calibration charge into FD, a reset at VRD - 0.1 V, the sink's compliance on a second column | fd_reset_v, sf_vgs_v, c_fd_ff, fd_transfer_err_pct, fd_second_tx_lsb, col_fs_margin_v, k_rd, a_sf |
+| comparator | benches/comparator.sp | the whole column against an ideal ramp with a 100 mV signal; the crossing is taken at the first-stage gate difference against its static trip level, so offsets cancel and the delay is the comparator's and shifter's own | cmp_delay_counts, cmp_land_reset_count, cmp_low_after_step, cmp_edge_ns |
+| azac | benches/azac.sp | the auto-zero loop's return ratio, from two AC current injections (into gc and into out1) | pm_deg, az_loop_ugf_mhz |
+| rampac | benches/rampac.sp | the integrator's loop gain by voltage injection between the OTA output and C_INT, mid-ramp at code 16; an inductor closes the loop at DC only | dc_gain_db, ugf_hz, pm_deg |
+| ramp | benches/ramp.sp | rampgen and rampbuf into 20 pF at codes 0, 16 and 31 with a 1400-count signal ramp, then one short run per trim code | slope_mid_mv, trim_span_pct_lo/hi, ramp_inl_pct, swing_v, buf_gain, buf_slope_pct, trim_step_min_lsb |
+| lvlup | benches/lvlup.sp | the shifters of azdrv, rampgen and vrdmux with their real loads at the four supply pairs VDDA 3.0/3.6 V against VDDD 1.08/1.32 V | lvlup_delay_ns, lvlup_ok, az_edge_ns, vrd_settle_ns |
+| gaindrift | benches/gaindrift.sp | one conversion at trim code 26 at -20 C and at 85 C, from ideal sequencer sources; the code is taken from the CMP edges as a real number | gain_drift_pct and its shares: follower, slope, ramp start, comparator |
+| powerup | benches/powerup.sp | supplies, VRD and IREF from 0 in 10 us, a ramp every 2 us at code 16 | powerup_ready_us, powerup_tail_ppm |
+| logic | benches/logic_run.sh | logic_tb (benches/logic_tb.sv): random conversions against a reference model written from the timing table, every cycle; logic_reset_tb: unknown inputs during reset | failures, reset_unknowns |
+| cosim_smoke | benches/logic_cosim_smoke.sp | the logic in d_cosim alone, with CMP edges 100 counts apart | cosim_code, cosim_done_us |
+| flow | flow/run.sh | the stock OpenROAD flow on serlume_logic_core, then each corner alone as a cross-check | route_violations, setup_slack_ns, hold_slack_ns |
+
+The conversion benches share benches/chain.inc: the analog top, the logic in d_cosim
+(benches/logic_cosim.inc) and the pinned-photodiode model (benches/pd_model.inc), with every source
+through a real impedance:
+
+| Source | Model in the benches |
+|---|---|
+| row driver (RG_N, TX, SEL) | 0/VDDA, 30 ns edges, 1 kOhm; RG_N held low until 20 ns (the row driver's power-on reset) and a shutter TX pulse during the first reset |
+| logic outputs | 0/VDDD, 100 ps edges, 1.5 kOhm (a stdcell output) |
+| logic inputs | threshold VDDD/2, 5 fF each |
+| CLK | a digital ring inside the d_cosim block, rising every 10 ns from about 5 ns |
+| RST_N | low until 40 ns |
+| IREF | 1.00 uA with 1 GOhm (a cascoded source) |
+| VRD, VRD_T | through 100 Ohm |
+| T0..T4 | static, through 1 kOhm |
+| photodiode | 10 fF well pinned at 1.2 V, a one-way transfer path opened by TX from 1.5 V to 2.5 V; 0.65 fC of photo charge over 1 us, about 100 mV at the drawn FD |
+
+d_cosim gives every output 0 at the operating point, before the RTL has run. The bench adaptor
+(benches/logic_cosim.sv) therefore hands out RG_N, AZ and RAMP_RST inverted, and the deck inverts
+them back, so that every bench starts in the logic's idle state. CODE, NEG and OVF leave the adaptor
+only while DONE is high, because each toggle would be a breakpoint of the whole chain.
 
 ## Layout
 
