@@ -61,8 +61,8 @@ switches the pixel's reset drain from VRD to the tester's second level VRD_T in 
 | trimdac | cells/trimdac.spice | 5-bit binary PMOS current DAC with a base of 62 units, each unit a separate 2u/16u device | 0.25 uA reference, 8 uA follower |
 | rampbuf | cells/rampbuf.spice | replica follower: eight copies of the pixel's follower and select at its current density, into the columns' load on RAMP | 24 uA |
 | bias | cells/bias.spice | IREF to VBN, VBNC, VBC and VBO; every branch is a mirror of IREF, so there is no start-up state | 3 uA, plus IREF |
-| azdrv | cells/azdrv.spice | AZ_IN to AZ and AZ_N through one up-shifter and two inverters each, driving 20 pF each | none static; C x VDDA^2 = 218 pJ a line per auto-zero at 3.3 V |
-| vrdmux | cells/vrdmux.spice | thick-oxide transmission gates that select VRD or VRD_T for the pixel's reset drain, with their own up-shifter | none static |
+| azdrv | cells/azdrv.spice | AZ_IN to AZ and AZ_N through one up-shifter and two inverters each, driving 20 pF each; AZ edge 7.6-13.3 ns (lvlup bench, crossing runs) | none static; C x VDDA^2 = 218 pJ a line per auto-zero at 3.3 V |
+| vrdmux | cells/vrdmux.spice | thick-oxide transmission gates that select VRD or VRD_T for the pixel's reset drain, with their own up-shifter; settled to 0.1 mV in 4.2-6.8 ns (lvlup bench, crossing runs) | none static |
 | lvlup | cells/lvlup.spice | 1.2 to 3.3 V shifter: ratioed cross-coupled latch with buffered true and complement outputs | none static |
 
 cells/serlume_top.spice is the analog top, serlume_analog, which every bench includes; cells/column.spice
@@ -85,7 +85,10 @@ The bias lines are defined by unit devices, and every user sizes its devices as 
 | VBC | gate of a unit PMOS cascode (2u/1u) over a self-cascode partner (2u/8u) at 1 uA, so that a PMOS source under a cascode sits at about 0.28 V |
 
 Each line is held by 1 pF of MIM, VBN and VBNC to VSS and VBO and VBC to VDDA. IREF enters VBN
-through 10 kOhm, which with the line's capacitor keeps switching kicks off the pin.
+through 10 kOhm, which with the line's capacitor keeps switching kicks off the pin. The mirror
+branches of the bias cell are not cascoded, because a cascode gate taken from another branch would
+bring back a zero-current state; their 1-3% channel-length error moves only the cascode replicas'
+currents, not VBN or VBO.
 
 ### Comparator
 
@@ -105,8 +108,23 @@ about 11.7 mV higher (about 10 mV at RAMP after rampbuf). When RAMP_RST falls th
 from that level and the DAC current I_INT = (62 + code) x I_U falls the ramp at I_INT / C_INT. The
 ramp at the columns is the integrator's output through rampbuf, whose gain of about 0.85 follows the
 pixel follower's over temperature. The OTA's output swings from about 0.45 V to VDDA - 0.5 V, and
-its input common mode spans 1.2 V to VDDA - 0.6 V. The OTA's offset only moves the held level, to
-which the AC-coupled comparators are blind.
+its input common mode spans 1.2 V to VDDA - 0.6 V. It has one stage, with its dominant pole at the
+output; its folding and mirror nodes sit over a decade above the loop's unity gain of about 4 MHz.
+The OTA's offset only moves the held level, to which the AC-coupled comparators are blind.
+
+### Trim DAC
+
+The DAC sources I_OUT = (62 + code) x I_U into the integrator's summing node, with code = T4..T0.
+I_U is a 48th of a 0.25 uA reference, 5.21 nA, so code 16 gives 78 I_U = 0.406 uA by design, and the
+span is 62/78 = -20.5% at code 0 and 93/78 = +19.2% at code 31. Every unit is one sg13_hv_pmos
+w=2u l=16u at the reference's current density, so the ratio holds over temperature. The units of the
+binary bits are separate devices, each with its own mismatch, so the MSB carries 16 independent draws
+and the code stays monotonic (row trim_monotonic). The reference and the base are single devices of
+identical fingers, whose mismatch is a gain error that the trim takes up. A PMOS follower on 8 uA
+drives the units' gate line, about 20 pF, so that the reference loop settles within the power-up
+time instead of with the 3 us time constant of a plain diode. I_OUT rises by 0.3-0.4% from VDDA
+3.0 V to 3.6 V (schematic, hand run), mostly through the reference chain; a shared cascode under the
+units removed only a third of it and is left out.
 
 ## Pins
 
@@ -457,6 +475,14 @@ through a real impedance:
 | VRD, VRD_T | through 100 Ohm |
 | T0..T4 | static, through 1 kOhm |
 | photodiode | 10 fF well pinned at 1.2 V, a one-way transfer path opened by TX from 1.5 V to 2.5 V; 0.65 fC of photo charge over 1 us, about 100 mV at the drawn FD |
+
+The photodiode model is a bench model, not part of the macro. Its well is a linear 10 fF node, empty
+at V_PIN = 1.2 V, that the photocurrent fills during the exposure. Charge moves from the well to
+the PD node at G x s(v_TX) x max(0, min(v_PD, V_PIN) - v_well), with G = 1 uS and s rising from 0 at
+TX = 1.5 V to 1 at 2.5 V, so the transfer is complete and one-directional: TX's turn-off coupling can
+dip the PD node but cannot put charge back into an empty well. The PD node itself holds 0.1 fF
+besides the transfer gate's junction, which a real pinned photodiode does not have; the shutter
+pulse leaves that node where every frame's transfer leaves it.
 
 d_cosim gives every output 0 at the operating point, before the RTL has run. The bench adaptor
 (benches/logic_cosim.sv) therefore hands out RG_N, AZ and RAMP_RST inverted, and the deck inverts
