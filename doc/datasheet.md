@@ -456,7 +456,7 @@ ngspice; command benches are Python scripts that build their decks from benches/
 | lvlup | benches/lvlup.sp | the shifters of azdrv, rampgen and vrdmux with their real loads at the four supply pairs VDDA 3.0/3.6 V against VDDD 1.08/1.32 V | lvlup_delay_ns, lvlup_ok, az_edge_ns, vrd_settle_ns |
 | gaindrift | benches/gaindrift.sp | one conversion at trim code 26 at -20 C and at 85 C, from ideal sequencer sources; the code is taken from the CMP edges as a real number | gain_drift_pct and its shares: follower, slope, ramp start, comparator |
 | powerup | benches/powerup.sp | supplies, VRD and IREF from 0 in 10 us, a ramp every 2 us at code 16 | powerup_ready_us, powerup_tail_ppm |
-| logic | benches/logic_run.sh | logic_tb (benches/logic_tb.sv): random conversions against a reference model written from the timing table, every cycle; logic_reset_tb: unknown inputs during reset | failures, reset_unknowns |
+| logic | benches/logic_run.sh | logic_tb (benches/logic_tb.sv): conversions with random crossings from a fixed seed (early crossings, CMP high before STEP, codes below 0 and above 1023, CMP that never rises, trim mode, both ramp lengths, START and RST_N during a conversion), every output compared every cycle with a reference model written from the timing table, and the STEP and RAMP_RST pattern of the two ramps compared; logic_reset_tb: RST_N with every other input unknown, then a reset in the middle of a conversion | failures, reset_unknowns |
 | cosim_smoke | benches/logic_cosim_smoke.sp | the logic in d_cosim alone, with CMP edges 100 counts apart | cosim_code, cosim_done_us |
 | flow | flow/run.sh | the stock OpenROAD flow on serlume_logic_core, then each corner alone as a cross-check | route_violations, setup_slack_ns, hold_slack_ns |
 
