@@ -1,5 +1,4 @@
-# Serlume: build, tests and benches. `make` builds everything from source; `make test` runs the tests.
-# Sign-off is `signoff run signoff/serlume.toml` (see README): only SIGNOFF PASS is signed off.
+# Serlume build, tests and benches
 
 PYTHON ?= python3
 SIGNOFF ?= signoff

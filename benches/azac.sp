@@ -1,14 +1,4 @@
-* azac: loop gain of the comparator's first stage in its auto-zero loop (column cell)
-* State: auto-zero (AZ = VDDA, AZ_N = 0), reset on (RG_N = 0: the pixel holds the column at
-* its reset level), sink on, RAMP at its start level through the rampgen's output impedance.
-* The AZ loop is out1 -> switch XS2 -> gc -> M2 -> out1; the cell stays whole. Two .ac runs
-* inject a 1 nA AC current, first into gc, then into out1, and give the 2x2 impedance matrix
-* of the nodes (out1, gc); its inverse is the nodal admittance matrix Y. The switch is the
-* only element between the two nodes besides the stage's forward transadmittance Y_og and
-* M2's C_gd; neglecting C_gd (~1 fF, < 0.5% of the switch's admittance at the loop's unity
-* gain), Y_go = -Y_s, and the return ratio of the stage's forward source is
-*   T = (Y_og - Y_go) * (-Y_go) / (Y_oo*Y_gg - Y_go^2)
-* (checked against a one-pole gm/g_o model: T(0) = gm/g_o). pm_deg = 180 + phase(T) at |T| = 1.
+* azac: loop gain of the comparator's auto-zero loop
 VA VDDA 0 {vdd}
 VD VDDD 0 {vddd}
 * bias: cells/bias.spice fed 1.00 uA into IREF through a cascoded source's 1 GOhm, on its

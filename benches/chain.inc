@@ -1,7 +1,4 @@
-* chain.inc: the whole chain for a transistor conversion (included by dark.sp and by
-* benches/chip.py): the analog top, the logic as RTL in d_cosim, the pinned-photodiode model and the
-* bench's sources, each through a real source impedance. Parameters below are defaults; a deck or
-* the command benches override them (the last .param wins).
+* chain.inc: the whole chain for a transistor conversion
 .include ../cells/serlume_top.spice
 .include logic_cosim.inc
 .include pd_model.inc
@@ -59,17 +56,12 @@ xlogic RST_N START TRIM_MODE LONG CMP RG_NL TXL SEL AZ_IN RAMP_RST STEP VRD_SEL
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 NEG OVF DONE serlume_logic
 xa PD VRD VRD_T VRD_SEL RG_N TX SEL IREF AZ_IN RAMP_RST STEP T0 T1 T2 T3 T4 CMP RAMP VDDA VDDD 0
 + serlume_analog
-* The row driver's power-on reset: RG_N low until 20 ns, released with its 30 ns edge, in series
-* with the logic's RG_N request. Idle, FD has no DC path (RST and TX off), and the operating point
-* failed in some mismatch samples; held in reset, FD sits at VRD at the operating point, as in a
-* sensor whose row driver keeps its rows in reset until the first frame. The conversion's own
-* reset (count 0 to 40) sets FD again, so nothing of the conversion depends on it.
+* Row driver's power-on reset: RG_N low until 20 ns, in series with the logic's request. An idle FD
+* has no DC path, and some mismatch samples then found no operating point; the conversion's own reset
+* sets FD again.
 VPOR RG_N RG_NL PWL(0 {-vdd} 20n {-vdd} 50n 0)
-* The row driver's shutter pulse for this row (TX during the conversion's first reset, through the
-* same line, 30 ns edges): it empties the photodiode and leaves the transfer gate's source node where
-* every frame's transfer leaves it, as in a sensor in use. In the chip it comes from the row
-* driver's shutter pointer, so the bench adds it in series with the logic's TX request. The
-* exposure then runs from 0.6 us to 1.6 us, before the signal's TX pulse.
+* Row driver's shutter pulse on TX during the first reset, in series with the logic's request: it
+* leaves the PD node where every frame's transfer leaves it. The exposure runs from 0.6 to 1.6 us.
 .param tshut=180n
 VSHUT TX TXL PWL(0 0 {tshut} 0 {tshut+30n} {vdd} {tshut+220n} {vdd} {tshut+250n} 0)
 xpd PD TX 0 pd_model iph={qph/1u} texp=1u tstart=600n

@@ -1,10 +1,4 @@
-"""The transistor chip: runs conversions of the whole chain in ngspice for the command benches.
-
-It builds each deck from benches/chain.inc (the circuit: analog top, logic in d_cosim, bench
-sources), the corner's header ($SIGNOFF_HEADER: models, temperature, parameters) and the cells
-($SIGNOFF_NETLIST), with its own .control section, and runs it in $SIGNOFF_DIR. Any ngspice error,
-a missing DONE or a missing code is a ChipError: no figure is made up.
-"""
+"""The transistor chip: conversions of the whole chain in ngspice."""
 
 import os
 import pathlib

@@ -1,19 +1,4 @@
-* comparator: R9, crossing-to-CMP delay after auto-zero and the STEP (column cell)
-* The whole column is simulated (pixel, sink, comparator, level shifter): the comparator's
-* column input is then the real column line (2 pF, follower output impedance, its settling),
-* and CMP drives its real next stage. Timing as the conversion (counts of 10 ns): RG_N low
-* 0..20, AZ high 0..70, STEP at 70, reset ramp from 78 for 64 counts, ramp reset 142..152,
-* TX 152..182, STEP at 242, signal ramp from 250 for 320 counts; a 100 mV FD signal.
-* RAMP: falling 0.42 mV per 10 ns after a +10 mV step, from an ideal PWL through the
-* rampgen's output impedance (1 kOhm) into the other columns' 20 pF.
-* Crossing: taken at the comparator's own input, the first-stage gate difference
-* gd = v(gr) - v(gc), against its static trip level: a second run releases the reset ramp
-* 32x slower (no signal) and takes gd at its CMP edge (gd_trip; the overdrive left at that
-* slope is ~3% of the delay's). In the nominal run the crossing is where gd falls through
-* gd_trip, so the switches' charge injection (both stages), the column's drift and the
-* stages' offsets count as offset (they cancel in CDS), and the delay is the comparator's
-* and shifter's own, recovery from the STEP included. cmp_delay_counts: worse of both ramps.
-* cmp_land_reset_count: CMP's edge in counts after the reset ramp's release (offset included).
+* comparator: crossing-to-CMP delay of the column
 VA VDDA 0 {vdd}
 VD VDDD 0 {vddd}
 * bias: cells/bias.spice fed 1.00 uA into IREF through a cascoded source's 1 GOhm, on its
@@ -44,10 +29,8 @@ RAZN azn0 AZ_N 1k
 CAZN AZ_N 0 20p
 * ramp: 1.5 V start, +10 mV step (5 ns) at 730 ns, released at 780 ns, 0.042 mV/ns;
 * reset at 1420 ns; step at 2420 ns, released at 2500 ns for 320 counts.
-* The first STEP comes 3 counts after AZ falls (count 73, not 70): with both at count 70
-* the AZ switches are still closing (AZ_N's edge into 20 pF) while the ramp steps, the
-* first stage follows part of the step, and the reset ramp's step is up to 6 mV smaller
-* than the signal ramp's (a dark offset of up to ~15 codes). The sequencer must keep it so.
+* The first STEP comes 3 counts after AZ falls, as in the sequencer: at the same count the AZ
+* switches are still closing, and the reset ramp's step comes out up to 6 mV smaller.
 VR r0 0 PWL(0 1.5 730n 1.5 735n 1.51 780n 1.51 1420n 1.48312 1430n 1.5 2420n 1.5 2425n 1.51 2500n 1.51 5700n 1.3756)
 RR r0 RAMP 1k
 CR RAMP 0 20p

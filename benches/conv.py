@@ -1,9 +1,4 @@
-"""conv bench (command): one transistor conversion of the whole chain at the corner.
-
-The 100 mV floating-diffusion step at the untrimmed code 16, signal ramp 320 counts, through
-benches/chip.py (the circuit of benches/chain.inc, the probes looked up in the run's netlist).
-Prints conv_code and conv_delta_fd_mv (the step that FD made).
-"""
+"""conv bench: one transistor conversion of the chain."""
 
 import pathlib
 import sys

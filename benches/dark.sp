@@ -1,8 +1,4 @@
-* dark: column offset after digital CDS on a dark input (no photo charge), one mismatch sample a run.
-* The figure is real-valued, from the two trip times, not the integer code: each ramp's trip time
-* (CMP at the shifter's output crossing VDDD/2) counted from that ramp's start (RAMP_RST falling),
-* offset = (t_signal - t_reset) / 10 ns in LSB. Comparator, shifter and ramp delays are the same in
-* both samples and cancel, as in the counter's digital CDS. The run stops after the signal crossing.
+* dark: column offset after digital CDS, dark input
 .include chain.inc
 .param qph=0 tstop=3.6u
 

@@ -1,8 +1,4 @@
-"""Settle after TX: the dark conversion of benches/dark.sp with the sequencer's settle after TX at
-its default (60 counts) and 60 counts longer (build/rtl/serlume_logic_settle.vvp), in two decks
-at the corner. Prints both dark offsets and their difference; any ngspice error, a missing
-compiled logic or an unprinted offset exits non-zero.
-"""
+"""dark_settle bench: the dark code against the settle after TX."""
 import os
 import pathlib
 import re

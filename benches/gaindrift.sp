@@ -1,20 +1,4 @@
-* gaindrift: FD-to-code gain at one trim code, at both ends of the temperature range
-* The analog top (column, ramp generator, bias, AZ driver, reset-drain selector) runs one
-* conversion of an FD step at trim code 26 (the chain's 0.65 fC: about 100 mV on the drawn
-* column's extraction), driven by ideal logic sources on the
-* sequencer's timing table (counts of 10 ns from t0 = 100 ns). The code is taken from the
-* CMP edges as a real number of counts, N_signal - N_reset, so that a 0.1% change is seen;
-* the counter's integer code cannot resolve it. The corner gives process and supplies; the
-* bench runs the conversion at -20 C and at 85 C itself.
-* Figures, for each temperature T (cold, hot):
-*   code_100mv_T        real code referred to 100 mV at FD
-*   a_sf_T              the follower's large-signal gain: column at the two CMP edges over the FD step
-*   slope_mv_T          the signal ramp's mean slope from count 10 to its CMP edge (mV per count)
-*   ramp_start_T        the slope that the code sees (both ramps' drops at their CMP edges) over it
-*   cmp_edge_diff_mv_T  ramp minus column at the signal ramp's CMP edge, less the same at the reset's
-*   held_diff_mv_T      the signal ramp's start level minus the reset ramp's
-* and the drifts from -20 C to 85 C as shares of the gain's, in %: gain_drift_pct (the row),
-* a_sf_drift_pct, slope_drift_pct, ramp_start_drift_pct, cmp_drift_pct (comparator and start levels).
+* gaindrift: FD-to-code gain at both ends of the temperature range
 .include ../cells/serlume_top.spice
 .include pd_model.inc
 

@@ -1,22 +1,6 @@
-* logic_cosim.inc: Serlume's logic (rtl/serlume_logic.sv: sequencer + counter) as a d_cosim
-* block (Icarus) with its bridges, for every transistor bench.
-* Build first: rtl/build.sh (iverilog -g2012 -s serlume_cosim -o build/rtl/serlume_logic.vvp).
-*
-* Inputs (1.2 V logic): adc_bridge, threshold VDDD/2 = {vddd}/2, 10 ps bridge delay; each input
-* pin carries 5 fF (estimated: a flop's D pin plus its wire). CMP arrives from the column's
-* lvlshift at 1.2 V. The 100 MHz counter clock is a digital ring inside this block, its rising
-* edges at 5.07 ns + k * 10 ns.
-* Outputs:
-*  - 1.2 V logic (AZ, RAMP_RST, STEP, VRD_SEL, CODE, NEG, OVF, DONE): dac_bridge 0/{vddd},
-*    100 ps edges, through 1.5 kOhm (stands for a stdcell output: sg13g2 x1 drive is about
-*    1-2 kOhm). d_cosim's output delay and the output stage (150 ps) stand for a flop's clock-to-Q.
-*  - RG_N, TX, SEL: the chip's row driver, modelled as 0/{vdd} (VDDA) with 30 ns edges through
-*    1 kOhm, fed by the sequencer's requests.
-* The Verilog vectors (DIN[5:0], DOUT[19:0]) are listed MSB first, as d_cosim maps them.
-* RST_N must be driven low from t = 0 for at least two clocks (the chip's power-on reset): held
-* high from t = 0 the flops never leave X, d_cosim then holds every output at 0 (RAMP_RST low,
-* RG_N low) and no conversion starts. At t = 0 every output starts at 0; the reset values
-* (RG_N, RAMP_RST high) follow at the first Verilog event (< 1 ns; RG_N then takes its 30 ns edge).
+* logic_cosim.inc: the logic as a d_cosim block
+* RST_N must be low from t = 0 for at least two clocks: held high, the flops never leave X
+* and d_cosim holds every output at 0, so no conversion starts.
 .subckt serlume_logic RST_N START TRIM_MODE LONG CMP RG_N TX SEL AZ RAMP_RST STEP VRD_SEL
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 NEG OVF DONE
 
@@ -43,11 +27,9 @@ ARING [ck_e en_n] ck_e ck_ring
 .model ck_ring d_nor rise_delay=5n fall_delay=5n
 
 * Clock pulse on forced time points
-* An event between digital models places no analog time point, and d_cosim cannot step Icarus
-* back: a clock edge taken at a time point that ngspice then rejects ends the run (time reversal
-* in the Icarus shim). The logic's clock is therefore a 21 ps pulse after each rising ck_e, and a
-* marker bridge on that pulse puts breakpoints 10 ps before each of its two edges, so that every
-* clock event of d_cosim sits on a breakpoint that a 10 ps step reaches.
+* d_cosim cannot step Icarus back, so a clock edge at a time point that ngspice rejects ends the run.
+* The clock is a 21 ps pulse after each rising ck_e, and a marker bridge puts a breakpoint 10 ps
+* before each of its edges.
 ACKD ck_e ck_d ck_dly
 .model ck_dly d_buffer rise_delay=20p fall_delay=20p
 ACKN ck_d ck_dn ck_inv
@@ -72,10 +54,8 @@ ALOGIC [d_cmp d_long d_trim d_start d_rstn d_clk]
 .model lg_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/serlume_logic.vvp"] delay=100p
 
 * Edge markers
-* A 100 ps bridge edge into the analog top that comes after a long time step does not converge
-* (Timestep too small at the node of AZ or RAMP_RST), since no analog clock edge has shortened
-* the step before it. Each output therefore first drives a marker bridge into 1 MOhm, whose edge
-* is a breakpoint, and reaches its own bridge 50 ps later. Clock-to-Q stays 150 ps (100 + 50).
+* A 100 ps bridge edge after a long time step does not converge (Timestep too small), so each output
+* first drives a marker bridge, whose edge is a breakpoint, and its own bridge 50 ps later.
 AMARK [q_vrd q_step q_rr_n q_az_n q_sel q_tx q_rgn_n q_done]
 + [m_vrd m_step m_rr m_az m_sel m_tx m_rgn m_done] lg_dac
 RMVRD m_vrd 0 1meg

@@ -1,10 +1,5 @@
 `timescale 1ns / 1ps
-// serlume_cosim: the logic as d_cosim sees it in the transistor benches (bench adaptor, not IP).
-// d_cosim gives every output 0 before the RTL has run, that is at the operating point. Three lines
-// are high when idle (RG_N, AZ, RAMP_RST): they leave this module inverted, and
-// benches/logic_cosim.inc inverts them back with XSPICE inverters, so that the DC state of every
-// bench is the logic's idle state (comparator in auto-zero, ramp held, pixel out of reset).
-// Bits as in rtl/serlume_logic.sv: DOUT[13] RG_N, DOUT[16] AZ, DOUT[17] RAMP_RST.
+// serlume_cosim: bench adaptor of the logic for d_cosim
 module serlume_cosim (
     input  wire [5:0]  DIN,
     output wire [19:0] DOUT

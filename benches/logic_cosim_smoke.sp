@@ -1,9 +1,4 @@
-* logic_cosim_smoke: the d_cosim wrapper of Serlume's logic alone, one short conversion
-* (320-count signal ramp). CMP is a PWL standing for the comparator, crossing at 30.5 counts
-* into the reset ramp and at 130.5 counts into the signal ramp.
-* Expected: cosim_code = 100 (N_reset = 32, N_signal = 132: each crossing is counted 2 clocks
-* late by the synchroniser, the same in both ramps), NEG = OVF = 0, cosim_done_us = 5.90 (DONE at count
-* 590 = 270 + 320 after count 0, which starts at 125 ns).
+* logic_cosim_smoke: the logic in d_cosim alone
 .include logic_cosim.inc
 
 VDDREF vref 0 {vddd}

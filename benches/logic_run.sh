@@ -1,9 +1,5 @@
 #!/bin/sh
-# logic_run.sh: compiles and runs Serlume's logic benches in Icarus (RTL, no corner bears on them).
-#   logic_tb       -> failures = N        (mismatches against the reference model)
-#   logic_reset_tb -> reset_unknowns = N  (output bits X or Z after RST_N)
-# Exits non-zero when a compile or a simulation fails to run or prints no figure; a non-zero
-# count is a figure, not a crash.
+# logic_run.sh: the logic benches in Icarus
 set -e
 cd "$(dirname "$0")/.."
 out=build/logic

@@ -1,26 +1,5 @@
 `timescale 1ns / 1ps
-// logic_tb: self-checking bench of Serlume's logic (rtl/serlume_logic.sv) against a behavioural
-// reference model written from the timing table in rtl/sequencer.sv.
-//
-// logic_tb       : many conversions with random comparator crossings (fixed seed): normal
-//                  crossings, early ones, the low-light region where CMP was high before STEP,
-//                  codes near 0 and below (NEG), near 1023 and beyond (OVF), CMP that never
-//                  rises, trim mode, short (320) and long (1088) signal ramps, START during a
-//                  conversion (ignored), RST_N during a conversion (also narrower than a clock).
-//                  Every cycle the outputs are compared with the model (the RG_N/TX/SEL/AZ/
-//                  RAMP_RST/STEP/VRD_SEL/DONE pattern always; CODE/NEG/OVF whenever the model
-//                  holds a result); each ramp's STEP/RAMP_RST pattern is also measured on the DUT's
-//                  own outputs and compared between the two ramps (design review R1).
-//                  Prints `failures = N` (failing cycles + failing pattern checks).
-// logic_reset_tb : RST_N asserted with every other input unknown, clocks running, then released
-//                  with known inputs; then a reset in the middle of a conversion. Prints
-//                  `reset_unknowns = N`, the number of output bits found X or Z at the checks.
-//
-// The model: the START and CMP 2-flop synchronisers and the RST_N release synchroniser are
-// modelled flop by flop; the conversion is a cycle count t from 0 (third clock edge after START
-// rises, START seen by two flops then its edge) and the table below. The count of a ramp is the
-// first cycle k >= 10 (blanking) at which the synchronised CMP is high, or the ramp length, and
-// code = N_signal - N_reset clamped to 0..1023 (NEG below 0, OVF above 1023).
+// logic_tb: self-checking bench of the logic
 
 module logic_tb;
     localparam real TCK = 10.0;                       // 100 MHz

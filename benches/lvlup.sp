@@ -1,17 +1,4 @@
-* lvlup: 1.2 -> 3.3 V shifter at the four mixed supply pairs (VDDA 3.0/3.6 x VDDD 1.08/1.32), real loads
-* Temperature and process come from the corner (run at ss_cold and ss_hot for both ends); the supply pair
-* is this deck's own sweep (params pva, pvd). Two shifters are judged:
-*  - the one inside azdrv (xaz.xls), loaded by azdrv's pre-drivers, the drivers by 20 pF + this column's
-*    AZ switch gates (real devices);
-*  - a stand-alone lvlup loaded as rampgen's RAMP_RST shifter is: the reset transmission gate (real devices)
-*    plus its estimated wire.
-*  - the one inside vrdmux (xvrd.xls), loaded by its transmission gates; the mux output drives the
-*    pixel's reset drain (its reset PMOS, off, with a 3 fF FD) + 50 fF estimated wire; VRD 2.3 V and VRD_T
-*    1.9 V each through 1 k (the widest step of the trim levels).
-* Input: 1.2 V logic pulse through 1 k with 200 ps edges. Printed: worst 50%-50% delay over both
-* shifters, both edges and the four pairs (lvlup_delay_ns), full switching (lvlup_ok: each output settles
-* within 10% of its rails, both states, every pair), the worst AZ line 10-90% edge (az_edge_ns), and
-* vrd_settle_ns: from VRD_SEL's 50% crossing until VRD_PIX stays within 0.1 mV of its final level.
+* lvlup: up-shifters at the mixed supply pairs
 .include ../cells/lvlup.spice
 .include ../cells/vrdmux.spice
 .param pva=3.0 pvd=1.08

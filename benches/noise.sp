@@ -1,22 +1,4 @@
-* noise: CDS-weighted read-noise estimate, the column's linear parts at the trip point
-* State: pixel after reset (TX off, RST held weakly on), sink on, SEL on, comparator first
-* stage balanced: its AZ switches held WEAKLY ON (R_AZ = 10 GOhm x rsw_scale), so each gate
-* sits at its drain (vbal_err_mv) while the loop's corner (A1/(2 pi R_AZ C_C) ~ 0.9 kHz at
-* 10 GOhm) stays below the CDS band and below the 10-100 kHz where the gain is taken.
-* RST weakly on at 10 TOhm (fixed): fd's DC is VRD plus its junction leakage x R (fd_dc_v,
-* up to ~90 mV at 85 C, near the real reset level VRD + feedthrough), and its reset noise is
-* low-passed at 1/(2 pi R C_FD) ~ 4 Hz, far below 1/T (it cancels in CDS on silicon; here
-* it adds < 20 uV). Each resistance is set in .control: a replica PMOS of the switch (same
-* w, l and well, at the switch's source voltage; V_DS = 10 mV minus a V_DS = 0 twin so
-* junction leakage cancels) is bisected on its gate voltage. rsw_scale = 10 (AZ switches
-* only) shows the figure's dependence on that bias (the integrator's < 2% check).
-* Outputs (the product integrator python3 -m serlume.cdsnoise reads them; nothing is
-* integrated here):
-*   noise_out.txt  freq, output noise V/sqrt(Hz) at v(xcol.xcmp.out1), 1 Hz .. 10 GHz, 20/dec
-*   gain.txt       freq, |H(FD -> out1)|: AC on VRD reaches fd only through RST (VRD has no
-*                  other load in the column), so v(out1)/v(fd) is the FD-to-out1 gain with
-*                  fd moved exactly as a signal moves it.
-* RAMP's source resistor is noiseless: row-common ramp noise is excluded by the specification.
+* noise: column noise at the trip point
 .param rsw_scale=1
 VA VDDA 0 {vdd}
 VD VDDD 0 {vddd}

@@ -1,20 +1,4 @@
-* pixel: R4 (reset level, column headroom at full scale), R6 (k_RD), R8 (complete transfer)
-* The column cell is simulated whole (its comparator loads the column line as in use).
-* Row driver: RG_N, TX, SEL from 0/VDDA sources with 30 ns edges through 1 kOhm.
-* Sequence (tran 1): RG_N low 0..200 ns with a TX pulse 20..180 ns (the PD is emptied);
-* exposure 250..1250 ns, iph = 2 nA (Q_ph = 2 fC, about full scale on C_FD);
-* TX pulse 1 at 1500..1800 ns, TX pulse 2 at 3800..4100 ns; then a calibration charge:
-* an ideal 2 nA x 1 us current pulse into fd (6100..7100 ns), the same charge as Q_ph with
-* the opposite sign, takes FD back up over the same swing and gives C_FD there. Samples 2 us after each step (fully settled, so the
-* sub-LSB second-pulse figure is not a settling residue; the 60-count settle is R10's).
-*   fd_second_tx_lsb   |dFD| of pulse 2 in LSB (0.4883 mV)
-*   fd_transfer_err_pct  (dFD1 - dFD2)/(-dFD_cal) - 1: the PD's whole charge reaches FD
-*   c_fd_ff            Q_ph/|dFD_cal|
-* tran 2 repeats the reset at VRD - 0.1 V: k_rd = dFD/dVRD after reset (typical figure for
-* the trim). Column headroom: col_fs_v is the column at FD = V_R - 0.5 V (from the measured
-* transfer slope of pulse 1); the sink's compliance is taken on a second column instance with
-* its pixel deselected, its column line forced and swept (I_col 1% below its value at 1.5 V).
-* a_sf: small-signal follower gain at mid window (reset on, VRD = V_R - 0.25 V, .ac 10 kHz).
+* pixel: reset level, transfer and column headroom
 VA VDDA 0 {vdd}
 VD VDDD 0 {vddd}
 * bias: cells/bias.spice fed 1.00 uA into IREF through a cascoded source's 1 GOhm, on its

@@ -1,11 +1,4 @@
-"""power bench (command): one column, the ramp generator (with its bias and AZ driver) and the counter.
-
-Analog: one transistor conversion of the 100 mV step at the corner (benches/chip.py, untrimmed
-code 16), the mean of VDDA * I(VDDA) + VDDD * I(VDDD) over the conversion, from START to DONE.
-Counter: its synthesised sg13g2_stdcell netlist counting at 100 MHz in ngspice
-(benches/logic_power.sp, through the same header, so at the same corner), the mean VDDD power.
-Prints analog_uw, counter_uw and power_mw (the row's figure).
-"""
+"""power bench: column, ramp generator and counter."""
 
 import pathlib
 import re

@@ -1,10 +1,4 @@
-* powerup: ramp generator and trim DAC reference from a cold start
-* VDDA, VDDD, VRD and IREF rise from 0 in 10 us. RAMP_RST runs a ramp every 2 us (reset 0.8 us, ramp
-* 1.2 us) at code 16. Each ramp's slope is taken between 0.3 and 1.1 us after its release, its held
-* level at the release. The macro is ready from the release of the first ramp after which every slope
-* lies within 0.1% of the last ramp's and every held level within 1 mV of the last one. The slope,
-* not a node voltage, is judged: the DAC units run in weak inversion, so 1 mV on their gate line
-* moves the slope by about 3%.
+* powerup: ramp generator from a cold start
 .include ../cells/serlume_top.spice
 .include pd_model.inc
 

@@ -1,26 +1,4 @@
-* ramp: rampgen and rampbuf transient into the columns' 20 pF, fed by bias from a 1 uA IREF; trim codes 0, 16 and 31
-* Timeline, the sequencer's table in counts of 10 ns from t0 = 1.30 us: AZ_IN high 0..70 (azdrv with its
-* 20 pF lines, for its power), STEP high at 70, RAMP_RST low at 78 (reset ramp, 64 counts), RAMP_RST high
-* and STEP low at 142 (ramp reset), STEP high at 242, RAMP_RST low at 250 = 3.80 us (signal ramp, here run
-* 1400 counts: the 1088 used plus headroom for the swing figure), RAMP_RST high, STEP low at 1660.
-* Logic inputs: 1.2 V sources through 1 k with 200 ps edges. Trim pins static (params b0..b4).
-* Figures (signal ramp; mV per 10 ns count, end-point slope over counts 10..1088: the comparator blanks
-* counts 0..9):
-*  slope_mid_mv (code 16), slope_min_mv (code 0), slope_max_mv (code 31), trim_span_pct_lo/hi (code 0 and
-*  31 against code 16), step_mv (held level just before release minus just before STEP, second
-*  application), step_repeat_uv (held level before the second release minus before the first),
-*  ramp_inl_pct (code 16: largest deviation from the end-point line over counts 10..1088, % of the drop),
-*  swing_v (code 31: drop below the stepped level at count 1400) with swing_slope_pct (local slope over
-*  counts 1350..1400 against the mean over 10..1088, %: ~100 means still linear there),
-*  supply currents at code 16: i_idle_ua (bias, rampgen and rampbuf from VDDA, reset held, before AZ), i_ramp_ua
-*  (mean over counts 10..1088), azdrv_uw (azdrv's mean VDDA power over one 13.3 us row with one AZ pulse);
-*  rampbuf at its output (BUF): buf_gain (code 16, its drop over counts 10..1088 against the integrator's),
-*  buf_swing_v (code 31, drop of BUF below its stepped level at count 1400) and buf_slope_pct (code 31,
-*  BUF's local slope over counts 1350..1400 against its mean over 10..1088, %: ~100 while its sink
-*  stays saturated);
-*  then 32 short runs, one per trim code, each from its own operating point: trim_step_min_lsb/max_lsb are
-*  the smallest and largest slope increments between adjacent codes (counts 20..120 of the signal ramp),
-*  in units of the mean increment (monotonic while the minimum stays above 0).
+* ramp: ramp generator and rampbuf transient
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 VA   VDDA 0 {vdd}                    $ bias + rampgen supply (measured)
 VAZ  VDDAZ 0 {vdd}                   $ azdrv supply (measured apart)

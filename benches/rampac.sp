@@ -1,15 +1,4 @@
-* rampac: loop gain of the ramp integrator (OTA + C_INT) into its 20 pF load, mid-ramp bias, code 16
-* Loop break: Middlebrook voltage injection. VINJ sits in series between the OTA output (RAMP) and C_INT's
-* bottom plate (CB), the one point where rampcore's loop leaves the OTA; T = -v(RAMP)/v(CB). The OTA
-* output (20 pF, ~8 kohm at 1 MHz) is a far lower impedance than what it drives through C_INT (C_INT in
-* series with the summing node's ~0.1 pF, > 1 Mohm), so the voltage injection alone gives T within <1%.
-* DC bias: an integrator has no DC point with the reset gate open, so a 1e12 H inductor from the summing
-* node X to RAMP, in series with 0.3 V, closes the loop at DC only: RAMP sits 0.3 V under the held level
-* (mid-ramp) with the DAC current (code 16) flowing through it; above 1 Hz its impedance (> 6e12 ohm) is
-* far above C_INT's, so the loop seen by the AC run is the integrator's.
-* The OTA's own gain is read in the same run: A = -v(RAMP)/v(X) (INP is at AC ground), at 1 Hz.
-* Printed: dc_gain_db (OTA, at 1 Hz, two decades under its ~300 Hz dominant pole), ugf_hz and pm_deg
-* (loop, unity crossing interpolated in log f).
+* rampac: loop gain of the ramp integrator
 VA   VDDA 0 {vdd}
 VIR  VIRS 0 {vdd}
 IIR  VIRS IREF 1u

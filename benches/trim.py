@@ -1,15 +1,4 @@
-"""trim bench (command): the production trim at the test condition, then the 100 mV conversion at the corner.
-
-1. At trim_vdd, trim_vddd, trim_temp on the corner's own process, serlume.trim bisects the trim code
-   on the transistor chip (benches/chip.py): each trial is two trim conversions (reset at VRD_T, then a
-   second reset lower by delta1 or delta2), one pair a trial since the transistor bench is noiseless.
-2. At the corner's own supplies and temperature, with that code, one conversion of a photo charge
-   that moves FD by about 100 mV. The step is measured at FD (it must lie within 100 +- 10 mV), and
-   the code is referred to 100 mV: code_100mv = code * 100 mV / dFD.
-
-Prints trim_code, delta_fd_mv, code_raw and code_100mv (the row's figure). Exits non-zero when a
-simulation fails, a code is missing or the stimulus is outside its window.
-"""
+"""trim bench: the production trim, then the 100 mV conversion."""
 
 import pathlib
 import sys

@@ -1,12 +1,4 @@
-* azdrv: AZ_IN (1.2 V logic) -> AZ (0/VDDA copy) and AZ_N (complement), each line driving 20 pF (the
-* other columns, in the analog top) plus this column's auto-zero switch gates.
-* Ports: AZ_IN, AZ, AZ_N, VDDA, VDDD, VSS.  AZ = VDDA: auto-zero switches closed.
-* Edges: 10-16 ns (10-90%) into 20 pF over the corners and supply pairs (limit ~50 ns): 3x margin for
-* a longer AZ line; both lines take one lvlup and two inverters, so AZ
-* and AZ_N switch within ~1-2 ns of each other.
-* Power: no static current; per AZ cycle each 20 pF line takes C*VDDA^2 = 218 pJ at 3.3 V (the load's
-* own charge, the bulk of it). Simulated (ramp bench, tt): 33 uW averaged over a 13.3 us row with one AZ
-* pulse, i.e. 442 pJ per row, against 436 pJ for the two lines' C*V^2: crowbar and gates ~1.5%.
+* azdrv: auto-zero line driver
 .include lvlup.spice
 .subckt azdrv AZ_IN AZ AZ_N VDDA VDDD VSS
 XLS  AZ_IN Q QN VDDA VDDD VSS lvlup                       $ own 1.2 -> 3.3 V shifter

@@ -1,19 +1,4 @@
-* bias: IREF (1.00 uA into the pin) -> VBN, VBNC, VBC, VBO for every analog block.
-* Ports: IREF (1 uA in), VBN (NMOS source gate), VBNC (NMOS cascode gate), VBC (PMOS cascode gate),
-*        VBO (PMOS source gate), VDDA, VSS.
-* Definitions: VBN = V_GS of one sg13_hv_nmos w=1u l=4u at 1.0 uA (diode, source at VSS);
-* VBO = V_SG of one sg13_hv_pmos w=2u l=4u at 1.0 uA; VBNC/VBC are wide-swing cascode gates made by
-* replicas: a unit cascode (nmos w=1u l=1u, pmos w=2u l=1u) at 1 uA over a long device of the same type
-* whose gate is the cascode gate (self-cascode); it sits near the edge of saturation, so its V_DS tracks
-* the users' saturation voltage over process and temperature (a poly resistor moved it 0.19-0.37 V over
-* the corners; this replica holds 0.26-0.30 V). A unit sink under a unit cascode then sits at ~0.27 V.
-* VBNC - VBN comes out 0.15-0.19 V (not a rough 0.35 V): the unit cascode w=1u l=1u has a
-* lower V_GS than the 1u/4u sink, so the sink's V_DS (the real requirement, >= 0.2 V) is met with less.
-* Nothing is self-biased: every branch is a mirror of IREF, so there is no start-up state to escape.
-* The three mirror branches are not cascoded on purpose: a cascode in one would take its gate from
-* another branch that needs the first one running (a zero-current state). Their 1-3% lambda error only
-* moves the cascode replica currents, not VBN or VBO, which are the diodes themselves.
-* Current from VDDA: 3 uA (plus the 1 uA that IREF brings in).
+* bias: bias lines from IREF
 .subckt bias IREF VBN VBNC VBC VBO VDDA VSS
 * --- VBN: the IREF diode itself. The unit device of the definition; IREF pin = VBN line.
 XN0  IREF IREF VSS VSS sg13_hv_nmos w=1u l=4u ng=1   $ unit: defines VBN by construction

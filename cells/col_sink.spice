@@ -1,6 +1,4 @@
-* col_sink: cascoded NMOS column current sink, 3 uA, wide-swing bias from VBN/VBNC.
-* Ports: COL (column line), VBN (unit-sink gate: V_GS of one w=1u l=4u at 1 uA),
-*        VBNC (cascode gate from the bias cell's replica, VBN + 0.15-0.19 V), VSS.
+* col_sink: cascoded column current sink
 .subckt col_sink COL VBN VBNC VSS
 * three unit sinks, the bias's unit device, separate instances so their mismatch
 * averages (sigma(I)/I ~ 1.5%/sqrt(3)); l=4u: 1/f and lambda small. 3 x 1 uA = 3 uA.

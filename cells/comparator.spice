@@ -1,17 +1,4 @@
-* comparator: auto-zeroed two-stage comparator of the Serlume column.
-* Ports: RAMP (shared ramp), COL (column line), AZ (3.3 V, high = auto-zero),
-*        AZ_N (its complement), VBN (unit-sink gate bias), OUT2 (0..VDDA output, rises when
-*        the falling ramp crosses), VDDA, VSS.
-* Stage 1: NMOS pair, PMOS mirror. Ramp side (gr) on the mirror's diode side, column side
-* (gc) on the output side (out1): out1 FALLS when the ramp falls below the column level.
-* Auto-zero: each gate shorted to its own drain by a PMOS switch (AZ_N low); the gates sit
-* at VDDA - V_SG(mirror) = 2.1 V (ss_cold) .. 2.9 V (ff_hot), so C_C stores input minus balance.
-* A diode-connected PMOS on out1 clamps its upward swing and sets A1 ~ 28 (29 dB), so the
-* first stage tracks the ramp with a ~20 ns lag instead of railing after the STEP.
-* Stage 2: C_2-coupled common-source PMOS with its own gate-drain AZ switch; out1 falling
-* turns it on hard, so OUT2 rises with the PMOS's overdrive current.
-* Current: tail 8 x 1 uA + stage 2 2 x 1 uA = 10 uA from VDDA (stage 2 draws it only while
-* OUT2 is high or balanced).
+* comparator: auto-zeroed two-stage comparator
 .subckt comparator RAMP COL AZ AZ_N VBN OUT2 VDDA VSS
 * C_C = 0.5 pF MIM each side (18.2u x 18.2u: 497 fF area + 3 fF fringe); matched pair,
 * 50x the gate's ~10 fF so the input attenuation is ~0.97 and the column's 2 pF sees little.

@@ -1,10 +1,4 @@
-* lvlshift: 3.3 V -> 1.2 V shifter from the comparator's OUT2 into the counter's CMP input.
-* Ports: IN (0..VDDA, from comparator OUT2), OUT (0/VDDD, CMP), VDDD, VSS.
-* Thick-oxide inverter on VDDD takes the 3.3 V input on its gates (its drains only see
-* VDDD), then a thin-oxide inverter restores the polarity and drives the flop input.
-* No static current: with IN at 0 or >= 1.6 V one device of the thick inverter is off;
-* during auto-zero IN sits at ~2.2 V (PMOS off). Measured: 0.008-0.07 uW over a conversion,
-* CMP rise (10-90%) 1.0-1.5 ns into 5 fF flop input + 10 fF wire.
+* lvlshift: 3.3 to 1.2 V level shifter for CMP
 .subckt lvlshift IN OUT VDDD VSS
 * thick PMOS w=3u l=0.45u: must pull x up from V_SG = VDDD = 1.08 V at ss_cold (|V_TP|
 * ~0.9-1.0 V); wide, short. Well at VDDD.

@@ -1,9 +1,4 @@
-* lvlup: 1.2 V -> 3.3 V level shifter (ratioed cross-coupled latch), buffered true and complement outputs.
-* Ports: IN (VDDD logic), OUT (VDDA copy of IN), OUT_N (complement), VDDA, VDDD, VSS.
-* Static current: none (latch + CMOS inverters). Input load: one LV inverter (~2 fF) + one HV gate.
-* Sizing rule: the HV NMOS pull-downs see only VDDD on their gates (1.08 V at ss_cold, V_T ~0.75 V), so
-* they must out-pull the PMOS latch at VDDA 3.6 V: weak long PMOS (0.5u/3u) against 3u/0.45u NMOS gives
-* > 5:1 current ratio at ss 1.08 V with the PMOS at ff-like 3.6 V drive.
+* lvlup: 1.2 to 3.3 V level shifter
 .subckt lvlup IN OUT OUT_N VDDA VDDD VSS
 * --- 1.2 V side: complement of IN (LV devices, VDDD)
 XIP  INB IN VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ 2:1 to the NMOS for a balanced LV inverter

@@ -1,16 +1,4 @@
-* ota: folded-cascode OTA of the ramp integrator; NMOS input pair, PMOS folding sources and cascodes,
-* wide-swing cascoded NMOS mirror, single-ended output. Biased from the bias lines only.
-* Ports: INP (non-inverting), INN (inverting), OUT, VBN, VBNC, VBC, VBO, VDDA, VSS.
-* Currents: tail 48 uA, folding sources 36 uA each, 12 uA in each cascode branch: 72 uA from VDDA (the
-* tail current returns through the folding sources).
-* The current buys gm (~0.5 mS) for a ~4 MHz loop into 20 pF: the held level follows STEP (10 mV) with
-* tau ~45 ns, so the ramp's start transient has died out by the reset ramp's first crossing (count 12).
-* Gain: gm1 (~0.5 mS at 24 uA, moderate inversion) times the cascoded output resistance (> 1 G) -> > 80 dB.
-* Stability: one stage, dominant pole at OUT (20 pF outside + C_INT); the folding nodes and the mirror
-* node sit at ~100-200 MHz, over a decade above the ~4 MHz unity-gain frequency.
-* Swing: OUT from ~0.45 V (two NMOS at ~0.27 + 0.15 V) up to VDDA - ~0.5 V.
-* Input common mode: 1.2 V to VDDA - 0.6 V (tail needs ~0.2 V under a V_GS of ~0.8 V).
-* Offset does not matter here: the integrator's start level is arbitrary (the comparator is AC coupled).
+* ota: folded-cascode OTA of the ramp integrator
 .subckt ota INP INN OUT VBN VBNC VBC VBO VDDA VSS
 * --- input pair and tail
 XT   TAIL VBN  VSS  VSS  sg13_hv_nmos w=48u l=4u ng=12  $ 48 x unit density -> 48 uA from VBN

@@ -1,11 +1,4 @@
-* pixel: 4T pixel of the Serlume column (thick-oxide devices at VDDA).
-* Ports: PD (pinned photodiode, bench model on this pin), VRD (reset drain, 1.9-2.3 V),
-*        RG_N (reset gate, active low, 0/VDDA), TX (transfer gate, 0/VDDA), SEL (row select,
-*        0/VDDA), COL (column line), VDDA (SF drain, RST well), VSS.
-* Floating diffusion: internal node fd. C_FD = 3.9-4.0 fF over corners (SF gate, TX/RST
-* drain junctions and overlaps, and the drawn wire in the extraction); benches/pixel.sp measures
-* it (c_fd_ff).
-* FD after reset V_R = VRD + 37..52 mV (RST's turn-off couples fd up).
+* pixel: 4T pixel
 .subckt pixel PD VRD RG_N TX SEL COL VDDA VSS
 * TX: narrow (w=0.3u) so its overlap feedthrough into fd stays ~0.1 fF; l=1u for less
 * drain-induced shift of its cut-off. Open point: with its gate at VDDA, TX is still in its

@@ -1,8 +1,4 @@
 * rampbuf: replica follower of the ramp
-* The columns compare the ramp with FD seen through the pixel's follower, whose gain falls about 1%
-* from -20 to 85 C (body effect). Sending the ramp through eight copies of that follower, at its
-* current density and body bias, gives the ramp the same gain and the same drift, so both cancel
-* in the FD-to-code gain. The buffer's offset is common to both ramps and cancels in CDS.
 .subckt rampbuf IN OUT VBN VBNC VDDA VSS
 * follower
 XSF  sfs IN VDDA VSS sg13_hv_nmos w=40u l=0.45u ng=8      $ 8 x the pixel SF (5u/0.45u), body at VSS as there

@@ -1,18 +1,4 @@
-* rampgen: shared ramp generator. Miller integrator (folded-cascode OTA, C_INT = 8.5 pF MIM) fed by the
-* 5-bit trim DAC; reset switch across C_INT; STEP moves the held level up by ~11 mV; own 1.2 -> 3.3 V
-* shifters for RAMP_RST, STEP, T0..T4. Its output reaches the columns through rampbuf (gain ~0.85).
-* Ports: RAMP, RAMP_RST, STEP, T0..T4 (1.2 V logic, T4 MSB), VBN, VBNC, VBC, VBO, VDDA, VDDD, VSS.
-* Operation:
-*  RAMP_RST=1: the reset gate shorts C_INT, the OTA is a follower: RAMP = VP (+ offset).
-*  VP = VRB (STEP=0) or VRA = VRB + 10 uA * 1.17 k = VRB + ~11 mV (STEP=1): the held level steps UP; when
-*  RAMP_RST falls the integrator starts from that level, so the step is the same before both ramps.
-*  RAMP_RST=0: the DAC sources I_INT = (62 + code) * I_U (I_U ~5.3 nA) into the summing node X; RAMP falls
-*  at I_INT / C_INT: 0.489 mV per 10 ns at code 16, tt, and 0.414 mV after rampbuf (ramp bench, schematic).
-*  C_INT is the former 10 pF times rampbuf's gain, so the slope at the columns, and every trim code, stay.
-*  V_R0 = VRB (+ OTA offset) = two stacked NMOS diodes at 10 uA: held level 2.02 V at tt, 2.17 ss_cold,
-*  2.09 ss_hot, 1.85 ff_hot; 1088 counts at code 31 end up to 0.70 V lower (1.15 V at ff_hot), inside the OTA's
-*  swing (~0.45 V .. VDDA - 0.5 V) at every corner.
-* Supply current: OTA 72 uA + V_R0 reference 10 uA + DAC 0.25 + 0.4 uA: ~83 uA from VDDA.
+* rampgen: shared ramp generator
 .include ota.spice
 .include trimdac.spice
 .include lvlup.spice

@@ -1,13 +1,5 @@
-* serlume_analog: the analog top of the macro: one column, the shared ramp generator, its bias,
-* the auto-zero driver and the reset-drain selector, with the loads that the other columns put on
-* the shared lines. Benches .include this file; signoff supplies the leaf cells column, rampgen,
-* bias and azdrv (schematic or extracted), and this file .includes the one shared leaf that is not
-* listed (vrdmux). The integrator's output (RAMPI) reaches the columns through the replica
-* follower rampbuf, as RAMP, so that the ramp's gain tracks the pixel follower's over temperature.
-* Ports: PD (photodiode node), VRD (reset drain, from the chip), VRD_T (the tester's second trim
-* level), VRD_SEL (1.2 V, from the sequencer), RG_N TX SEL (0/VDDA from the chip's row driver),
-* IREF (1.00 uA into the pin), AZ_IN RAMP_RST STEP (1.2 V from the sequencer), T0..T4 (1.2 V static
-* trim code, T4 the MSB), CMP (1.2 V to the counter), RAMP (observation), VDDA VDDD VSS.
+* serlume_analog: analog top of the macro
+* vrdmux is not in the sign-off's cell list, so it is included here
 .include vrdmux.spice
 
 .subckt serlume_analog PD VRD VRD_T VRD_SEL RG_N TX SEL IREF AZ_IN RAMP_RST STEP T0 T1 T2 T3 T4 CMP RAMP

@@ -1,21 +1,4 @@
-* trimdac: 5-bit binary-weighted PMOS current DAC plus fixed base, sourcing the integrator current.
-* I_OUT = (62 + code) * I_U, code = T4..T0, I_U = I0 * 0.0129, base 62 * I_U = 0.8 * I0 (0.8/0.0129 = 62.0).
-* I_U = 0.25 uA / 48 = 5.21 nA by design, so I_OUT(16) = 78 * I_U = 0.406 uA; simulated at tt the ramp falls
-* 0.417 mV per 10 ns (I_OUT ~0.417 uA: the bench's IREF gets +2.4% through its 100 MEG, the 4-stack
-* gives a little more than 1/4) into C_INT = 10 pF.
-* Ports: IOUT (into the integrator's summing node), TN0..TN4 (0/VDDA, LOW = bit on: complements from the
-*        lvlups), VBN, VBNC (bias lines), VDDA, VSS.
-* Every unit is one sg13_hv_pmos w=2u l=16u (separate instances in the binary bits: each draws its own
-* mismatch, so the MSB carries 16 independent draws and the code stays monotonic). Area 32 um^2 per unit:
-* sigma(I_U)/I_U ~ 3-4% in weak inversion (ramp bench, 5 mismatch samples at tt: adjacent-code
-* increments 0.92-1.17 of the mean, monotonic).
-* The reference diode and the base are single devices of ng identical 2u/16u fingers: their mismatch is
-* a gain error only, which the trim absorbs. All units sit at the reference's current density, so the
-* ratio holds over temperature (slope ss_cold vs ss_hot: 0.13%). Trim span: code 0 -> 62/78 = -20.5%,
-* code 31 -> 93/78 = +19.2% of code 16.
-* Supply: I_OUT rises 0.3-0.4% from VDDA 3.0 to 3.6 V (units at V_SD = VDDA - X, the reference at V_SG);
-* a shared PMOS cascode under VBC, tried in a separate run, removed only a third of that (the rest comes from the
-* reference chain), so it is left out of this first cut.
+* trimdac: 5-bit trim current DAC
 .subckt trimdac IOUT TN0 TN1 TN2 TN3 TN4 VBN VBNC VBO VDDA VSS
 * --- reference: 0.25 uA = four unit NMOS in series (one device of 4x length at the unit's density),
 *     cascoded at VBNC, into the 48-finger PMOS reference XPR. XPR is not a diode: a PMOS follower (XPF)

@@ -1,10 +1,4 @@
-* vrdmux: pixel reset-drain selector. VRD_PIX = VRD (VRD_SEL = 0) or VRD_T (VRD_SEL = 1, the tester's
-* second trim level). Thick-oxide transmission gates driven by their own lvlup.
-* Ports: VRD, VRD_T, VRD_SEL (1.2 V logic), VRD_PIX, VDDA, VDDD, VSS.
-* Levels 1.9-2.3 V: the PMOS half conducts with V_SG >= 1.9 V at every corner; the NMOS half (V_GS 0.7-1.7 V
-* with its body at VSS) helps where VDDA is high. Load: the pixel's reset drain (a few fF) + ~50 fF of
-* wire, a few fC per reset: R_on ~3-5 k gives tau < 1 ns, settled to 0.1 mV in ~20 ns.
-* No static current (the lvlup latch and the gates draw none).
+* vrdmux: reset-drain selector
 .include lvlup.spice
 .subckt vrdmux VRD VRD_T VRD_SEL VRD_PIX VDDA VDDD VSS
 XLS  VRD_SEL SH SH_N VDDA VDDD VSS lvlup                  $ own 1.2 -> 3.3 V shifter

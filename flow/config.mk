@@ -1,5 +1,4 @@
-# Serlume logic (serlume_logic_core: sequencer + counter) through the stock OpenROAD flow on ihp-sg13g2.
-# Run by flow/run.sh: make -C $FLOW_HOME DESIGN_CONFIG=<this file> WORK_HOME=build/flow
+# Serlume logic in the stock OpenROAD flow
 export DESIGN_NAME     = serlume_logic_core
 export DESIGN_NICKNAME = serlume_logic
 export PLATFORM        = ihp-sg13g2

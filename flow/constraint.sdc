@@ -1,5 +1,4 @@
-# serlume_logic_core: 100 MHz counter clock, slow and fast corners, 5% derate.
-# Every output is a flop (rtl/sequencer.sv, rtl/counter.sv).
+# serlume_logic_core constraints
 current_design serlume_logic_core
 
 set clk_period 10.0

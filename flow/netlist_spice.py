@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Writes a Yosys JSON netlist of kit standard cells as a SPICE subcircuit that instantiates the
-kit's cells (sg13g2_stdcell.spice), each pin connected by name, VDD/VSS to the supply ports.
-
-usage: netlist_spice.py NETLIST.json CELLS.spice OUT.spice
-The subcircuit keeps the module's name and port order (buses bit 0 first: code[0] -> code_0),
-then VDD VSS. Fails on a cell that the kit's SPICE lacks, a pin it does not know, or a
-constant net (there must be none after hilomap)."""
+"""Yosys netlist as a SPICE subcircuit of kit cells. Usage: netlist_spice.py NETLIST.json CELLS.spice OUT.spice"""
 import json
 import re
 import sys

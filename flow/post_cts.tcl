@@ -1,5 +1,5 @@
-# After the clock tree is built: read the SDC again so that port budgets count from the built
-# tree's mean arrival, then repair timing at both corners and legalise.
+# Post-CTS timing repair
+# Read the SDC again so that port budgets count from the built tree.
 set ::clock_tree_built 1
 source $::env(SERLUME_SDC)
 repair_timing_helper

@@ -1,12 +1,5 @@
 #!/bin/sh
-# run.sh: Serlume's logic (rtl/serlume_logic_core.sv) through the stock OpenROAD flow on
-# ihp-sg13g2 (flow/config.mk, flow/constraint.sdc), in build/flow/, then prints from the final
-# routed result:
-#   route_violations = N   detailed-route DRC errors + antenna-violating nets (5_2_route.json)
-#   setup_slack_ns = X     worst setup slack over the slow and fast corners (6_report.json,
-#   hold_slack_ns = Y      extracted parasitics, the SDC's 5% derate)
-# and, as a cross-check, each corner alone by flow/sta_final.tcl. Fails loudly when the flow
-# fails, a metric is missing, a SPEF net went unannotated or the two timings disagree.
+# run.sh: the logic through the stock OpenROAD flow
 set -e
 cd "$(dirname "$0")/.."
 ROOT=$PWD

@@ -1,6 +1,4 @@
-# sta_final.tcl: worst setup and hold slack of the final routed layout at each corner, one corner
-# at a time (extracted parasitics 6_final.spef, the flow's final SDC with its 5% derate).
-# openroad -exit flow/sta_final.tcl, with RESULTS (the flow's results folder) and PLATFORM_DIR set.
+# sta_final.tcl: final slack at each corner
 set res $::env(RESULTS)
 set libs [dict create \
     slow $::env(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib \

@@ -1,6 +1,5 @@
 #!/bin/sh
-# synth_counter.sh: the counter's synthesised netlist for benches/logic_power.sp (generated into
-# build/rtl/, not committed). Run from anywhere; works in the project root.
+# synth_counter.sh: the counter's netlist for the power bench
 set -e
 cd "$(dirname "$0")/.."
 mkdir -p build/rtl

@@ -1,8 +1,4 @@
-# synth_counter.tcl: maps rtl/counter.sv to sg13g2_stdcell (typical, 1.20 V 25 C) for the counter's
-# power run in ngspice. Run from the project root:
-#   yosys -c flow/synth_counter.tcl        -> build/rtl/counter_syn.json, counter_syn.v
-#   python3 flow/netlist_spice.py ...       -> build/rtl/counter_syn.spice (kit cells)
-# (flow/synth_counter.sh runs both.)
+# synth_counter.tcl: the counter mapped to sg13g2_stdcell
 yosys -import
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 file mkdir build/rtl

@@ -1,7 +1,6 @@
 #!/bin/sh
-# Compiles the logic for d_cosim (Icarus): build/rtl/serlume_logic.vvp, top serlume_cosim (the
-# bench adaptor benches/logic_cosim.sv around rtl/serlume_logic.sv). ivlng takes the first
-# top-level module as the co-simulated one, so -s names it.
+# build.sh: the logic for d_cosim
+# ivlng co-simulates the first top-level module, so -s names the bench adaptor
 set -e
 cd "$(dirname "$0")/.."
 mkdir -p build/rtl

@@ -1,19 +1,5 @@
 `timescale 1ns / 1ps
-// counter: 10-bit up/down counter with sign and saturation for Serlume's digital CDS.
-//
-// The value is an 11-bit two's-complement number (10 bits + sign). Cleared by CLR at the start of
-// a conversion, it counts DOWN through the reset ramp (DN = 1) and UP through the signal ramp
-// (DN = 0), one count per enabled clock, until the synchronised comparator output rises. The
-// remainder is then N_signal - N_reset.
-//   CODE = value clamped to 0..1023; NEG = 1 when the value is below 0 (code clamped to 0);
-//   OVF  = 1 once an up-count would pass 1023 (the value then holds at 1023, never wraps).
-//   The value also never passes -1024 (a down-count there holds); the 64-count reset ramp never
-//   gets near it.
-// CMP is asynchronous (comparator through the level shifter): two flops synchronise it.
-// BLANK (from the sequencer, high for the first 10 counts of each ramp) makes the counter ignore
-// CMP, so a comparator left high from before STEP does not stop the count: the count then runs
-// at least 10 counts before a high CMP can stop it.
-// EN low between ramps re-arms the stop flag. All flops reset asynchronously by RST_N.
+// counter: 10-bit up/down counter for digital CDS
 module counter (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,30 +1,5 @@
 `timescale 1ns / 1ps
-// sequencer: Serlume's conversion timing table, counts of 10 ns at 100 MHz.
-//
-// One 11-bit cycle count t runs from 0 (the first clock after START was seen rising) to T_END.
-//   t   0..40   RG_N low (pixel reset)             AZ high 0..90 (comparator auto-zero)
-//               SEL rises at 0 with RG_N: the column line needs ~300 ns to settle through the
-//               follower before the reset ends, so that the first reset's feedthrough equals
-//               the trim mode's second reset's (a 20-count reset left 19 mV between them)
-//   t  93       STEP high (ramp steps up ~24 LSB), 3 counts after AZ falls, so that the AZ
-//               switches are open before the step (AZ_N's edge into 20 pF); RAMP_RST high until 98
-//   t  98..162  reset ramp, 64 counts: counter enabled, counting DOWN; BLANK 98..108
-//   t 162..172  ramp reset: RAMP_RST high, STEP low; trim mode: VRD_SEL high from 162 to DONE
-//   t 172..202  TX high (trim mode: a second RG_N low pulse instead, TX stays low)
-//   t 265       STEP high again, RAMP_RST low at 270: the same STEP/RAMP_RST pattern as before
-//               the reset ramp (design review R1), so both ramps start from the same level
-//   t 270..T_END signal ramp of T_SIG = 320 (LONG = 0) or 1088 (LONG = 1) counts: counter
-//               enabled, counting UP; BLANK 270..280
-//   t T_END     DONE high (held until the next START), RAMP_RST high, STEP low, SEL low.
-// SEL is high from t = 0 to T_END. 'a..b' means cycles a to b-1.
-// AZ is high while idle too: the comparator's coupled gates are never left floating (a defined
-// DC state at power-up and between conversions), and the conversion's AZ pulse is 0..70 as before.
-// START is asynchronous: two flops synchronise it and its rising edge starts a conversion when
-// idle; a START edge during a conversion is ignored. TRIM_MODE and LONG are static configuration
-// inputs, taken at that edge (they must be stable when START rises).
-// Every output is a flop: the decode of the next state is registered, so no output glitches.
-// RST_N (internal, already synchronised at the top) resets every flop to the idle state:
-// RG_N = 1, RAMP_RST = 1, AZ = 1, all other outputs 0.
+// sequencer: conversion timing table
 module sequencer (
     input  logic clk,
     input  logic rst_n,

@@ -1,11 +1,5 @@
 `timescale 1ns / 1ps
-// serlume_logic: the d_cosim view of Serlume's logic (serlume_logic_core: sequencer + counter).
-// One input vector and one output vector, so that d_cosim (Icarus or Verilator) maps the ports
-// by position whatever order a generator gives them (d_cosim lists a vector MSB first).
-//   DIN[0] CLK, DIN[1] RST_N, DIN[2] START, DIN[3] TRIM_MODE, DIN[4] LONG, DIN[5] CMP
-//   DOUT[9:0] CODE, DOUT[10] NEG, DOUT[11] OVF, DOUT[12] DONE,
-//   DOUT[13] RG_N, DOUT[14] TX, DOUT[15] SEL, DOUT[16] AZ,
-//   DOUT[17] RAMP_RST, DOUT[18] STEP, DOUT[19] VRD_SEL
+// serlume_logic: d_cosim view of the logic
 module serlume_logic (
     input  wire [5:0]  DIN,
     output wire [19:0] DOUT

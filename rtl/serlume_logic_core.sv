@@ -1,16 +1,5 @@
 `timescale 1ns / 1ps
-// serlume_logic_core: Serlume's conversion logic with named ports, sequencer + 10-bit up/down
-// counter (one column); the top that goes through the OpenROAD flow. serlume_logic.sv wraps it
-// in one input and one output vector for d_cosim.
-//   CLK        100 MHz counter clock
-//   RST_N      asynchronous reset, active low (released through a 2-flop synchroniser)
-//   START      rising edge starts a conversion (asynchronous, synchronised inside)
-//   TRIM_MODE  static: second RG_N pulse in the TX slot, VRD_SEL high 162..DONE
-//   LONG       static: signal ramp 1088 counts (1) or 320 (0)
-//   CMP        comparator, high once the falling ramp crossed (asynchronous)
-//   RG_N TX SEL  row driver requests (1.2 V); AZ RAMP_RST STEP VRD_SEL  analog controls
-//   CODE NEG OVF  follow the counter during a conversion, the result while DONE is high
-// After RST_N every output is a reset flop: RG_N = RAMP_RST = 1, all others 0.
+// serlume_logic_core: sequencer and counter
 module serlume_logic_core (
     input  wire       CLK,
     input  wire       RST_N,

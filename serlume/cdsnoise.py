@@ -1,32 +1,4 @@
-"""CDS-weighted read-noise estimate from an ngspice .noise run.
-
-ngspice's devices are silent in transient, and a .noise run at the comparator's quiescent point
-ignores correlated double sampling. The column's linear part (follower, sink, comparator first
-stage) is therefore run in .noise at its bias at the trip point, and its output PSD S(f) at the
-first-stage output is weighted by the CDS transfer |1 - exp(-j 2 pi f T)|^2 = 2 (1 - cos 2 pi f T),
-T being the time between the two samples:
-
-    v_out^2 = integral_{f_lo}^{f_hi} S(f) * 2 (1 - cos 2 pi f T) df        (S one-sided, V^2/Hz)
-    v_fd    = sqrt(v_out^2) / |H(FD -> out1)|  at mid band (10-100 kHz)
-
-The weight removes what is common to both samples (kTC of the reset, offsets and most 1/f) and
-doubles what is not. The result is an estimate: ngspice has no periodic noise analysis, so the
-switching of the auto-zero and the sampling of the comparator are not modelled; the figure says so.
-
-Numerics: S is known at the analysis points (log-spaced). Each interval is split into sub-intervals
-on which S is interpolated log-log (exact for power laws such as 1/f and the f^-2 skirt of a pole),
-and on each sub-interval S is taken linear in f, so that the oscillating weight is integrated in
-closed form: no aliasing of cos 2 pi f T however coarse the grid.
-
-T follows the sequencer's timing table: the reset ramp is released at count T_R1 and the signal ramp
-at T_R2, and the comparator trips at the same landing count after each release plus the signal's code
-on the second, so T = (T_R2 - T_R1 + code) t_clk. The figure is the worst over the codes of the FD
-window (the largest T passes the most 1/f noise), with the dark figure (code 0) beside it.
-
-Inputs are ngspice `wrdata` files: one line a point, the first column the frequency, the second the
-value (a third column, the imaginary part of a complex vector, is folded into a magnitude); lines
-that start with '#' are comments.
-"""
+"""CDS-weighted read-noise estimate from an ngspice .noise run."""
 
 import argparse
 import math

@@ -1,26 +1,4 @@
-"""Ramp trim procedure: bisects the 5-bit trim code so that full scale at FD is 0.500 V.
-
-It runs once per die at the production test condition. For each trial code, MSB first, the chip
-makes pairs of trim conversions. In a trim conversion the reset sample is a reset at VRD_T and the
-signal sample is a second reset lower by delta (the sequencer's trim mode swaps the TX pulse for a
-second reset and switches the reset drain to the tester's second level). Two such conversions, at
-delta1 ~ 20 mV and delta2 ~ 130 mV, give the converter's gain at FD:
-
-    gain = (code2 - code1) / ((delta2 - delta1) * k_rd)        codes per volt at FD
-
-k_rd is the FD-per-VRD transfer of the pixel (from the pixel bench at typical). The target is
-1024 codes over full scale: gain_target = 1024 / 0.500 V.
-
-The ramp current grows with the code, I(code) ~ 0.8 + 0.0129 code (in units of I0), so the gain
-falls as the code rises. A plain keep/clear bisection truncates (it lands up to one whole step from
-the target). Here each bit is decided against the gain that half a step lower would give,
-
-    keep the bit  <=>  gain(trial) * I(trial) / I(trial - 1/2) > gain_target,
-
-so the result is the code nearest the target: within half a step (0.65%) of it, before the code
-quantization of the measurement. N pairs are averaged per trial (1 where the chip is noiseless,
-at least 1024 where reset kTC noise is real: two resets per conversion do not cancel in CDS).
-"""
+"""Ramp trim procedure."""
 
 import argparse
 import dataclasses
