@@ -54,7 +54,7 @@ switches the pixel's reset drain from VRD to the tester's second level VRD_T in 
 |---|---|---|---|
 | pixel | cells/pixel.spice | 4T pixel: PMOS reset to VRD (active-low RG_N), so FD is reset hard at every corner; transfer gate; source follower; row select | the column sink's 3 uA |
 | col_sink | cells/col_sink.spice | cascoded NMOS column sink, three 1 uA units from VBN under cascodes at VBNC | 3 uA |
-| comparator | cells/comparator.spice | two-stage comparator, AC-coupled to RAMP and COL through 0.5 pF each and auto-zeroed; OUT2 rises when the falling ramp crosses the column | 10 uA: tail 8 uA, stage 2 2 uA while OUT2 is high or balanced |
+| comparator | cells/comparator.spice | two-stage comparator, AC-coupled to RAMP and COL through 0.5 pF each and auto-zeroed; OUT2 rises when the falling ramp crosses the column | 10 uA: tail 8 uA, second stage 2 uA while OUT2 is high or balanced |
 | lvlshift | cells/lvlshift.spice | OUT2 (0 to VDDA) to CMP (0/VDDD): a thick-oxide inverter on VDDD, then a thin-oxide inverter | none static |
 | rampgen | cells/rampgen.spice | Miller integrator with C_INT = 8.5 pF fed by the trim DAC, reset switch across C_INT, held level and STEP, own up-shifters for RAMP_RST, STEP and T0..T4 | about 91 uA: OTA 72, held level 10, trim DAC about 9 |
 | ota | cells/ota.spice | folded-cascode OTA of the integrator: NMOS pair on a 48 uA tail, PMOS folding sources of 36 uA, wide-swing cascoded NMOS mirror | 72 uA |
@@ -75,7 +75,7 @@ is the column core. The analog top carries the loads of the rest of the array:
 | RAMP, AZ, AZ_N | 20 pF MIM each | the other columns' coupling capacitors and switch gates, with the lines' wire |
 | VBN, VBNC, VBC, VBO | 0.5 pF each | the bias lines' wire along the row of columns |
 
-The bias lines are defined by unit devices, and every user sizes its devices as multiples of them:
+The bias lines are defined by unit devices, and the users size their devices as multiples of them:
 
 | Line | Definition |
 |---|---|
@@ -243,9 +243,9 @@ start transient are the same in both samples and cancel in the difference. The r
 ## Power-up
 
 Raise VDDA, VDDD, VRD and IREF together; hold RST_N low for at least two clocks after VDDD is up.
-The ramp slope is within 0.1% and the held level within 1 mV of their final values 18.8 us after the
-supplies start to rise in 10 us (row powerup_ready), so allow 20 us before the first conversion
-that counts. While idle the comparator stays in auto-zero (AZ high), so its coupled gates are never
+When the supplies rise in 10 us, the ramp slope is within 0.1% and the held level within 1 mV of
+their final values after at most 18.8 us (ss_cold, row powerup_ready), so allow 20 us before the
+first conversion that counts. While idle the comparator stays in auto-zero (AZ high), so its coupled gates are never
 left floating.
 
 ## Operating conditions
@@ -268,8 +268,8 @@ four corners.
 
 Every figure comes from the CI run of commit c6e9f44 on a clean clone, unless another run is named.
 Typ is the tt figure, and min and max are taken over the corners at which the row runs, with the
-corner in brackets. A dash means that the run gives no separate figure there. The source column says which
-netlist made the figure:
+corner in brackets. A dash means that the run gives no separate figure there. The source column
+says which netlist made the figure, and names the bench:
 
 - **extracted**: the column core is the C-only extraction of its layout (layout/column.py); the
   ramp generator, rampbuf, the bias and the AZ driver are schematics.
@@ -277,9 +277,8 @@ netlist made the figure:
 - **model**: the real-number chain model.
 - **RTL** or **routed**: the logic as RTL in Icarus, or its routed netlist in the stock flow.
 
-The bench of each row is named after the source; the rows and their limits are those of
-signoff/serlume.limits.toml, signoff/column.limits.toml (column read noise) and the project's own
-rows of signoff/serlume.toml.
+The rows and their limits are those of signoff/serlume.limits.toml, signoff/column.limits.toml
+(column read noise) and the project's own rows of signoff/serlume.toml.
 
 | Row | Parameter | Limit | Min | Typ | Max | Unit | Source | Result |
 |---|---|---|---|---|---|---|---|---|
@@ -332,8 +331,9 @@ slow and fast corners in one run. The trim codes that the trim bench found are 2
 to 100 mV. The offset_sigma figures per corner are 0.22 LSB (tt), 0.03 (ss_cold, 18 samples), 0.05
 (ss_hot) and 0.08 (ff_hot), from the dark bench's samples in the same run.
 
-Block figures of the crossing runs (doc/crossings.md, extracted column): C_FD 6.41-6.55 fF, k_RD
-(FD per VRD after reset) 0.990-0.991, rampbuf gain 0.839-0.855, trim span -20.5% (code 0) and +19.2%
+Block figures of the crossing runs (doc/crossings.md), the pixel's on the extracted column and the
+ramp's on the schematic: C_FD 6.41-6.55 fF, k_RD (FD per VRD after reset) 0.990-0.991, rampbuf gain
+0.839-0.855, trim span -20.5% (code 0) and +19.2%
 (code 31) of the slope at code 16, and ramp INL 0.03-0.17% of the drop over counts 10 to 1088.
 
 ### Rows not met
