@@ -21,6 +21,8 @@
 *  then 32 short runs, one per trim code, each from its own operating point: trim_step_min_lsb/max_lsb are
 *  the smallest and largest slope increments between adjacent codes (counts 20..120 of the signal ramp),
 *  in units of the mean increment (monotonic while the minimum stays above 0).
+* Output for the datasheet's plot (doc/plots.py): ramp_code16.txt, time, v(RAMP) and v(BUF) of the code-16
+* run on the 1 ns grid (wrdata, one time column).
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 VA   VDDA 0 {vdd}                    $ bias + rampgen supply (measured)
 VAZ  VDDAZ 0 {vdd}                   $ azdrv supply (measured apart)
@@ -90,6 +92,8 @@ foreach code 16 0 31
   echo "code $code: slope $&s mV per count, RAMP at count 10 $&v10 V, at count 1088 $&vend V"
   if $code = 16
     set s16 = "$&s"
+    set wr_singlescale
+    wrdata ramp_code16.txt v(RAMP) v(BUF)
     let vh1 = r[1990]
     let vs1 = r[2078]
     let vh2 = r[3710]
