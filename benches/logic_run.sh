@@ -2,17 +2,40 @@
 # logic_run.sh: compiles and runs Serlume's logic benches in Icarus (RTL, no corner bears on them).
 #   logic_tb       -> failures = N        (mismatches against the reference model)
 #   logic_reset_tb -> reset_unknowns = N  (output bits X or Z after RST_N)
+# With a netlist of serlume_logic_core as its argument (flow/run.sh gives the routed one), the same
+# benches run on that netlist with the kit's cell models, zero-delay, and print routed_failures and
+# routed_reset_unknowns instead.
 # Exits non-zero when a compile or a simulation fails to run or prints no figure; a non-zero
 # count is a figure, not a crash.
 set -e
 cd "$(dirname "$0")/.."
-out=build/logic
+NETLIST=$1
+if [ -z "$NETLIST" ]; then
+    out=build/logic
+    prefix=
+    CORE="rtl/counter.sv rtl/sequencer.sv rtl/serlume_logic_core.sv"
+    FLAGS="-Wall -Wno-timescale"
+else
+    out=build/logic/routed
+    prefix=routed_
+    MODELS=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+    [ -f "$NETLIST" ] || { echo "logic_run.sh: no netlist $NETLIST" >&2; exit 1; }
+    [ -f "$MODELS/sg13g2_stdcell.v" ] || { echo "logic_run.sh: no cell models in $MODELS" >&2; exit 1; }
+    # Physical-only cells (fill, decap, antenna) compile as the kit's empty models; a netlist with
+    # power pins fails here, since the models have none.
+    CORE="$MODELS/sg13g2_stdcell.v $MODELS/sg13g2_udp.v $NETLIST"
+    FLAGS="-Wno-timescale -Wno-implicit"
+    echo "logic benches on $NETLIST (kit's cell models, zero-delay)"
+fi
 mkdir -p "$out"
-SRC="rtl/counter.sv rtl/sequencer.sv rtl/serlume_logic_core.sv rtl/serlume_logic.sv benches/logic_tb.sv"
+SRC="$CORE rtl/serlume_logic.sv benches/logic_tb.sv"
 for top in logic_tb logic_reset_tb; do
-    iverilog -g2012 -Wall -Wno-timescale -s "$top" -o "$out/$top.vvp" $SRC
+    iverilog -g2012 $FLAGS -s "$top" -o "$out/$top.vvp" $SRC 2> "$out/$top.compile.log" || {
+        cat "$out/$top.compile.log" >&2; echo "logic_run.sh: $top does not compile" >&2; exit 1; }
+    [ -n "$NETLIST" ] || cat "$out/$top.compile.log" >&2
     vvp -n "$out/$top.vvp" > "$out/$top.log"
 done
-cat "$out/logic_tb.log" "$out/logic_reset_tb.log"
+cat "$out/logic_tb.log" "$out/logic_reset_tb.log" |
+    sed "s/^failures = /${prefix}failures = /; s/^reset_unknowns = /${prefix}reset_unknowns = /"
 grep -q '^failures = [0-9][0-9]*$' "$out/logic_tb.log" || { echo "logic_tb printed no figure" >&2; exit 1; }
 grep -q '^reset_unknowns = [0-9][0-9]*$' "$out/logic_reset_tb.log" || { echo "logic_reset_tb printed no figure" >&2; exit 1; }

@@ -5,8 +5,11 @@
 #   route_violations = N   detailed-route DRC errors + antenna-violating nets (5_2_route.json)
 #   setup_slack_ns = X     worst setup slack over the slow and fast corners (6_report.json,
 #   hold_slack_ns = Y      extracted parasitics, the SDC's 5% derate)
+#   routed_failures = N         the logic bench against its reference model, on the routed
+#   routed_reset_unknowns = N   netlist 6_final.v with the kit's cell models (benches/logic_run.sh)
 # and, as a cross-check, each corner alone by flow/sta_final.tcl. Fails loudly when the flow
-# fails, a metric is missing, a SPEF net went unannotated or the two timings disagree.
+# fails, a metric is missing, a SPEF net went unannotated, the two timings disagree, or the
+# routed netlist is missing or does not compile.
 set -e
 cd "$(dirname "$0")/.."
 ROOT=$PWD
@@ -64,3 +67,6 @@ print(f"route_violations = {int(drc) + int(ant)}")
 print(f"setup_slack_ns = {setup:.3f}")
 print(f"hold_slack_ns = {hold:.3f}")
 PY
+
+# the logic benches on the routed netlist
+bash benches/logic_run.sh "$RES/6_final.v"
