@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 VENV := build/venv
 CONFIG := signoff/serlume.toml
 
-.PHONY: all rtl synth layout venv test test-python test-logic conversion bench signoff clean
+.PHONY: all rtl synth layout layout-plot venv plots plots-check test test-python test-logic conversion bench signoff clean
 
 all: rtl synth layout
 
@@ -30,6 +30,12 @@ layout: build/layout/column.gds
 build/layout/column.gds: layout/column.py cells/pixel.spice cells/col_sink.spice cells/comparator.spice cells/lvlshift.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/column.py
 
+# The layout's picture in doc/ (committed), from the drawn column.
+layout-plot: doc/column_layout.png
+
+doc/column_layout.png: build/layout/column.gds layout/render.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/render.py
+
 # Python for the product code and its tests, with the packages that the project imports.
 venv: $(VENV)/.installed
 
@@ -37,6 +43,24 @@ $(VENV)/.installed:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy pytest
 	touch $@
+
+# The datasheet's plots in doc/ from the spec folder of a run, at one corner:
+# make plots RUN=build/signoff/serlume/spec C=tt. RUN may name several folders (each `signoff sim`
+# has its own); each bench's output is taken from the first that holds it. matplotlib is installed
+# for these targets only, since CI does not draw. plots-check draws the transfer from a test file.
+RUN ?= build/signoff/serlume/spec
+PLOTS_VENV := $(VENV)/.plots
+
+$(PLOTS_VENV): $(VENV)/.installed
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check matplotlib
+	touch $@
+
+plots: $(PLOTS_VENV)
+	$(VENV)/bin/python doc/plots.py $(foreach run,$(RUN),--run $(run)) --corner $(C) --out doc
+
+plots-check: $(PLOTS_VENV)
+	$(VENV)/bin/python doc/plots.py --run tests/cases --corner $(C) --out build/plots-check \
+		--transfer tests/cases/model_transfer.csv --only transfer
 
 test: test-python test-logic
 

@@ -44,22 +44,23 @@ def find_output(runs, bench, corner, name):
 def run_label(path):
     """The run that wrote a bench's output: its folder under build/signoff/ and the date of the file."""
     parts = pathlib.Path(path).resolve().parts
-    name = parts[parts.index("spec") - 1] if "spec" in parts else pathlib.Path(path).parent.name
+    if "spec" not in parts:
+        return f"file {path}"
     day = datetime.date.fromtimestamp(pathlib.Path(path).stat().st_mtime).isoformat()
-    return f"run {name} of {day}"
+    return f"run {parts[parts.index('spec') - 1]} of {day}"
 
 
-def column_view(folder):
-    """'extracted column' or 'schematic column', from the cells that the run simulated."""
-    cells = pathlib.Path(folder) / "cells.spice"
+def cell_view(cells, name):
+    """'extracted NAME' or 'schematic NAME', from the cells that the run simulated."""
+    cells = pathlib.Path(cells)
     if not cells.is_file():
         raise PlotInputError(f"no {cells}: the run's cells are unknown")
     text = cells.read_text(errors="replace")
-    if re.search(r"^\* column, extracted", text, re.M):
-        return "extracted column"
-    if re.search(r"^\.subckt column\b", text, re.M):
-        return "schematic column"
-    raise PlotInputError(f"{cells} holds no column")
+    if re.search(rf"^\* {name}, extracted", text, re.M):
+        return f"extracted {name}"
+    if re.search(rf"^\.subckt {name}\b", text, re.M):
+        return f"schematic {name}"
+    raise PlotInputError(f"{cells} holds no {name}")
 
 
 # readers
@@ -135,6 +136,12 @@ def mean_weight(f1, f2, t_cds):
     return 2 * (2 * np.sin(middle / 2) ** 2 + np.cos(middle) * sinc_gap)
 
 
+def worst_inl(codes, inl):
+    """The code and INL of the largest |INL|."""
+    worst = int(np.argmax(np.abs(inl)))
+    return codes[worst], inl[worst]
+
+
 def weighted_density(freqs, density, t_cds):
     """CDS-weighted density on each interval of the grid, V/sqrt(Hz), and the running variance (V^2)."""
     psd = density**2
@@ -168,6 +175,7 @@ def plot_ramp(runs, corner, out):
     counts = (wave[:, 0] - RAMP_RELEASE_S) / COUNT_S
     signal = (counts >= -20) & (counts <= 1400)
     where = run_label(wave_file)
+    views = [cell_view(wave_file.parent / "cells.spice", name) for name in ("rampgen", "rampbuf")]
 
     plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
@@ -185,9 +193,9 @@ def plot_ramp(runs, corner, out):
     bottom.axhline(0, color="grey", lw=0.5)
     bottom.set_xlabel(f"count of the signal ramp ({COUNT_S * 1e9:.0f} ns)")
     bottom.set_ylabel("from end-point line, % of swing")
-    bottom.legend(loc="lower center", fontsize=8)
+    bottom.legend(loc="upper right", fontsize=8)
     bottom.grid(alpha=0.3)
-    top.set_title(f"Ramp at trim code {RAMP_CODE}, {corner}: schematic rampgen and rampbuf\n"
+    top.set_title(f"Ramp at trim code {RAMP_CODE}, {corner}: {views[0]} and {views[1]}\n"
                   f"ramp bench, {where}", fontsize=9)
     save(figure, out / "ramp.png")
     plt.close(figure)
@@ -197,7 +205,7 @@ def plot_noise(runs, corner, out, timing):
     psd_file = find_output(runs, "noise", corner, "noise_out.txt")
     gain_file = find_output(runs, "noise", corner, "gain.txt")
     print(f"plots: noise from {psd_file}")
-    view = column_view(psd_file.parent)
+    view = cell_view(psd_file.parent / "cells.spice", "column")
     freqs, density = cdsnoise.read_wrdata(psd_file, "noise spectrum")
     gain_freqs, gain = cdsnoise.read_wrdata(gain_file, "gain FD -> out1")
     gain_mid, _ = cdsnoise.midband_gain(gain_freqs, gain)
@@ -236,9 +244,9 @@ def plot_transfer(runs, corner, out, transfer):
                                  f"model's bench has not run; the transfer plot needs the model") from None
     print(f"plots: transfer from {transfer}")
     codes, fd_mv, inl = read_transfer(transfer)
-    worst = int(np.argmax(np.abs(inl)))
+    worst_code, worst = worst_inl(codes, inl)
     print(f"plots: {len(codes)} codes, FD {fd_mv[0]:.1f}..{fd_mv[-1]:.1f} mV, "
-          f"largest INL {inl[worst]:+.3f}% FS at code {codes[worst]:.0f}")
+          f"largest INL {worst:+.3f}% FS at code {worst_code:.0f}")
     where = run_label(transfer)
 
     plt = pyplot()
@@ -251,7 +259,7 @@ def plot_transfer(runs, corner, out, transfer):
     bottom.set_xlabel("FD step, mV")
     bottom.set_ylabel("INL, % FS")
     bottom.grid(alpha=0.3)
-    bottom.set_title(f"largest {inl[worst]:+.3f}% FS at code {codes[worst]:.0f}", fontsize=8)
+    bottom.set_title(f"largest {worst:+.3f}% FS at code {worst_code:.0f}", fontsize=8)
     top.set_title(f"Code against FD, {corner}: chain model\nmodel bench, {where}", fontsize=9)
     save(figure, out / "transfer.png")
     plt.close(figure)
