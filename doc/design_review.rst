@@ -37,9 +37,10 @@ Plan review
        about -32.
      - high
      - STEP applied the same way before both ramps.
-     - Logic bench (benches/logic_tb.sv) checks the STEP and RAMP_RST pattern around both ramps;
-       dark bench (rows offset_sigma, dark_landing).
-     - Logic bench: 0 failures, 0 unknowns after reset (RTL). Dark bench (CI run of 2026-12-25, extracted column): pedestal 0.2-3.0 LSB over the corners; offset_sigma is open because 2 of 80 runs give no value (T6).
+     - Logic bench (benches/logic_tb.sv) checks the STEP and RAMP_RST pattern around both ramps,
+       on the RTL and on the routed netlist (flow bench, rows routed_logic_bench and
+       routed_logic_reset); dark bench (rows offset_sigma, dark_landing).
+     - Logic bench: 0 failures, 0 unknowns after reset (RTL); the same on the routed netlist, zero-delay with the kit's cell models (``signoff sim signoff/serlume.toml flow``, 2026-12-25). Dark bench (CI run of 2026-12-25, extracted column): pedestal 0.2-3.0 LSB over the corners; offset_sigma is open because 2 of 80 runs give no value (T6).
    * - R2
      - Noise integral set by its upper limit (4-7 mV when integrated to 10 GHz).
      - high
@@ -131,9 +132,9 @@ Second review of the plan
      - A CMP left high from before STEP stops the count at zero.
      - high
      - The counter ignores CMP for the first 10 counts of each ramp.
-     - Logic bench (inputs of 0-20 LSB with CMP high before STEP); comparator bench row
-       cmp_clear_after_step.
-     - Logic: 0 failures (RTL); CMP low after STEP at every corner (CI run of 2026-12-25, extracted column). The chain's own blanking (CMP low 14 counts after STEP) failed on the first extraction and was mended in the layout (doc/failures.md).
+     - Logic bench (inputs of 0-20 LSB with CMP high before STEP), on the RTL and on the routed
+       netlist; comparator bench row cmp_clear_after_step.
+     - Logic: 0 failures (RTL, and the routed netlist zero-delay in the flow bench); CMP low after STEP at every corner (CI run of 2026-12-25, extracted column). The chain's own blanking (CMP low 14 counts after STEP) failed on the first extraction and was mended in the layout (doc/failures.md).
    * - S2
      - The macro cannot make the trim's second reset.
      - high

@@ -60,6 +60,7 @@ SIGNOFF OPEN (every miss is on signoff/pending). Only SIGNOFF PASS is signed off
 | comparator first stage, AZ loop phase margin | >= 60 deg | 97.9 deg at ff_hot, up to 100.8 | extracted column, azac |
 | logic against its reference model / unknowns after reset | 0 / 0 | 0 / 0 | RTL, logic bench (Icarus) |
 | stock flow: route violations, setup and hold slack (slow and fast, 5% derate) | 0, >= 0, >= 0 | 0, 6.855 ns, 0.104 ns | routed logic |
+| logic on its routed netlist against the same reference model / unknowns after reset | 0 / 0 | 0 / 0 (`signoff sim signoff/serlume.toml flow`, 2026-12-25, 5 min 31 s wall) | routed logic, zero-delay with the kit's cell models, flow bench |
 
 The project's own rows (the same run; the column's rows are extracted): FD after reset
 2.220-2.227 V; column headroom 0.507 V at ss_hot; follower V_GS 0.936 V at ss_cold; comparator
@@ -106,11 +107,26 @@ on the transfer gate's pad, and RG_N, TX, SEL, VRD, VBN, VBNC, RAMP, AZ, AZ_N an
 cross the strip on full-width Metal3 tracks at fixed heights, so that copies abut at the 25 um
 pitch. The input pair is drawn A B B A between dummies, the mirror with dummies, the two
 0.5 pF coupling MIMs as identical neighbours, and the VBN unit sinks of the column and the
-comparator's tail share one centroid. doc/column_layout.png shows it (layout/render.py).
+comparator's tail share one centroid. doc/column_layout.png shows it (layout/render.py, `make
+layout-plot`).
 
 `make layout` also writes build/layout/column_x2.gds, two copies abutted at the pitch. The kit's
 decks ran on it by hand on 2026-12-25 with the sign-off's options (ihp-sg13g2.drc deep for the
 front end and flat for the back end, and sg13g2_maximal.drc): 0 violations in each.
+
+### Plots
+
+`make plots RUN=... C=tt` draws the datasheet's curves into doc/ from the spec folders of a run
+(doc/plots.py); each title names its run and whether it comes from the schematic, the extracted
+column or the model. doc/ramp.png is the ramp at trim code 16 with its deviation from the
+end-point line over counts 10 to 1088 (0.069% of the swing at RAMP, 0.237% at BUF), from
+`signoff sim signoff/serlume.toml ramp --corner tt` (schematic). doc/noise_spectrum.png is the
+noise density at the first stage's output, unweighted and with the CDS weight at the dark and the
+full-scale sample intervals, and its running integral referred to FD (0.197 mV rms at full
+scale), from `signoff sim signoff/serlume.toml noise --corner tt` (extracted column). Both runs
+were made in this tree on 2026-12-25. The transfer plot (code against FD with the INL) needs the
+model bench's model_transfer.csv, and `make plots` fails with a message while that file is
+missing; `make plots-check` draws it from tests/cases/model_transfer.csv.
 
 Rows not met yet, and parts not built yet (the chain model, its fault and the datasheet), stand
 in signoff/pending with their best figure and reason; records of attempts are in doc/attempts/,
@@ -138,5 +154,5 @@ SIGNOFF OPEN means that all that failed is on the pending list.
 - flow/: the stock OpenROAD flow on the logic, and the counter's netlist for the power bench.
 - signoff/: the configuration, the locked limits (a copy) and the pending list.
 - layout/: the column core's layout script and its picture's generator.
-- doc/: the design-review table, the design-failure notes, the crossing runs and the records of
-  attempts.
+- doc/: the design-review table, the design-failure notes, the crossing runs, the records of
+  attempts, and the plots with their generator (doc/plots.py).

@@ -19,6 +19,15 @@ within each block.
   moved by 0.1%.
 - **Bench bug in the R1 check.** The check paired the wrong ramps, because SEL falls on the edge
   where the second ramp ends. Fix: count every RAMP_RST rise after reset.
+- **Routed netlist with an SDF in Icarus.** The flow writes no SDF, and the one that OpenSTA
+  writes from the routed design (slow corner, with its SPEF) is not read by Icarus as written:
+  escaped instance names such as `u_cnt\.val\[2\]\$_DFFE_PN0P_` are split at the dot, COND
+  entries with `==` and `1'b0` are refused, and triples with an empty typical value are "not
+  defined". With plain names, no COND entries and the slow value in all three places, the logic
+  bench gave 4 failures, each in a cycle where RST_N fell less than 2 ns before the checker's
+  sample: the reference model resets at once, the netlist only after its reset buffers. Fix: the
+  flow bench runs the routed netlist zero-delay with the kit's cell models, whose specify delays
+  are 0 (rows routed_logic_bench and routed_logic_reset), and its timing is the flow's STA.
 
 ## Column core (pixel, sink, comparator, level shifter)
 
