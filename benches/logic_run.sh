@@ -22,7 +22,9 @@ else
     [ -f "$NETLIST" ] || { echo "logic_run.sh: no netlist $NETLIST" >&2; exit 1; }
     [ -f "$MODELS/sg13g2_stdcell.v" ] || { echo "logic_run.sh: no cell models in $MODELS" >&2; exit 1; }
     # Physical-only cells (fill, decap, antenna) compile as the kit's empty models; a netlist with
-    # power pins fails here, since the models have none.
+    # power pins fails here, since the models have none. Zero-delay is race-free while every flop's
+    # clock passes the same number of buffers (the flow's tree: a root and eight leaves); a branch
+    # of another depth would show as failures, not hide them.
     CORE="$MODELS/sg13g2_stdcell.v $MODELS/sg13g2_udp.v $NETLIST"
     FLAGS="-Wno-timescale -Wno-implicit"
     echo "logic benches on $NETLIST (kit's cell models, zero-delay)"
