@@ -237,11 +237,11 @@ def plot_noise(runs, corner, out, timing):
 
 def plot_transfer(runs, corner, out, transfer):
     if transfer is None:
-        try:
-            transfer = next(path for run in runs for path in sorted(pathlib.Path(run).glob(f"*/{corner}/model_transfer.csv")))
-        except StopIteration:
+        found = [path for run in runs for path in sorted(pathlib.Path(run).glob(f"*/{corner}/model_transfer.csv"))]
+        if not found:
             raise PlotInputError(f"no */{corner}/model_transfer.csv in {', '.join(map(str, runs))}: the chain "
-                                 f"model's bench has not run; the transfer plot needs the model") from None
+                                 f"model's bench has not run; the transfer plot needs the model")
+        transfer = found[0]
     print(f"plots: transfer from {transfer}")
     codes, fd_mv, inl = read_transfer(transfer)
     worst_code, worst = worst_inl(codes, inl)
