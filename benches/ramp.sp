@@ -68,6 +68,8 @@ foreach code 16 0 31
   echo "code $code: slope $&s mV per count, RAMP at count 10 $&v10 V, at count 1088 $&vend V"
   if $code = 16
     set s16 = "$&s"
+    set wr_singlescale
+    wrdata ramp_code16.txt v(RAMP) v(BUF)
     let vh1 = r[1990]
     let vs1 = r[2078]
     let vh2 = r[3710]

@@ -57,3 +57,6 @@ print(f"route_violations = {int(drc) + int(ant)}")
 print(f"setup_slack_ns = {setup:.3f}")
 print(f"hold_slack_ns = {hold:.3f}")
 PY
+
+# the logic benches on the routed netlist
+bash benches/logic_run.sh "$RES/6_final.v"
