@@ -8,7 +8,7 @@ VD VDDD 0 {vddd}
 VAB VDDAB 0 {vdd}
 IIREF VDDAB IREF 1u
 RIREF VDDAB IREF 1G
-XBIAS IREF bn bnc vbc vbo VDDAB 0 bias
+XBIAS IREF rbn rbnc vbc vbo bn bnc VDDAB 0 bias
 CWBN bn 0 0.5p
 CWBNC bnc 0 0.5p
 VVRD vrd0 0 DC 2.2 AC 1

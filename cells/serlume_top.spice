@@ -4,12 +4,12 @@
 
 .subckt serlume_analog PD VRD VRD_T VRD_SEL RG_N TX SEL IREF AZ_IN RAMP_RST STEP T0 T1 T2 T3 T4 CMP RAMP
 + VDDA VDDD VSS
-xbias IREF VBN VBNC VBC VBO VDDA VSS bias
+xbias IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VDDA VSS bias
 xramp RAMPI RAMP_RST STEP T0 T1 T2 T3 T4 VBN VBNC VBC VBO VDDA VDDD VSS rampgen
 xrbuf RAMPI RAMP VBN VBNC VDDA VSS rampbuf
 xaz AZ_IN AZ AZ_N VDDA VDDD VSS azdrv
 xvrd VRD VRD_T VRD_SEL VRD_PIX VDDA VDDD VSS vrdmux
-xcol PD VRD_PIX RG_N TX SEL COL RAMP AZ AZ_N VBN VBNC CMP VDDA VDDD VSS column
+xcol PD VRD_PIX RG_N TX SEL COL RAMP AZ AZ_N VBNCOL VBNCCOL CMP VDDA VDDD VSS column
 * Loads outside the drawn core: the pixel array's column line and the wire from CMP to the counter.
 * rampbuf drives the columns' load on RAMP and holds the integrator's own 20 pF on RAMPI.
 ccol COL VSS 2p                                          $ column line through the array, estimated
@@ -20,9 +20,12 @@ ccmp CMP VSS 10f                                         $ CMP wire to the synch
 xcload_ramp RAMP VSS cap_cmim w=115.5u l=115.5u
 xcload_az AZ VSS cap_cmim w=115.5u l=115.5u
 xcload_azn AZ_N VSS cap_cmim w=115.5u l=115.5u
-* Estimated wire loads of the bias lines that run along the row of columns (0.5 pF each).
+* Estimated wire loads of the bias lines (0.5 pF each): the columns' VBNCOL and VBNCCOL run along the
+* row of columns, the ramp generator's VBN and VBNC to rampbuf.
 cw_vbn VBN VSS 0.5p
 cw_vbnc VBNC VSS 0.5p
+cw_vbncol VBNCOL VSS 0.5p
+cw_vbnccol VBNCCOL VSS 0.5p
 cw_vbc VBC VSS 0.5p
 cw_vbo VBO VSS 0.5p
 .ends serlume_analog
