@@ -49,7 +49,9 @@ xa PD VRD VRD_T VRD_SEL RG_N TX SEL IREF AZ_IN RAMP_RST STEP T0 T1 T2 T3 T4 CMP 
 + serlume_analog
 
 .control
-save v(CMP) v(RAMP) v(VDDD) v(xa.COL) v(xa.xcol.xpix_fd)
+* FD's name in the run's netlist: benches/gaindrift.py writes it on this line
+set fd = xa.xcol.xpix.fd
+save v(CMP) v(RAMP) v(VDDD) v(xa.COL) v($fd)
 let t_r1 = 1080e-9
 let t_r1end = 1720e-9
 let t_r2 = 2800e-9
@@ -71,8 +73,8 @@ foreach k 1 2
   meas tran t_cr_$k when v(CMP)=$&half rise=1 from=$&from_r to=$&t_r1end > /dev/null
   meas tran t_cs_$k when v(CMP)=$&half rise=1 from=$&from_s to=6000n > /dev/null
   * the FD step (before TX and after it has settled) and the column at each CMP edge
-  meas tran fd_a_$k find v(xa.xcol.xpix_fd) at=1720n > /dev/null
-  meas tran fd_b_$k find v(xa.xcol.xpix_fd) at=2620n > /dev/null
+  meas tran fd_a_$k find v($fd) at=1720n > /dev/null
+  meas tran fd_b_$k find v($fd) at=2620n > /dev/null
   let t_cr = t_cr_$k
   let t_cs = t_cs_$k
   meas tran col_r_$k find v(xa.COL) at=$&t_cr > /dev/null
