@@ -65,13 +65,15 @@ foreach k 1 2
   end
   reset
   option temp = $tc
-  tran 0.5n 6000n 0 2n
+  * Run to count 790, 200 counts past DONE: the schematic's FD (3.9 fF) takes the same charge as
+  * a step of about 180 mV, whose signal crossing comes near count 670.
+  tran 0.5n 8000n 0 2n
   let half = v(VDDD)[0]/2
   * crossings: CMP's rise after each ramp's blanking (10 counts)
   let from_r = t_r1 + 100e-9
   let from_s = t_r2 + 100e-9
   meas tran t_cr_$k when v(CMP)=$&half rise=1 from=$&from_r to=$&t_r1end > /dev/null
-  meas tran t_cs_$k when v(CMP)=$&half rise=1 from=$&from_s to=6000n > /dev/null
+  meas tran t_cs_$k when v(CMP)=$&half rise=1 from=$&from_s to=8000n > /dev/null
   * the FD step (before TX and after it has settled) and the column at each CMP edge
   meas tran fd_a_$k find v($fd) at=1720n > /dev/null
   meas tran fd_b_$k find v($fd) at=2620n > /dev/null
