@@ -159,10 +159,13 @@ def run_text(name, text):
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
     log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    found = ERROR.search(done.stdout + done.stderr)
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    found = ERROR.search(output)
     if done.returncode != 0 or found:
-        raise ChipError(f"ngspice failed in {name} ({found[0] if found else f'exit {done.returncode}'}); see {log}")
+        # name the whole line of the first error, not the word that matched
+        what = output[found.start():].strip().split("\n")[0] if found else f"exit {done.returncode}"
+        raise ChipError(f"ngspice failed in {name} ({what}); see {log}")
     return done.stdout
 
 

@@ -25,7 +25,7 @@ def deck_text(fd):
             continue
         match = re.match(r"(?i)^\.include\s+(\S+)", line)
         if match:
-            path = (chip.BENCHES / match[1]).resolve()
+            path = (DECK.parent / match[1]).resolve()
             if not path.is_file():
                 raise chip.ChipError(f"{DECK.name} includes {match[1]}, which is missing")
             line = f".include {path}"
