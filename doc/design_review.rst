@@ -234,8 +234,8 @@ Review of the typical chain and of the plan for the drawn column
      - In the flat extraction FD is xpix_fd, not xpix.fd: the 100 mV conversion's measure fails
        and code_100mv fails at every corner.
      - high
-     - benches/chip.py looks each probe up in the netlist that the run is given (xa.xcol.xpix.fd on the schematic, xa.xcol.xpix_fd in the extraction) and fails with the probe's name where neither is there; the conversion bench is a command bench (benches/conv.py) so that it can do the same.
-     - tests/test_probes.py (schematic and extracted names, a missing node, a missing netlist); conv and trim benches on the extraction.
+     - benches/chip.py looks each probe up in the netlist that the run is given (xa.xcol.xpix.fd on the schematic, xa.xcol.xpix_fd in the extraction) and fails with the probe's name where neither is there; the conversion and gain-drift benches are command benches (benches/conv.py, benches/gaindrift.py) so that they can do the same.
+     - tests/test_probes.py (schematic and extracted names, a missing node, a missing netlist), tests/test_gaindrift.py (the deck's FD line, a missing or blank figure); conv and trim benches on the extraction, gaindrift on both.
      - tests/test_probes.py passes; every conversion bench finds xa.xcol.xpix_fd in the extraction (CI run of 2026-12-25, extracted column).
    * - T11
      - The comparator's dummy (pmos w=0.2u) is under the PCell's 0.30 um minimum: the PCell draws

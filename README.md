@@ -149,7 +149,8 @@ SIGNOFF OPEN means that all that failed is on the pending list.
 
 - cells/: one block a file, hand-written SPICE, each device's size explained beside it.
 - rtl/: the sequencer, the counter and the logic's top (synthesisable SystemVerilog).
-- benches/: plain ngspice decks and the command benches (trim, power) with their chip driver.
+- benches/: plain ngspice decks and the command benches (trim, power, conv, dark_settle, gaindrift)
+  with their chip driver.
 - serlume/: the noise integrator and the trim procedure; tests/ their tests.
 - flow/: the stock OpenROAD flow on the logic, and the counter's netlist for the power bench.
 - signoff/: the configuration, the locked limits (a copy) and the pending list.

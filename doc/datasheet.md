@@ -454,7 +454,7 @@ ngspice; command benches are Python scripts that build their decks from benches/
 | rampac | benches/rampac.sp | the integrator's loop gain by voltage injection between the OTA output and C_INT, mid-ramp at code 16; an inductor closes the loop at DC only | dc_gain_db, ugf_hz, pm_deg |
 | ramp | benches/ramp.sp | rampgen and rampbuf into 20 pF at codes 0, 16 and 31 with a 1400-count signal ramp, then one short run per trim code | slope_mid_mv, trim_span_pct_lo/hi, ramp_inl_pct, swing_v, buf_gain, buf_slope_pct, trim_step_min_lsb |
 | lvlup | benches/lvlup.sp | the shifters of azdrv, rampgen and vrdmux with their real loads at the four supply pairs VDDA 3.0/3.6 V against VDDD 1.08/1.32 V | lvlup_delay_ns, lvlup_ok, az_edge_ns, vrd_settle_ns |
-| gaindrift | benches/gaindrift.sp | one conversion at trim code 26 at -20 C and at 85 C, from ideal sequencer sources; the code is taken from the CMP edges as a real number | gain_drift_pct and its shares: follower, slope, ramp start, comparator |
+| gaindrift | benches/gaindrift.py | one conversion at trim code 26 at -20 C and at 85 C, from ideal sequencer sources (deck benches/gaindrift.sp, FD probed by its name in the run's netlist); the code is taken from the CMP edges as a real number, up to count 790 | gain_drift_pct and its shares: follower, slope, ramp start, comparator |
 | powerup | benches/powerup.sp | supplies, VRD and IREF from 0 in 10 us, a ramp every 2 us at code 16 | powerup_ready_us, powerup_tail_ppm |
 | logic | benches/logic_run.sh | logic_tb (benches/logic_tb.sv): conversions with random crossings from a fixed seed (early crossings, CMP high before STEP, codes below 0 and above 1023, CMP that never rises, trim mode, both ramp lengths, START and RST_N during a conversion), every output compared every cycle with a reference model written from the timing table, and the STEP and RAMP_RST pattern of the two ramps compared; logic_reset_tb: RST_N with every other input unknown, then a reset in the middle of a conversion | failures, reset_unknowns |
 | cosim_smoke | benches/logic_cosim_smoke.sp | the logic in d_cosim alone, with CMP edges 100 counts apart | cosim_code, cosim_done_us |

@@ -168,6 +168,13 @@ within each block.
   the deck's top, so the 100 mV conversion's measure failed at every corner. Fix: the conversion
   benches (benches/chip.py) look the node up in the run's netlist, schematic path or extracted
   name, and fail with the probe's name when neither is there; the conv bench is a command.
+  The gaindrift deck kept the extracted name v(xa.xcol.xpix_fd), so under `--schematic` every FD
+  measure failed. Fix: benches/gaindrift.py fills FD's name into the deck from the run's netlist.
+  The schematic's FD (3.9 fF) then takes the photo charge as a 178 mV step, whose signal crossing
+  came after the run's end at count 590, so the run now ends at count 790. On the extraction the
+  figures are unchanged to the last printed digit (gain_drift_pct 0.251072 at ss_cold); on the
+  schematic gain_drift_pct is 0.253739 (`signoff sim signoff/serlume.toml gaindrift --corner
+  ss_cold --schematic`, 2026-12-25).
 - **Reset crossing missing in the conv bench on the extracted column.** At tt, CMP is high from the
   start of the run to the end of the reset ramp (it falls at 2.58 us, with the ramp reset), so the
   reset count is the blanking's 10 and the code (144) is the signal count less 10; the integer code

@@ -1,8 +1,8 @@
 # Attempts: gain drift with temperature (row gain_drift)
 
 Row (the project's own, in signoff/serlume.toml): the FD-to-code gain at one trim code (26) moves by
-at most 0.4% between -20 and 85 C at the slow process. Bench: benches/gaindrift.sp, run as
-`signoff sim signoff/serlume.toml gaindrift --corner ss_cold`; it converts the same FD step at both
+at most 0.4% between -20 and 85 C at the slow process. Bench: benches/gaindrift.py with its deck
+benches/gaindrift.sp, run as `signoff sim signoff/serlume.toml gaindrift --corner ss_cold`; it converts the same FD step at both
 temperatures itself and splits the change into the follower (a_sf), the ramp (slope, ramp_start) and
 the comparator with the start levels (cmp). Each part is a ratio of the hot figure to the cold one,
 so the parts multiply to the whole: for the design as it stands the product of the four is -0.272%
