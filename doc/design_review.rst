@@ -3,8 +3,8 @@ Design review
 
 This table keeps the findings of Serlume's design reviews: the review of the plan before any
 circuit (R1-R12), the second review of the plan (S1-S4), and the review of the typical chain and of
-the plan for the drawn column (T1-T11), and the review of the replica ramp follower that T9
-brought in (V1-V9). Each row gives the failing case, its severity, the fix or
+the plan for the drawn column (T1-T11), the review of the replica ramp follower that T9
+brought in (V1-V9), and the review of the columns' own bias lines (B1-B6). Each row gives the failing case, its severity, the fix or
 the reason for none, the test or run that covers it and its result. Figures name their bench and
 say whether they come from the schematic, the extracted column or the model. The whole sign-off
 run (``signoff run signoff/serlume.toml`` and ``signoff run signoff/column.toml``, both in
@@ -326,3 +326,65 @@ changed chain. Figures are from the extracted column unless marked schematic.
      - layout/column.py draws from the cell's sizes.
      - signoff/column.toml (DRC, LVS); pixel bench rows at every corner.
      - DRC clean, LVS matched; FD after reset 2.220-2.227 V, headroom 0.507 V (CI run of 2026-12-25, extracted column).
+
+Review of the columns' own bias lines
+-------------------------------------
+
+The comparator's kicks reached the ramp generator through the shared VBN, and the held level
+before the signal ramp sat 1.5 mV lower than before the reset ramp (doc/attempts/code_100mv.md,
+attempt 4). The bias cell now gives the columns their own VBN and VBNC lines (VBNCOL and VBNCCOL:
+unit replicas fed from VBO, each held by 1 pF), while the ramp generator, rampbuf and the bias
+mirrors keep VBN and VBNC. One reviewer worked these cases through the changed bias. Figures are
+from the extracted column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - B1
+     - The column still kicks its own line, so the column level moves between the samples.
+     - high
+     - None beyond the split: the column's line carries only its own sinks' kicks, and the row
+       settle_after_tx bounds what remains.
+     - Row settle_after_tx (dark_settle at every corner).
+     - 0.096 LSB at tt (limit 0.1; `signoff sim signoff/serlume.toml dark_settle --corner tt`).
+   * - B2
+     - The replica's mirror error moves the column sink's current, and with it the column's
+       headroom and the follower's V_GS.
+     - medium
+     - Unit devices at IREF's density, so the error is a unit mirror's mismatch (a few %).
+     - Rows column_headroom and sf_vgs (pixel bench at every corner).
+     - See the CI run.
+   * - B3
+     - The new lines start slower than the ramp at power-up, or not at all.
+     - high
+     - Both are mirrors of IREF through VBO with no start-up state; their 1 pF is charged through
+       the unit diode as the other lines are.
+     - The operating point of every conversion bench (gmin stepping, no transient fallback), row
+       powerup_ready for the ramp.
+     - Dark bench at tt, ss_cold and ss_hot: 60 of 60 operating points by gmin stepping.
+   * - B4
+     - The mismatch of the columns' line moves the column offset.
+     - medium
+     - None needed: it is common to both samples of a conversion and cancels in CDS.
+     - Row offset_sigma (dark bench, 20 samples at every corner).
+     - Sigma 0.33 LSB at tt, 0.029 at ss_cold, 0.060 at ss_hot (limit 1).
+   * - B5
+     - Power.
+     - low
+     - None needed: two more unit branches, 2 uA.
+     - Row power.
+     - See the CI run.
+   * - B6
+     - The column benches are still biased from the ramp generator's lines.
+     - medium
+     - The column benches (pixel, comparator, noise, azac) take the columns' lines from the bias
+       cell.
+     - The benches' netlists.
+     - Changed with the split.

@@ -220,13 +220,29 @@ within each block.
   (2.7 fF from a Metal3 track beside it, plus the stage-2 sinks' own overlap); VBN dipped 3.6 mV
   and recovered over about 400 ns, moving the sink current (the column level), VBO (the held level
   VRB) and the trim DAC's reference (the slope). The dark code moved 1.70 LSB when the settle went
-  from 60 to 120 counts (dark_settle, tt). Fix so far: OUT2's track away from VBN, 0.27 fF: 0.55
-  LSB; with the DAC's VBN replaced by an ideal source the shift was 0.87 LSB (hand run), so the
-  column level and the held level carry most of it. With the PD wire removed (smaller TX kick on
-  the column) the shift is 0.232 LSB at tt and 0.276 LSB at ss_cold. Open (signoff/pending).
-- **No DC operating point in two ss_cold mismatch samples (open).** Samples 1 and 9 of the dark
-  bench at ss_cold fail gmin and source stepping; ngspice's transient operating point then leaves
-  the trim DAC's reference loop with DR at 2.10 V instead of 1.26 V, the DAC's units almost off, and
-  DR recovers at 0.23 V/us, so the ramp does not fall within the run (extracted column, hand run of
-  sample 1's deck). A nodeset on DR and VBI did not help. Open: signoff/pending, offset_sigma and
-  dark_landing; doc/attempts/offset_sigma.md.
+  from 60 to 120 counts (dark_settle, tt). OUT2's track was moved away from VBN (0.27 fF: 0.55
+  LSB), and the PD wire was removed (0.23 LSB at tt, 0.28 at ss_cold). What remained came from the
+  line being shared: the comparator's OUT2, tail and gates still kick VBN through the column's own
+  sinks, and VBN recovers through its 1 uA diode with a time constant of about 0.5 us. Before the
+  second ramp the held level VRA sat 1.54 mV lower than before the first (VBN 1.26 mV lower, VBO
+  0.90 mV higher), so a TX conversion carried about -2.2 codes (trim bench at tt, extracted
+  column). With a 1 nF capacitor on the ramp generator's VBN alone (hand run) the difference
+  vanished. Fix: the bias cell gives the columns their own VBN and VBNC lines (VBNCOL, VBNCCOL,
+  unit replicas fed from VBO, cells/bias.spice), and the ramp generator, rampbuf and the bias
+  mirrors keep VBN and VBNC. In the same conversion deck the held level then differs by 0.015 mV
+  between the ramps; code_100mv at tt went from 200.6 to 204.7 (trim code 19), and the settle
+  shift at tt from 0.30 to 0.096 LSB.
+- **No DC operating point in two ss_cold mismatch samples.** Samples 1 and 9 of the dark bench at
+  ss_cold failed gmin and source stepping; ngspice's transient operating point then left the trim
+  DAC's reference loop with DR at 2.10 V instead of 1.26 V, the DAC's units almost off, and DR
+  recovered at 0.23 V/us, so the ramp did not fall within the run (extracted column, hand run of
+  sample 1's deck). A nodeset on DR and VBI, or on the AZ driver's latch, did not help. Hand runs of
+  the operating point alone located it at the AZ driver's input: with AZ_IN held by an ideal source
+  the operating point converged, with the same level through the logic's 1.5 kOhm it did not, nor
+  with either of AZ and AZ_N left unloaded. Dynamic gmin stepping shunts every node, so AZ_IN sags
+  through its source resistance and the latched shifter of azdrv, with its large drivers, is
+  carried across its switching point; in steps of 10 in gmin the solution was lost there. Fix:
+  dynamic gmin stepping in steps of 3 (gminfactor=3 in the configurations' [spice] options). A
+  factor of 2 lost sample 14 at ss_cold instead, so the setting was checked on the operating points
+  of all 80 dark decks (four corners, 20 samples): each converged by gmin stepping, with no
+  transient fallback (hand runs of the CI decks).
