@@ -14,13 +14,14 @@ XN2B NRC  VBNC VSS VSS sg13_hv_nmos w=1u l=8u ng=1    $ self-cascode bottom: l=8
 XN3  VBC  VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1     $ unit copy, 1 uA
 XP3  VBC  VBC PRC VDDA sg13_hv_pmos w=2u l=1u ng=1    $ replica of the users' PMOS cascode (w=2u l=1u per uA), body at VDDA
 XP3B PRC  VBC VDDA VDDA sg13_hv_pmos w=2u l=8u ng=1   $ self-cascode top: l=8u sets the users' source V_SD ~0.28 V at 1 uA
-* --- the columns' own VBN and VBNC: unit replicas fed from VBO, so that the comparators' kicks
-*     (OUT2, tail and gates through their sinks' overlap) stay off the ramp generator's VBN
-XP4  VBNCOL  VBO     VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 $ unit copy, 1 uA
-XN4  VBNCOL  VBNCOL  VSS  VSS  sg13_hv_nmos w=1u l=4u ng=1 $ unit diode at IREF's density: the columns' VBN
-XP5  VBNCCOL VBO     VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 $ unit copy, 1 uA
-XN5  VBNCCOL VBNCCOL NRCC VSS  sg13_hv_nmos w=1u l=1u ng=1 $ as XN2: the columns' VBNC
-XN5B NRCC    VBNCCOL VSS  VSS  sg13_hv_nmos w=1u l=8u ng=1 $ as XN2B
+* --- the columns' own VBN and VBNC: replicas fed from VBO, so that the comparators' kicks (OUT2, tail
+*     and gates through their sinks' overlap) stay off the ramp generator's VBN. Four units each:
+*     the lines recover from those kicks 4x faster than a unit diode would (about 0.1 us)
+XP4  VBNCOL  VBO     VDDA VDDA sg13_hv_pmos w=8u l=4u ng=4 $ 4 unit fingers, 4 uA
+XN4  VBNCOL  VBNCOL  VSS  VSS  sg13_hv_nmos w=4u l=4u ng=4 $ 4 unit fingers at IREF's density: the columns' VBN
+XP5  VBNCCOL VBO     VDDA VDDA sg13_hv_pmos w=8u l=4u ng=4 $ 4 unit fingers, 4 uA
+XN5  VBNCCOL VBNCCOL NRCC VSS  sg13_hv_nmos w=4u l=1u ng=4 $ 4 x XN2: the columns' VBNC
+XN5B NRCC    VBNCCOL VSS  VSS  sg13_hv_nmos w=4u l=8u ng=4 $ 4 x XN2B
 * --- decoupling: each line held by 1 pF MIM to its own rail (switching kick from the users)
 XC0  VBN  VSS  cap_cmim w=25.8u l=25.8u               $ 1.0 pF
 XC1  VBNC VSS  cap_cmim w=25.8u l=25.8u               $ 1.0 pF
