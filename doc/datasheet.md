@@ -37,7 +37,7 @@ ramp generator, bias cell and auto-zero driver per macro.
   TRIM[4:0] (static) ------->| rampgen: OTA, C_INT       |<-------- RAMP_RST ------+       |
                              | 8.5 pF, 5-bit trim DAC    |<-------- STEP ------------------+
                              +---------------------------+
-  IREF ---> bias ---> VBN, VBNC, VBC, VBO to every analog block
+  IREF ---> bias ---> VBN, VBNC, VBC, VBO to the ramp generator; VBNCOL, VBNCCOL to the columns
 ```
 
 The pixel's source follower drives the column line, which a cascoded 3 uA sink loads. The
@@ -53,14 +53,14 @@ switches the pixel's reset drain from VRD to the tester's second level VRD_T in 
 | Block | Cell | Function | Current from VDDA, by design |
 |---|---|---|---|
 | pixel | cells/pixel.spice | 4T pixel: PMOS reset to VRD (active-low RG_N), so FD is reset hard at every corner; transfer gate; source follower; row select | the column sink's 3 uA |
-| col_sink | cells/col_sink.spice | cascoded NMOS column sink, three 1 uA units from VBN under cascodes at VBNC | 3 uA |
+| col_sink | cells/col_sink.spice | cascoded NMOS column sink, three 1 uA units from the columns' VBN line under cascodes at their VBNC line | 3 uA |
 | comparator | cells/comparator.spice | two-stage comparator, AC-coupled to RAMP and COL through 0.5 pF each and auto-zeroed; OUT2 rises when the falling ramp crosses the column | 10 uA: tail 8 uA, second stage 2 uA while OUT2 is high or balanced |
 | lvlshift | cells/lvlshift.spice | OUT2 (0 to VDDA) to CMP (0/VDDD): a thick-oxide inverter on VDDD, then a thin-oxide inverter | none static |
 | rampgen | cells/rampgen.spice | Miller integrator with C_INT = 8.5 pF fed by the trim DAC, reset switch across C_INT, held level and STEP, own up-shifters for RAMP_RST, STEP and T0..T4 | about 91 uA: OTA 72, held level 10, trim DAC about 9 |
 | ota | cells/ota.spice | folded-cascode OTA of the integrator: NMOS pair on a 48 uA tail, PMOS folding sources of 36 uA, wide-swing cascoded NMOS mirror | 72 uA |
 | trimdac | cells/trimdac.spice | 5-bit binary PMOS current DAC with a base of 62 units, each unit a separate 2u/16u device | 0.25 uA reference, 8 uA follower |
 | rampbuf | cells/rampbuf.spice | replica follower: eight copies of the pixel's follower and select at its current density, into the columns' load on RAMP | 24 uA |
-| bias | cells/bias.spice | IREF to VBN, VBNC, VBC and VBO; every branch is a mirror of IREF, so there is no start-up state | 3 uA, plus IREF |
+| bias | cells/bias.spice | IREF to VBN, VBNC, VBC and VBO for the ramp generator and rampbuf, and to the columns' own VBNCOL and VBNCCOL; every branch is a mirror of IREF, so there is no start-up state | 11 uA, plus IREF |
 | azdrv | cells/azdrv.spice | AZ_IN to AZ and AZ_N through one up-shifter and two inverters each, driving 20 pF each; AZ edge 7.6-13.3 ns (lvlup bench, crossing runs) | none static; C x VDDA^2 = 218 pJ a line per auto-zero at 3.3 V |
 | vrdmux | cells/vrdmux.spice | thick-oxide transmission gates that select VRD or VRD_T for the pixel's reset drain, with their own up-shifter; settled to 0.1 mV in 4.2-6.8 ns (lvlup bench, crossing runs) | none static |
 | lvlup | cells/lvlup.spice | 1.2 to 3.3 V shifter: ratioed cross-coupled latch with buffered true and complement outputs | none static |
@@ -73,7 +73,7 @@ is the column core. The analog top carries the loads of the rest of the array:
 | COL | 2 pF | the column line through the pixel array |
 | CMP | 10 fF | the wire to the counter's synchroniser |
 | RAMP, AZ, AZ_N | 20 pF MIM each | the other columns' coupling capacitors and switch gates, with the lines' wire |
-| VBN, VBNC, VBC, VBO | 0.5 pF each | the bias lines' wire along the row of columns |
+| VBN, VBNC, VBC, VBO, VBNCOL, VBNCCOL | 0.5 pF each | the bias lines' wire, VBNCOL and VBNCCOL along the row of columns |
 
 The bias lines are defined by unit devices, and the users size their devices as multiples of them:
 
@@ -83,9 +83,15 @@ The bias lines are defined by unit devices, and the users size their devices as 
 | VBO | V_SG of one sg13_hv_pmos w=2u l=4u at 1.0 uA |
 | VBNC | gate of a unit NMOS cascode (1u/1u) over a self-cascode partner (1u/8u) at 1 uA, so that a unit sink under a unit cascode sits at about 0.27 V; VBN + 0.15 to 0.19 V |
 | VBC | gate of a unit PMOS cascode (2u/1u) over a self-cascode partner (2u/8u) at 1 uA, so that a PMOS source under a cascode sits at about 0.28 V |
+| VBNCOL | as VBN, four unit diodes at 4 uA fed from VBO: the columns' sink gate |
+| VBNCCOL | as VBNC, four replicas at 4 uA fed from VBO: the columns' cascode gate |
 
-Each line is held by 1 pF of MIM, VBN and VBNC to VSS and VBO and VBC to VDDA. IREF enters VBN
-through 10 kOhm, which with the line's capacitor keeps switching kicks off the pin. The mirror
+Each line is held by 1 pF of MIM, VBN, VBNC and the columns' lines to VSS and VBO and VBC to VDDA.
+IREF enters VBN through 10 kOhm, which with the line's capacitor keeps switching kicks off the pin.
+The columns have their own lines because each comparator kicks its sink gates when it decides:
+on a shared VBN, which recovers through a 1 uA diode in about 0.5 us, those kicks moved the ramp's
+held level by 1.5 mV between the two ramps of a conversion. The columns' lines are four-unit
+replicas, so they recover within the settle after TX. The mirror
 branches of the bias cell are not cascoded, because a cascode gate taken from another branch would
 bring back a zero-current state; their 1-3% channel-length error moves only the cascode replicas'
 currents, not VBN or VBO.
@@ -171,7 +177,8 @@ output (flow/constraint.sdc).
 | CMP | lvlshift | counter | 1.2 V | high once the falling ramp crossed the column |
 | COL | pixel | comparator, col_sink | analog, about 0.9-1.4 V | column line, 2 pF of array wire |
 | RAMPI | rampgen | rampbuf | analog | integrator output |
-| VBN, VBNC, VBC, VBO | bias | every analog block | analog | sink gate, NMOS cascode gate, PMOS cascode gate, PMOS source gate |
+| VBN, VBNC, VBC, VBO | bias | rampgen, rampbuf | analog | sink gate, NMOS cascode gate, PMOS cascode gate, PMOS source gate |
+| VBNCOL, VBNCCOL | bias | column cores (their VBN and VBNC pins) | analog | the columns' sink gate and NMOS cascode gate |
 
 In the d_cosim view (rtl/serlume_logic.sv) the logic has one input and one output vector:
 
