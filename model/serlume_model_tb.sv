@@ -1,0 +1,64 @@
+`timescale 1ns / 1fs
+// Chain model job runner
+
+module serlume_model_tb;
+    logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, trim_mode = 1'b0, long_ramp = 1'b0;
+    logic [4:0] trim = 5'd16;
+    wire  [9:0] code;
+    wire        neg, ovf, done;
+
+    serlume_chain u_chain (.clk, .rst_n, .start, .trim_mode, .long_ramp, .trim, .code, .neg, .ovf, .done);
+
+    // 100 MHz counter clock
+    always #5 clk = ~clk;
+
+    initial begin
+        string params, jobs, line;
+        int fh, line_number, mode, long_value, trim_code, repeats, noise, conversions;
+        real vrd, vrd_t, q_fc;
+        longint unsigned seed;
+
+        if (!$value$plusargs("params=%s", params)) $fatal(1, "model: give +params=FILE");
+        if (!$value$plusargs("jobs=%s", jobs)) $fatal(1, "model: give +jobs=FILE");
+        if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        if (!$value$plusargs("noise=%d", noise)) noise = 0;
+        u_chain.load(params);
+        u_chain.seed = seed;
+        u_chain.noise_on = noise != 0;
+
+        // release the logic's reset after four clocks
+        #40 rst_n = 1'b1;
+
+        fh = $fopen(jobs, "r");
+        if (fh == 0) $fatal(1, "model: no job file %s", jobs);
+        line_number = 0;
+        conversions = 0;
+        while ($fgets(line, fh)) begin
+            line_number++;
+            if (line.len() < 2 || line.substr(0, 0) == "#") continue;
+            // mode long trim_code vrd vrd_t q_fC repeats
+            if ($sscanf(line, "%d %d %d %f %f %f %d", mode, long_value, trim_code, vrd, vrd_t, q_fc, repeats) != 7)
+                $fatal(1, "model: %s:%0d: a job needs 7 fields: %s", jobs, line_number, line);
+            for (int k = 0; k < repeats; k++) begin
+                trim_mode = mode != 0;
+                long_ramp = long_value != 0;
+                trim = 5'(trim_code);
+                u_chain.vrd_v = vrd;
+                u_chain.vrd_t_v = vrd_t;
+                u_chain.q_ph = q_fc * 1e-15;
+
+                // one conversion: START, then the result while DONE is high
+                #20 start = 1'b1;
+                #20 start = 1'b0;
+                @(posedge done);
+                #20;
+                conversions++;
+                $display("conversion %0d code %0d neg %0d ovf %0d counts %.6f", conversions, code, neg, ovf,
+                         u_chain.counts);
+            end
+        end
+        $fclose(fh);
+        $display("model: %0d conversions", conversions);
+        $finish;
+    end
+endmodule
