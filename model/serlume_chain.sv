@@ -1,4 +1,4 @@
-`timescale 1ns / 1fs
+`timescale 1ns / 1ps
 // Serlume chain model
 
 module serlume_chain (
@@ -238,31 +238,27 @@ module serlume_chain (
         else t_cross[release_index] = -1.0;
         if (release_index == 2)
             counts = (t_cross[2] - t_release[2] - t_cross[1] + t_release[1]) / T_CLK;
-        fork
-            begin
-                if (x >= 0.0) begin
-                    #(x / ramp_gain * T_CLK + cmp_delay);
-                    if (ramp_id == my_id && !ramp_rst) cmp = 1'b1;
-                end
-            end
-            begin
-                #(x_end * T_CLK);
-                if (ramp_id == my_id && !ramp_rst)
-                    $fatal(1, "model: the ramp runs past its simulated %0d counts (trim code %0d)",
-                           ramp_points - 1, trim);
-            end
-        join_none
+        if (x >= 0.0) fork rise_after(my_id, x / ramp_gain * T_CLK + cmp_delay); join_none
+        fork ramp_end_check(my_id, x_end * T_CLK); join_none
     end
 
     // Ramp reset: the comparator recovers after its delay
-    always @(posedge ramp_rst) begin
-        int my_id;
-        my_id = ramp_id;
-        fork
-            begin
-                #(cmp_delay);
-                if (ramp_id == my_id) cmp = 1'b0;
-            end
-        join_none
-    end
+    always @(posedge ramp_rst) fork fall_after(ramp_id, cmp_delay); join_none
+
+    // Comparator edges and the ramp's end, each for its own ramp
+    task automatic rise_after(input int id, input real wait_ns);
+        #(wait_ns);
+        if (ramp_id == id && !ramp_rst) cmp = 1'b1;
+    endtask
+
+    task automatic fall_after(input int id, input real wait_ns);
+        #(wait_ns);
+        if (ramp_id == id) cmp = 1'b0;
+    endtask
+
+    task automatic ramp_end_check(input int id, input real wait_ns);
+        #(wait_ns);
+        if (ramp_id == id && !ramp_rst)
+            $fatal(1, "model: the ramp runs past its simulated %0d counts (trim code %0d)", ramp_points - 1, trim);
+    endtask
 endmodule

@@ -1,4 +1,4 @@
-`timescale 1ns / 1fs
+`timescale 1ns / 1ps
 // Chain model job runner
 
 module serlume_model_tb;
