@@ -154,6 +154,13 @@ def probe(path):
     return probe_name(path, env("SIGNOFF_NETLIST"))
 
 
+def probe_name_in(path, circuit):
+    """probe_name() for a deck of the given circuit text in the netlist of this run."""
+    file = pathlib.Path(env("SIGNOFF_DIR")) / "probe_circuit.sp"
+    file.write_text(circuit + "\n")
+    return probe_name(path, env("SIGNOFF_NETLIST"), file)
+
+
 def bits(code):
     return " ".join(f"t{bit}={(code >> bit) & 1}" for bit in range(5))
 
@@ -172,17 +179,29 @@ def run_text(name, text):
     return done.stdout
 
 
-def run_deck(name, params, control, at_trim_condition=False):
-    """Write and run one deck; returns the lines that the control section printed with 'chip:'."""
-    lines = [f"* {name}: Serlume conversion bench (benches/chip.py) at {env('SIGNOFF_CORNER')}",
-             f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}", circuit_part()]
-    if at_trim_condition:
-        # production test condition on the corner's own process: trim_vdd, trim_vddd, trim_temp
-        lines += [f".temp {corner_number('trim_temp')}",
-                  f".param vdd={corner_number('trim_vdd')} vddd={corner_number('trim_vddd')}"]
-    lines += [".param " + " ".join(f"{key}={value}" for key, value in params.items()), ".control", control, ".endc", ".end"]
+def condition_lines(at_trim_condition):
+    """The production test condition on the corner's own process (trim_vdd, trim_vddd, trim_temp),
+    or nothing: the header holds the corner's own."""
+    if not at_trim_condition:
+        return []
+    return [f".temp {corner_number('trim_temp')}",
+            f".param vdd={corner_number('trim_vdd')} vddd={corner_number('trim_vddd')}"]
+
+
+def run_circuit(name, title, circuit, control, at_trim_condition=False):
+    """Write and run one deck of the given circuit text under the header and the netlist; returns
+    the lines that the control section printed with 'chip:'."""
+    lines = [f"* {name}: {title} at {env('SIGNOFF_CORNER')}", f".include {env('SIGNOFF_HEADER')}",
+             f".include {env('SIGNOFF_NETLIST')}", circuit] + condition_lines(at_trim_condition)
+    lines += [".control", control, ".endc", ".end"]
     stdout = run_text(name, "\n".join(lines) + "\n")
     return [line[5:].strip() for line in stdout.split("\n") if line.startswith("chip:")]
+
+
+def run_deck(name, params, control, at_trim_condition=False):
+    """Write and run one conversion deck; returns the lines that the control section printed with 'chip:'."""
+    circuit = circuit_part() + "\n" + ".param " + " ".join(f"{key}={value}" for key, value in params.items())
+    return run_circuit(name, "Serlume conversion bench (benches/chip.py)", circuit, control, at_trim_condition)
 
 
 def measure_conversion(index, vddd, rise=1):
@@ -274,3 +293,72 @@ class SpiceChip:
         first, second = (code_of(found[k]) for k in (1, 2))
         print(f"* trim trial code {code}: delta {delta1 * 1e3:.1f} mV -> {first}, {delta2 * 1e3:.1f} mV -> {second}", file=sys.stderr)
         return first, second
+
+
+# The chain model in Icarus
+MODEL_SOURCES = ["model/serlume_chain.sv", "model/serlume_model_tb.sv", "rtl/counter.sv", "rtl/sequencer.sv",
+                 "rtl/serlume_logic_core.sv"]
+MODEL_LINE = re.compile(r"^conversion (\d+) code (\d+) neg (\d) ovf (\d) counts (\S+)$")
+
+
+def build_model():
+    """The chain model and its job runner, compiled into $SIGNOFF_DIR; returns the compiled file."""
+    out = pathlib.Path(env("SIGNOFF_DIR")) / "serlume_model.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out)] + [str(ROOT / name) for name in MODEL_SOURCES],
+                          capture_output=True, text=True)
+    problems = [line for line in (done.stdout + done.stderr).split("\n") if line.strip() and "timescale" not in line]
+    if done.returncode != 0 or problems:
+        raise ChipError(f"the chain model does not compile: {' '.join(problems)[:300]}")
+    return out
+
+
+def run_model(vvp, name, params, jobs, noise=False, seed=1):
+    """Run the chain model on job lines (mode long trim_code vrd vrd_t q_fC repeats) in $SIGNOFF_DIR.
+    Returns one dict a conversion: code, neg, ovf and counts (N_signal - N_reset before quantization)."""
+    folder = pathlib.Path(env("SIGNOFF_DIR"))
+    (folder / f"{name}.jobs").write_text("\n".join(jobs) + "\n")
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+params={params}", f"+jobs={name}.jobs", f"+noise={int(noise)}",
+                           f"+seed={seed}"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    fatal = [line for line in (done.stdout + done.stderr).split("\n") if "FATAL" in line or "rror" in line]
+    if done.returncode != 0 or fatal:
+        raise ChipError(f"the chain model failed in {name}: {(fatal or ['exit %d' % done.returncode])[0].strip()}")
+    found = []
+    for line in done.stdout.split("\n"):
+        match = MODEL_LINE.match(line.strip())
+        if match:
+            found.append({"code": int(match[2]), "neg": int(match[3]), "ovf": int(match[4]), "counts": float(match[5])})
+    expected = sum(int(job.split()[6]) for job in jobs if job.strip() and not job.startswith("#"))
+    if len(found) != expected:
+        raise ChipError(f"the chain model gave {len(found)} of {expected} conversions in {name}")
+    return found
+
+
+def model_code(result):
+    """code = N_signal - N_reset with the counter's clamps as signs, as code_of() for the transistors."""
+    return -1 if result["neg"] and result["code"] == 0 else result["code"]
+
+
+class ModelChip:
+    """The trim procedure's chip on the chain model at the production test condition: the noisy
+    model (read noise, and the kTC of each of a trim conversion's two resets). A trial's pairs run
+    in one model run, from a seed of their own."""
+
+    def __init__(self, vvp, params, pairs=1024, seed=1):
+        self.vvp, self.params, self.pairs, self.seed = vvp, params, pairs, seed
+        self.queue, self.queued_code, self.trials = [], None, 0
+
+    def trial(self, code, vrd_t, delta1, delta2):
+        if not self.queue or self.queued_code != (code, vrd_t, delta1, delta2):
+            self.trials += 1
+            jobs = []
+            for _ in range(self.pairs):
+                jobs += [f"1 0 {code} {vrd_t:.6f} {vrd_t - delta1:.6f} 0 1", f"1 0 {code} {vrd_t:.6f} {vrd_t - delta2:.6f} 0 1"]
+            found = run_model(self.vvp, f"model_trim{self.trials}_code{code}", self.params, jobs, noise=True,
+                              seed=self.seed + 7919 * self.trials)
+            codes = [model_code(result) for result in found]
+            self.queue = list(zip(codes[0::2], codes[1::2]))
+            self.queued_code = (code, vrd_t, delta1, delta2)
+            mean = sum(b - a for a, b in self.queue) / len(self.queue)
+            print(f"* model trim trial code {code}: {self.pairs} pairs, mean difference {mean:.2f} codes", file=sys.stderr)
+        return self.queue.pop(0)

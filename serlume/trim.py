@@ -97,7 +97,7 @@ def trim(chip, vrd_t, delta1=0.020, delta2=0.130, k_rd=1.0, full_scale=0.500, pa
     return Result(code, trials, target)
 
 
-class ModelChip:
+class StandInChip:
     """A stand-in chip whose gain follows the DAC's law exactly: gain(code) = g_ideal / I(code).
 
     centre is the real-valued code at which the gain is on target. Codes are rounded to integers, and
@@ -127,7 +127,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
     try:
-        result = trim(ModelChip(args.centre, args.sigma, args.seed), vrd_t=2.0, pairs=args.pairs)
+        result = trim(StandInChip(args.centre, args.sigma, args.seed), vrd_t=2.0, pairs=args.pairs)
     except TrimError as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 2

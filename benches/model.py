@@ -1,0 +1,473 @@
+"""model bench (command): the chain model's parameters from block runs, its trim, its figures.
+
+At the production test condition (for the model's trim) and at the corner (for the figures), lean
+block decks give the model's parameters: the ramp generator over the step and the signal ramp at
+trim code 31 (the fastest, which reaches furthest), the trim DAC's bit currents (DC), the pixel's
+reset level, C_FD and k_RD (transient) and the follower's curve (DC sweep of FD from V_R + 20 mV
+to V_R - 0.65 V), the comparator's delay, and the column's CDS-weighted read noise (the circuit
+of benches/noise.sp through serlume.cdsnoise). The model (model/, in Icarus with the logic's RTL)
+then trims with serlume.trim on 1024 noisy pairs a trial, and at the corner gives fs_mv,
+fs_untrimmed_err_pct, inl_pct and agree_lsb (against one transistor conversion of the 100 mV
+step at the model's trim code), and the T13 term. Writes $SIGNOFF_DIR/model_transfer.csv.
+Exits non-zero when a simulation fails or a figure cannot be taken.
+"""
+
+import math
+import pathlib
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import chip  # noqa: E402
+from serlume import transfer, trim  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+# Trim levels and the untrimmed code, as the transistor trim bench (benches/trim.py)
+VRD_NOMINAL, DELTA1, DELTA2 = 2.20, 0.020, 0.130
+VRD_T = VRD_NOMINAL - 0.25 + (DELTA1 + DELTA2) / 2
+UNTRIMMED = 16
+PAIRS = 1024
+
+# Ramp run: counts of 10 ns in the sequencer's pattern from the first STEP
+RAMP_CODE = 31
+RAMP_COUNTS = 1100
+RAMP_NEEDED = 1088
+T_STEP1, T_REL1, T_END1, T_STEP2, T_REL2 = 500e-9, 550e-9, 1190e-9, 2220e-9, 2270e-9
+
+# Follower sweep below V_R
+SWEEP_ABOVE, SWEEP_BELOW, SWEEP_STEP = 0.020, 0.650, 0.005
+SWEEP_NEEDED = 0.600
+
+# Transfer sweeps: a half LSB over the window, a sixteenth at the ends
+LSB = 0.5 / 1024
+COARSE, FINE = LSB / 2, LSB / 16
+
+SUPPLY = """VA VDDA 0 {vdd}
+VD VDDD 0 {vddd}
+* IREF: 1.00 uA with a cascoded source's 1 GOhm, as in the chain
+II VDDA IREF 1u
+RIREF VDDA IREF 1G
+xbias IREF VBN VBNC VBC VBO VDDA 0 bias
+cw_vbn VBN 0 0.5p
+cw_vbnc VBNC 0 0.5p
+cw_vbc VBC 0 0.5p
+cw_vbo VBO 0 0.5p"""
+
+
+def code_bits(code, name="t"):
+    return {f"{name}{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+# Ramp generator
+def ramp_run(tag, trim_condition):
+    """Held level, the two started levels and the signal ramp at RAMP (after rampbuf) at code 31,
+    count by count, and the summing node's level."""
+    stop = T_REL2 + (RAMP_COUNTS + 2) * 10e-9
+    pins = "\n".join(f"VT{bit} T{bit} 0 {{{value}*vddd}}" for bit, value in enumerate(code_bits(RAMP_CODE).values()))
+    circuit = f"""{SUPPLY}
+xramp RAMPI RST STP T0 T1 T2 T3 T4 VBN VBNC VBC VBO VDDA VDDD 0 rampgen
+xrbuf RAMPI RAMP VBN VBNC VDDA 0 rampbuf
+* the other columns' 20 pF and this column's 0.5 pF coupling MIM
+xcload RAMP 0 cap_cmim w=115.5u l=115.5u
+xccol RAMP 0 cap_cmim w=18.26u l=18.26u
+{pins}
+* STEP and RAMP_RST in the sequencer's pattern, 1.2 V through 1 k with 200 ps edges
+VSTPS STPS 0 PWL(0 0 {T_STEP1} 0 {T_STEP1 + 0.2e-9} {{vddd}} {T_END1} {{vddd}} {T_END1 + 0.2e-9} 0 {T_STEP2} 0 {T_STEP2 + 0.2e-9} {{vddd}})
+RSTP STPS STP 1k
+VRSTS RSTS 0 PWL(0 {{vddd}} {T_REL1} {{vddd}} {T_REL1 + 0.2e-9} 0 {T_END1} 0 {T_END1 + 0.2e-9} {{vddd}} {T_REL2} {{vddd}} {T_REL2 + 0.2e-9} 0)
+RRST RSTS RST 1k
+.options method=gear reltol=1e-4"""
+    x = chip.probe_name_in("xramp.x", circuit)
+    control = f"""save v(RAMP) v({x})
+tran 1n {stop:.6g} 0 5n
+meas tran held find v(RAMP) at={T_STEP1 - 10e-9:.6g}
+meas tran start1 find v(RAMP) at={T_REL1 - 1e-9:.6g}
+meas tran start2 find v(RAMP) at={T_REL2 - 1e-9:.6g}
+meas tran vx find v({x}) at={T_REL2 - 1e-9:.6g}
+echo "chip: ramp held $&held start1 $&start1 start2 $&start2 vx $&vx"
+linearize v(RAMP)
+wrdata ramp_{tag}.txt v(RAMP)"""
+    lines = chip.run_circuit(f"model_ramp_{tag}", "chain model's ramp run (benches/model.py)", circuit, control, trim_condition)
+    found = named(lines, "ramp", f"the ramp run ({tag})")
+    times, values = read_columns(pathlib.Path(chip.env("SIGNOFF_DIR")) / f"ramp_{tag}.txt", f"the ramp run ({tag})")
+    reach = (times[-1] - T_REL2) / 10e-9
+    if reach < RAMP_NEEDED:
+        raise chip.ChipError(f"the ramp run ({tag}) covers {reach:.0f} counts after its release; the model needs "
+                             f"{RAMP_NEEDED} (the longest signal ramp), and never extrapolates")
+    counts = int(min(RAMP_COUNTS, math.floor(reach)))
+    table = [transfer.lookup(times, values, T_REL2 + n * 10e-9, f"the ramp run ({tag})") for n in range(counts + 1)]
+    return found, table
+
+
+# Trim DAC
+def dac_run(tag, trim_condition, v_x):
+    """The trim DAC's base current and each bit's current into the summing node held at its level."""
+    switches = "\n".join(f"VTN{bit} TN{bit} 0 {{vdd}}" for bit in range(5))
+    circuit = f"""{SUPPLY}
+xdac X TN0 TN1 TN2 TN3 TN4 VBN VBNC VBO VDDA 0 trimdac
+VX X 0 {v_x:.6f}
+* the switches' gates at VDDA: every bit off (low turns a bit on)
+{switches}"""
+    # each op is a plot of its own: every current is printed, the differences taken here
+    control = ["op", 'let i_base = i(VX)', 'echo "chip: dac base $&i_base"']
+    for bit in range(5):
+        control += [f"alter VTN{bit} dc = 0", "op", f"let i_{bit} = i(VX)",
+                    f'echo "chip: dac bit{bit} $&i_{bit}"', f"alter VTN{bit} dc = {{vdd}}"]
+    # alter takes no expression: every bit is set back from the corner's own value
+    vdd = chip.corner_number("trim_vdd" if trim_condition else "vdd")
+    text = "\n".join(control).replace("{vdd}", f"{vdd}")
+    lines = chip.run_circuit(f"model_dac_{tag}", "chain model's trim DAC run (benches/model.py)", circuit, text, trim_condition)
+    found = named(lines, "dac", f"the trim DAC run ({tag})")
+    base = found["base"]
+    bits = [found[f"bit{bit}"] - base for bit in range(5)]
+    if base == 0 or any(value / base <= 0 for value in bits):
+        raise chip.ChipError(f"the trim DAC run ({tag}): base {base:.4g} A and bits {bits} do not add in one direction")
+    sign = 1 if base > 0 else -1
+    return sign * base, [sign * value for value in bits]
+
+
+# Pixel and follower
+def pixel_run(tag, trim_condition):
+    """V_R, C_FD and k_RD from a transient, then the follower's curve over FD (DC, reset on)."""
+    vdd = chip.corner_number("trim_vdd" if trim_condition else "vdd")
+    circuit_head = f"""{SUPPLY}
+VVRD vrd0 0 PWL(0 2.2 2990n 2.2 3000n 2.1)
+RVRD vrd0 VRD 1k
+* reset 0..200 ns at 2.2 V; again 3100..3300 ns at 2.1 V (k_RD)
+VRG rg0 0 PWL(0 0 200n 0 230n {{vdd}} 3100n {{vdd}} 3130n 0 3300n 0 3330n {{vdd}})
+RRG rg0 RG_N 1k
+VTX tx0 0 0
+RTX tx0 TX 1k
+VSEL sel0 0 {{vdd}}
+RSEL sel0 SEL 1k
+* AZ held: the comparator input is a fixed load on the column line
+VAZ az0 0 {{vdd}}
+RAZ az0 AZ 2k
+CAZ AZ 0 20p
+VAZN azn0 0 0
+RAZN azn0 AZ_N 2k
+CAZN AZ_N 0 20p
+VR r0 0 1.5
+RR r0 RAMP 1k
+CR RAMP 0 20p
+.include {BENCHES / 'pd_model.inc'}
+XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
+XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBN VBNC CMP VDDA VDDD 0 column
+CCOL COL 0 2p
+CFF CMP 0 15f"""
+    fd = chip.probe_name_in("xcol.xpix.fd", circuit_head)
+    # the chain's photo charge as an ideal current out of FD, 0.65 nA for 1 us
+    circuit = circuit_head + f"""
+ICAL {fd} 0 PULSE(0 0.65n 1000n 1n 1n 1u 1)
+.options gmin=1e-15
+.options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-15"""
+    control = f"""save v({fd}) v(COL)
+tran 1n 3900n 0 2n
+meas tran fd_r find v({fd}) at=900n
+meas tran fd_q find v({fd}) at=2900n
+meas tran fd_rb find v({fd}) at=3880n
+let c_fd = 0.65e-15/(fd_r - fd_q)
+let k_rd = (fd_r - fd_rb)/0.1
+echo "chip: pixel fd_reset $&fd_r c_fd $&c_fd k_rd $&k_rd"
+let v_hi = fd_r + {SWEEP_ABOVE}
+let v_lo = fd_r - {SWEEP_BELOW}
+set s_hi = "$&v_hi"
+set s_lo = "$&v_lo"
+dc VVRD $s_lo $s_hi {SWEEP_STEP}
+wrdata follower_{tag}.txt v({fd}) v(COL)"""
+    lines = chip.run_circuit(f"model_pixel_{tag}", "chain model's pixel run (benches/model.py)", circuit,
+                             control.replace("{vdd}", f"{vdd}"), trim_condition)
+    found = named(lines, "pixel", f"the pixel run ({tag})")
+    rows = read_rows(pathlib.Path(chip.env("SIGNOFF_DIR")) / f"follower_{tag}.txt", 4, f"the follower sweep ({tag})")
+    curve = sorted((row[1], row[3]) for row in rows)
+    low, high = curve[0][0], curve[-1][0]
+    if found["fd_reset"] - low < SWEEP_NEEDED or high < found["fd_reset"]:
+        raise chip.ChipError(f"the follower sweep ({tag}) covers FD {low:.4f}..{high:.4f} V; the model needs "
+                             f"V_R = {found['fd_reset']:.4f} V down to V_R - {SWEEP_NEEDED} V")
+    return found, curve
+
+
+# Comparator
+def comparator_run(tag, trim_condition, slope):
+    """The comparator's delay after the crossing on the reset ramp, at the ramp's slope (V a count):
+    the crossing is where the first-stage gate difference passes its static trip level, taken
+    from the same ramp 16 times slower."""
+    vdd = chip.corner_number("trim_vdd" if trim_condition else "vdd")
+    vddd = chip.corner_number("trim_vddd" if trim_condition else "vddd")
+    fast_end = 780e-9 + 64 * 10e-9
+    slow_end = 780e-9 + 640 * 10e-9
+    fast = f"0 1.5 730n 1.5 735n 1.51 780n 1.51 {fast_end:.6g} {1.51 - 64 * slope:.6f}"
+    slow = f"0 1.5 730n 1.5 735n 1.51 780n 1.51 {slow_end:.6g} {1.51 - 40 * slope:.6f}"
+    circuit_head = f"""{SUPPLY}
+VVRD vrd0 0 2.2
+RVRD vrd0 VRD 1k
+VRG rg0 0 PWL(0 0 200n 0 230n {{vdd}})
+RRG rg0 RG_N 1k
+VTX tx0 0 0
+RTX tx0 TX 1k
+VSEL sel0 0 {{vdd}}
+RSEL sel0 SEL 1k
+* AZ through 1 kOhm into the other columns' 20 pF, released at 700 ns
+VAZ az0 0 PULSE({{vdd}} 0 700n 2n 2n 100u 200u)
+RAZ az0 AZ 1k
+CAZ AZ 0 20p
+VAZN azn0 0 PULSE(0 {{vdd}} 700n 2n 2n 100u 200u)
+RAZN azn0 AZ_N 1k
+CAZN AZ_N 0 20p
+* the reset ramp: a 10 mV step, released 5 counts later
+VR r0 0 PWL({fast})
+RR r0 RAMP 1k
+CR RAMP 0 20p
+.include {BENCHES / 'pd_model.inc'}
+XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
+XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBN VBNC CMP VDDA VDDD 0 column
+CCOL COL 0 2p
+CFF CMP 0 15f
+.options method=gear reltol=1e-4"""
+    gr = chip.probe_name_in("xcol.xcmp.gr", circuit_head)
+    gc = chip.probe_name_in("xcol.xcmp.gc", circuit_head)
+    control = f"""save v(CMP) v({gr}) v({gc})
+alter VR pwl = [ {slow} ]
+tran 1n {slow_end:.6g} 0 5n
+meas tran t_slow when v(CMP)={vddd / 2} rise=1 from=780n
+let gd = v({gr}) - v({gc})
+meas tran gd_trip find gd at=t_slow
+set s_trip = "$&gd_trip"
+alter VR pwl = [ {fast} ]
+tran 0.2n {fast_end:.6g} 0 1n
+let dd = v({gr}) - v({gc}) - $s_trip
+meas tran t_x when dd=0 fall=1 from=780n
+meas tran t_c when v(CMP)={vddd / 2} rise=1 from=780n
+let delay_ns = (t_c - t_x)*1e9
+echo "chip: comparator delay $&delay_ns trip $s_trip\""""
+    lines = chip.run_circuit(f"model_cmp_{tag}", "chain model's comparator run (benches/model.py)", circuit_head,
+                             control.replace("{vdd}", f"{vdd}"), trim_condition)
+    found = named(lines, "comparator", f"the comparator run ({tag})")
+    if not 0 < found["delay"] < 200:
+        raise chip.ChipError(f"the comparator run ({tag}) gives a delay of {found['delay']:.4g} ns")
+    return found["delay"]
+
+
+# Read noise
+def noise_run(tag, trim_condition):
+    """The column's CDS-weighted read noise at FD (V): benches/noise.sp's circuit, probes looked up in
+    the run's netlist, its spectra integrated by serlume.cdsnoise."""
+    text = (BENCHES / "noise.sp").read_text()
+    lines = text.split("\n")
+    body = []
+    for line in lines[1:]:
+        if re.match(r"(?i)^\.end\s*$", line):
+            continue
+        match = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if match:
+            path = (BENCHES / match[1]).resolve()
+            if path.name == "bias.spice":
+                continue  # the netlist holds the bias cell
+            line = f".include {path}"
+        body.append(line)
+    body = "\n".join(body).replace("noise_out.txt", f"noise_out_{tag}.txt").replace("gain.txt", f"gain_{tag}.txt")
+    circuit, control = re.split(r"(?im)^\.control\s*$", body, maxsplit=1)
+    control = re.split(r"(?im)^\.endc\s*$", control, maxsplit=1)[0]
+    for path in sorted(set(re.findall(r"v\((xcol\.[\w.]+)\)", body))):
+        control = control.replace(f"v({path})", f"v({chip.probe_name_in(path, circuit)})")
+    chip.run_circuit(f"model_noise_{tag}", "chain model's noise run (the circuit of benches/noise.sp)", circuit,
+                     control, trim_condition)
+    folder = pathlib.Path(chip.env("SIGNOFF_DIR"))
+    done = subprocess.run([sys.executable, "-m", "serlume.cdsnoise", "--psd", str(folder / f"noise_out_{tag}.txt"),
+                           "--gain", str(folder / f"gain_{tag}.txt"), "--timing", str(ROOT / "rtl" / "sequencer.sv"),
+                           "--flo", "1", "--fhi", "1e9", "--fhi", "1e10"], cwd=ROOT, capture_output=True, text=True)
+    found = re.search(r"^read_noise_mv = (\S+)$", done.stdout, re.M)
+    if done.returncode != 0 or not found:
+        raise chip.ChipError(f"serlume.cdsnoise failed on the noise run ({tag}): {done.stderr.strip()[:200]}")
+    return float(found[1]) * 1e-3
+
+
+# Helpers
+def named(lines, word, what):
+    """{name: number} of the 'chip: WORD name value ...' lines."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words[:1] == [word]:
+            try:
+                found |= {key: float(value) for key, value in zip(words[1::2], words[2::2])}
+            except ValueError:
+                raise chip.ChipError(f"{what} printed a garbled line: {line[:80]}") from None
+    if not found:
+        raise chip.ChipError(f"{what} printed no '{word}' figures")
+    return found
+
+
+def read_rows(path, columns, what):
+    if not path.is_file():
+        raise chip.ChipError(f"{what}: ngspice wrote no {path.name}")
+    rows = []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            continue  # a header line
+        if len(row) != columns or not all(map(math.isfinite, row)):
+            raise chip.ChipError(f"{what}: {path.name} holds a line of {len(row)} values, not {columns}")
+        rows.append(row)
+    if len(rows) < 10:
+        raise chip.ChipError(f"{what}: {path.name} holds {len(rows)} points")
+    return rows
+
+
+def read_columns(path, what):
+    rows = read_rows(path, 2, what)
+    times, values = [], []
+    for t, v in rows:
+        if times and t <= times[-1]:
+            continue
+        times.append(t)
+        values.append(v)
+    return times, values
+
+
+def characterise(tag, trim_condition):
+    """The model's parameters at one condition, from its own transistor runs."""
+    condition = "the test condition" if trim_condition else "the corner"
+    temp = chip.corner_number("trim_temp" if trim_condition else "temp")
+    print(f"* model: block runs at {condition} ({tag})", file=sys.stderr)
+    ramp, table = ramp_run(tag, trim_condition)
+    base, bits = dac_run(tag, trim_condition, ramp["vx"])
+    pixel, curve = pixel_run(tag, trim_condition)
+    scalars = {"temp_c": temp, "c_fd_f": pixel["c_fd"], "k_rd": pixel["k_rd"], "vrd_nominal_v": VRD_NOMINAL,
+               "fd_reset_v": pixel["fd_reset"], "ramp_held_v": ramp["held"], "ramp_start1_v": ramp["start1"],
+               "ramp_start2_v": ramp["start2"], "ramp_code": RAMP_CODE, "dac_base_a": base, "read_noise_v": 0.0,
+               "cmp_delay_ns": 0.0}
+    params = transfer.ModelParams(scalars, bits, curve, table)
+    slope_16 = (table[10] - table[RAMP_NEEDED]) / (RAMP_NEEDED - 10) * params.slope_ratio(UNTRIMMED)
+    scalars["cmp_delay_ns"] = comparator_run(tag, trim_condition, slope_16)
+    scalars["read_noise_v"] = noise_run(tag, trim_condition)
+    params.check(f"the model's parameters ({tag})")
+    path = pathlib.Path(chip.env("SIGNOFF_DIR")) / f"model_params_{tag}.txt"
+    params.write(path, f"Serlume chain model parameters at {condition}, corner {chip.env('SIGNOFF_CORNER')}")
+    print(f"* model ({tag}): V_R {pixel['fd_reset']:.4f} V, C_FD {pixel['c_fd'] * 1e15:.3f} fF, k_RD {pixel['k_rd']:.4f}, "
+          f"ramp slope at code 16 {slope_16 * 1e3:.4f} mV a count, held {ramp['held']:.4f} V, step "
+          f"{(ramp['start2'] - ramp['held']) * 1e3:.2f} mV, delay {scalars['cmp_delay_ns']:.1f} ns, read noise "
+          f"{scalars['read_noise_v'] * 1e3:.3f} mV", file=sys.stderr)
+    return params, path
+
+
+def same_condition():
+    return all(chip.corner_number(a) == chip.corner_number(b) for a, b in
+               (("vdd", "trim_vdd"), ("vddd", "trim_vddd"), ("temp", "trim_temp")))
+
+
+# Transfer from the model
+def conversions(vvp, params_path, name, code, swings, c_fd):
+    """Noiseless normal conversions (long ramp) at FD swings (V); returns the results in order."""
+    jobs = [f"0 1 {code} {VRD_NOMINAL} {VRD_NOMINAL} {swing * c_fd * 1e15:.9g} 1" for swing in swings]
+    return chip.run_model(vvp, name, params_path, jobs)
+
+
+def estimated_gain(vvp, params_path, name, code, c_fd):
+    """Codes a volt at FD from two noiseless conversions' unquantized counts, to aim the sweeps."""
+    low, high = 0.05, 0.40
+    found = conversions(vvp, params_path, name, code, [low, high], c_fd)
+    return (found[1]["counts"] - found[0]["counts"]) / (high - low)
+
+
+def end_levels(vvp, params_path, name, code, c_fd):
+    """T(1) and T(1023) from fine sweeps around each end."""
+    gain = estimated_gain(vvp, params_path, f"{name}_aim", code, c_fd)
+    levels = {}
+    for k in (transfer.FIRST, transfer.LAST):
+        centre = k / gain
+        swings = [centre - 3 * LSB + n * FINE for n in range(6 * 16 + 1)]
+        found = conversions(vvp, params_path, f"{name}_end{k}", code, swings, c_fd)
+        codes = [chip.model_code(result) for result in found]
+        levels.update(transfer.transition_levels(swings, codes, first=k, last=k))
+    return levels
+
+
+def sweep_levels(vvp, params_path, name, code, c_fd):
+    """Every transition level from a sweep of half an LSB over the window."""
+    gain = estimated_gain(vvp, params_path, f"{name}_aim", code, c_fd)
+    top = (transfer.LAST + 3) / gain
+    swings = [-2 * LSB + n * COARSE for n in range(int((top + 2 * LSB) / COARSE) + 1)]
+    print(f"* model: sweep of {len(swings)} noiseless conversions at trim code {code}", file=sys.stderr)
+    found = conversions(vvp, params_path, name, code, swings, c_fd)
+    return transfer.transition_levels(swings, [chip.model_code(result) for result in found])
+
+
+def t13_term(vvp, params_path, code, params):
+    """Full scale by the trim's segment (reset at VRD_T, steps DELTA1 and DELTA2) against the
+    end-point full scale, at the test condition and the trim code, noiseless (%)."""
+    jobs = [f"1 0 {code} {VRD_T:.6f} {VRD_T - delta:.6f} 0 1" for delta in (DELTA1, DELTA2)]
+    found = chip.run_model(vvp, "model_t13_segment", params_path, jobs)
+    gain = (found[1]["counts"] - found[0]["counts"]) / ((DELTA2 - DELTA1) * params.scalars["k_rd"])
+    segment_fs = transfer.CODES / gain
+    ends = end_levels(vvp, params_path, "model_t13", code, params.scalars["c_fd_f"])
+    endpoint_fs = transfer.full_scale(ends)
+    return (segment_fs / endpoint_fs - 1) * 100, [chip.model_code(r) for r in found]
+
+
+def main():
+    try:
+        vvp = chip.build_model()
+        test_params, test_path = characterise("test", True)
+        if same_condition():
+            print("* model: the corner is the test condition; its runs serve both", file=sys.stderr)
+            corner_params, corner_path = test_params, test_path
+        else:
+            corner_params, corner_path = characterise("corner", False)
+
+        # the model's trim at the test condition
+        result = trim.trim(chip.ModelChip(vvp, test_path, pairs=PAIRS), VRD_T, DELTA1, DELTA2,
+                           test_params.scalars["k_rd"], pairs=PAIRS)
+        for one in result.trials:
+            print(f"* model trim: code {one.code} gain {one.gain:.1f}/V against {result.target_gain:.1f}/V, "
+                  f"{'kept' if one.kept else 'cleared'}", file=sys.stderr)
+        code = result.code
+        term, trim_codes = t13_term(vvp, test_path, code, test_params)
+
+        # the figures at the corner
+        c_fd = corner_params.scalars["c_fd_f"]
+        levels = sweep_levels(vvp, corner_path, "model_sweep", code, c_fd)
+        ends = end_levels(vvp, corner_path, "model_fs", code, c_fd)
+        fs = transfer.full_scale(ends)
+        worst, worst_code = transfer.inl(levels)
+        untrimmed = transfer.full_scale(end_levels(vvp, corner_path, "model_fs16", UNTRIMMED, c_fd))
+
+        # agreement: one transistor conversion of the 100 mV step at the model's trim code
+        code_t, dfd = chip.step_conversion("model_agree_conversion", code)
+        found = chip.run_model(vvp, "model_agree", corner_path,
+                               [f"0 0 {code} {VRD_NOMINAL} {VRD_NOMINAL} {dfd * c_fd * 1e15:.9g} 1"], noise=True, seed=11)
+        code_m = chip.model_code(found[0])
+        agree = transfer.agreement_lsb(code_m, code_t)
+    except (chip.ChipError, transfer.TransferError, trim.TrimError) as error:
+        print(f"model bench: error: {error}", file=sys.stderr)
+        return 1
+
+    rows = ["code,fd_mv,inl_pct"] + [f"{k},{level * 1e3:.5f},{value:.5f}" for k, level, value in transfer.inl_curve(levels)]
+    (pathlib.Path(chip.env("SIGNOFF_DIR")) / "model_transfer.csv").write_text("\n".join(rows) + "\n")
+    print(f"* model: trim code {code}; INL worst at code {worst_code}; T13: trim conversions {trim_codes[0]} and "
+          f"{trim_codes[1]}; agreement: model {code_m}, transistors {code_t} for an FD step of {dfd * 1e3:.3f} mV",
+          file=sys.stderr)
+    print(f"model_trim_code = {code}")
+    print(f"fs_mv = {fs * 1e3:.5g}")
+    print(f"fs_untrimmed_err_pct = {transfer.fs_error_pct(untrimmed):.4g}")
+    print(f"fs_untrimmed_mv = {untrimmed * 1e3:.5g}")
+    print(f"inl_pct = {abs(worst):.4g}")
+    print(f"agree_lsb = {agree:.4g}")
+    print(f"agree_model_code = {code_m}")
+    print(f"agree_transistor_code = {code_t}")
+    print(f"t13_term_pct = {term:.4g}")
+    print(f"c_fd_ff = {c_fd * 1e15:.4g}")
+    print(f"read_noise_model_mv = {corner_params.scalars['read_noise_v'] * 1e3:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
