@@ -1,0 +1,128 @@
+"""The transfer figures (serlume/transfer.py): INL, full scale, transitions, look-up, parameter files."""
+
+import math
+import pathlib
+
+import pytest
+
+from serlume import transfer
+
+CASES = pathlib.Path(__file__).parent / "cases"
+LSB = 0.5 / 1024
+
+
+def straight(lsb=LSB, offset=0.0):
+    return {k: offset + k * lsb for k in range(1, 1024)}
+
+
+def test_straight_transfer_has_no_inl():
+    print("straight transfer: INL 0, full scale 500 mV")
+    worst, _ = transfer.inl(straight(offset=0.3e-3))
+    assert worst == pytest.approx(0, abs=1e-9)
+    assert transfer.full_scale(straight()) == pytest.approx(0.500, rel=1e-12)
+
+
+def test_bow_of_known_size():
+    # a parabolic bow of 1 mV at mid-scale: 0.2% of a 500 mV full scale, at code 512
+    bow = 1e-3
+    levels = {k: k * LSB + 4 * bow * (k - 1) / 1022 * (1 - (k - 1) / 1022) for k in range(1, 1024)}
+    worst, at = transfer.inl(levels)
+    print(f"bow of 1 mV: INL {worst:.4f}% at code {at}")
+    assert worst == pytest.approx(0.2, rel=1e-3)
+    assert at in (511, 512)
+    # the same bow downwards comes back with its sign
+    levels = {k: 2 * k * LSB - v for k, v in levels.items()}
+    assert transfer.inl(levels)[0] == pytest.approx(-0.2, rel=1e-3)
+
+
+def test_slope_error_of_two_percent():
+    fs = transfer.full_scale(straight(lsb=LSB * 1.02, offset=1e-3))
+    assert transfer.fs_error_pct(fs) == pytest.approx(2.0, rel=1e-9)
+    assert transfer.fs_error_pct(transfer.full_scale(straight(lsb=LSB * 0.98))) == pytest.approx(-2.0, rel=1e-9)
+
+
+def test_worst_picked_in_both_orders():
+    for first, second in ((100, 900), (900, 100)):
+        levels = straight()
+        levels[first] += 0.3 / 100 * 0.5   # +0.3% FS
+        levels[second] -= 0.5 / 100 * 0.5  # -0.5% FS
+        worst, at = transfer.inl(levels)
+        assert (round(worst, 6), at) == (-0.5, second)
+
+
+def ideal_sweep(lsb, step, top=1030):
+    swings = [-2 * lsb + n * step for n in range(int((top * lsb) / step))]
+    codes = [max(0, min(1023, math.floor(s / lsb + 0.5))) for s in swings]
+    return swings, codes
+
+
+def test_transitions_from_a_sweep():
+    swings, codes = ideal_sweep(LSB, LSB / 4)
+    levels = transfer.transition_levels(swings, codes)
+    assert len(levels) == 1023
+    # the ideal quantizer's transitions lie at (k - 1/2) LSB; the sweep finds each within an eighth
+    assert max(abs(levels[k] - (k - 0.5) * LSB) for k in levels) <= LSB / 8 + 1e-15
+    assert abs(transfer.inl(levels)[0]) < 0.02
+
+
+def test_swapped_sign_is_caught():
+    swings, codes = ideal_sweep(LSB, LSB / 2)
+    with pytest.raises(transfer.TransferError, match="swapped"):
+        transfer.transition_levels(swings, codes[::-1])
+    with pytest.raises(transfer.TransferError, match="swapped"):
+        transfer.endpoint_lsb({k: -v for k, v in straight().items()})
+
+
+def test_swapped_edge_is_caught():
+    # one transition placed on the wrong side: the code falls back by one
+    swings, codes = ideal_sweep(LSB, LSB / 2)
+    index = codes.index(300)
+    codes[index + 1] = 299
+    with pytest.raises(transfer.TransferError, match="falls from 300 to 299"):
+        transfer.transition_levels(swings, codes)
+
+
+def test_sweep_that_misses_the_ends_fails():
+    swings, codes = ideal_sweep(LSB, LSB / 2, top=900)
+    with pytest.raises(transfer.TransferError, match="reach 1023"):
+        transfer.transition_levels(swings, codes)
+
+
+def test_lookup_never_extrapolates():
+    xs, ys = [1.0, 2.0, 3.0], [10.0, 30.0, 20.0]
+    assert transfer.lookup(xs, ys, 1.5) == pytest.approx(20.0)
+    assert transfer.lookup(xs, ys, 2.75) == pytest.approx(22.5)
+    assert transfer.lookup(xs, ys, 3.0) == pytest.approx(20.0)
+    for x in (0.999, 3.001):
+        with pytest.raises(transfer.TransferError, match="outside the simulated"):
+            transfer.lookup(xs, ys, x)
+    with pytest.raises(transfer.TransferError, match="rise"):
+        transfer.lookup([1.0, 1.0, 2.0], ys, 1.5)
+
+
+def test_agreement():
+    assert transfer.agreement_lsb(201, 204) == 3
+    assert transfer.agreement_lsb(204, 201) == 3
+    with pytest.raises(transfer.TransferError):
+        transfer.agreement_lsb(201, float("nan"))
+
+
+def test_parameter_file_read_back():
+    params = transfer.read_params(CASES / "model_straight.txt")
+    assert params.scalars["c_fd_f"] == pytest.approx(6.5e-15)
+    assert len(params.ramp) == 1101 and len(params.follower) == 181
+    # I = (62 + code) units: code 16 against code 31
+    assert params.slope_ratio(16) == pytest.approx(78 / 93)
+
+
+def test_parameter_file_written_and_read(tmp_path):
+    params = transfer.read_params(CASES / "model_straight.txt")
+    again = transfer.read_params(params.write(tmp_path / "again.txt", "copy"))
+    assert again.scalars == params.scalars and again.ramp == pytest.approx(params.ramp)
+
+
+@pytest.mark.parametrize("name, message", [("model_no_kdr.txt", "no k_rd"), ("model_garbled.txt", "not a number"),
+                                           ("model_missing.txt", "no file")])
+def test_bad_parameter_file_fails(name, message):
+    with pytest.raises(transfer.TransferError, match=message):
+        transfer.read_params(CASES / name)
