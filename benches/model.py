@@ -26,9 +26,8 @@ from serlume import transfer, trim  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
-# Trim levels and the untrimmed code, as the transistor trim bench (benches/trim.py)
-VRD_NOMINAL, DELTA1, DELTA2 = 2.20, 0.020, 0.130
-VRD_T = VRD_NOMINAL - 0.25 + (DELTA1 + DELTA2) / 2
+# The trim procedure's levels and constant (serlume/trim.py), and the untrimmed code
+VRD_NOMINAL, DELTA1, DELTA2, VRD_T = trim.VRD_NOMINAL, trim.DELTA1, trim.DELTA2, trim.VRD_T
 UNTRIMMED = 16
 PAIRS = 1024
 
@@ -272,10 +271,21 @@ def noise_run(tag, trim_condition):
     body = "\n".join(body).replace("noise_out.txt", f"noise_out_{tag}.txt").replace("gain.txt", f"gain_{tag}.txt")
     circuit, control = re.split(r"(?im)^\.control\s*$", body, maxsplit=1)
     control = re.split(r"(?im)^\.endc\s*$", control, maxsplit=1)[0]
-    for path in sorted(set(re.findall(r"v\((xcol\.[\w.]+)\)", body))):
+    # the comparator's two inputs at mid band: the ramp's weight against the column's
+    control += """
+ac lin 1 31.6k 31.6k
+let h_col = mag(v(xcol.xcmp.out1)/v(COL))
+alter VVRD acmag = 0
+alter VR acmag = 1
+ac lin 1 31.6k 31.6k
+let h_ramp = mag(v(xcol.xcmp.out1)/v(RAMP))
+echo "chip: weight column $&h_col ramp $&h_ramp"
+"""
+    for path in sorted(set(re.findall(r"v\((xcol\.[\w.]+)\)", body + control))):
         control = control.replace(f"v({path})", f"v({chip.probe_name_in(path, circuit)})")
-    chip.run_circuit(f"model_noise_{tag}", "chain model's noise run (the circuit of benches/noise.sp)", circuit,
-                     control, trim_condition)
+    lines = chip.run_circuit(f"model_noise_{tag}", "chain model's noise run (the circuit of benches/noise.sp)", circuit,
+                             control, trim_condition)
+    weight = named(lines, "weight", f"the noise run ({tag})")
     folder = pathlib.Path(chip.env("SIGNOFF_DIR"))
     done = subprocess.run([sys.executable, "-m", "serlume.cdsnoise", "--psd", str(folder / f"noise_out_{tag}.txt"),
                            "--gain", str(folder / f"gain_{tag}.txt"), "--timing", str(ROOT / "rtl" / "sequencer.sv"),
@@ -283,7 +293,7 @@ def noise_run(tag, trim_condition):
     found = re.search(r"^read_noise_mv = (\S+)$", done.stdout, re.M)
     if done.returncode != 0 or not found:
         raise chip.ChipError(f"serlume.cdsnoise failed on the noise run ({tag}): {done.stderr.strip()[:200]}")
-    return float(found[1]) * 1e-3
+    return float(found[1]) * 1e-3, weight["ramp"] / weight["column"]
 
 
 # Helpers
@@ -344,18 +354,19 @@ def characterise(tag, trim_condition):
     scalars = {"temp_c": temp, "c_fd_f": pixel["c_fd"], "k_rd": pixel["k_rd"], "vrd_nominal_v": VRD_NOMINAL,
                "fd_reset_v": pixel["fd_reset"], "ramp_held_v": ramp["held"], "ramp_start1_v": ramp["start1"],
                "ramp_start2_v": ramp["start2"], "ramp_code": RAMP_CODE, "dac_base_a": base, "read_noise_v": 0.0,
-               "cmp_delay_ns": 0.0}
+               "cmp_delay_ns": 0.0, "cmp_ramp_weight": 1.0}
     params = transfer.ModelParams(scalars, bits, curve, table)
     slope_16 = (table[10] - table[RAMP_NEEDED]) / (RAMP_NEEDED - 10) * params.slope_ratio(UNTRIMMED)
     scalars["cmp_delay_ns"] = comparator_run(tag, trim_condition, slope_16)
-    scalars["read_noise_v"] = noise_run(tag, trim_condition)
+    scalars["read_noise_v"], scalars["cmp_ramp_weight"] = noise_run(tag, trim_condition)
     params.check(f"the model's parameters ({tag})")
     path = pathlib.Path(chip.env("SIGNOFF_DIR")) / f"model_params_{tag}.txt"
     params.write(path, f"Serlume chain model parameters at {condition}, corner {chip.env('SIGNOFF_CORNER')}")
     print(f"* model ({tag}): V_R {pixel['fd_reset']:.4f} V, C_FD {pixel['c_fd'] * 1e15:.3f} fF, k_RD {pixel['k_rd']:.4f}, "
           f"ramp slope at code 16 {slope_16 * 1e3:.4f} mV a count, held {ramp['held']:.4f} V, step "
           f"{(ramp['start2'] - ramp['held']) * 1e3:.2f} mV, delay {scalars['cmp_delay_ns']:.1f} ns, read noise "
-          f"{scalars['read_noise_v'] * 1e3:.3f} mV", file=sys.stderr)
+          f"{scalars['read_noise_v'] * 1e3:.3f} mV, ramp's weight at the comparator {scalars['cmp_ramp_weight']:.5f}",
+          file=sys.stderr)
     return params, path
 
 
@@ -424,8 +435,8 @@ def main():
             corner_params, corner_path = characterise("corner", False)
 
         # the model's trim at the test condition
-        result = trim.trim(chip.ModelChip(vvp, test_path, pairs=PAIRS), VRD_T, DELTA1, DELTA2,
-                           test_params.scalars["k_rd"], pairs=PAIRS)
+        # the procedure's own k_RD, as on the tester: the model's reset law is its own
+        result = trim.trim(chip.ModelChip(vvp, test_path, pairs=PAIRS), VRD_T, DELTA1, DELTA2, trim.K_RD, pairs=PAIRS)
         for one in result.trials:
             print(f"* model trim: code {one.code} gain {one.gain:.1f}/V against {result.target_gain:.1f}/V, "
                   f"{'kept' if one.kept else 'cleared'}", file=sys.stderr)

@@ -19,20 +19,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import chip  # noqa: E402
 from serlume import trim  # noqa: E402
 
-# Trim levels: the segment from VRD_T - DELTA1 to VRD_T - DELTA2 is
-# centred mid-window, V_R - 0.25 V, with V_R = VRD = 2.20 V.
-VRD_NOMINAL, DELTA1, DELTA2 = 2.20, 0.020, 0.130
-VRD_T = VRD_NOMINAL - 0.25 + (DELTA1 + DELTA2) / 2
-# k_RD, FD per VRD in a trim conversion: the pixel bench at typical on the drawn column's
-# extraction (benches/pixel.sp, figure k_rd) gives 0.990; the crossing corners lie within 0.990-0.991.
-K_RD = 0.990
-
-
 def main():
     try:
-        result = trim.trim(chip.SpiceChip(), VRD_T, DELTA1, DELTA2, K_RD, pairs=1)
+        result = trim.trim(chip.SpiceChip(), trim.VRD_T, trim.DELTA1, trim.DELTA2, trim.K_RD, pairs=1)
         for one in result.trials:
-            print(f"* trial code {one.code}: {one.mean_delta_code:.1f} codes over {(DELTA2 - DELTA1) * 1e3:.0f} mV, "
+            print(f"* trial code {one.code}: {one.mean_delta_code:.1f} codes over {(trim.DELTA2 - trim.DELTA1) * 1e3:.0f} mV, "
                   f"gain {one.gain:.1f}/V against {result.target_gain:.1f}/V, {'kept' if one.kept else 'cleared'}")
         code, dfd = chip.step_conversion("conversion_100mv", result.code)
     except (trim.TrimError, chip.ChipError) as error:

@@ -25,7 +25,7 @@ module serlume_chain (
     longint unsigned seed = 64'd1;
 
     // Parameters from the transistor runs
-    real temp_c, c_fd, k_rd, vrd_nominal, fd_reset, read_noise, cmp_delay;
+    real temp_c, c_fd, k_rd, vrd_nominal, fd_reset, read_noise, cmp_delay, cmp_ramp_weight;
     real ramp_held, ramp_start[1:2], dac_base, dac_bit[0:4];
     int  ramp_code;
     real sf_fd[0:TABLE_MAX-1], sf_col[0:TABLE_MAX-1];
@@ -48,7 +48,7 @@ module serlume_chain (
     );
 
     // Parameter file
-    localparam int NAMES = 13;
+    localparam int NAMES = 14;
 
     function automatic string name_of(input int index);
         case (index)
@@ -64,6 +64,7 @@ module serlume_chain (
             9: return "ramp_start2_v";
             10: return "ramp_code";
             11: return "dac_base_a";
+            12: return "cmp_ramp_weight";
             default: return "dac_bit_a";
         endcase
     endfunction
@@ -110,7 +111,7 @@ module serlume_chain (
                     $fatal(1, "model: %s:%0d: garbled trim DAC bit: %s", path, line_number, line);
                 dac_bit[bit_number] = a;
                 bits_seen[bit_number] = 1'b1;
-                if (bits_seen == 5'b11111) seen[12] = 1'b1;
+                if (bits_seen == 5'b11111) seen[13] = 1'b1;
                 continue;
             end
 
@@ -132,6 +133,7 @@ module serlume_chain (
                 9: ramp_start[2] = a;
                 10: ramp_code = int'(a);
                 11: dac_base = a;
+                12: cmp_ramp_weight = a;
                 default: $fatal(1, "model: %s:%0d: unknown parameter %s", path, line_number, key);
             endcase
             seen[index] = 1'b1;
@@ -142,8 +144,8 @@ module serlume_chain (
         for (int k = 0; k < NAMES; k++) if (!seen[k]) $fatal(1, "model: %s holds no %s", path, name_of(k));
         if (sf_points < 2) $fatal(1, "model: %s holds no follower table", path);
         if (ramp_points < 2) $fatal(1, "model: %s holds no ramp table", path);
-        if (c_fd <= 0.0 || k_rd <= 0.0 || read_noise < 0.0 || cmp_delay < 0.0)
-            $fatal(1, "model: %s: C_FD, k_RD, the read noise and the delay must be positive", path);
+        if (c_fd <= 0.0 || k_rd <= 0.0 || read_noise < 0.0 || cmp_delay < 0.0 || cmp_ramp_weight <= 0.0)
+            $fatal(1, "model: %s: C_FD, k_RD, the read noise, the delay and the ramp's weight must be positive", path);
         if (ramp_code < 0 || ramp_code > 31) $fatal(1, "model: %s: ramp_code %0d is not a trim code", path, ramp_code);
 
         // First-passage floor of the ramp, for the crossing search
@@ -230,8 +232,8 @@ module serlume_chain (
         v_fd = fd;
         if (release_index == 2 && noise_on) v_fd += read_noise * gauss();
         col_ramp = column_at(v_fd);
-        // crossing where the ramp's fall since AZ equals the column's
-        level = ramp_v[0] - ramp_start[release_index] + ramp_az + (col_ramp - col_az);
+        // crossing where the ramp's weighted fall since AZ equals the column's
+        level = ramp_v[0] - ramp_start[release_index] + ramp_az + (col_ramp - col_az) / cmp_ramp_weight;
         x = ramp_counts_to(level);
         x_end = (ramp_points - 1) / ramp_gain;
         if (x >= 0.0) t_cross[release_index] = $realtime + x / ramp_gain * T_CLK;

@@ -19,7 +19,7 @@ import pathlib
 CODES = 1024
 FIRST, LAST = 1, CODES - 1
 SCALARS = ("temp_c", "c_fd_f", "k_rd", "vrd_nominal_v", "fd_reset_v", "read_noise_v", "cmp_delay_ns",
-           "ramp_held_v", "ramp_start1_v", "ramp_start2_v", "ramp_code", "dac_base_a")
+           "ramp_held_v", "ramp_start1_v", "ramp_start2_v", "ramp_code", "dac_base_a", "cmp_ramp_weight")
 DAC_BITS = 5
 
 
@@ -142,7 +142,7 @@ class ModelParams:
             raise TransferError(f"{what}: the follower's curve needs two or more points with FD rising")
         if len(self.ramp) < 2:
             raise TransferError(f"{what}: no ramp table")
-        for name in ("c_fd_f", "k_rd"):
+        for name in ("c_fd_f", "k_rd", "cmp_ramp_weight"):
             if not self.scalars[name] > 0:
                 raise TransferError(f"{what}: {name} must be positive")
         return self

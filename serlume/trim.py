@@ -4,7 +4,7 @@ It runs once per die at the production test condition. For each trial code, MSB 
 makes pairs of trim conversions. In a trim conversion the reset sample is a reset at VRD_T and the
 signal sample is a second reset lower by delta (the sequencer's trim mode swaps the TX pulse for a
 second reset and switches the reset drain to the tester's second level). Two such conversions, at
-delta1 ~ 20 mV and delta2 ~ 130 mV, give the converter's gain at FD:
+delta1 ~ 20 mV and delta2 ~ 110 mV, give the converter's gain at FD:
 
     gain = (code2 - code1) / ((delta2 - delta1) * k_rd)        codes per volt at FD
 
@@ -30,6 +30,16 @@ import sys
 
 BITS = 5
 DAC_BASE, DAC_STEP = 0.8, 0.0129  # I_INT = I0 * (DAC_BASE + code * DAC_STEP): the trim DAC's law
+
+# Trim levels: a reset at VRD_T, then a second reset lower by DELTA1 or DELTA2, the segment centred
+# mid-window (V_R - 0.25 V, V_R = VRD_NOMINAL = 2.20 V). DELTA2 is 0.110 V, not 0.130 V: with 0.130 V
+# the larger step's code reached the end of the 320-count short signal ramp at code 16 at ss_hot
+# (270 in every pair, chain model), and the trim decided its first bit on a clipped code.
+VRD_NOMINAL, DELTA1, DELTA2 = 2.20, 0.020, 0.110
+VRD_T = VRD_NOMINAL - 0.25 + (DELTA1 + DELTA2) / 2
+# k_RD, FD per VRD in a trim conversion: the pixel bench at typical on the drawn column's
+# extraction (benches/pixel.sp, figure k_rd) gives 0.990; the crossing corners lie within 0.990-0.991.
+K_RD = 0.990
 
 
 class ChipError(Exception):
