@@ -275,11 +275,12 @@ def noise_run(tag, trim_condition):
     control += """
 ac lin 1 31.6k 31.6k
 let h_col = mag(v(xcol.xcmp.out1)/v(COL))
+echo "chip: weight column $&h_col"
 alter VVRD acmag = 0
 alter VR acmag = 1
 ac lin 1 31.6k 31.6k
 let h_ramp = mag(v(xcol.xcmp.out1)/v(RAMP))
-echo "chip: weight column $&h_col ramp $&h_ramp"
+echo "chip: weight ramp $&h_ramp"
 """
     for path in sorted(set(re.findall(r"v\((xcol\.[\w.]+)\)", body + control))):
         control = control.replace(f"v({path})", f"v({chip.probe_name_in(path, circuit)})")
@@ -436,7 +437,8 @@ def main():
 
         # the model's trim at the test condition
         # the procedure's own k_RD, as on the tester: the model's reset law is its own
-        result = trim.trim(chip.ModelChip(vvp, test_path, pairs=PAIRS), VRD_T, DELTA1, DELTA2, trim.K_RD, pairs=PAIRS)
+        result = trim.trim(chip.ModelChip(vvp, test_path, pairs=PAIRS), VRD_T, DELTA1, DELTA2, trim.K_RD, pairs=PAIRS,
+                           endpoint_per_segment=trim.ENDPOINT_PER_SEGMENT)
         for one in result.trials:
             print(f"* model trim: code {one.code} gain {one.gain:.1f}/V against {result.target_gain:.1f}/V, "
                   f"{'kept' if one.kept else 'cleared'}", file=sys.stderr)

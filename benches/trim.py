@@ -21,7 +21,8 @@ from serlume import trim  # noqa: E402
 
 def main():
     try:
-        result = trim.trim(chip.SpiceChip(), trim.VRD_T, trim.DELTA1, trim.DELTA2, trim.K_RD, pairs=1)
+        result = trim.trim(chip.SpiceChip(), trim.VRD_T, trim.DELTA1, trim.DELTA2, trim.K_RD, pairs=1,
+                           endpoint_per_segment=trim.ENDPOINT_PER_SEGMENT)
         for one in result.trials:
             print(f"* trial code {one.code}: {one.mean_delta_code:.1f} codes over {(trim.DELTA2 - trim.DELTA1) * 1e3:.0f} mV, "
                   f"gain {one.gain:.1f}/V against {result.target_gain:.1f}/V, {'kept' if one.kept else 'cleared'}")

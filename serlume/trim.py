@@ -40,6 +40,11 @@ VRD_T = VRD_NOMINAL - 0.25 + (DELTA1 + DELTA2) / 2
 # k_RD, FD per VRD in a trim conversion: the pixel bench at typical on the drawn column's
 # extraction (benches/pixel.sp, figure k_rd) gives 0.990; the crossing corners lie within 0.990-0.991.
 K_RD = 0.990
+# The trim's segment sees the follower's gain mid-window and the ramp's first quarter; full scale
+# is the end-point line over 1024 codes. Their ratio, end-point gain over the segment's, is
+# 1.0037-1.0045 at the test condition on the four processes (chain model, T13): the trim scales
+# the segment's gain by it.
+ENDPOINT_PER_SEGMENT = 1.0042
 
 
 class ChipError(Exception):
@@ -72,8 +77,12 @@ def dac_current(code):
     return DAC_BASE + DAC_STEP * code
 
 
-def trim(chip, vrd_t, delta1=0.020, delta2=0.130, k_rd=1.0, full_scale=0.500, pairs=1024):
+def trim(chip, vrd_t, delta1=0.020, delta2=0.130, k_rd=1.0, full_scale=0.500, pairs=1024, endpoint_per_segment=1.0):
     """Bisect the trim code, MSB first. chip.trial(code, vrd_t, delta1, delta2) -> (code1, code2).
+
+    endpoint_per_segment is the end-point gain over 1024 codes divided by the gain that the trim's
+    segment measures (the first quarter of the ramp, the middle of the FD window); the segment's
+    gain is scaled by it before each decision.
 
     pairs defaults to the silicon's 1024: each trim conversion holds two separate resets, so four
     resets' kTC (about 2.4 mV rms at FD) stand in each difference; 1024 pairs bring its 3-sigma
@@ -81,8 +90,8 @@ def trim(chip, vrd_t, delta1=0.020, delta2=0.130, k_rd=1.0, full_scale=0.500, pa
     """
     if not 0 < delta1 < delta2:
         raise TrimError(f"the two reset steps must satisfy 0 < delta1 < delta2, not {delta1}, {delta2}")
-    if pairs < 1 or k_rd <= 0 or full_scale <= 0:
-        raise TrimError("pairs, k_rd and full_scale must be positive")
+    if pairs < 1 or k_rd <= 0 or full_scale <= 0 or endpoint_per_segment <= 0:
+        raise TrimError("pairs, k_rd, full_scale and endpoint_per_segment must be positive")
     target = 1024 / full_scale
     code, trials = 0, []
     for bit in reversed(range(BITS)):
@@ -101,7 +110,7 @@ def trim(chip, vrd_t, delta1=0.020, delta2=0.130, k_rd=1.0, full_scale=0.500, pa
         gain = mean / ((delta2 - delta1) * k_rd)
         if gain <= 0:
             raise TrimError(f"trial code {trial}: the larger reset step gave no larger code ({mean:+.3g} codes)")
-        kept = gain * dac_current(trial) / dac_current(trial - 0.5) > target
+        kept = gain * endpoint_per_segment * dac_current(trial) / dac_current(trial - 0.5) > target
         code = trial if kept else code
         trials.append(Trial(trial, mean, gain, kept))
     return Result(code, trials, target)

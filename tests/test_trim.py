@@ -66,3 +66,11 @@ def test_garbled_code_chooses_no_code():
 def test_bad_steps_rejected():
     with pytest.raises(trim.TrimError):
         trim.trim(trim.StandInChip(10.0), vrd_t=2.0, delta1=0.13, delta2=0.02)
+
+
+def test_endpoint_correction_moves_the_code_its_way():
+    # an end-point gain 1% above the segment's needs 1% more current: code 12.25 -> 13.0
+    assert trim.trim(trim.StandInChip(12.25), vrd_t=2.0, endpoint_per_segment=1.01).code == 13
+    # 2% below: 10.8 -> 11
+    assert trim.trim(trim.StandInChip(12.25), vrd_t=2.0, endpoint_per_segment=0.98).code == 11
+    assert trim.trim(trim.StandInChip(12.25), vrd_t=2.0).code == 12
