@@ -42,9 +42,9 @@ VRD_T = VRD_NOMINAL - 0.25 + (DELTA1 + DELTA2) / 2
 K_RD = 0.990
 # The trim's segment sees the follower's gain mid-window and the ramp's first quarter; full scale
 # is the end-point line over 1024 codes. Their ratio, end-point gain over the segment's, is
-# 1.0037-1.0045 at the test condition on the four processes (chain model, T13): the trim scales
-# the segment's gain by it.
-ENDPOINT_PER_SEGMENT = 1.0042
+# 1.0039-1.0048 at the test condition on the tt, ss and ff processes (chain model bench, term
+# t13_term_pct): the trim scales the segment's gain by the middle of that range.
+ENDPOINT_PER_SEGMENT = 1.0043
 
 
 class ChipError(Exception):
