@@ -208,6 +208,14 @@ within each block.
   LSB; with the DAC's VBN replaced by an ideal source the shift was 0.87 LSB (hand run), so the
   column level and the held level carry most of it. With the PD wire removed (smaller TX kick on
   the column) the shift is 0.232 LSB at tt and 0.276 LSB at ss_cold. Open (signoff/pending).
+- **The trim's larger step past the end of the short ramp.** With the second reset 0.130 V
+  below VRD_T, the trim conversion at code 16 on the slow process gave 270 codes in all of its
+  1024 pairs (chain model at ss_hot's test condition): the signal ramp's 320 counts ended before
+  the crossing, the trial read 2060 codes a volt against the 2314 of the unclipped ramp, and the
+  trim decided its first bit on a clipped code (kept, since the slow process needs a code near
+  26, but a trial nearer the target would have been cleared). Fix: the larger step is 0.110 V
+  (serlume/trim.py, for the model's trim and the transistor trim alike); the same trial's second
+  code is 252 on average and 262 at most over 1024 pairs (chain model, ss_hot).
 - **No DC operating point in two ss_cold mismatch samples (open).** Samples 1 and 9 of the dark
   bench at ss_cold fail gmin and source stepping; ngspice's transient operating point then leaves
   the trim DAC's reference loop with DR at 2.10 V instead of 1.26 V, the DAC's units almost off, and
