@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings of Serlume's design reviews: the review of the plan before any
 circuit (R1-R12), the second review of the plan (S1-S4), and the review of the typical chain and of
-the plan for the drawn column (T1-T11), and the review of the replica ramp follower that T9
+the plan for the drawn column (T1-T13), and the review of the replica ramp follower that T9
 brought in (V1-V9). Each row gives the failing case, its severity, the fix or
 the reason for none, the test or run that covers it and its result. Figures name their bench and
 say whether they come from the schematic, the extracted column or the model. The whole sign-off
@@ -73,13 +73,13 @@ Plan review
      - Trim segment centred mid-window; k_RD from the pixel bench.
      - Pixel bench prints k_RD at every corner; the model prints FS at the trim point and the
        corner.
-     - k_RD 0.990 on the extraction (0.990-0.991 at the crossings), used by the trim bench; FS at the trim point and at the corner need the model (signoff/pending, model).
+     - k_RD 0.990 on the extraction (0.990-0.991 at the crossings), the procedure's constant in serlume/trim.py for both trims. The model bench measures its own k_RD (0.990-0.993) and prints the segment against the end point (T13): +0.39 to +0.48%, now scaled out in the trim; full scale after the model's trim 500.3-502.7 mV at the four corners (model bench).
    * - R7
      - A ramp characterised over 1024 counts leaves the top codes extrapolated.
      - medium
      - The ramp bench runs 1400 counts; the model fails past the simulated ramp.
      - Ramp bench; the model's test of a ramp too short.
-     - The ramp bench runs the step plus 1400 counts at every corner. The model and its test of a ramp too short are not built yet (signoff/pending, model).
+     - The ramp bench runs the step plus 1400 counts at every corner. The model bench runs the ramp over the step plus 1100 counts at code 31 and stops when a run covers fewer than 1088; the model stops when a ramp runs past its table (tests/test_model.py, a ramp of 1000 counts at code 31: passes).
    * - R8
      - Incomplete transfer from a capacitor photodiode: 77% of reset kTC and mismatch survive CDS.
      - high
@@ -105,7 +105,7 @@ Plan review
      - medium
      - Trim at the test condition on the corner's process, then convert at the corner.
      - Trim bench (transistors); the model's trim.
-     - Transistor trim bench: trims at 3.3 V, 1.2 V, 27 C on the corner's process, then converts at the corner. The model's trim is not built yet (signoff/pending, model-trim).
+     - Transistor trim bench: trims at 3.3 V, 1.2 V, 27 C on the corner's process, then converts at the corner. The model bench does the same from its own block runs at both conditions, with the procedure's k_RD and 1024 noisy pairs a trial: trim codes 19 (tt), 27 (ss_cold, ss_hot), 11 (ff_hot).
    * - R12
      - A fixed photo charge gives an FD step of 94-106 mV, so the code moves 8-12 LSB before any
        converter error.
@@ -146,7 +146,7 @@ Second review of the plan
      - medium
      - N pairs a trial (1024 on silicon).
      - tests/test_trim.py with 4.8 codes rms on each difference; the noisy model's kTC term.
-     - tests/test_trim.py passes with the kTC-sized noise. The noisy model's kTC term is not built yet (signoff/pending, model-trim).
+     - tests/test_trim.py passes with the kTC-sized noise. The model draws kT/C_FD at each reset, so it cancels in a conversion and not in a trim conversion (tests/test_model.py: 2.0-2.9 counts rms on a straight chain); the model's trim averages 1024 such pairs a trial (model bench).
    * - S4
      - The up-shifters never run at low VDDD against high VDDA.
      - high
@@ -244,6 +244,42 @@ Review of the typical chain and of the plan for the drawn column
        dummy at w=0.3u, its switch at w=0.6u).
      - LVS of the drawn column (signoff/column.toml); comparator and azac benches rerun.
      - LVS matched and DRC clean (signoff/column.toml, SIGNOFF PASS); comparator and azac rows met.
+   * - T12
+     - The chain model's follower curve must cover what full scale reaches: at ff_hot the untrimmed
+       full scale reaches about 546 mV below V_R, and a curve taken over 0.5 V would leave the top
+       codes extrapolated.
+     - medium
+     - The model bench sweeps FD from V_R + 20 mV down to V_R - 0.65 V (DC, reset on) at the test
+       condition and at the corner, and stops with an error when a sweep ends less than 0.6 V
+       below V_R. The model stops with an error at any FD outside its curve and never
+       extrapolates; the ramp's table is treated alike (R7).
+     - Model bench at the four corners; tests/test_model.py (a follower swept down to 2.0 V only
+       fails on a 300 mV step; a ramp of 1000 counts fails at code 31's 1088-count ramp).
+     - The untrimmed full scale reaches 534 mV at ff_hot (+6.9%) and 440 mV at ss_hot, inside the
+       650 mV curve at every corner; no run left a table (model bench, ``signoff sim
+       signoff/serlume.toml model`` at each corner, parameters from the extracted column and the
+       schematic ramp generator). tests/test_model.py passes.
+   * - T13
+     - A trim conversion starts from a reset at VRD_T, so its two codes (about 41 and 266 at tt
+       with the first 0.130 V step)
+       use the first quarter of the ramp and the middle of the FD window, while full scale is the
+       end-point slope over 1024 codes: the trim aims at a gain that full scale does not have.
+     - high
+     - The model bench prints the term, t13_term_pct: the full scale that the trim's segment
+       implies over the end-point full scale, noiseless, at the test condition and the model's
+       trim code. It is +0.39 to +0.48%, the same sign at every corner, beside a trim that rounds
+       to within half a step (up to 0.65%) of a 1.5% budget, so the trim now scales the segment's
+       gain by ENDPOINT_PER_SEGMENT = 1.0043 (serlume/trim.py, for the model's trim and
+       benches/trim.py alike). The same runs showed the larger step's code at the end of the
+       320-count short ramp at code 16 on the slow process (270 in every pair): the larger step
+       is now 0.110 V instead of 0.130 V (codes about 40 and 222 at tt, trim code 19; doc/failures.md). The
+       model trims with the procedure's k_RD (0.990), not with its own, so that its trim does not
+       pass by construction (R11).
+     - Model bench term t13_term_pct and row fs_trimmed at the four corners; tests/test_trim.py
+       (the end-point scaling moves the code its way).
+     - t13_term_pct +0.435% (tt), +0.391% (ss_cold and ss_hot, one test process), +0.478%
+       (ff_hot); fs_mv after the model's trim 501.5 mV (tt, code 19), 502.7 (ss_cold, 27), 501.7
+       (ss_hot, 27), 500.3 (ff_hot, 11) (model bench at each corner).
 
 Review of the replica ramp follower
 -----------------------------------
