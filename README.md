@@ -37,8 +37,9 @@ HOME, 8 cores), whose tables are build/signoff/serlume/spec/table.md and
 build/signoff/column/spec/table.md, unless another run is named. The column core (pixel, column
 sink, comparator, level shifter) is its C-only extraction in every bench that lists the cell
 column: such figures are marked **extracted**. The ramp generator, rampbuf, the bias and the AZ
-driver are schematics (marked schematic); the logic is RTL or its routed netlist. No figure comes
-from the model, which is not built yet. The sign-off's status column says "on the schematic" for
+driver are schematics (marked schematic); the logic is RTL or its routed netlist. Figures marked
+model come from the chain model (model/), whose parameters the model bench takes from its own
+transistor runs of those netlists at the same corner. The sign-off's status column says "on the schematic" for
 every mixed run; the marks here say which netlist each block had. Corners: tt (3.3 V, 1.2 V,
 27 C), ss_cold (3.0 V, 1.08 V, -20 C), ss_hot (3.0 V, 1.08 V, 85 C), ff_hot (3.6 V, 1.32 V, 85 C).
 
@@ -49,13 +50,14 @@ SIGNOFF OPEN (every miss is on signoff/pending). Only SIGNOFF PASS is signed off
 |---|---|---|---|
 | 100 mV FD step after trim, typical | 205 +- 4 | **200.6, missed** (trim code 20, FD step 98.2 mV) | extracted column, trim bench; pending |
 | 100 mV FD step after trim, every corner | 205 +- 8 | 200.6 at tt and ff_hot; 203.3 ss_cold, 202.5 ss_hot (trim codes 20, 27, 27, 12) | extracted column, trim bench |
-| full scale after trim | 0.500 V +- 1.5% | not built (the chain model) | pending |
+| full scale after trim | 0.500 V +- 1.5% | 502.7 mV at ss_cold; 501.5 tt, 501.7 ss_hot, 500.3 ff_hot (the model's trim codes 19, 27, 27, 11) | model, model bench |
+| full scale before trim (code 16), reported | none | +6.9% at ff_hot (534 mV); -3.4% tt, -11.9% ss_cold, -12.1% ss_hot | model, model bench |
 | read noise at FD, CDS-weighted .noise estimate | <= 0.8 mV (stretch 0.5) | 0.226 mV at ff_hot; 0.197 tt, 0.180 ss_cold, 0.219 ss_hot; dark (samples 1.72 us apart) 0.171-0.209 | extracted column, noise bench + serlume.cdsnoise |
 | read noise of the column alone (column configuration) | <= 0.8 mV | 0.226 mV at ff_hot, 0.180-0.226 | extracted column, signoff/column.toml |
 | column offset sigma after CDS, dark, 20 mismatch samples a corner | <= 1 LSB | **not measured: 2 of 80 runs give no value** (ss_cold samples 1 and 9: no DC operating point, ramp stalled); the others 0.22 tt, 0.05 ss_hot, 0.08 ff_hot, 0.03 ss_cold (18 samples) | extracted column, dark bench; pending |
-| INL FD to code | <= 0.5% FS | not built (the chain model) | pending |
+| INL FD to code | <= 0.5% FS (stretch 0.2) | 0.078% at ff_hot; 0.058 tt, 0.038 ss_cold, 0.066 ss_hot | model, model bench |
 | power: column, ramp generator with rampbuf, bias and AZ driver, counter | <= 0.9 mW | 0.510 mW at tt | extracted column and schematics, the counter's synthesised netlist, power bench |
-| model against transistors, 100 mV code | <= 3 LSB | not built (the chain model) | pending |
+| model against transistors, 100 mV code | <= 3 LSB | 1 LSB at tt, ss_hot and ff_hot (200 against 199 at tt), 0 at ss_cold | model and extracted column, model bench |
 | ramp integrator phase margin into 20 pF | >= 60 deg | 85.2 deg at ff_hot (OTA gain 80.0 dB worst) | schematic, rampac |
 | comparator first stage, AZ loop phase margin | >= 60 deg | 97.9 deg at ff_hot, up to 100.8 | extracted column, azac |
 | logic against its reference model / unknowns after reset | 0 / 0 | 0 / 0 | RTL, logic bench (Icarus) |
@@ -81,6 +83,26 @@ The noise figure is an estimate: a `.noise` run of the column at its trip point,
 CDS transfer 2(1 - cos 2 pi f T), with T from the sequencer's timing table (worst over the FD
 window, at full scale), referred to FD by the mid-band gain. ngspice has no periodic noise
 analysis and its devices are silent in transient.
+
+### Chain model
+
+The rows of full scale, INL and agreement are judged on a real-number model of the chain
+(model/serlume_chain.sv, Icarus) around the logic's own RTL (rtl/serlume_logic_core.sv). FD is set
+by the reset (the reset level and k_RD) and lowered by the photo charge over C_FD; the column
+level follows the follower's measured DC curve; the ramp is its measured curve at code 31 after
+its held and stepped levels, run at the slope ratio that the trim DAC's measured bit currents give
+for the code; the comparator trips where the ramp's fall since auto-zero, weighted by its input's
+measured gain against the column's, meets the column's, after its measured delay. Each conversion
+draws the column's CDS-weighted read noise, and each reset draws kT/C_FD, so that the reset noise
+cancels in a conversion and stays in a trim conversion. The model stops with an error at any FD
+or ramp level outside the simulated curves.
+
+`signoff sim signoff/serlume.toml model --corner tt` runs its bench (benches/model.py): lean block
+decks at the test condition and at the corner, the model's trim with serlume/trim.py on 1024 noisy
+pairs a trial, a noiseless sweep of the window in half-LSB steps and sixteenth-LSB sweeps at its
+ends, and one transistor conversion of the 100 mV step for the agreement. It writes
+model_transfer.csv (code, transition level, INL) in its run folder and takes 2.5-2.9 minutes of
+CPU a corner (ngspice and Icarus together, one core).
 
 ### Simulation cost
 
@@ -112,7 +134,7 @@ comparator's tail share one centroid. doc/column_layout.png shows it (layout/ren
 decks ran on it by hand on 2026-12-25 with the sign-off's options (ihp-sg13g2.drc deep for the
 front end and flat for the back end, and sg13g2_maximal.drc): 0 violations in each.
 
-Rows not met yet, and parts not built yet (the chain model, its fault and the datasheet), stand
+Rows not met yet, and the part not built yet (the datasheet), stand
 in signoff/pending with their best figure and reason; records of attempts are in doc/attempts/,
 the design failures in doc/failures.md, the design-review table in doc/design_review.rst and the
 crossing-corner runs in doc/crossings.md.
@@ -133,8 +155,10 @@ SIGNOFF OPEN means that all that failed is on the pending list.
 
 - cells/: one block a file, hand-written SPICE, each device's size explained beside it.
 - rtl/: the sequencer, the counter and the logic's top (synthesisable SystemVerilog).
-- benches/: plain ngspice decks and the command benches (trim, power) with their chip driver.
-- serlume/: the noise integrator and the trim procedure; tests/ their tests.
+- benches/: plain ngspice decks and the command benches (trim, power, model) with their chip driver.
+- model/: the chain model (real-number SystemVerilog around the logic's RTL) and its job runner.
+- serlume/: the noise integrator, the trim procedure and the transfer figures; tests/ their tests
+  and the model's.
 - flow/: the stock OpenROAD flow on the logic, and the counter's netlist for the power bench.
 - signoff/: the configuration, the locked limits (a copy) and the pending list.
 - layout/: the column core's layout script and its picture's generator.
