@@ -327,7 +327,9 @@ def run_model(vvp, name, params, jobs, noise=False, seed=1):
     for line in done.stdout.split("\n"):
         match = MODEL_LINE.match(line.strip())
         if match:
-            found.append({"code": int(match[2]), "neg": int(match[3]), "ovf": int(match[4]), "counts": float(match[5])})
+            counts = float(match[5])
+            found.append({"code": int(match[2]), "neg": int(match[3]), "ovf": int(match[4]),
+                          "counts": counts if counts > -1e8 else None})
     expected = sum(int(job.split()[6]) for job in jobs if job.strip() and not job.startswith("#"))
     if len(found) != expected:
         raise ChipError(f"the chain model gave {len(found)} of {expected} conversions in {name}")

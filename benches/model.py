@@ -1,16 +1,4 @@
-"""model bench (command): the chain model's parameters from block runs, its trim, its figures.
-
-At the production test condition (for the model's trim) and at the corner (for the figures), lean
-block decks give the model's parameters: the ramp generator over the step and the signal ramp at
-trim code 31 (the fastest, which reaches furthest), the trim DAC's bit currents (DC), the pixel's
-reset level, C_FD and k_RD (transient) and the follower's curve (DC sweep of FD from V_R + 20 mV
-to V_R - 0.65 V), the comparator's delay, and the column's CDS-weighted read noise (the circuit
-of benches/noise.sp through serlume.cdsnoise). The model (model/, in Icarus with the logic's RTL)
-then trims with serlume.trim on 1024 noisy pairs a trial, and at the corner gives fs_mv,
-fs_untrimmed_err_pct, inl_pct and agree_lsb (against one transistor conversion of the 100 mV
-step at the model's trim code), and the T13 term. Writes $SIGNOFF_DIR/model_transfer.csv.
-Exits non-zero when a simulation fails or a figure cannot be taken.
-"""
+"""model bench (command): the chain model's parameters from block runs, its trim and its figures."""
 
 import math
 import pathlib
@@ -383,11 +371,19 @@ def conversions(vvp, params_path, name, code, swings, c_fd):
     return chip.run_model(vvp, name, params_path, jobs)
 
 
+def unquantized(found, what):
+    """The conversions' counts before the counter's quantization; a ramp without a crossing has none."""
+    counts = [result["counts"] for result in found]
+    if None in counts:
+        raise chip.ChipError(f"{what}: a ramp of the model gave no crossing")
+    return counts
+
+
 def estimated_gain(vvp, params_path, name, code, c_fd):
     """Codes a volt at FD from two noiseless conversions' unquantized counts, to aim the sweeps."""
     low, high = 0.05, 0.40
-    found = conversions(vvp, params_path, name, code, [low, high], c_fd)
-    return (found[1]["counts"] - found[0]["counts"]) / (high - low)
+    first, second = unquantized(conversions(vvp, params_path, name, code, [low, high], c_fd), name)
+    return (second - first) / (high - low)
 
 
 def end_levels(vvp, params_path, name, code, c_fd):
@@ -418,7 +414,8 @@ def t13_term(vvp, params_path, code, params):
     end-point full scale, at the test condition and the trim code, noiseless (%)."""
     jobs = [f"1 0 {code} {VRD_T:.6f} {VRD_T - delta:.6f} 0 1" for delta in (DELTA1, DELTA2)]
     found = chip.run_model(vvp, "model_t13_segment", params_path, jobs)
-    gain = (found[1]["counts"] - found[0]["counts"]) / ((DELTA2 - DELTA1) * params.scalars["k_rd"])
+    first, second = unquantized(found, "the trim's segment")
+    gain = (second - first) / ((DELTA2 - DELTA1) * params.scalars["k_rd"])
     segment_fs = transfer.CODES / gain
     ends = end_levels(vvp, params_path, "model_t13", code, params.scalars["c_fd_f"])
     endpoint_fs = transfer.full_scale(ends)

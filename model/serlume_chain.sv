@@ -238,8 +238,10 @@ module serlume_chain (
         x_end = (ramp_points - 1) / ramp_gain;
         if (x >= 0.0) t_cross[release_index] = $realtime + x / ramp_gain * T_CLK;
         else t_cross[release_index] = -1.0;
+        // a ramp without a crossing leaves no count to report
         if (release_index == 2)
-            counts = (t_cross[2] - t_release[2] - t_cross[1] + t_release[1]) / T_CLK;
+            counts = (t_cross[1] < 0.0 || t_cross[2] < 0.0) ? -1.0e9
+                   : (t_cross[2] - t_release[2] - t_cross[1] + t_release[1]) / T_CLK;
         if (x >= 0.0) fork rise_after(my_id, x / ramp_gain * T_CLK + cmp_delay); join_none
         fork ramp_end_check(my_id, x_end * T_CLK); join_none
     end

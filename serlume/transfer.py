@@ -1,16 +1,4 @@
-"""Figures of the FD-to-code transfer: table look-up, transition levels, INL, full scale, agreement.
-
-The signal is the FD swing below the reset level, V_R - FD, so the code rises with it. The
-transition level T(k) is the swing at which the code first reaches k. Full scale and INL use the
-end-point line through T(1) and T(1023):
-
-    LSB    = (T(1023) - T(1)) / 1022
-    FS     = 1024 * LSB                                      the FD swing that spans 1024 codes
-    INL(k) = (T(k) - T(1) - (k - 1) * LSB) / FS * 100        % of full scale
-
-The chain model's parameter file is one item a line: a name and a number, or a table row
-("sf FD COL" for the follower's curve, "ramp COUNT V" for the ramp); '#' starts a comment.
-"""
+"""Figures of the FD-to-code transfer: table look-up, transition levels, INL, full scale, agreement."""
 
 import dataclasses
 import math
@@ -45,6 +33,9 @@ def lookup(xs, ys, x, what="table"):
     return ys[lo] + (ys[hi] - ys[lo]) * (x - xs[lo]) / (xs[hi] - xs[lo])
 
 
+# The signal is the FD swing below the reset level, V_R - FD, so the code rises with it. T(k) is the
+# swing at which the code first reaches k; full scale and INL use the end-point line through T(1)
+# and T(1023):  LSB = (T(1023) - T(1)) / 1022,  FS = 1024 LSB,  INL(k) = (T(k) - T(1) - (k - 1) LSB) / FS.
 def transition_levels(swings, codes, first=FIRST, last=LAST):
     """{k: T(k)} for k = first..last from a sweep: each level is the midpoint between the last swing
     below code k and the first at or above it. The sweep must rise, its codes must never fall, and
@@ -111,6 +102,8 @@ def agreement_lsb(model_code, transistor_code):
     return abs(model_code - transistor_code)
 
 
+# The chain model's parameter file is one item a line: a name and a number, or a table row
+# ("sf FD COL" for the follower's curve, "ramp COUNT V" for the ramp); '#' starts a comment.
 @dataclasses.dataclass
 class ModelParams:
     """The chain model's parameters: scalars by name, the trim DAC's bit currents, the follower's
