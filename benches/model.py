@@ -180,14 +180,16 @@ wrdata follower_{tag}.txt v({fd}) v(COL)"""
 
 # Comparator
 def comparator_run(tag, trim_condition, slope):
-    """The comparator's delay after the crossing on the reset ramp, at the ramp's slope (V a count):
-    the crossing is where the first-stage gate difference passes its static trip level, taken
-    from the same ramp 16 times slower."""
+    """The comparator's delay after the crossing and the ramp's weight against the column's, on a
+    reset ramp at the ramp's slope (V a count). The crossing is where the first-stage gate
+    difference passes its static trip level, taken from the same ramp 16 times slower. The weight
+    is the column's fall over the ramp's between two trips, the second with FD lowered by about
+    85 mV after AZ: the first stage's gain from each input at the trip, common mode included."""
     vdd = chip.corner_number("trim_vdd" if trim_condition else "vdd")
     vddd = chip.corner_number("trim_vddd" if trim_condition else "vddd")
-    fast_end = 780e-9 + 64 * 10e-9
+    fast_end = 780e-9 + 300 * 10e-9
     slow_end = 780e-9 + 640 * 10e-9
-    fast = f"0 1.5 730n 1.5 735n 1.51 780n 1.51 {fast_end:.6g} {1.51 - 64 * slope:.6f}"
+    fast = f"0 1.5 730n 1.5 735n 1.51 780n 1.51 {fast_end:.6g} {1.51 - 300 * slope:.6f}"
     slow = f"0 1.5 730n 1.5 735n 1.51 780n 1.51 {slow_end:.6g} {1.51 - 40 * slope:.6f}"
     circuit_head = f"""{SUPPLY}
 VVRD vrd0 0 2.2
@@ -213,11 +215,15 @@ CR RAMP 0 20p
 XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
 XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBN VBNC CMP VDDA VDDD 0 column
 CCOL COL 0 2p
-CFF CMP 0 15f
-.options method=gear reltol=1e-4"""
+CFF CMP 0 15f"""
     gr = chip.probe_name_in("xcol.xcmp.gr", circuit_head)
     gc = chip.probe_name_in("xcol.xcmp.gc", circuit_head)
-    control = f"""save v(CMP) v({gr}) v({gc})
+    fd = chip.probe_name_in("xcol.xpix.fd", circuit_head)
+    # a charge out of FD after AZ (off until the third run)
+    circuit = circuit_head + f"""
+ICAL {fd} 0 PULSE(0 0 720n 1n 1n 50n 1)
+.options method=gear reltol=1e-4"""
+    control = f"""save v(CMP) v(COL) v(RAMP) v({gr}) v({gc})
 alter VR pwl = [ {slow} ]
 tran 1n {slow_end:.6g} 0 5n
 meas tran t_slow when v(CMP)={vddd / 2} rise=1 from=780n
@@ -229,14 +235,27 @@ tran 0.2n {fast_end:.6g} 0 1n
 let dd = v({gr}) - v({gc}) - $s_trip
 meas tran t_x when dd=0 fall=1 from=780n
 meas tran t_c when v(CMP)={vddd / 2} rise=1 from=780n
+meas tran ramp_a find v(RAMP) at=t_c
+meas tran col_a find v(COL) at=t_c
 let delay_ns = (t_c - t_x)*1e9
-echo "chip: comparator delay $&delay_ns trip $s_trip\""""
-    lines = chip.run_circuit(f"model_cmp_{tag}", "chain model's comparator run (benches/model.py)", circuit_head,
+echo "chip: comparator delay $&delay_ns ramp_a $&ramp_a col_a $&col_a"
+alter ICAL pulse = [ 0 11n 720n 1n 1n 50n 1 ]
+tran 0.2n {fast_end:.6g} 0 1n
+meas tran t_c2 when v(CMP)={vddd / 2} rise=1 from=780n
+meas tran ramp_b find v(RAMP) at=t_c2
+meas tran col_b find v(COL) at=t_c2
+echo "chip: comparator ramp_b $&ramp_b col_b $&col_b"
+"""
+    lines = chip.run_circuit(f"model_cmp_{tag}", "chain model's comparator run (benches/model.py)", circuit,
                              control.replace("{vdd}", f"{vdd}"), trim_condition)
     found = named(lines, "comparator", f"the comparator run ({tag})")
     if not 0 < found["delay"] < 200:
         raise chip.ChipError(f"the comparator run ({tag}) gives a delay of {found['delay']:.4g} ns")
-    return found["delay"]
+    column, ramp = found["col_a"] - found["col_b"], found["ramp_a"] - found["ramp_b"]
+    if not (0.05 < column < 0.12 and 0.9 < column / ramp < 1.1):
+        raise chip.ChipError(f"the comparator run ({tag}): the column fell {column * 1e3:.2f} mV and the ramp "
+                             f"{ramp * 1e3:.2f} mV between the two trips")
+    return found["delay"], column / ramp
 
 
 # Read noise
@@ -259,22 +278,10 @@ def noise_run(tag, trim_condition):
     body = "\n".join(body).replace("noise_out.txt", f"noise_out_{tag}.txt").replace("gain.txt", f"gain_{tag}.txt")
     circuit, control = re.split(r"(?im)^\.control\s*$", body, maxsplit=1)
     control = re.split(r"(?im)^\.endc\s*$", control, maxsplit=1)[0]
-    # the comparator's two inputs at mid band: the ramp's weight against the column's
-    control += """
-ac lin 1 31.6k 31.6k
-let h_col = mag(v(xcol.xcmp.out1)/v(COL))
-echo "chip: weight column $&h_col"
-alter VVRD acmag = 0
-alter VR acmag = 1
-ac lin 1 31.6k 31.6k
-let h_ramp = mag(v(xcol.xcmp.out1)/v(RAMP))
-echo "chip: weight ramp $&h_ramp"
-"""
-    for path in sorted(set(re.findall(r"v\((xcol\.[\w.]+)\)", body + control))):
+    for path in sorted(set(re.findall(r"v\((xcol\.[\w.]+)\)", body))):
         control = control.replace(f"v({path})", f"v({chip.probe_name_in(path, circuit)})")
-    lines = chip.run_circuit(f"model_noise_{tag}", "chain model's noise run (the circuit of benches/noise.sp)", circuit,
-                             control, trim_condition)
-    weight = named(lines, "weight", f"the noise run ({tag})")
+    chip.run_circuit(f"model_noise_{tag}", "chain model's noise run (the circuit of benches/noise.sp)", circuit,
+                     control, trim_condition)
     folder = pathlib.Path(chip.env("SIGNOFF_DIR"))
     done = subprocess.run([sys.executable, "-m", "serlume.cdsnoise", "--psd", str(folder / f"noise_out_{tag}.txt"),
                            "--gain", str(folder / f"gain_{tag}.txt"), "--timing", str(ROOT / "rtl" / "sequencer.sv"),
@@ -282,7 +289,7 @@ echo "chip: weight ramp $&h_ramp"
     found = re.search(r"^read_noise_mv = (\S+)$", done.stdout, re.M)
     if done.returncode != 0 or not found:
         raise chip.ChipError(f"serlume.cdsnoise failed on the noise run ({tag}): {done.stderr.strip()[:200]}")
-    return float(found[1]) * 1e-3, weight["ramp"] / weight["column"]
+    return float(found[1]) * 1e-3
 
 
 # Helpers
@@ -346,8 +353,8 @@ def characterise(tag, trim_condition):
                "cmp_delay_ns": 0.0, "cmp_ramp_weight": 1.0}
     params = transfer.ModelParams(scalars, bits, curve, table)
     slope_16 = (table[10] - table[RAMP_NEEDED]) / (RAMP_NEEDED - 10) * params.slope_ratio(UNTRIMMED)
-    scalars["cmp_delay_ns"] = comparator_run(tag, trim_condition, slope_16)
-    scalars["read_noise_v"], scalars["cmp_ramp_weight"] = noise_run(tag, trim_condition)
+    scalars["cmp_delay_ns"], scalars["cmp_ramp_weight"] = comparator_run(tag, trim_condition, slope_16)
+    scalars["read_noise_v"] = noise_run(tag, trim_condition)
     params.check(f"the model's parameters ({tag})")
     path = pathlib.Path(chip.env("SIGNOFF_DIR")) / f"model_params_{tag}.txt"
     params.write(path, f"Serlume chain model parameters at {condition}, corner {chip.env('SIGNOFF_CORNER')}")
