@@ -21,6 +21,18 @@ moved the 26 mV conversion by one code and the 98 mV conversion by none, so the 
 alone is not the cure. The offsets above come from three conversions each (about 2, 26 and 98 mV
 at FD, codes 3, 53 and 207 in attempt 3), conv bench decks run by hand.
 
+The trim procedure then changed for full scale (design review T13): the larger reset step is
+0.110 V instead of 0.130 V, and the segment's gain is scaled by 1.0043 before each decision. The
+trim bench at tt (`signoff sim signoff/serlume.toml trim --corner tt`, extracted column) still
+lands on code 20 and 200.6; its trials give 191, 172, 182, 175 and 178 codes at codes 16, 24, 20,
+22 and 21. The chain model's trim picks code 19, where the transistor conversion of 98.18 mV gives
+199 codes (202.7 referred to 100 mV), because the transistor trials give 1.0-1.5% more codes than
+the model's at the same code (191 against 188.6 at code 16). A hand run of that trial with the
+chain's nodes saved shows the model's follower within 0.1% over the trial's FD steps, and the
+chain's ramp within 0.1% of the model's from count 10 to 250, but 0.9 mV below it at count 50,
+so the part of the difference that stays is in the first counts of the chain's ramp, which the
+model's ramp run, without a column on the shared bias lines, does not see.
+
 Still open (signoff/pending): 200.6 against the row's 201. The next step is a held level that does
 not move with the bias lines (the step source of the ramp generator fed from a current that the
 conversion cannot disturb), then the same three conversions to see the offset gone.
