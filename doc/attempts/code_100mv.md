@@ -28,10 +28,11 @@ lands on code 20 and 200.6; its trials give 191, 172, 182, 175 and 178 codes at 
 22 and 21. The chain model's trim picks code 19, where the transistor conversion of 98.18 mV gives
 199 codes (202.7 referred to 100 mV), because the transistor trials give 1.0-1.5% more codes than
 the model's at the same code (191 against 188.6 at code 16). A hand run of that trial with the
-chain's nodes saved shows the model's follower within 0.1% over the trial's FD steps, and the
-chain's ramp within 0.1% of the model's from count 10 to 250, but 0.9 mV below it at count 50,
-so the part of the difference that stays is in the first counts of the chain's ramp, which the
-model's ramp run, without a column on the shared bias lines, does not see.
+chain's nodes saved shows the model's follower within 0.1% over the trial's FD steps. Between
+counts 50 and 250 of the signal ramp, where the trial's crossings lie, the chain's ramp falls
+80.9 mV against the model's 81.5 mV (0.7% slower, so 0.7% more codes) and sits 0.9 mV below the
+model's at count 50; the model's ramp run, without a column on the shared bias lines, does not
+see that. The rest, about 0.7%, is not found yet.
 
 Still open (signoff/pending): 200.6 against the row's 201. The next step is a held level that does
 not move with the bias lines (the step source of the ramp generator fed from a current that the
