@@ -73,7 +73,7 @@ Plan review
      - Trim segment centred mid-window; k_RD from the pixel bench.
      - Pixel bench prints k_RD at every corner; the model prints FS at the trim point and the
        corner.
-     - k_RD 0.990 on the extraction (0.990-0.991 at the crossings), the procedure's constant in serlume/trim.py for both trims. The model bench measures its own k_RD (0.990-0.993) and prints the segment against the end point (T13): +0.39 to +0.48%, now scaled out in the trim; full scale after the model's trim 500.3-502.7 mV at the four corners (model bench).
+     - k_RD 0.990 on the extraction (0.990-0.991 at the crossings), the procedure's constant in serlume/trim.py for both trims. The model bench measures its own k_RD (0.990-0.993) and prints the segment against the end point (T13): +0.39 to +0.48%, now scaled out in the trim; full scale after the model's trim 499.3-502.1 mV at the four corners (model bench).
    * - R7
      - A ramp characterised over 1024 counts leaves the top codes extrapolated.
      - medium
@@ -255,7 +255,7 @@ Review of the typical chain and of the plan for the drawn column
        extrapolates; the ramp's table is treated alike (R7).
      - Model bench at the four corners; tests/test_model.py (a follower swept down to 2.0 V only
        fails on a 300 mV step; a ramp of 1000 counts fails at code 31's 1088-count ramp).
-     - The untrimmed full scale reaches 534 mV at ff_hot (+6.9%) and 440 mV at ss_hot, inside the
+     - The untrimmed full scale reaches 533 mV at ff_hot (+6.7%) and 439 mV at ss_hot, inside the
        650 mV curve at every corner; no run left a table (model bench, ``signoff sim
        signoff/serlume.toml model`` at each corner, parameters from the extracted column and the
        schematic ramp generator). tests/test_model.py passes.
@@ -277,9 +277,13 @@ Review of the typical chain and of the plan for the drawn column
        pass by construction (R11).
      - Model bench term t13_term_pct and row fs_trimmed at the four corners; tests/test_trim.py
        (the end-point scaling moves the code its way).
-     - t13_term_pct +0.435% (tt), +0.391% (ss_cold and ss_hot, one test process), +0.478%
-       (ff_hot); fs_mv after the model's trim 501.5 mV (tt, code 19), 502.7 (ss_cold, 27), 501.7
-       (ss_hot, 27), 500.3 (ff_hot, 11) (model bench at each corner).
+     - t13_term_pct +0.435% (tt), +0.392% (ss_cold and ss_hot, one test process), +0.479%
+       (ff_hot); fs_mv after the model's trim 500.6 mV (tt, code 19), 502.1 (ss_cold, 27), 500.5
+       (ss_hot, 27), 499.3 (ff_hot, 11) (model bench at each corner). Open: the transistor trim
+       bench, run with the same procedure, lands on codes 20 (tt), 28 (ss_cold) and 12 (ff_hot),
+       one above the model's, because its trials give 1.0-1.5% more codes than the model's at the
+       same code; about half of it is the chain's ramp, slower than the model's between counts 50
+       and 250 (doc/attempts/code_100mv.md).
 
 Review of the replica ramp follower
 -----------------------------------

@@ -50,12 +50,12 @@ SIGNOFF OPEN (every miss is on signoff/pending). Only SIGNOFF PASS is signed off
 |---|---|---|---|
 | 100 mV FD step after trim, typical | 205 +- 4 | **200.6, missed** (trim code 20, FD step 98.2 mV) | extracted column, trim bench; pending |
 | 100 mV FD step after trim, every corner | 205 +- 8 | 200.6 at tt and ff_hot; 203.3 ss_cold, 202.5 ss_hot (trim codes 20, 27, 27, 12) | extracted column, trim bench |
-| full scale after trim | 0.500 V +- 1.5% | 502.7 mV at ss_cold; 501.5 tt, 501.7 ss_hot, 500.3 ff_hot (the model's trim codes 19, 27, 27, 11) | model, model bench |
-| full scale before trim (code 16), reported | none | +6.9% at ff_hot (534 mV); -3.4% tt, -11.9% ss_cold, -12.1% ss_hot | model, model bench |
+| full scale after trim | 0.500 V +- 1.5% | 502.1 mV at ss_cold; 500.6 tt, 500.5 ss_hot, 499.3 ff_hot (the model's trim codes 27, 19, 27, 11) | model, model bench |
+| full scale before trim (code 16), reported | none | -12.3% at ss_hot (439 mV); -12.0% ss_cold, -3.6% tt, +6.7% ff_hot (533 mV) | model, model bench |
 | read noise at FD, CDS-weighted .noise estimate | <= 0.8 mV (stretch 0.5) | 0.226 mV at ff_hot; 0.197 tt, 0.180 ss_cold, 0.219 ss_hot; dark (samples 1.72 us apart) 0.171-0.209 | extracted column, noise bench + serlume.cdsnoise |
 | read noise of the column alone (column configuration) | <= 0.8 mV | 0.226 mV at ff_hot, 0.180-0.226 | extracted column, signoff/column.toml |
 | column offset sigma after CDS, dark, 20 mismatch samples a corner | <= 1 LSB | **not measured: 2 of 80 runs give no value** (ss_cold samples 1 and 9: no DC operating point, ramp stalled); the others 0.22 tt, 0.05 ss_hot, 0.08 ff_hot, 0.03 ss_cold (18 samples) | extracted column, dark bench; pending |
-| INL FD to code | <= 0.5% FS (stretch 0.2) | 0.078% at ff_hot; 0.058 tt, 0.038 ss_cold, 0.066 ss_hot | model, model bench |
+| INL FD to code | <= 0.5% FS (stretch 0.2) | 0.081% at ff_hot; 0.063 tt, 0.046 ss_cold, 0.056 ss_hot | model, model bench |
 | power: column, ramp generator with rampbuf, bias and AZ driver, counter | <= 0.9 mW | 0.510 mW at tt | extracted column and schematics, the counter's synthesised netlist, power bench |
 | model against transistors, 100 mV code | <= 3 LSB | 1 LSB at tt, ss_hot and ff_hot (200 against 199 at tt), 0 at ss_cold | model and extracted column, model bench |
 | ramp integrator phase margin into 20 pF | >= 60 deg | 85.2 deg at ff_hot (OTA gain 80.0 dB worst) | schematic, rampac |
@@ -101,8 +101,9 @@ or ramp level outside the simulated curves.
 decks at the test condition and at the corner, the model's trim with serlume/trim.py on 1024 noisy
 pairs a trial, a noiseless sweep of the window in half-LSB steps and sixteenth-LSB sweeps at its
 ends, and one transistor conversion of the 100 mV step for the agreement. It writes
-model_transfer.csv (code, transition level, INL) in its run folder and takes 2.5-2.9 minutes of
-CPU a corner (ngspice and Icarus together, one core).
+model_transfer.csv (code, transition level, INL) in its run folder and takes 2.5-2.8 minutes of
+CPU a corner (ngspice and Icarus together, one core). The model figures in the table above come
+from `signoff sim signoff/serlume.toml model` at each corner (2026-12-25), not from the CI run.
 
 ### Simulation cost
 
