@@ -187,9 +187,11 @@ def comparator_run(tag, trim_condition, slope):
     85 mV after AZ: the first stage's gain from each input at the trip, common mode included."""
     vdd = chip.corner_number("trim_vdd" if trim_condition else "vdd")
     vddd = chip.corner_number("trim_vddd" if trim_condition else "vddd")
-    fast_end = 780e-9 + 300 * 10e-9
+    # the ramp runs 0.13 V, past the lowered column's trip whatever the slope
+    counts = math.ceil(0.13 / slope)
+    fast_end = 780e-9 + counts * 10e-9
     slow_end = 780e-9 + 640 * 10e-9
-    fast = f"0 1.5 730n 1.5 735n 1.51 780n 1.51 {fast_end:.6g} {1.51 - 300 * slope:.6f}"
+    fast = f"0 1.5 730n 1.5 735n 1.51 780n 1.51 {fast_end:.6g} {1.51 - counts * slope:.6f}"
     slow = f"0 1.5 730n 1.5 735n 1.51 780n 1.51 {slow_end:.6g} {1.51 - 40 * slope:.6f}"
     circuit_head = f"""{SUPPLY}
 VVRD vrd0 0 2.2
@@ -388,7 +390,8 @@ def unquantized(found, what):
 
 def estimated_gain(vvp, params_path, name, code, c_fd):
     """Codes a volt at FD from two noiseless conversions' unquantized counts, to aim the sweeps."""
-    low, high = 0.05, 0.40
+    # inside any full scale the trim range can give
+    low, high = 0.05, 0.25
     first, second = unquantized(conversions(vvp, params_path, name, code, [low, high], c_fd), name)
     return (second - first) / (high - low)
 
