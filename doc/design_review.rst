@@ -112,7 +112,7 @@ Plan review
      - medium
      - FD step measured, held to 100 +- 10 mV, the code referred to 100 mV.
      - Trim bench prints both.
-     - FD step 98.2-99.4 mV over the corners; codes referred to 100 mV 200.6-203.3 (CI run of 2026-12-25, extracted column).
+     - FD step 98.2-99.4 mV over the corners; codes referred to 100 mV 200.3-200.6 (trim bench at each corner with the trim's procedure after T13, extracted column).
 
 Second review of the plan
 -------------------------
@@ -280,8 +280,8 @@ Review of the typical chain and of the plan for the drawn column
      - t13_term_pct +0.435% (tt), +0.392% (ss_cold and ss_hot, one test process), +0.479%
        (ff_hot); fs_mv after the model's trim 500.6 mV (tt, code 19), 502.1 (ss_cold, 27), 500.5
        (ss_hot, 27), 499.3 (ff_hot, 11) (model bench at each corner). Open: the transistor trim
-       bench, run with the same procedure, lands on codes 20 (tt), 28 (ss_cold) and 12 (ff_hot),
-       one above the model's, because its trials give 1.0-1.5% more codes than the model's at the
+       bench, run with the same procedure, lands on codes 20 (tt), 28 (ss_cold and ss_hot) and 12
+       (ff_hot), one above the model's, because its trials give 1.0-1.5% more codes than the model's at the
        same code; about half of it is the chain's ramp, slower than the model's between counts 50
        and 250 (doc/attempts/code_100mv.md).
 
@@ -358,7 +358,7 @@ changed chain. Figures are from the extracted column unless marked schematic.
      - high
      - C_INT 8.5 pF keeps the untrimmed slope at the columns.
      - Rows code_100mv_tt and code_100mv (trim bench at every corner).
-     - Trim codes 12 (ff_hot) to 27 (ss_cold) of 0-31; 100 mV codes 200.6-203.3, tt at 200.6 against 201 (signoff/pending, doc/attempts/code_100mv.md) (CI run of 2026-12-25, extracted column).
+     - Trim codes 12 (ff_hot) to 28 (ss_cold, ss_hot) of 0-31; 100 mV codes 200.3-200.6, tt at 200.6 against 201 (signoff/pending, doc/attempts/code_100mv.md) (trim bench at each corner with the trim's procedure after T13, extracted column).
    * - V9
      - The wider SEL breaks the drawn column or moves the pixel's rows.
      - medium

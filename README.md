@@ -49,7 +49,7 @@ SIGNOFF OPEN (every miss is on signoff/pending). Only SIGNOFF PASS is signed off
 | row | limit | figure (worst corner first) | from |
 |---|---|---|---|
 | 100 mV FD step after trim, typical | 205 +- 4 | **200.6, missed** (trim code 20, FD step 98.2 mV) | extracted column, trim bench; pending |
-| 100 mV FD step after trim, every corner | 205 +- 8 | 200.6 at tt and ff_hot; 203.3 ss_cold, 202.5 ss_hot (trim codes 20, 27, 27, 12) | extracted column, trim bench |
+| 100 mV FD step after trim, every corner | 205 +- 8 | 200.3 at ss_cold; 200.5 ss_hot, 200.6 tt and ff_hot (trim codes 28, 28, 20, 12; `signoff sim` of the trim bench at each corner after the trim's change of T13) | extracted column, trim bench |
 | full scale after trim | 0.500 V +- 1.5% | 502.1 mV at ss_cold; 500.6 tt, 500.5 ss_hot, 499.3 ff_hot (the model's trim codes 27, 19, 27, 11) | model, model bench |
 | full scale before trim (code 16), reported | none | -12.3% at ss_hot (439 mV); -12.0% ss_cold, -3.6% tt, +6.7% ff_hot (533 mV) | model, model bench |
 | read noise at FD, CDS-weighted .noise estimate | <= 0.8 mV (stretch 0.5) | 0.226 mV at ff_hot; 0.197 tt, 0.180 ss_cold, 0.219 ss_hot; dark (samples 1.72 us apart) 0.171-0.209 | extracted column, noise bench + serlume.cdsnoise |
