@@ -442,8 +442,7 @@ def main():
         else:
             corner_params, corner_path = characterise("corner", False)
 
-        # the model's trim at the test condition
-        # the procedure's own k_RD, as on the tester: the model's reset law is its own
+        # the model's trim at the test condition, with the procedure's k_RD as on the tester
         result = trim.trim(chip.ModelChip(vvp, test_path, pairs=PAIRS), VRD_T, DELTA1, DELTA2, trim.K_RD, pairs=PAIRS,
                            endpoint_per_segment=trim.ENDPOINT_PER_SEGMENT)
         for one in result.trials:
