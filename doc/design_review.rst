@@ -73,7 +73,7 @@ Plan review
      - Trim segment centred mid-window; k_RD from the pixel bench.
      - Pixel bench prints k_RD at every corner; the model prints FS at the trim point and the
        corner.
-     - k_RD 0.990 on the extraction (0.990-0.991 at the crossings), the procedure's constant in serlume/trim.py for both trims. The model bench measures its own k_RD (0.990-0.993) and prints the segment against the end point (T13): +0.39 to +0.48%, now scaled out in the trim; full scale after the model's trim 499.3-502.1 mV at the four corners (model bench).
+     - k_RD 0.990 on the extraction (0.990-0.991 at the crossings), the procedure's constant in serlume/trim.py for both trims. The model bench measures its own k_RD (0.990-0.993) and prints the segment against the end point (T13): +0.39 to +0.48%, now scaled out in the trim; full scale after the model's trim 499.2-502.1 mV at the four corners (model bench).
    * - R7
      - A ramp characterised over 1024 counts leaves the top codes extrapolated.
      - medium
@@ -277,9 +277,9 @@ Review of the typical chain and of the plan for the drawn column
        pass by construction (R11).
      - Model bench term t13_term_pct and row fs_trimmed at the four corners; tests/test_trim.py
        (the end-point scaling moves the code its way).
-     - t13_term_pct +0.435% (tt), +0.392% (ss_cold and ss_hot, one test process), +0.479%
+     - t13_term_pct +0.434% (tt), +0.390% (ss_cold and ss_hot, one test process), +0.476%
        (ff_hot); fs_mv after the model's trim 500.6 mV (tt, code 19), 502.1 (ss_cold, 27), 500.5
-       (ss_hot, 27), 499.3 (ff_hot, 11) (model bench at each corner). Open: the transistor trim
+       (ss_hot, 27), 499.2 (ff_hot, 11) (model bench at each corner). Open: the transistor trim
        bench, run with the same procedure, lands on codes 20 (tt), 28 (ss_cold and ss_hot) and 12
        (ff_hot), one above the model's, because its trials give 1.0-1.5% more codes than the model's at the
        same code; about half of it is the chain's ramp, slower than the model's between counts 50

@@ -50,7 +50,7 @@ SIGNOFF OPEN (every miss is on signoff/pending). Only SIGNOFF PASS is signed off
 |---|---|---|---|
 | 100 mV FD step after trim, typical | 205 +- 4 | **200.6, missed** (trim code 20, FD step 98.2 mV) | extracted column, trim bench; pending |
 | 100 mV FD step after trim, every corner | 205 +- 8 | 200.3 at ss_cold; 200.5 ss_hot, 200.6 tt and ff_hot (trim codes 28, 28, 20, 12; `signoff sim` of the trim bench at each corner after the trim's change of T13) | extracted column, trim bench |
-| full scale after trim | 0.500 V +- 1.5% | 502.1 mV at ss_cold; 500.6 tt, 500.5 ss_hot, 499.3 ff_hot (the model's trim codes 27, 19, 27, 11) | model, model bench |
+| full scale after trim | 0.500 V +- 1.5% | 502.1 mV at ss_cold; 500.6 tt, 500.5 ss_hot, 499.2 ff_hot (the model's trim codes 27, 19, 27, 11) | model, model bench |
 | full scale before trim (code 16), reported | none | -12.3% at ss_hot (439 mV); -12.0% ss_cold, -3.6% tt, +6.7% ff_hot (533 mV) | model, model bench |
 | read noise at FD, CDS-weighted .noise estimate | <= 0.8 mV (stretch 0.5) | 0.226 mV at ff_hot; 0.197 tt, 0.180 ss_cold, 0.219 ss_hot; dark (samples 1.72 us apart) 0.171-0.209 | extracted column, noise bench + serlume.cdsnoise |
 | read noise of the column alone (column configuration) | <= 0.8 mV | 0.226 mV at ff_hot, 0.180-0.226 | extracted column, signoff/column.toml |
@@ -101,8 +101,8 @@ or ramp level outside the simulated curves.
 decks at the test condition and at the corner, the model's trim with serlume/trim.py on 1024 noisy
 pairs a trial, a noiseless sweep of the window in half-LSB steps and sixteenth-LSB sweeps at its
 ends, and one transistor conversion of the 100 mV step for the agreement. It writes
-model_transfer.csv (code, transition level, INL) in its run folder and takes 2.5-2.8 minutes of
-CPU a corner (ngspice and Icarus together, one core). The model figures in the table above come
+model_transfer.csv (code, transition level, INL) in its run folder and takes 2.5-3.1 minutes of
+CPU a corner (ngspice and Icarus together, one core; the upper figure with two runs side by side). The model figures in the table above come
 from `signoff sim signoff/serlume.toml model` at each corner (2026-12-25), not from the CI run.
 
 ### Simulation cost
