@@ -81,13 +81,18 @@ wrdata ramp_{tag}.txt v(RAMP)"""
     lines = chip.run_circuit(f"model_ramp_{tag}", "chain model's ramp run (benches/model.py)", circuit, control, trim_condition)
     found = named(lines, "ramp", f"the ramp run ({tag})")
     times, values = read_columns(pathlib.Path(chip.env("SIGNOFF_DIR")) / f"ramp_{tag}.txt", f"the ramp run ({tag})")
+    return found, ramp_table(times, values, f"the ramp run ({tag})")
+
+
+def ramp_table(times, values, what):
+    """The ramp count by count from its release (T_REL2); a run that ends before the longest signal
+    ramp is an error, since the model never extrapolates."""
     reach = (times[-1] - T_REL2) / 10e-9
     if reach < RAMP_NEEDED:
-        raise chip.ChipError(f"the ramp run ({tag}) covers {reach:.0f} counts after its release; the model needs "
+        raise chip.ChipError(f"{what} covers {reach:.0f} counts after its release; the model needs "
                              f"{RAMP_NEEDED} (the longest signal ramp), and never extrapolates")
     counts = int(min(RAMP_COUNTS, math.floor(reach)))
-    table = [transfer.lookup(times, values, T_REL2 + n * 10e-9, f"the ramp run ({tag})") for n in range(counts + 1)]
-    return found, table
+    return [transfer.lookup(times, values, T_REL2 + n * 10e-9, what) for n in range(counts + 1)]
 
 
 # Trim DAC
@@ -170,12 +175,18 @@ wrdata follower_{tag}.txt v({fd}) v(COL)"""
                              control.replace("{vdd}", f"{vdd}"), trim_condition)
     found = named(lines, "pixel", f"the pixel run ({tag})")
     rows = read_rows(pathlib.Path(chip.env("SIGNOFF_DIR")) / f"follower_{tag}.txt", 4, f"the follower sweep ({tag})")
-    curve = sorted((row[1], row[3]) for row in rows)
+    return found, follower_curve([(row[1], row[3]) for row in rows], found["fd_reset"], f"the follower sweep ({tag})")
+
+
+def follower_curve(points, fd_reset, what):
+    """(FD, column) points with FD rising; a sweep that does not reach from V_R down to
+    V_R - 0.6 V is an error (T12: untrimmed full scale reaches about 546 mV at ff_hot)."""
+    curve = sorted(points)
     low, high = curve[0][0], curve[-1][0]
-    if found["fd_reset"] - low < SWEEP_NEEDED or high < found["fd_reset"]:
-        raise chip.ChipError(f"the follower sweep ({tag}) covers FD {low:.4f}..{high:.4f} V; the model needs "
-                             f"V_R = {found['fd_reset']:.4f} V down to V_R - {SWEEP_NEEDED} V")
-    return found, curve
+    if fd_reset - low < SWEEP_NEEDED or high < fd_reset:
+        raise chip.ChipError(f"{what} covers FD {low:.4f}..{high:.4f} V; the model needs "
+                             f"V_R = {fd_reset:.4f} V down to V_R - {SWEEP_NEEDED} V")
+    return curve
 
 
 # Comparator

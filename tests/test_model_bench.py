@@ -1,0 +1,39 @@
+"""The model bench's own checks on its block runs (benches/model.py): runs too short fail."""
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import chip  # noqa: E402
+import model  # noqa: E402
+
+
+def ramp_run_until(counts):
+    times = [model.T_REL2 + n * 5e-9 for n in range(-10, 2 * counts + 1)]
+    return times, [1.2 - 0.4e-3 * max(0.0, (t - model.T_REL2) / 10e-9) for t in times]
+
+
+def test_ramp_over_the_longest_signal_ramp_gives_its_table():
+    table = model.ramp_table(*ramp_run_until(1102), "ramp")
+    assert len(table) == model.RAMP_COUNTS + 1
+    assert table[1000] == pytest.approx(1.2 - 0.4, abs=1e-9)
+
+
+def test_ramp_run_too_short_fails():
+    print("a ramp run of 1000 counts after its release")
+    with pytest.raises(chip.ChipError, match="covers 1000 counts after its release; the model needs 1088"):
+        model.ramp_table(*ramp_run_until(1000), "ramp")
+
+
+def test_follower_sweep_must_reach_600_mv_below_the_reset_level():
+    points = [(1.6 + 0.005 * n, 0.85 * (1.6 + 0.005 * n) - 0.7) for n in range(131)]
+    assert len(model.follower_curve(points[::-1], 2.2, "sweep")) == 131
+    # from 1.65 V only: 0.55 V below V_R
+    with pytest.raises(chip.ChipError, match="down to V_R - 0.6 V"):
+        model.follower_curve(points[10:], 2.2, "sweep")
+    # up to 2.25 V only, below a reset level of 2.3 V
+    with pytest.raises(chip.ChipError, match="down to V_R - 0.6 V"):
+        model.follower_curve(points, 2.3, "sweep")
