@@ -253,12 +253,14 @@ Review of the typical chain and of the plan for the drawn column
        condition and at the corner, and stops with an error when a sweep ends less than 0.6 V
        below V_R. The model stops with an error at any FD outside its curve and never
        extrapolates; the ramp's table is treated alike (R7).
-     - Model bench at the four corners; tests/test_model.py (a follower swept down to 2.0 V only
-       fails on a 300 mV step; a ramp of 1000 counts fails at code 31's 1088-count ramp).
+     - Model bench at the four corners; tests/test_model_bench.py (a sweep that ends 0.55 V below
+       V_R, or a ramp run of 1000 counts, stops the bench); tests/test_model.py (a follower swept
+       down to 2.0 V only fails on a 300 mV step; a ramp of 1000 counts fails at code 31's
+       1088-count ramp).
      - The untrimmed full scale reaches 533 mV at ff_hot (+6.7%) and 439 mV at ss_hot, inside the
        650 mV curve at every corner; no run left a table (model bench, ``signoff sim
        signoff/serlume.toml model`` at each corner, parameters from the extracted column and the
-       schematic ramp generator). tests/test_model.py passes.
+       schematic ramp generator). tests/test_model_bench.py and tests/test_model.py pass.
    * - T13
      - A trim conversion starts from a reset at VRD_T, so its two codes (about 41 and 266 at tt
        with the first 0.130 V step)
