@@ -9,6 +9,21 @@ import sys
 BITS = 5
 DAC_BASE, DAC_STEP = 0.8, 0.0129  # I_INT = I0 * (DAC_BASE + code * DAC_STEP): the trim DAC's law
 
+# Trim levels: a reset at VRD_T, then a second reset lower by DELTA1 or DELTA2, the segment centred
+# mid-window (V_R - 0.25 V, V_R = VRD_NOMINAL = 2.20 V). DELTA2 is 0.110 V, not 0.130 V: with 0.130 V
+# the larger step's code reached the end of the 320-count short signal ramp at code 16 at ss_hot
+# (270 in every pair, chain model), and the trim decided its first bit on a clipped code.
+VRD_NOMINAL, DELTA1, DELTA2 = 2.20, 0.020, 0.110
+VRD_T = VRD_NOMINAL - 0.25 + (DELTA1 + DELTA2) / 2
+# k_RD, FD per VRD in a trim conversion: the pixel bench at typical on the drawn column's
+# extraction (benches/pixel.sp, figure k_rd) gives 0.990; the crossing corners lie within 0.990-0.991.
+K_RD = 0.990
+# The trim's segment sees the follower's gain mid-window and the ramp's first quarter; full scale
+# is the end-point line over 1024 codes. Their ratio, end-point gain over the segment's, is
+# 1.0039-1.0048 at the test condition on the tt, ss and ff processes (chain model bench, term
+# t13_term_pct): the trim scales the segment's gain by the middle of that range.
+ENDPOINT_PER_SEGMENT = 1.0043
+
 
 class ChipError(Exception):
     """A trim conversion that did not give a code: no trim code is chosen."""
@@ -40,8 +55,12 @@ def dac_current(code):
     return DAC_BASE + DAC_STEP * code
 
 
-def trim(chip, vrd_t, delta1=0.020, delta2=0.130, k_rd=1.0, full_scale=0.500, pairs=1024):
+def trim(chip, vrd_t, delta1=0.020, delta2=0.130, k_rd=1.0, full_scale=0.500, pairs=1024, endpoint_per_segment=1.0):
     """Bisect the trim code, MSB first. chip.trial(code, vrd_t, delta1, delta2) -> (code1, code2).
+
+    endpoint_per_segment is the end-point gain over 1024 codes divided by the gain that the trim's
+    segment measures (the first quarter of the ramp, the middle of the FD window); the segment's
+    gain is scaled by it before each decision.
 
     pairs defaults to the silicon's 1024: each trim conversion holds two separate resets, so four
     resets' kTC (about 2.4 mV rms at FD) stand in each difference; 1024 pairs bring its 3-sigma
@@ -49,8 +68,8 @@ def trim(chip, vrd_t, delta1=0.020, delta2=0.130, k_rd=1.0, full_scale=0.500, pa
     """
     if not 0 < delta1 < delta2:
         raise TrimError(f"the two reset steps must satisfy 0 < delta1 < delta2, not {delta1}, {delta2}")
-    if pairs < 1 or k_rd <= 0 or full_scale <= 0:
-        raise TrimError("pairs, k_rd and full_scale must be positive")
+    if pairs < 1 or k_rd <= 0 or full_scale <= 0 or endpoint_per_segment <= 0:
+        raise TrimError("pairs, k_rd, full_scale and endpoint_per_segment must be positive")
     target = 1024 / full_scale
     code, trials = 0, []
     for bit in reversed(range(BITS)):
@@ -69,13 +88,13 @@ def trim(chip, vrd_t, delta1=0.020, delta2=0.130, k_rd=1.0, full_scale=0.500, pa
         gain = mean / ((delta2 - delta1) * k_rd)
         if gain <= 0:
             raise TrimError(f"trial code {trial}: the larger reset step gave no larger code ({mean:+.3g} codes)")
-        kept = gain * dac_current(trial) / dac_current(trial - 0.5) > target
+        kept = gain * endpoint_per_segment * dac_current(trial) / dac_current(trial - 0.5) > target
         code = trial if kept else code
         trials.append(Trial(trial, mean, gain, kept))
     return Result(code, trials, target)
 
 
-class ModelChip:
+class StandInChip:
     """A stand-in chip whose gain follows the DAC's law exactly: gain(code) = g_ideal / I(code).
 
     centre is the real-valued code at which the gain is on target. Codes are rounded to integers, and
@@ -105,7 +124,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
     try:
-        result = trim(ModelChip(args.centre, args.sigma, args.seed), vrd_t=2.0, pairs=args.pairs)
+        result = trim(StandInChip(args.centre, args.sigma, args.seed), vrd_t=2.0, pairs=args.pairs)
     except TrimError as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 2

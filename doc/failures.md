@@ -232,6 +232,14 @@ within each block.
   mirrors keep VBN and VBNC. In the same conversion deck the held level then differs by 0.015 mV
   between the ramps; code_100mv at tt went from 200.6 to 204.7 (trim code 19), and the settle
   shift at tt from 0.30 to 0.096 LSB.
+- **The trim's larger step past the end of the short ramp.** With the second reset 0.130 V
+  below VRD_T, the trim conversion at code 16 on the slow process gave 270 codes in all of its
+  1024 pairs (chain model at ss_hot's test condition): the signal ramp's 320 counts ended before
+  the crossing, the trial read 2060 codes a volt against the 2314 of the unclipped ramp, and the
+  trim decided its first bit on a clipped code (kept, since the slow process needs a code near
+  26, but a trial nearer the target would have been cleared). Fix: the larger step is 0.110 V
+  (serlume/trim.py, for the model's trim and the transistor trim alike); the same trial's second
+  code is 252 on average and 262 at most over 1024 pairs (chain model, ss_hot).
 - **No DC operating point in two ss_cold mismatch samples.** Samples 1 and 9 of the dark bench at
   ss_cold failed gmin and source stepping; ngspice's transient operating point then left the trim
   DAC's reference loop with DR at 2.10 V instead of 1.26 V, the DAC's units almost off, and DR

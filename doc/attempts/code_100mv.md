@@ -32,3 +32,11 @@ so the history before each ramp differs. The bias cell now gives the columns the
 lines; with them the held level differs by 0.015 mV between the ramps (199.3 counts, no 1 nF), and
 the trim bench at tt gives 204.7 at trim code 19 (`signoff sim signoff/serlume.toml trim --corner
 tt`, extracted column).
+
+The trim procedure then changed for full scale (design review T13): the larger reset step is
+0.110 V instead of 0.130 V, and the segment's gain is scaled by 1.0043 before each decision
+(serlume/trim.py). Before the bias lines were split, the chain model's trim picked code 19 at tt
+and the transistor trim code 20, since the transistor trials gave 1.0-1.5% more codes than the
+model's at the same code; in a hand run the chain's ramp fell 0.7% slower than the model's between
+counts 50 and 250, where the trial's crossings lie, and sat 0.9 mV below it at count 50, which is
+the disturbance of the shared VBN found above.
