@@ -1,5 +1,5 @@
 `timescale 1ns / 1ps
-// Chain model job runner
+// Chain model testbench: conversions from a job list
 
 module serlume_model_tb;
     logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, trim_mode = 1'b0, long_ramp = 1'b0;
