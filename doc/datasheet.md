@@ -381,20 +381,24 @@ is 2048 codes per volt.
 
 To trim a die, set the test condition (3.3 V, 1.2 V, 27 C) and then:
 
-1. Set VRD to 2.025 V, TRIM_MODE high and LONG low.
+1. Set VRD to 2.015 V, TRIM_MODE high and LONG low.
 2. Start with the trim code at 0 and try each bit from T4 down to T0: set the trial code (the code
    so far with this bit set) on TRIM[4:0].
-3. For each pair, run a conversion with VRD_T at VRD - 20 mV (2.005 V), then one with VRD_T at
-   VRD - 130 mV (1.895 V), and take the difference of the two codes. The two steps place the
-   measured segment on 1.95 V, the middle of the FD window below the 2.20 V reset level.
+3. For each pair, run a conversion with VRD_T at VRD - 20 mV (1.995 V), then one with VRD_T at
+   VRD - 110 mV (1.905 V), and take the difference of the two codes. The two steps place the
+   measured segment on 1.95 V, the middle of the FD window below the 2.20 V reset level, and keep
+   the larger step's code inside the 320-count signal ramp of a trim conversion on every process.
 4. Average the differences over the pairs and compute the gain as above.
-5. Keep the bit if gain x I(trial) / I(trial - 1/2) is above 2048 per volt, where
+5. Keep the bit if gain x 1.0043 x I(trial) / I(trial - 1/2) is above 2048 per volt, where
    I(c) = 0.8 + 0.0129 c is the DAC's law; otherwise clear it.
 6. After T0, program the code into the fuses that drive T0..T4.
 
 Step 5 decides each bit against the gain that half a step lower would give, so the result is the
 code nearest the target, within half a step (0.65%) of it; a plain keep-or-clear bisection would
-truncate by up to one step. A trial whose larger step gives no larger code, or a conversion without
+truncate by up to one step. The factor 1.0043 refers the segment's gain to full scale: the segment
+uses the first quarter of the ramp and the middle of the FD window, while full scale is the
+end-point line over 1024 codes, and the chain model measures their ratio at 1.0039 to 1.0048 at the
+test condition on the three processes (model bench, figure t13_term_pct). A trial whose larger step gives no larger code, or a conversion without
 DONE, stops the trim without a code.
 
 Each trim conversion holds two separate resets, so the kTC noise of four resets (about 2.4 mV rms at
@@ -441,6 +445,34 @@ The estimate leaves out:
 tests/test_cdsnoise.py checks the integrator on one-pole and white spectra with known answers and
 fails on missing, garbled and swapped inputs.
 
+## Chain model
+
+The chain model (model/serlume_chain.sv) is a real-number SystemVerilog model of one conversion
+around the logic's own RTL (rtl/serlume_logic_core.sv), and it runs in Icarus. It is built from the
+same equations as the circuit, with every parameter taken from transistor runs of the blocks at the
+same corner:
+
+| Part | Equation in the model | From the run |
+|---|---|---|
+| FD after reset | FD = V_R + k_RD x (VRD - VRD_nominal), plus a kT/C_FD draw at each reset when noise is on | V_R, C_FD and k_RD from a reset and a calibration charge on the pixel (extracted column) |
+| FD after transfer | FD = FD_reset - Q_ph / C_FD | C_FD as above |
+| column line | the follower's curve COL(FD), looked up in a DC sweep from V_R down to V_R - 0.6 V | pixel, follower and sink (extracted column); outside the sweep the model stops with an error |
+| ramp | the held level, the STEP and the measured ramp at code 31, scaled in time by I_INT(code) / I_INT(31) | rampgen and rampbuf over the STEP and 1088 counts; the DAC's base and each bit's current from DC runs; a ramp run shorter than the longest signal ramp stops the bench |
+| comparator | CMP rises a measured delay after the ramp, weighted by its measured share against the column, crosses the column level sampled at auto-zero | the comparator's delay and ramp weight from two transient trips (extracted column) |
+| read noise | each conversion draws the CDS-weighted read noise of the column's own .noise run | benches/noise.sp's circuit and serlume/cdsnoise.py at the corner |
+| counter and sequencer | the RTL itself | rtl/ |
+
+The model bench (benches/model.py) runs every block twice: at the test condition (3.3 V, 1.2 V,
+27 C on the corner's process) for the model's trim, and at the corner for the figures. It trims the
+model with serlume/trim.py on 1024 pairs a trial with the reset kTC in, then sweeps FD noiselessly
+over the window in steps of half an LSB (a sixteenth near the ends) and finds every code's
+transition level. Full scale (fs_mv) is the FD swing of the end-point line over 1024 codes, INL
+(inl_pct) the largest distance of a transition level from that line in % of full scale, and
+fs_untrimmed_err_pct the full-scale error at code 16. The agreement (agree_lsb) compares the model's
+code for the 100 mV step with one transistor conversion of the same step at the same trim code,
+made inside the bench. The figure code is serlume/transfer.py, with its tests in
+tests/test_transfer.py and tests/test_model.py.
+
 ## Verification benches
 
 Every bench runs through the sign-off, one bench at one corner with `signoff sim
@@ -465,7 +497,8 @@ ngspice; command benches are Python scripts that build their decks from benches/
 | powerup | benches/powerup.sp | supplies, VRD and IREF from 0 in 10 us, a ramp every 2 us at code 16 | powerup_ready_us, powerup_tail_ppm |
 | logic | benches/logic_run.sh | logic_tb (benches/logic_tb.sv): conversions with random crossings from a fixed seed (early crossings, CMP high before STEP, codes below 0 and above 1023, CMP that never rises, trim mode, both ramp lengths, START and RST_N during a conversion), every output compared every cycle with a reference model written from the timing table, and the STEP and RAMP_RST pattern of the two ramps compared; logic_reset_tb: RST_N with every other input unknown, then a reset in the middle of a conversion | failures, reset_unknowns |
 | cosim_smoke | benches/logic_cosim_smoke.sp | the logic in d_cosim alone, with CMP edges 100 counts apart | cosim_code, cosim_done_us |
-| flow | flow/run.sh | the stock OpenROAD flow on serlume_logic_core, then each corner alone as a cross-check | route_violations, setup_slack_ns, hold_slack_ns |
+| flow | flow/run.sh | the stock OpenROAD flow on serlume_logic_core, then each corner alone as a cross-check, then the logic bench on the routed netlist with the kit's cell models | route_violations, setup_slack_ns, hold_slack_ns, routed_failures, routed_reset_unknowns |
+| model | benches/model.py | the chain model's block runs at the test condition and at the corner, its trim on 1024 noisy pairs a trial, noiseless sweeps over the FD window, and one transistor conversion of the 100 mV step at the model's trim code | fs_mv, fs_untrimmed_err_pct, inl_pct, agree_lsb, t13_term_pct, model_trim_code |
 
 The conversion benches share benches/chain.inc: the analog top, the logic in d_cosim
 (benches/logic_cosim.inc) and the pinned-photodiode model (benches/pd_model.inc), with every source
