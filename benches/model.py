@@ -38,11 +38,13 @@ VD VDDD 0 {vddd}
 * IREF: 1.00 uA with a cascoded source's 1 GOhm, as in the chain
 II VDDA IREF 1u
 RIREF VDDA IREF 1G
-xbias IREF VBN VBNC VBC VBO VDDA 0 bias
+xbias IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VDDA 0 bias
 cw_vbn VBN 0 0.5p
 cw_vbnc VBNC 0 0.5p
 cw_vbc VBC 0 0.5p
-cw_vbo VBO 0 0.5p"""
+cw_vbo VBO 0 0.5p
+cw_vbncol VBNCOL 0 0.5p
+cw_vbnccol VBNCCOL 0 0.5p"""
 
 
 def code_bits(code, name="t"):
@@ -148,7 +150,7 @@ RR r0 RAMP 1k
 CR RAMP 0 20p
 .include {BENCHES / 'pd_model.inc'}
 XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
-XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBN VBNC CMP VDDA VDDD 0 column
+XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBNCOL VBNCCOL CMP VDDA VDDD 0 column
 CCOL COL 0 2p
 CFF CMP 0 15f"""
     fd = chip.probe_name_in("xcol.xpix.fd", circuit_head)
@@ -226,7 +228,7 @@ RR r0 RAMP 1k
 CR RAMP 0 20p
 .include {BENCHES / 'pd_model.inc'}
 XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
-XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBN VBNC CMP VDDA VDDD 0 column
+XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBNCOL VBNCCOL CMP VDDA VDDD 0 column
 CCOL COL 0 2p
 CFF CMP 0 15f"""
     gr = chip.probe_name_in("xcol.xcmp.gr", circuit_head)
