@@ -203,9 +203,11 @@ def comparator_run(tag, trim_condition, slope):
     # the ramp runs 0.13 V, past the lowered column's trip whatever the slope
     counts = math.ceil(0.13 / slope)
     fast_end = 780e-9 + counts * 10e-9
-    slow_end = 780e-9 + 640 * 10e-9
+    # the slow ramp runs 25 mV at a sixteenth of the slope, past the trip after the 10 mV step
+    slow_counts = math.ceil(0.025 * 16 / slope)
+    slow_end = 780e-9 + slow_counts * 10e-9
     fast = f"0 1.5 730n 1.5 735n 1.51 780n 1.51 {fast_end:.6g} {1.51 - counts * slope:.6f}"
-    slow = f"0 1.5 730n 1.5 735n 1.51 780n 1.51 {slow_end:.6g} {1.51 - 40 * slope:.6f}"
+    slow = f"0 1.5 730n 1.5 735n 1.51 780n 1.51 {slow_end:.6g} {1.51 - slow_counts * slope / 16:.6f}"
     circuit_head = f"""{SUPPLY}
 VVRD vrd0 0 2.2
 RVRD vrd0 VRD 1k
@@ -409,27 +411,38 @@ def estimated_gain(vvp, params_path, name, code, c_fd):
     return (second - first) / (high - low)
 
 
+def first_code(vvp, params_path, name, code, c_fd):
+    """The first transition that the FD window reaches: code 1, or above the code at zero swing when an
+    offset puts that code above 0 (a chip whose reset sample is clipped, for instance)."""
+    zero = chip.model_code(conversions(vvp, params_path, f"{name}_zero", code, [0.0], c_fd)[0])
+    if zero >= transfer.FIRST:
+        print(f"* model: {name}: code {zero} at zero swing; the end-point line starts at T({zero + 1})", file=sys.stderr)
+    return max(transfer.FIRST, zero + 1), max(0, zero)
+
+
 def end_levels(vvp, params_path, name, code, c_fd):
-    """T(1) and T(1023) from fine sweeps around each end."""
+    """(T(first) and T(1023) from fine sweeps around each end, first)."""
     gain = estimated_gain(vvp, params_path, f"{name}_aim", code, c_fd)
+    first, zero = first_code(vvp, params_path, name, code, c_fd)
     levels = {}
-    for k in (transfer.FIRST, transfer.LAST):
-        centre = k / gain
+    for k in (first, transfer.LAST):
+        centre = (k - zero) / gain
         swings = [centre - 3 * LSB + n * FINE for n in range(6 * 16 + 1)]
         found = conversions(vvp, params_path, f"{name}_end{k}", code, swings, c_fd)
         codes = [chip.model_code(result) for result in found]
         levels.update(transfer.transition_levels(swings, codes, first=k, last=k))
-    return levels
+    return levels, first
 
 
 def sweep_levels(vvp, params_path, name, code, c_fd):
-    """Every transition level from a sweep of half an LSB over the window."""
+    """(Every transition level from a sweep of half an LSB over the window, the first one)."""
     gain = estimated_gain(vvp, params_path, f"{name}_aim", code, c_fd)
-    top = (transfer.LAST + 3) / gain
+    first, zero = first_code(vvp, params_path, name, code, c_fd)
+    top = (transfer.LAST + 3 - zero) / gain
     swings = [-2 * LSB + n * COARSE for n in range(int((top + 2 * LSB) / COARSE) + 1)]
     print(f"* model: sweep of {len(swings)} noiseless conversions at trim code {code}", file=sys.stderr)
     found = conversions(vvp, params_path, name, code, swings, c_fd)
-    return transfer.transition_levels(swings, [chip.model_code(result) for result in found])
+    return transfer.transition_levels(swings, [chip.model_code(result) for result in found], first=first), first
 
 
 def t13_term(vvp, params_path, code, params):
@@ -440,8 +453,8 @@ def t13_term(vvp, params_path, code, params):
     first, second = unquantized(found, "the trim's segment")
     gain = (second - first) / ((DELTA2 - DELTA1) * params.scalars["k_rd"])
     segment_fs = transfer.CODES / gain
-    ends = end_levels(vvp, params_path, "model_t13", code, params.scalars["c_fd_f"])
-    endpoint_fs = transfer.full_scale(ends)
+    ends, first = end_levels(vvp, params_path, "model_t13", code, params.scalars["c_fd_f"])
+    endpoint_fs = transfer.full_scale(ends, first=first)
     return (segment_fs / endpoint_fs - 1) * 100, [chip.model_code(r) for r in found]
 
 
@@ -466,11 +479,11 @@ def main():
 
         # the figures at the corner
         c_fd = corner_params.scalars["c_fd_f"]
-        levels = sweep_levels(vvp, corner_path, "model_sweep", code, c_fd)
-        ends = end_levels(vvp, corner_path, "model_fs", code, c_fd)
-        fs = transfer.full_scale(ends)
-        worst, worst_code = transfer.inl(levels)
-        untrimmed = transfer.full_scale(end_levels(vvp, corner_path, "model_fs16", UNTRIMMED, c_fd))
+        levels, first = sweep_levels(vvp, corner_path, "model_sweep", code, c_fd)
+        ends, first_end = end_levels(vvp, corner_path, "model_fs", code, c_fd)
+        fs = transfer.full_scale(ends, first=first_end)
+        worst, worst_code = transfer.inl(levels, first=first)
+        untrimmed = transfer.full_scale(*end_levels(vvp, corner_path, "model_fs16", UNTRIMMED, c_fd))
 
         # agreement: one transistor conversion of the 100 mV step at the model's trim code
         code_t, dfd = chip.step_conversion("model_agree_conversion", code)
@@ -482,7 +495,7 @@ def main():
         print(f"model bench: error: {error}", file=sys.stderr)
         return 1
 
-    rows = ["code,fd_mv,inl_pct"] + [f"{k},{level * 1e3:.5f},{value:.5f}" for k, level, value in transfer.inl_curve(levels)]
+    rows = ["code,fd_mv,inl_pct"] + [f"{k},{level * 1e3:.5f},{value:.5f}" for k, level, value in transfer.inl_curve(levels, first=first)]
     (pathlib.Path(chip.env("SIGNOFF_DIR")) / "model_transfer.csv").write_text("\n".join(rows) + "\n")
     print(f"* model: trim code {code}; INL worst at code {worst_code}; T13: trim conversions {trim_codes[0]} and "
           f"{trim_codes[1]}; agreement: model {code_m}, transistors {code_t} for an FD step of {dfd * 1e3:.3f} mV",

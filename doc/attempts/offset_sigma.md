@@ -53,3 +53,30 @@ DAC's reference loop out of its settled state: its dominant node DR sits at 2.10
 the nodes saved). A nodeset on DR and VBI did not let the DC solution converge either. Next: find
 the node on which the operating point fails in these two samples, and give the reference loop a
 start-up that cannot stall.
+
+## Attempt 4: the operating point by finer gmin steps, and the columns' own bias lines
+
+Hand runs of the operating point of samples 1 and 9 at ss_cold (op alone, the CI decks) found the
+failing part: with AZ_IN held by an ideal source, or with either of AZ and AZ_N unloaded, the
+operating point converged; with the same level through the logic's 1.5 kOhm it did not. Dynamic
+gmin stepping shunts every node, so AZ_IN sags through its source resistance and the AZ driver's
+latched shifter is carried across its switching point, where steps of 10 in gmin lost the
+solution. Steps of 3 (gminfactor=3 in the configurations' [spice] options) found the operating
+point of all 80 dark decks by gmin stepping (hand runs); a factor of 2 lost sample 14 instead.
+Then the columns got their own VBN and VBNC lines (cells/bias.spice, doc/attempts/code_100mv.md,
+attempt 4), and the dark bench gave, with every operating point found by gmin stepping and none by
+the transient fallback (`signoff sim signoff/serlume.toml dark --corner C -j 3`, extracted column,
+20 samples each):
+
+| corner | samples with a value | sigma (LSB) | offsets (LSB) | landing (counts) |
+|---|---|---|---|---|
+| tt | 20 | 0.309 | 4.63..5.74 | 34.5..36.7 |
+| ss_cold | 20 | 0.029 | 0.97..1.07 | 39.9..42.5 |
+| ss_hot | 20 | 0.060 | 2.01..2.27 | 43.3..45.5 |
+| ff_hot | 20 | 0.110 | 4.15..4.55 | 29.4..31.1 |
+
+The ss_cold, ss_hot and ff_hot runs were made with the columns' lines as unit replicas, the tt run
+with the four-unit replicas of the final cell. Every corner keeps more than 20% margin below the
+row's 1 LSB. The dark offset rose by about 5 LSB at tt: the shared VBN's kick had pulled the held
+level down before the signal ramp and so hidden part of the pedestal that the PD node takes from FD
+in the signal's TX pulse (doc/failures.md, dark pedestal).
