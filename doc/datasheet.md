@@ -118,6 +118,8 @@ its input common mode spans 1.2 V to VDDA - 0.6 V. It has one stage, with its do
 output; its folding and mirror nodes sit over a decade above the loop's unity gain of about 4 MHz.
 The OTA's offset only moves the held level, to which the AC-coupled comparators are blind.
 
+![The ramp at trim code 16 and its deviation from the end-point line, tt, schematic (make plots)](ramp.png)
+
 ### Trim DAC
 
 The DAC sources I_OUT = (62 + code) x I_U into the integrator's summing node, with code = T4..T0.
@@ -273,7 +275,8 @@ four corners.
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit c6e9f44 on a clean clone, unless another run is named.
+Every figure comes from the whole CI run (`.ci/run`) on a clean clone of this tree on 2026-12-25,
+unless another run is named.
 Typ is the tt figure, and min and max are taken over the corners at which the row runs, with the
 corner in brackets. A dash means that the run gives no separate figure there. The source column
 says which netlist made the figure, and names the bench:
@@ -289,41 +292,41 @@ The rows and their limits are those of signoff/serlume.limits.toml, signoff/colu
 
 | Row | Parameter | Limit | Min | Typ | Max | Unit | Source | Result |
 |---|---|---|---|---|---|---|---|---|
-| code_100mv_tt | code of a 100 mV FD step after trim, tt | 201 to 209 | - | 200.6 | - | code | extracted, trim | **not met** |
-| code_100mv | code of a 100 mV FD step after trim | 197 to 213 | 200.6 (tt, ff_hot) | 200.6 | 203.3 (ss_cold) | code | extracted, trim | met |
-| fs_trimmed | full scale at FD after trim | 492.5 to 507.5 | - | - | - | mV | model | not built yet (chain model) |
-| fs_untrimmed | full-scale error before trim | reported | - | - | - | % | model | not built yet (chain model) |
-| inl | INL from FD to code | at most 0.5 (stretch 0.2) | - | - | - | % FS | model | not built yet (chain model) |
-| agreement | model against transistors, 100 mV code | at most 3 | - | - | - | LSB | model | not built yet (chain model) |
-| read_noise | read noise at FD, CDS-weighted .noise estimate | at most 0.8 (stretch 0.5) | 0.180 (ss_cold) | 0.197 | 0.226 (ff_hot) | mV rms | extracted, noise | met, stretch met |
-| column_read_noise | the same, column configuration alone | at most 0.8 | 0.180 (ss_cold) | 0.197 | 0.226 (ff_hot) | mV rms | extracted, noise | met |
-| offset_sigma | column offset sigma after CDS, dark, 20 mismatch samples | at most 1 | 0.03 (ss_cold, 18 samples) | 0.22 | 0.22 (tt) | LSB | extracted, dark | **not met**: 2 of 80 runs give no value |
-| dark_landing | reset crossing in every mismatch sample | 12 to 56 | 30.0 | - | 41.8 | count | extracted, dark | **not met**: 78 of 80 samples land, 2 give no value |
-| power | one column, ramp generator with rampbuf, bias, AZ driver, counter | at most 0.9, tt | - | 0.510 | - | mW | extracted, counter's synthesised netlist, power | met |
-| ramp_pm | ramp integrator phase margin into 20 pF | at least 60 | 85.2 (ff_hot) | 85.5 | 86.1 (ss_hot) | deg | schematic, rampac | met |
-| ota_gain | integrator OTA DC gain | at least 60 | 80.0 (ss_hot) | 81.7 | 82.4 (ss_cold) | dB | schematic, rampac | met |
-| az_pm | comparator first stage, auto-zero loop phase margin | at least 60 | 97.9 (ff_hot) | 99.2 | 100.8 (ss_cold) | deg | extracted, azac | met |
-| conv_code_untrimmed | 100 mV conversion at the untrimmed code 16 | reported | 189 (ff_hot) | 207 | 230 (ss_cold) | code | extracted, conv | reported |
-| fd_reset_hard | FD after reset | 2.2 to 2.3 | 2.220 (ss_cold) | 2.223 | 2.227 (ff_hot) | V | extracted, pixel | met |
-| column_headroom | column line at full scale above the sink's compliance | at least 0.3 | 0.507 (ss_hot) | 0.606 | 0.661 (ff_hot) | V | extracted, pixel | met |
-| sf_vgs | source follower V_GS | at most 1.10 | 0.757 (ff_hot) | 0.850 | 0.936 (ss_cold) | V | extracted, pixel | met |
-| transfer_complete | FD moved by a second TX pulse at full scale | at most 0.1 | 0.125 (ff_hot) | 0.201 | 0.907 (ss_hot) | LSB | extracted, pixel | **not met** |
-| transfer_gain | FD step against Q/C_FD at full scale | -1 to 1 | -3.23 (ss_hot) | -2.99 | -1.24 (ss_cold) | % | extracted, pixel | **not met** |
-| cmp_delay | comparator and shifter delay after the crossing | at most 8 | 6.13 (ss_cold) | 6.33 | 7.03 (ss_hot) | count | extracted, comparator | met |
-| cmp_landing | reset crossing, counts after the reset ramp's release | 12 to 56 | 28.2 (ff_hot) | 28.3 | 29.4 (ss_hot) | count | extracted, comparator | met |
+| code_100mv_tt | code of a 100 mV FD step after trim, tt | 201 to 209 | - | 207.4 | - | code | extracted, trim | met |
+| code_100mv | code of a 100 mV FD step after trim | 197 to 213 | 207 (ss_cold) | 207.4 | 208.1 (ff_hot) | code | extracted, trim | met |
+| fs_trimmed | full scale at FD after trim | 492.5 to 507.5 | 499.1 (ff_hot) | 500.6 | 502.1 (ss_cold) | mV | model | met |
+| fs_untrimmed | full-scale error before trim | reported | -12.25 (ss_hot) | -3.593 | 6.643 (ff_hot) | % | model | reported |
+| inl | INL from FD to code | at most 0.5 (stretch 0.2) | 0.04034 (ss_cold) | 0.05429 | 0.08397 (ff_hot) | % FS | model | met, stretch met |
+| agreement | model against transistors, 100 mV code | at most 3 | 0 (ss_hot) | 1 | 1 (tt) | LSB | model, extracted conversion | met |
+| read_noise | read noise at FD, CDS-weighted .noise estimate | at most 0.8 (stretch 0.5) | 0.186 (ss_cold) | 0.2032 | 0.2338 (ff_hot) | mV rms | extracted, noise | met, stretch met |
+| column_read_noise | the same, column configuration alone | at most 0.8 | 0.186 (ss_cold) | 0.2032 | 0.2338 (ff_hot) | mV rms | extracted, noise | met |
+| offset_sigma | column offset sigma after CDS, dark, 20 mismatch samples | at most 1 | 0.03433 (ss_cold) | 0.3092 | 0.3092 (tt) | LSB | extracted, dark | met, 80 of 80 runs |
+| dark_landing | reset crossing in every mismatch sample | 12 to 56 | 29.58 | - | 45.99 | count | extracted, dark | met, 80 of 80 samples |
+| power | one column, ramp generator with rampbuf, bias, AZ driver, counter | at most 0.9, tt | - | 0.5383 | - | mW | extracted, counter's synthesised netlist, power | met |
+| ramp_pm | ramp integrator phase margin into 20 pF | at least 60 | 85.15 (ff_hot) | 85.52 | 86.06 (ss_hot) | deg | schematic, rampac | met |
+| ota_gain | integrator OTA DC gain | at least 60 | 79.99 (ss_hot) | 81.69 | 82.38 (ss_cold) | dB | schematic, rampac | met |
+| az_pm | comparator first stage, auto-zero loop phase margin | at least 60 | 97.94 (ff_hot) | 99.31 | 100.8 (ss_cold) | deg | extracted, azac | met |
+| conv_code_untrimmed | 100 mV conversion at the untrimmed code 16 | reported | 191 (ff_hot) | 209 | 231 (ss_cold) | code | extracted, conv | reported |
+| fd_reset_hard | FD after reset | 2.2 to 2.3 | 2.22 (ss_cold) | 2.223 | 2.227 (ff_hot) | V | extracted, pixel | met |
+| column_headroom | column line at full scale above the sink's compliance | at least 0.3 | 0.5007 (ss_hot) | 0.5992 | 0.6502 (ff_hot) | V | extracted, pixel | met |
+| sf_vgs | source follower V_GS | at most 1.10 | 0.7582 (ff_hot) | 0.8511 | 0.9371 (ss_cold) | V | extracted, pixel | met |
+| transfer_complete | FD moved by a second TX pulse at full scale | at most 0.1 | 0.1311 (ff_hot) | 0.1946 | 0.8581 (ss_hot) | LSB | extracted, pixel | **not met** |
+| transfer_gain | FD step against Q/C_FD at full scale | -1 to 1 | -3.248 (ss_hot) | -2.998 | -1.264 (ss_cold) | % | extracted, pixel | **not met** |
+| cmp_delay | comparator and shifter delay after the crossing | at most 8 | 6.01 (ss_cold) | 6.183 | 6.903 (ss_hot) | count | extracted, comparator | met |
+| cmp_landing | reset crossing, counts after the reset ramp's release | 12 to 56 | 28.25 (ff_hot) | 28.42 | 29.61 (ss_hot) | count | extracted, comparator | met |
 | cmp_clear_after_step | CMP low again within the blanking after STEP | 1 | 1 | 1 | 1 | flag | extracted, comparator | met |
-| cmp_edge | CMP edge into the counter | at most 2 | 1.47 (tt) | 1.47 | 1.84 (ss_hot) | ns | extracted, comparator | met |
-| ramp_swing | ramp swing below the stepped level, fastest trim code | at least 0.6 | 0.731 (ss_hot) | 0.810 | 0.905 (ff_hot) | V | schematic, ramp | met |
-| ramp_buf_headroom | rampbuf slope at count 1400 against its mean, code 31 | at least 95 | 97.5 (ff_hot) | 98.7 | 99.2 (ss_cold) | % | schematic, ramp | met |
-| trim_monotonic | smallest trim step against the mean step | at least 0.5 | 0.9979 (ff_hot) | 0.9980 | 0.9986 (ss_hot) | step | schematic, ramp | met |
+| cmp_edge | CMP edge into the counter | at most 2 | 1.462 (tt) | 1.462 | 1.834 (ss_hot) | ns | extracted, comparator | met |
+| ramp_swing | ramp swing below the stepped level, fastest trim code | at least 0.6 | 0.7313 (ss_hot) | 0.8098 | 0.905 (ff_hot) | V | schematic, ramp | met |
+| ramp_buf_headroom | rampbuf slope at count 1400 against its mean, code 31 | at least 95 | 97.53 (ff_hot) | 98.69 | 99.21 (ss_cold) | % | schematic, ramp | met |
+| trim_monotonic | smallest trim step against the mean step | at least 0.5 | 0.998 (tt) | 0.998 | 0.9986 (ss_hot) | step | schematic, ramp | met |
 | lvlup_mixed_supplies | every 1.2 to 3.3 V shifter switches at VDDD 1.08/1.32 V against VDDA 3.0/3.6 V | 1 | 1 | 1 | 1 | flag | schematic, lvlup | met |
-| lvlup_delay | worst up-shifter delay over the four supply pairs | at most 10 | 3.05 (ss_cold) | 3.10 | 4.03 (ss_hot) | ns | schematic, lvlup | met |
-| noise_bias_point | first-stage balance in the noise deck | at most 1 | 0.00003 (ss_cold) | 0.0022 | 0.832 (ff_hot) | mV | extracted, noise | met |
-| noise_upper_limit | CDS integral, 1 GHz against 10 GHz upper limit | at most 2 | 0.167 (ss_hot) | 0.199 | 0.203 (ss_cold) | % | extracted, noise | met |
-| gain_drift | FD-to-code gain change from -20 to 85 C, slow process, trim code 26 | -0.4 to 0.4 | - | - | +0.251 (ss_cold) | % | extracted, gaindrift | met |
-| settle_after_tx | dark code change, settle after TX 60 against 120 counts | at most 0.1 | 0.305 (tt) | 0.305 | 0.523 (ss_hot) | LSB | extracted, dark_settle | **not met** |
+| lvlup_delay | worst up-shifter delay over the four supply pairs | at most 10 | 3.05 (ss_cold) | 3.1 | 4.03 (ss_hot) | ns | schematic, lvlup | met |
+| noise_bias_point | first-stage balance in the noise deck | at most 1 | 3.3e-05 (ss_cold) | 0.0023 | 0.8361 (ff_hot) | mV | extracted, noise | met |
+| noise_upper_limit | CDS integral, 1 GHz against 10 GHz upper limit | at most 2 | 0.158 (ss_hot) | 0.1876 | 0.1924 (ss_cold) | % | extracted, noise | met |
+| gain_drift | FD-to-code gain change from -20 to 85 C, slow process, trim code 26 | -0.4 to 0.4 | - | - | 0.3693 (ss_cold) | % | extracted, gaindrift | met |
+| settle_after_tx | dark code change, settle after TX 60 against 120 counts | at most 0.1 | 0.0023 (ss_hot) | 0.0196 | 0.0238 (ss_cold) | LSB | extracted, dark_settle | met |
 | powerup_ready | ready after supplies and IREF rise in 10 us | at most 20 | 16.8 (ff_hot) | - | 18.8 (ss_cold) | us | schematic, powerup | met |
-| powerup_settled | last three ramp slopes of the power-up run agree | at most 100 | 0 | - | 0 | ppm | schematic, powerup | met |
+| powerup_settled | last three ramp slopes of the power-up run agree | at most 100 | 0 (ff_hot) | - | 33.8 (ss_cold) | ppm | schematic, powerup | met |
 | logic_bench | logic against its reference model | 0 | - | 0 | - | count | RTL, logic | met |
 | logic_reset | outputs unknown after reset | 0 | - | 0 | - | count | RTL, logic | met |
 | cosim_known_code | CMP edges 100 counts apart give code 100 through d_cosim | 100 | 100 | 100 | 100 | code | RTL in d_cosim, cosim_smoke | met |
@@ -331,32 +334,36 @@ The rows and their limits are those of signoff/serlume.limits.toml, signoff/colu
 | route_violations | violations after routing, stock flow | 0 | - | 0 | - | count | routed, flow | met |
 | setup_slack | worst setup slack, slow and fast corners, 5% derate | at least 0 | - | 6.855 | - | ns | routed, flow | met |
 | hold_slack | worst hold slack, slow and fast corners, 5% derate | at least 0 | - | 0.104 | - | ns | routed, flow | met |
+| routed_logic_bench | logic bench on the routed netlist with the kit's cell models, zero-delay | 0 | - | 0 | - | count | routed, flow | met |
+| routed_logic_reset | outputs unknown after reset on the routed netlist | 0 | - | 0 | - | count | routed, flow | met |
 
 The logic and flow rows run once: the logic bench has no process corner, and the flow times its own
-slow and fast corners in one run. The trim codes that the trim bench found are 20 (tt), 27 (ss_cold),
-27 (ss_hot) and 12 (ff_hot); the FD step of the 100 mV rows is 98.2-99.4 mV, and the code is referred
-to 100 mV. The offset_sigma figures per corner are 0.22 LSB (tt), 0.03 (ss_cold, 18 samples), 0.05
-(ss_hot) and 0.08 (ff_hot), from the dark bench's samples in the same run.
+slow and fast corners in one run. The trim codes that the trim bench found are 18 (tt), 26 (ss_cold),
+26 (ss_hot) and 10 (ff_hot), and the FD step of the 100 mV rows is 98.3-99.5 mV; the code is referred
+to 100 mV. The chain model's own trim, on 1024 noisy pairs a trial, gives codes 19, 27, 27 and 11;
+the agreement row compares the model and one transistor conversion at the model's code. The
+transistor trim bench is noiseless and runs one pair a trial, so its trials read integer codes
+(about 180 over the segment, a quantization of 0.55%), and it lands one code below the model's at
+every corner, which puts its 100 mV codes at 207-208 rather than at 205. The offset_sigma figures
+per corner are 0.309 LSB (tt), 0.034 (ss_cold), 0.070 (ss_hot) and 0.132 (ff_hot), from 20 samples
+each; every conversion bench found its operating point by gmin stepping, with no transient
+fallback.
 
-Block figures of the crossing runs (doc/crossings.md), the pixel's on the extracted column and the
-ramp's on the schematic: C_FD 6.41-6.55 fF, k_RD (FD per VRD after reset) 0.990-0.991, rampbuf gain
-0.839-0.855, trim span -20.5% (code 0) and +19.2%
-(code 31) of the slope at code 16, and ramp INL 0.03-0.17% of the drop over counts 10 to 1088.
+Block figures of the model bench: C_FD 6.45-6.51 fF on the extraction over the corners, and the T13
+term (the trim's segment against the end-point full scale) +0.39 to +0.47%. Block figures of the
+crossing runs (doc/crossings.md), the pixel's on the extracted column and the ramp's on the
+schematic: C_FD 6.41-6.55 fF, k_RD (FD per VRD after reset) 0.990-0.991, rampbuf gain 0.839-0.855,
+trim span -20.5% (code 0) and +19.2% (code 31) of the slope at code 16, and ramp INL 0.03-0.17% of
+the drop over counts 10 to 1088.
+
+![Code against FD and the INL at tt, chain model (make plots)](transfer.png)
 
 ### Rows not met
 
-- **code_100mv_tt**: the trimmed 100 mV code is 200.6 at tt against 201 to 209. A conversion with
-  TX carries an offset of about -2.2 codes that the trim's pairs of resets cancel, because the
-  held level of the ramp moves by about 1.4 mV between the two ramps (doc/attempts/code_100mv.md).
-- **offset_sigma** and **dark_landing**: 2 of the 20 ss_cold samples (1 and 9) find no DC
-  operating point, and ngspice's transient fallback leaves the trim DAC's reference loop unsettled,
-  so the ramp does not fall within the conversion. Every other sample meets both rows
-  (doc/attempts/offset_sigma.md).
 - **transfer_complete** and **transfer_gain**: at full scale the transfer gate turns off while
   still in its linear region, so part of its channel charge stays on the photodiode side
-  (doc/attempts/transfer.md).
-- **settle_after_tx**: the shared bias lines move by about 1 mV during a conversion, and the held
-  level with them, so the dark code depends on the settle after TX.
+  (doc/attempts/transfer.md). At the 100 mV step of the main rows the second pulse moves FD by
+  0.035 LSB at tt (hand run).
 
 These rows stand in signoff/pending with their figures; doc/failures.md keeps the causes found so
 far.
@@ -424,7 +431,7 @@ The weight removes what is common to both samples (reset kTC, offsets and most 1
 doubles what is not. T is the time between the two samples, (T_R2 - T_R1 + code) x 10 ns from the
 sequencer's table, so 1.72 us for a dark pixel and 11.95 us at full scale; the figure is the worst
 over the codes of the FD window (the largest T passes the most 1/f noise), with the dark figure
-beside it (0.171-0.209 mV in the same run). The integral is taken to 1 GHz and to 10 GHz and must
+beside it (0.177-0.216 mV in the same run). The integral is taken to 1 GHz and to 10 GHz and must
 agree within 2% (row noise_upper_limit). S is interpolated log-log between the analysis points and
 the weight is integrated in closed form on each sub-interval, so a coarse grid does not alias the
 cosine.
@@ -444,6 +451,8 @@ The estimate leaves out:
 
 tests/test_cdsnoise.py checks the integrator on one-pole and white spectra with known answers and
 fails on missing, garbled and swapped inputs.
+
+![Noise density at the first stage's output with the CDS weight and its running integral at FD, tt, extracted column (make plots)](noise_spectrum.png)
 
 ## Chain model
 
