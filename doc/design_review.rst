@@ -47,20 +47,20 @@ Plan review
      - Weight the first-stage output PSD by the CDS transfer, refer it to FD by the mid-band gain.
      - tests/test_cdsnoise.py (one-pole and white PSDs with known answers); noise bench row
        noise_upper_limit (1 GHz against 10 GHz within 2%).
-     - tests/test_cdsnoise.py passes; the integral moves 0.17-0.20% between the two limits (CI run of 2026-12-25, extracted column).
+     - tests/test_cdsnoise.py passes; the integral moves 0.16-0.19% between the two limits (CI run of 2026-12-25, extracted column).
    * - R3
      - Noise bias point undefined with the AZ switches off: the first-stage gates float.
      - high
      - AZ switches held weakly on (10 GOhm) in the noise deck.
      - Noise bench row noise_bias_point (gate to drain below 1 mV).
-     - 0.83 mV at ff_hot, 3e-5 mV at the cold corners (CI run of 2026-12-25, extracted column); met with 17% margin, the hot figure being the diffusions' leakage through the 10 GOhm hold.
+     - 0.84 mV at ff_hot, 3e-5 mV at the cold corners (CI run of 2026-12-25, extracted column); met with 16% margin, the hot figure being the diffusions' leakage through the 10 GOhm hold.
    * - R4
      - An NMOS reset at ss_cold ends soft and couples FD down, so the column line falls below the
        sink's compliance.
      - high
      - PMOS reset (active-low RG_N), hard reset at VRD = 2.2 V.
      - Pixel bench rows fd_reset_hard (2.2 to 2.3 V) and column_headroom (at least 0.3 V).
-     - FD after reset 2.220-2.227 V; column headroom 0.507 V at ss_hot (CI run of 2026-12-25, extracted column).
+     - FD after reset 2.220-2.227 V; column headroom 0.501 V at ss_hot (CI run of 2026-12-25, extracted column).
    * - R5
      - The trim truncates and quantizes: up to 2.7% before drift.
      - high
@@ -87,20 +87,20 @@ Plan review
      - Pinned-photodiode bench model, small TX.
      - Pixel bench rows transfer_complete (second TX pulse below 0.1 LSB) and transfer_gain
        (within 1%).
-     - Missed at full scale: second pulse 0.12-0.91 LSB, transfer error -1.24 to -3.23% (worst ss_hot) (CI run of 2026-12-25, extracted column); signoff/pending, doc/attempts/transfer.md.
+     - Missed at full scale: second pulse 0.13-0.86 LSB, transfer error -1.26 to -3.25% (worst ss_hot) (CI run of 2026-12-25, extracted column); signoff/pending, doc/attempts/transfer.md.
    * - R9
      - Comparator delay outside the reset ramp at ss_cold (20-40 counts).
      - high
      - Landing budget 12 to 56 counts, clamp before the band limit, delay at most 8 counts.
      - Comparator bench rows cmp_delay and cmp_landing; dark bench row dark_landing in every
        mismatch sample.
-     - Delay 6.13-7.03 counts (ss_hot worst), landing 28.2-29.4 (comparator bench); dark landing 30.0-41.8 counts in 78 of 80 samples, the other two without a ramp (T6) (CI run of 2026-12-25, extracted column).
+     - Delay 6.01-6.90 counts (ss_hot worst), landing 28.3-29.6 (comparator bench); dark landing 29.6-46.0 counts in all 80 samples (CI run of 2026-12-25, extracted column).
    * - R10
      - Settle after TX of 20 counts leaves 1-20 mV on the column line.
      - medium
      - Settle 60 counts, I_col at least 3 uA.
      - Row settle_after_tx (bench dark_settle: settle 60 against 120 counts).
-     - Missed: 0.30-0.52 LSB (ss_hot worst) (CI run of 2026-12-25, extracted column); signoff/pending.
+     - Met after the columns got their own bias lines (B1-B6): 0.0023-0.024 LSB (ss_cold worst); before, 0.30-0.52 LSB (CI run of 2026-12-25, extracted column).
    * - R11
      - The model's trim chosen from corner runs passes by construction.
      - medium
@@ -196,7 +196,7 @@ Review of the typical chain and of the plan for the drawn column
        window, dark figure printed beside it.
      - tests/test_cdsnoise.py (timing table parsed, missing and swapped entries fail); noise bench
        row read_noise.
-     - read_noise 0.180-0.226 mV at full scale, dark figure 0.171-0.209 mV beside it (CI run of 2026-12-25, extracted column).
+     - read_noise 0.186-0.234 mV at full scale, dark figure 0.177-0.216 mV beside it (CI run of 2026-12-25, extracted column).
    * - T5
      - ``make test`` fails on a fresh clone (pytest only in CI's environment).
      - low
@@ -209,27 +209,27 @@ Review of the typical chain and of the plan for the drawn column
      - high
      - The trim DAC's gate line VBI is driven by a PMOS follower on 8 uA instead of the 0.25 uA diode; the row driver holds RG_N low until 20 ns, so FD has a DC path at the operating point.
      - Rows powerup_ready (ramp slope within 0.1% and held level within 1 mV, at most 20 us after supplies and IREF rise in 10 us) and powerup_settled at ss_cold and ff_hot; every dark sample finds its operating point without the transient fallback (the dark bench's logs).
-     - Open: power-up ready in 18.8 us (ss_cold) and 16.8 us (ff_hot), settled to 0 ppm; but 2 of 20 ss_cold dark samples find no DC operating point and the transient fallback leaves the reference loop unsettled (doc/attempts/offset_sigma.md, signoff/pending).
+     - Met: power-up ready in 18.8 us (ss_cold) and 16.8 us (ff_hot), settled to 34 ppm; every one of the 80 dark samples finds its operating point by gmin stepping, with dynamic gmin steps of 3 (doc/failures.md; CI run of 2026-12-25, extracted column).
    * - T7
      - Offset sigma 0.874 LSB at tt against 0.073 at ss_cold with no mechanism; the dark offset
        moves with the time step (14.31, 14.59, 15.61 LSB).
      - high
      - Charge tolerance 1e-17 C in the conversion benches; the PD port labelled on the transfer gate's pad instead of a Metal3 track (1.3 fF that the pixel does not have); the drawn column's couplings onto FD, the comparator's gates and VBN taken out (doc/failures.md).
      - Dark bench at tt with a 2, 1 and 0.5 ns maximum step; rows offset_sigma and dark_landing, 20 mismatch samples at each corner, extracted column.
-     - Converged: 6.266, 6.231 and 6.252 LSB at a 2, 1 and 0.5 ns maximum step (tt, no mismatch). offset_sigma 0.22 LSB (tt), 0.05 (ss_hot), 0.08 (ff_hot), 0.03 (ss_cold, 18 samples): every corner far below 0.8 LSB, but the row is open while 2 runs give no value (T6).
+     - Converged: 6.266, 6.231 and 6.252 LSB at a 2, 1 and 0.5 ns maximum step (tt, no mismatch). offset_sigma 0.309 LSB (tt), 0.070 (ss_hot), 0.132 (ff_hot), 0.034 (ss_cold), 80 of 80 runs: every corner below 0.8 LSB (CI run of 2026-12-25, extracted column).
    * - T8
      - The settle comparison of R10 was never built.
      - medium
      - A second build of the logic with the settle 60 counts longer, two dark decks side by side.
      - Row settle_after_tx.
-     - Built; missed at 0.30-0.52 LSB (CI run of 2026-12-25, extracted column); signoff/pending.
+     - Built; met at 0.0023-0.024 LSB (CI run of 2026-12-25, extracted column).
    * - T9
      - The trimmed gain falls 1.46% from -20 to 85 C at ss (codes 205.0 and 202.0), against a
        0.4% drift budget.
      - high
      - The ramp reaches the columns through rampbuf, eight copies of the pixel's source follower, so that the ramp carries the follower's gain and drift; C_INT 8.5 pF, STEP resistor 1.17 k, SEL 6 um wide. This changes the signal path; its own review is the last table below.
      - Row gain_drift (gaindrift bench: the FD-to-code gain at trim code 26 at -20 and 85 C, slow process, with its follower, ramp and comparator parts); records in doc/attempts/gain_drift.md.
-     - Met: +0.25% (CI run of 2026-12-25, extracted column).
+     - Met: +0.37% (CI run of 2026-12-25, extracted column; +0.25% before the columns got their own bias lines).
    * - T10
      - In the flat extraction FD is xpix_fd, not xpix.fd: the 100 mV conversion's measure fails
        and code_100mv fails at every corner.
@@ -280,13 +280,13 @@ Review of the typical chain and of the plan for the drawn column
        pass by construction (R11).
      - Model bench term t13_term_pct and row fs_trimmed at the four corners; tests/test_trim.py
        (the end-point scaling moves the code its way).
-     - t13_term_pct +0.434% (tt), +0.390% (ss_cold and ss_hot, one test process), +0.476%
-       (ff_hot); fs_mv after the model's trim 500.6 mV (tt, code 19), 502.1 (ss_cold, 27), 500.5
-       (ss_hot, 27), 499.2 (ff_hot, 11) (model bench at each corner). Open: the transistor trim
-       bench, run with the same procedure, lands on codes 20 (tt), 28 (ss_cold and ss_hot) and 12
-       (ff_hot), one above the model's, because its trials give 1.0-1.5% more codes than the model's at the
-       same code; about half of it is the chain's ramp, slower than the model's between counts 50
-       and 250 (doc/attempts/code_100mv.md).
+     - t13_term_pct +0.432% (tt), +0.388% (ss_cold and ss_hot, one test process), +0.475%
+       (ff_hot); fs_mv after the model's trim 500.6 mV (tt, code 19), 502.1 (ss_cold, 27), 500.6
+       (ss_hot, 27), 499.1 (ff_hot, 11) (CI run of 2026-12-25, model). The transistor trim bench,
+       run with the same procedure, lands on codes 18 (tt), 26 (ss_cold and ss_hot) and 10
+       (ff_hot), one below the model's: noiseless, it reads one pair of integer codes a trial
+       (about 180 over the segment, 0.55% a code), where the model averages 1024 noisy pairs. Its
+       100 mV codes are 207.0-208.1, inside both rows.
 
 Review of the replica ramp follower
 -----------------------------------
@@ -313,7 +313,7 @@ changed chain. Figures are from the extracted column unless marked schematic.
      - high
      - The replica follower itself.
      - Row gain_drift (gaindrift bench at ss_cold, both temperatures).
-     - +0.25% at ss_cold (CI run of 2026-12-25, extracted column).
+     - +0.37% at ss_cold (CI run of 2026-12-25, extracted column).
    * - V2
      - The buffer's headroom eats the ramp's swing at the lowest held level.
      - high
@@ -327,7 +327,7 @@ changed chain. Figures are from the extracted column unless marked schematic.
      - STEP resistor 1.17 k, so the step at RAMP is about 10 mV again; an attempt without it lost
        the clearing after STEP (doc/attempts/gain_drift.md).
      - Rows cmp_landing, cmp_clear_after_step and dark_landing.
-     - Landing 28.2-29.4 counts in the comparator bench and 30.0-41.8 in the dark bench; CMP low after STEP at every corner (CI run of 2026-12-25, extracted column).
+     - Landing 28.3-29.6 counts in the comparator bench and 29.6-46.0 in the dark bench; CMP low after STEP at every corner (CI run of 2026-12-25, extracted column).
    * - V4
      - The buffer's noise adds to the read noise.
      - medium
@@ -335,7 +335,7 @@ changed chain. Figures are from the extracted column unless marked schematic.
        its 20 pF with the follower's and sink's excess factors is about 20 uV rms after CDS
        (estimate by hand).
      - Noise bench (the column's own figure), unchanged by the buffer.
-     - read_noise 0.180-0.226 mV (CI run of 2026-12-25, extracted column).
+     - read_noise 0.186-0.234 mV (CI run of 2026-12-25, extracted column).
    * - V5
      - The buffer's mismatch.
      - low
@@ -348,7 +348,7 @@ changed chain. Figures are from the extracted column unless marked schematic.
      - medium
      - None needed: the buffer draws 24 uA.
      - Row power (power bench at every corner).
-     - 0.510 mW at tt (limit 0.9) (CI run of 2026-12-25, extracted column).
+     - 0.538 mW at tt (limit 0.9) (CI run of 2026-12-25, extracted column).
    * - V7
      - The integrator's phase margin with its new load.
      - high
@@ -361,13 +361,13 @@ changed chain. Figures are from the extracted column unless marked schematic.
      - high
      - C_INT 8.5 pF keeps the untrimmed slope at the columns.
      - Rows code_100mv_tt and code_100mv (trim bench at every corner).
-     - Trim codes 12 (ff_hot) to 28 (ss_cold, ss_hot) of 0-31; 100 mV codes 200.3-200.6, tt at 200.6 against 201 (signoff/pending, doc/attempts/code_100mv.md) (trim bench at each corner with the trim's procedure after T13, extracted column).
+     - Trim codes 10 (ff_hot) to 26 (ss_cold, ss_hot) of 0-31; 100 mV codes 207.0-208.1, tt at 207.4 (CI run of 2026-12-25, extracted column).
    * - V9
      - The wider SEL breaks the drawn column or moves the pixel's rows.
      - medium
      - layout/column.py draws from the cell's sizes.
      - signoff/column.toml (DRC, LVS); pixel bench rows at every corner.
-     - DRC clean, LVS matched; FD after reset 2.220-2.227 V, headroom 0.507 V (CI run of 2026-12-25, extracted column).
+     - DRC clean, LVS matched; FD after reset 2.220-2.227 V, headroom 0.501 V (CI run of 2026-12-25, extracted column).
 
 Review of the columns' own bias lines
 -------------------------------------
@@ -375,9 +375,9 @@ Review of the columns' own bias lines
 The comparator's kicks reached the ramp generator through the shared VBN, and the held level
 before the signal ramp sat 1.5 mV lower than before the reset ramp (doc/attempts/code_100mv.md,
 attempt 4). The bias cell now gives the columns their own VBN and VBNC lines (VBNCOL and VBNCCOL:
-unit replicas fed from VBO, each held by 1 pF), while the ramp generator, rampbuf and the bias
-mirrors keep VBN and VBNC. One reviewer worked these cases through the changed bias. Figures are
-from the extracted column.
+replicas of four units fed from VBO, each held by 1 pF), while the ramp generator, rampbuf and the bias
+mirrors keep VBN and VBNC. The cases below were worked through the changed bias, each with the run
+that covers it. Figures are from the extracted column.
 
 .. list-table::
    :header-rows: 1
@@ -395,14 +395,14 @@ from the extracted column.
      - None beyond the split: the column's line carries only its own sinks' kicks, and the row
        settle_after_tx bounds what remains.
      - Row settle_after_tx (dark_settle at every corner).
-     - 0.096 LSB at tt (limit 0.1; `signoff sim signoff/serlume.toml dark_settle --corner tt`).
+     - 0.0023-0.024 LSB over the corners (limit 0.1); with unit replicas 0.096 LSB at tt and 0.118 at ff_hot, so the lines became four-unit replicas (CI run of 2026-12-25, extracted column).
    * - B2
      - The replica's mirror error moves the column sink's current, and with it the column's
        headroom and the follower's V_GS.
      - medium
      - Unit devices at IREF's density, so the error is a unit mirror's mismatch (a few %).
      - Rows column_headroom and sf_vgs (pixel bench at every corner).
-     - See the CI run.
+     - Column headroom 0.501-0.650 V, follower V_GS 0.758-0.937 V (CI run of 2026-12-25, extracted column).
    * - B3
      - The new lines start slower than the ramp at power-up, or not at all.
      - high
@@ -410,19 +410,19 @@ from the extracted column.
        the unit diode as the other lines are.
      - The operating point of every conversion bench (gmin stepping, no transient fallback), row
        powerup_ready for the ramp.
-     - Dark bench at tt, ss_cold and ss_hot: 60 of 60 operating points by gmin stepping.
+     - 80 of 80 dark samples and every conversion bench find the operating point by gmin stepping (CI run of 2026-12-25, extracted column).
    * - B4
      - The mismatch of the columns' line moves the column offset.
      - medium
      - None needed: it is common to both samples of a conversion and cancels in CDS.
      - Row offset_sigma (dark bench, 20 samples at every corner).
-     - Sigma 0.33 LSB at tt, 0.029 at ss_cold, 0.060 at ss_hot (limit 1).
+     - Sigma 0.309 LSB at tt, 0.034 at ss_cold, 0.070 at ss_hot, 0.132 at ff_hot (limit 1; CI run of 2026-12-25, extracted column).
    * - B5
      - Power.
      - low
-     - None needed: two more unit branches, 2 uA.
+     - None needed: two more branches of four units, 8 uA.
      - Row power.
-     - See the CI run.
+     - 0.538 mW at tt, 0.510 before (CI run of 2026-12-25, extracted column).
    * - B6
      - The column benches are still biased from the ramp generator's lines.
      - medium

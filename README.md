@@ -48,33 +48,33 @@ SIGNOFF OPEN (every miss is on signoff/pending). Only SIGNOFF PASS is signed off
 
 | row | limit | figure (worst corner first) | from |
 |---|---|---|---|
-| 100 mV FD step after trim, typical | 205 +- 4 | **200.6, missed** (trim code 20, FD step 98.2 mV) | extracted column, trim bench; pending |
-| 100 mV FD step after trim, every corner | 205 +- 8 | 200.3 at ss_cold; 200.5 ss_hot, 200.6 tt and ff_hot (trim codes 28, 28, 20, 12; `signoff sim` of the trim bench at each corner after the trim's change of T13) | extracted column, trim bench |
-| full scale after trim | 0.500 V +- 1.5% | 502.1 mV at ss_cold; 500.6 tt, 500.5 ss_hot, 499.2 ff_hot (the model's trim codes 27, 19, 27, 11) | model, model bench |
-| full scale before trim (code 16), reported | none | -12.3% at ss_hot (439 mV); -12.0% ss_cold, -3.6% tt, +6.7% ff_hot (533 mV) | model, model bench |
-| read noise at FD, CDS-weighted .noise estimate | <= 0.8 mV (stretch 0.5) | 0.226 mV at ff_hot; 0.197 tt, 0.180 ss_cold, 0.219 ss_hot; dark (samples 1.72 us apart) 0.171-0.209 | extracted column, noise bench + serlume.cdsnoise |
-| read noise of the column alone (column configuration) | <= 0.8 mV | 0.226 mV at ff_hot, 0.180-0.226 | extracted column, signoff/column.toml |
-| column offset sigma after CDS, dark, 20 mismatch samples a corner | <= 1 LSB | **not measured: 2 of 80 runs give no value** (ss_cold samples 1 and 9: no DC operating point, ramp stalled); the others 0.22 tt, 0.05 ss_hot, 0.08 ff_hot, 0.03 ss_cold (18 samples) | extracted column, dark bench; pending |
-| INL FD to code | <= 0.5% FS (stretch 0.2) | 0.081% at ff_hot; 0.063 tt, 0.046 ss_cold, 0.056 ss_hot | model, model bench |
-| power: column, ramp generator with rampbuf, bias and AZ driver, counter | <= 0.9 mW | 0.510 mW at tt | extracted column and schematics, the counter's synthesised netlist, power bench |
-| model against transistors, 100 mV code | <= 3 LSB | 1 LSB at tt, ss_hot and ff_hot (200 against 199 at tt), 0 at ss_cold | model and extracted column, model bench |
+| 100 mV FD step after trim, typical | 205 +- 4 | 207.4 (trim code 18, FD step 98.3 mV) | extracted column, trim bench |
+| 100 mV FD step after trim, every corner | 205 +- 8 | 208.1 at ff_hot; 207.4 tt, 207.3 ss_hot, 207.0 ss_cold (trim codes 10, 18, 26, 26) | extracted column, trim bench |
+| full scale after trim | 0.500 V +- 1.5% | 502.1 mV at ss_cold; 500.6 tt, 500.6 ss_hot, 499.1 ff_hot (the model's trim codes 27, 19, 27, 11) | model, model bench |
+| full scale before trim (code 16), reported | none | -12.3% at ss_hot; -12.0% ss_cold, -3.6% tt, +6.6% ff_hot | model, model bench |
+| read noise at FD, CDS-weighted .noise estimate | <= 0.8 mV (stretch 0.5) | 0.234 mV at ff_hot; 0.203 tt, 0.186 ss_cold, 0.226 ss_hot; dark (samples 1.72 us apart) 0.177-0.216 | extracted column, noise bench + serlume.cdsnoise |
+| read noise of the column alone (column configuration) | <= 0.8 mV | 0.234 mV at ff_hot, 0.186-0.234 | extracted column, signoff/column.toml |
+| column offset sigma after CDS, dark, 20 mismatch samples a corner | <= 1 LSB | 0.309 LSB at tt; 0.132 ff_hot, 0.070 ss_hot, 0.034 ss_cold; 80 of 80 runs, each operating point by gmin stepping | extracted column, dark bench |
+| INL FD to code | <= 0.5% FS (stretch 0.2) | 0.084% at ff_hot; 0.054 tt, 0.040 ss_cold, 0.048 ss_hot | model, model bench |
+| power: column, ramp generator with rampbuf, bias and AZ driver, counter | <= 0.9 mW | 0.538 mW at tt | extracted column and schematics, the counter's synthesised netlist, power bench |
+| model against transistors, 100 mV code | <= 3 LSB | 1 LSB at tt and ss_cold (200 against 201 at tt), 0 at ss_hot and ff_hot | model and extracted column, model bench |
 | ramp integrator phase margin into 20 pF | >= 60 deg | 85.2 deg at ff_hot (OTA gain 80.0 dB worst) | schematic, rampac |
 | comparator first stage, AZ loop phase margin | >= 60 deg | 97.9 deg at ff_hot, up to 100.8 | extracted column, azac |
 | logic against its reference model / unknowns after reset | 0 / 0 | 0 / 0 | RTL, logic bench (Icarus) |
 | stock flow: route violations, setup and hold slack (slow and fast, 5% derate) | 0, >= 0, >= 0 | 0, 6.855 ns, 0.104 ns | routed logic |
-| logic on its routed netlist against the same reference model / unknowns after reset | 0 / 0 | 0 / 0 (`signoff sim signoff/serlume.toml flow`, 2026-12-25, 5 min 31 s wall) | routed logic, zero-delay with the kit's cell models, flow bench |
+| logic on its routed netlist against the same reference model / unknowns after reset | 0 / 0 | 0 / 0 | routed logic, zero-delay with the kit's cell models, flow bench |
 
 The project's own rows (the same run; the column's rows are extracted): FD after reset
-2.220-2.227 V; column headroom 0.507 V at ss_hot; follower V_GS 0.936 V at ss_cold; comparator
-delay 7.03 counts at ss_hot, reset crossing at count 28.2-29.4, CMP low after STEP at every
-corner, CMP edge 1.84 ns at ss_hot; OTA gain 80.0 dB; ramp swing 0.731 V at ss_hot; rampbuf's
+2.220-2.227 V; column headroom 0.501 V at ss_hot; follower V_GS 0.937 V at ss_cold; comparator
+delay 6.90 counts at ss_hot, reset crossing at count 28.3-29.6, CMP low after STEP at every
+corner, CMP edge 1.83 ns at ss_hot; OTA gain 80.0 dB; ramp swing 0.731 V at ss_hot; rampbuf's
 slope at count 1400 97.5% of its mean; trim steps 0.998 of the mean; shifters switch at every mixed
-supply pair, 4.03 ns worst; noise-deck balance 0.83 mV at ff_hot; the CDS integral moves 0.20%
-between 1 and 10 GHz; FD-to-code gain drift from -20 to 85 C at ss 0.25% (row gain_drift, limit
-0.4%); power-up ready in 18.8 us at ss_cold and 16.8 us at ff_hot (limit 20 us). Missed and on
-signoff/pending: complete transfer at full scale (second TX pulse 0.91 LSB, transfer error -3.2%,
-both at ss_hot; design review R8) and the settle after TX (0.30-0.52 LSB between 60 and 120
-counts; R10).
+supply pair, 4.03 ns worst; noise-deck balance 0.84 mV at ff_hot; the CDS integral moves 0.19%
+between 1 and 10 GHz; dark landing at count 29.6-46.0 in all 80 samples; FD-to-code gain drift from
+-20 to 85 C at ss 0.37% (row gain_drift, limit 0.4%); the dark code moves 0.024 LSB at most when
+the settle after TX goes from 60 to 120 counts (R10, limit 0.1); power-up ready in 18.8 us at
+ss_cold and 16.8 us at ff_hot (limit 20 us). Missed and on signoff/pending: complete transfer at
+full scale (second TX pulse 0.86 LSB, transfer error -3.25%, both at ss_hot; design review R8).
 
 Blocks (the same run, or the crossing runs of doc/crossings.md): C_FD 6.4-6.6 fF on the
 extraction (3.9 fF on the schematic; the chain's photo charge is 0.65 fC so that the step is about
@@ -103,8 +103,7 @@ decks at the test condition and at the corner, the model's trim with serlume/tri
 pairs a trial, a noiseless sweep of the window in half-LSB steps and sixteenth-LSB sweeps at its
 ends, and one transistor conversion of the 100 mV step for the agreement. It writes
 model_transfer.csv (code, transition level, INL) in its run folder and takes 2.5-3.1 minutes of
-CPU a corner (ngspice and Icarus together, one core; the upper figure with two runs side by side). The model figures in the table above come
-from `signoff sim signoff/serlume.toml model` at each corner (2026-12-25), not from the CI run.
+CPU a corner (ngspice and Icarus together, one core; the upper figure with two runs side by side).
 
 ### Simulation cost
 
@@ -141,17 +140,15 @@ front end and flat for the back end, and sg13g2_maximal.drc): 0 violations in ea
 
 `make plots RUN=... C=tt` draws the datasheet's curves into doc/ from the spec folders of a run
 (doc/plots.py); each title names its run and whether it comes from the schematic, the extracted
-column or the model. doc/ramp.png is the ramp at trim code 16 with its deviation from the
-end-point line over counts 10 to 1088 (0.069% of the swing at RAMP, 0.237% at BUF), from
-`signoff sim signoff/serlume.toml ramp --corner tt` (schematic). doc/noise_spectrum.png is the
-noise density at the first stage's output, unweighted and with the CDS weight at the dark and the
-full-scale sample intervals, and its running integral referred to FD (0.197 mV rms at full
-scale), from `signoff sim signoff/serlume.toml noise --corner tt` (extracted column). Both runs
-were made in this tree on 2026-12-25. The transfer plot (code against FD with the INL) needs the
-model bench's model_transfer.csv, and `make plots` fails with a message while that file is
-missing; `make plots-check` draws it from tests/cases/model_transfer.csv.
+column or the model. The three in doc/ come from the CI run on a clean clone (2026-12-25, `make
+plots RUN=<clone>/build/signoff/serlume/spec C=tt`): doc/ramp.png, the ramp at trim code 16 with its
+deviation from the end-point line over counts 10 to 1088 (0.069% of the swing at RAMP, 0.237% at
+BUF; schematic); doc/noise_spectrum.png, the noise density at the first stage's output, unweighted
+and with the CDS weight at the dark and the full-scale sample intervals, and its running integral
+referred to FD (extracted column); doc/transfer.png, code against FD with the INL (chain model,
+0.054% FS at worst). `make plots-check` draws the transfer from tests/cases/model_transfer.csv.
 
-Rows not met yet, and the part not built yet (the datasheet's transfer plot), stand
+Rows not met yet stand
 in signoff/pending with their best figure and reason; records of attempts are in doc/attempts/,
 the design failures in doc/failures.md, the design-review table in doc/design_review.rst and the
 crossing-corner runs in doc/crossings.md.

@@ -228,10 +228,13 @@ within each block.
   0.90 mV higher), so a TX conversion carried about -2.2 codes (trim bench at tt, extracted
   column). With a 1 nF capacitor on the ramp generator's VBN alone (hand run) the difference
   vanished. Fix: the bias cell gives the columns their own VBN and VBNC lines (VBNCOL, VBNCCOL,
-  unit replicas fed from VBO, cells/bias.spice), and the ramp generator, rampbuf and the bias
-  mirrors keep VBN and VBNC. In the same conversion deck the held level then differs by 0.015 mV
-  between the ramps; code_100mv at tt went from 200.6 to 204.7 (trim code 19), and the settle
-  shift at tt from 0.30 to 0.096 LSB.
+  replicas fed from VBO, cells/bias.spice), and the ramp generator, rampbuf and the bias mirrors
+  keep VBN and VBNC. In the same conversion deck the held level then differs by 0.015 mV between
+  the ramps; code_100mv at tt went from 200.6 to 204.7 (trim code 19). With unit replicas the
+  settle shift was 0.096 LSB at tt and 0.118 at ff_hot: the column's own line still recovered
+  through a 1 uA diode, and with 1 nF on it the shift vanished (hand run at ff_hot). The replicas
+  are four units each (4 uA a line), and the shift is 0.0023-0.024 LSB over the corners (CI run of
+  2026-12-25, extracted column).
 - **The trim's larger step past the end of the short ramp.** With the second reset 0.130 V
   below VRD_T, the trim conversion at code 16 on the slow process gave 270 codes in all of its
   1024 pairs (chain model at ss_hot's test condition): the signal ramp's 320 counts ended before
@@ -253,4 +256,15 @@ within each block.
   dynamic gmin stepping in steps of 3 (gminfactor=3 in the configurations' [spice] options). A
   factor of 2 lost sample 14 at ss_cold instead, so the setting was checked on the operating points
   of all 80 dark decks (four corners, 20 samples): each converged by gmin stepping, with no
-  transient fallback (hand runs of the CI decks).
+  transient fallback (hand runs of the CI decks), and again in the dark bench of the CI run with
+  the columns' own bias lines.
+- **The model bench stopped on the planted trim DAC fault instead of failing it.** With the DAC's
+  base halved, the model bench at ss_cold and ss_hot gave no figure: the comparator run's slow
+  ramp spanned 40 of the measured ramp's counts, too little to pass the trip at the faulty slope,
+  and then the end-point sweep looked for code 1 near zero swing, where the faulty chip already
+  reads 37 (its reset sample is clipped at the end of the reset ramp). A figure that no run gives
+  does not catch the fault (the fault check of the CI run of 2026-12-25 failed on it). Fix
+  (benches/model.py): the slow ramp runs 25 mV at a sixteenth of the slope, whatever the slope, and
+  the end-point line starts at the first transition that the FD window reaches, printed when it is
+  not code 1. On the faulty copy fs_mv is then 175 mV at ss_cold (hand run), and on the product the
+  figures are unchanged (500.56 mV at tt).
