@@ -2,10 +2,9 @@
 
 The four sign-off corners pair slow transistors with low supplies and fast ones with high supplies.
 The runs below take each block's shortest bench once where the specification's ranges cross in
-other ways. They are run by hand, outside CI, one bench a corner. The runs below were made before the
-columns got their own bias lines and before the trim's 0.110 V step (doc/failures.md); the rows
-they cover run at the four sign-off corners in every CI run.
-
+other ways. They were made before the columns got their own bias lines and before the trim's
+0.110 V step (doc/failures.md); the rows they cover run at the four sign-off corners in every CI
+run. They are run by hand, outside CI, one bench a corner:
 
     signoff sim benches/crossings.toml BENCH --corner NAME
 
