@@ -299,7 +299,7 @@ MODEL_LINE = re.compile(r"^conversion (\d+) code (\d+) neg (\d) ovf (\d) counts 
 
 
 def build_model():
-    """The chain model and its job runner, compiled into $SIGNOFF_DIR; returns the compiled file."""
+    """The chain model and its testbench, compiled into $SIGNOFF_DIR; returns the compiled file."""
     out = pathlib.Path(env("SIGNOFF_DIR")) / "serlume_model.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out)] + [str(ROOT / name) for name in MODEL_SOURCES],
                           capture_output=True, text=True)

@@ -1,1 +1,1 @@
-"""Serlume product code: the CDS-weighted noise integrator and the trim procedure."""
+"""Serlume product code: the CDS-weighted noise integrator, the trim procedure and the transfer figures."""
