@@ -48,7 +48,7 @@ RFC fcol COL2 1
 * tight tolerances and gmin: the second-pulse figure resolves 0.05 mV on a 2.2 V node (the
 * default reltol leaves ~0.2 mV of error, gmin 1e-12 S drains fd by ~1 mV/us)
 .options gmin=1e-15
-.options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15
+.options method=gear reltol=1e-6 vntol=1e-8 abstol=1e-15
 .control
 save v(xcol.xpix.fd) v(COL) v(xcol.xpix.sfs) i(VFC)
 tran 1n 9150n 0 2n
@@ -79,7 +79,23 @@ echo "fd_transfer_err_pct = $&xerr"
 echo "fd_second_tx_lsb = $&lsb2"
 set s_fdr = "$&fd_r"
 set s_colfs = "$&col_fs"
-* sink compliance: sweep the forced column line of the deselected column
+* k_RD: the reset at VRD and at VRD - 0.1 V, both at the default tolerances and gmin, whose errors
+* the two runs share; at the first run's tolerances this operating point fell back to a transient
+* one at tt
+option gmin=1e-12 reltol=1e-4 vntol=1e-6 abstol=1e-12
+tran 1n 1460n 0 2n
+meas tran fd_ra find v(xcol.xpix.fd) at=1450n > /dev/null
+set s_fda = "$&fd_ra"
+alter VVRD dc = 2.1
+tran 1n 1460n 0 2n
+meas tran fd_rb find v(xcol.xpix.fd) at=1450n > /dev/null
+let k_rd = ($s_fda - fd_rb)/0.1
+echo "k_rd = $&k_rd"
+alter VVRD dc = 2.2
+* sink compliance: sweep the forced column line of the deselected column. The default tolerances
+* serve a 1% current drop; the tight ones made every point of the sweep fall back to a transient
+* operating point
+option gmin=1e-12 reltol=1e-4 vntol=1e-6 abstol=1e-12
 dc VFC 1.5 0.05 -0.005
 let isk = -i(VFC)
 meas dc i15 find isk at=1.5 > /dev/null
@@ -90,13 +106,9 @@ let margin = $s_colfs - v_cmp
 echo "i_col_ua = $&i_col_ua"
 echo "sink_compliance_v = $&v_cmp"
 echo "col_fs_margin_v = $&margin"
-* k_RD: the same reset at VRD - 0.1 V
-alter VVRD dc = 2.1
-tran 1n 1460n 0 2n
-meas tran fd_rb find v(xcol.xpix.fd) at=1450n > /dev/null
-let k_rd = ($s_fdr - fd_rb)/0.1
-echo "k_rd = $&k_rd"
-* a_sf at mid window: reset on, VRD = V_R - 0.25 V
+* a_sf at mid window: reset on, VRD = V_R - 0.25 V; a small-signal gain needs only the default
+* tolerances
+option gmin=1e-12 reltol=1e-4 vntol=1e-6 abstol=1e-12
 alter VRG pwl = [ 0 0 1 0 ]
 let vmid = $s_fdr - 0.25
 alter VVRD dc = vmid

@@ -310,8 +310,8 @@ The rows and their limits are those of signoff/serlume.limits.toml, signoff/colu
 | fd_reset_hard | FD after reset | 2.2 to 2.3 | 2.22 (ss_cold) | 2.223 | 2.227 (ff_hot) | V | extracted, pixel | met |
 | column_headroom | column line at full scale above the sink's compliance | at least 0.3 | 0.5007 (ss_hot) | 0.5992 | 0.6502 (ff_hot) | V | extracted, pixel | met |
 | sf_vgs | source follower V_GS | at most 1.10 | 0.7582 (ff_hot) | 0.8511 | 0.9371 (ss_cold) | V | extracted, pixel | met |
-| transfer_complete | FD moved by a second TX pulse at full scale | at most 0.1 | 0.1311 (ff_hot) | 0.1946 | 0.8581 (ss_hot) | LSB | extracted, pixel | **not met** |
-| transfer_gain | FD step against Q/C_FD at full scale | -1 to 1 | -3.248 (ss_hot) | -2.998 | -1.264 (ss_cold) | % | extracted, pixel | **not met** |
+| transfer_complete | FD moved by a second TX pulse at full scale | at most 0.1 | 0.1311 (ff_hot) | 0.1372 | 0.8581 (ss_hot) | LSB | extracted, pixel | **not met** |
+| transfer_gain | FD step against Q/C_FD at full scale | -1 to 1 | -3.248 (ss_hot) | -3.015 | -1.264 (ss_cold) | % | extracted, pixel | **not met** |
 | cmp_delay | comparator and shifter delay after the crossing | at most 8 | 6.01 (ss_cold) | 6.183 | 6.903 (ss_hot) | count | extracted, comparator | met |
 | cmp_landing | reset crossing, counts after the reset ramp's release | 12 to 56 | 28.25 (ff_hot) | 28.42 | 29.61 (ss_hot) | count | extracted, comparator | met |
 | cmp_clear_after_step | CMP low again within the blanking after STEP | 1 | 1 | 1 | 1 | flag | extracted, comparator | met |

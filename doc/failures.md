@@ -268,3 +268,15 @@ within each block.
   the end-point line starts at the first transition that the FD window reaches, printed when it is
   not code 1. On the faulty copy fs_mv is then 175 mV at ss_cold (hand run), and on the product the
   figures are unchanged (500.56 mV at tt).
+- **The pixel bench's operating points by the transient fallback.** At tt the pixel bench's first
+  transient, its k_RD transient, its AC run and every one of the 291 points of the sink's compliance
+  sweep fell back to ngspice's transient operating point (243 fallbacks, 6 minutes of a CI run):
+  the tolerances that the second-pulse figure needs (reltol 1e-6, vntol 1e-9, abstol 1e-15, gmin
+  1e-15) left Newton no room. Fix (benches/pixel.sp): vntol 1e-8 for the transient runs (10 nV,
+  far below the 2.2 uV that reltol gives at FD), and the default tolerances for the compliance sweep,
+  the AC run and the k_RD runs, whose figures (a 1% current drop, a gain, a difference of two
+  resets) do not need them. Every operating point is then found by gmin stepping at the four
+  corners, the bench takes about 1.5 minutes at tt, and its figures stay within 6 uV, except
+  transfer_complete at tt (0.195 to 0.137 LSB, from the defined starting state; still missed) and
+  k_RD (0.989-0.992 over the corners, both resets now at the same tolerances).
+
