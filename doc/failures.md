@@ -276,7 +276,7 @@ within each block.
   far below the 2.2 uV that reltol gives at FD), and the default tolerances for the compliance sweep,
   the AC run and the k_RD runs, whose figures (a 1% current drop, a gain, a difference of two
   resets) do not need them. Every operating point is then found by gmin stepping at the four
-  corners, the bench takes about 1.5 minutes at tt, and its figures stay within 6 uV, except
+  corners, the bench takes about 1.5 minutes at tt, and its figures stay within 11 uV, except
   transfer_complete at tt (0.195 to 0.137 LSB, from the defined starting state; still missed) and
   k_RD (0.989-0.992 over the corners, both resets now at the same tolerances).
 
