@@ -148,10 +148,9 @@ and with the CDS weight at the dark and the full-scale sample intervals, and its
 referred to FD (extracted column); doc/transfer.png, code against FD with the INL (chain model,
 0.054% FS at worst). `make plots-check` draws the transfer from tests/cases/model_transfer.csv.
 
-Rows not met yet stand
-in signoff/pending with their best figure and reason; records of attempts are in doc/attempts/,
-the design failures in doc/failures.md, the design-review table in doc/design_review.rst and the
-crossing-corner runs in doc/crossings.md.
+Rows not met yet stand in signoff/pending with their best figure and reason; records of attempts
+are in doc/attempts/, the design failures in doc/failures.md, the design-review table in
+doc/design_review.rst and the crossing-corner runs in doc/crossings.md.
 
 ## Use
 
