@@ -308,7 +308,7 @@ The rows and their limits are those of signoff/serlume.limits.toml, signoff/colu
 | az_pm | comparator first stage, auto-zero loop phase margin | at least 60 | 97.94 (ff_hot) | 99.31 | 100.8 (ss_cold) | deg | extracted, azac | met |
 | conv_code_untrimmed | 100 mV conversion at the untrimmed code 16 | reported | 191 (ff_hot) | 209 | 231 (ss_cold) | code | extracted, conv | reported |
 | fd_reset_hard | FD after reset | 2.2 to 2.3 | 2.22 (ss_cold) | 2.223 | 2.227 (ff_hot) | V | extracted, pixel | met |
-| column_headroom | column line at full scale above the sink's compliance | at least 0.3 | 0.5007 (ss_hot) | 0.5992 | 0.6502 (ff_hot) | V | extracted, pixel | met |
+| column_headroom | column line at full scale above the sink's compliance | at least 0.3 | 0.5007 (ss_hot) | 0.5991 | 0.6502 (ff_hot) | V | extracted, pixel | met |
 | sf_vgs | source follower V_GS | at most 1.10 | 0.7582 (ff_hot) | 0.8511 | 0.9371 (ss_cold) | V | extracted, pixel | met |
 | transfer_complete | FD moved by a second TX pulse at full scale | at most 0.1 | 0.1311 (ff_hot) | 0.1372 | 0.8581 (ss_hot) | LSB | extracted, pixel | **not met** |
 | transfer_gain | FD step against Q/C_FD at full scale | -1 to 1 | -3.248 (ss_hot) | -3.015 | -1.264 (ss_cold) | % | extracted, pixel | **not met** |
