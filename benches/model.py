@@ -51,6 +51,14 @@ def code_bits(code, name="t"):
     return {f"{name}{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
+# The column under test: dark photodiode, the array's column line, the counter's input
+COLUMN_UNDER_TEST = f""".include {BENCHES / 'pd_model.inc'}
+XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
+XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBNCOL VBNCCOL CMP VDDA VDDD 0 column
+CCOL COL 0 2p
+CFF CMP 0 15f"""
+
+
 # Ramp generator
 def ramp_run(tag, trim_condition):
     """Held level, the two started levels and the signal ramp at RAMP (after rampbuf) at code 31,
@@ -148,11 +156,7 @@ CAZN AZ_N 0 20p
 VR r0 0 1.5
 RR r0 RAMP 1k
 CR RAMP 0 20p
-.include {BENCHES / 'pd_model.inc'}
-XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
-XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBNCOL VBNCCOL CMP VDDA VDDD 0 column
-CCOL COL 0 2p
-CFF CMP 0 15f"""
+{COLUMN_UNDER_TEST}"""
     fd = chip.probe_name_in("xcol.xpix.fd", circuit_head)
     # the chain's photo charge as an ideal current out of FD, 0.65 nA for 1 us
     circuit = circuit_head + f"""
@@ -228,11 +232,7 @@ CAZN AZ_N 0 20p
 VR r0 0 PWL({fast})
 RR r0 RAMP 1k
 CR RAMP 0 20p
-.include {BENCHES / 'pd_model.inc'}
-XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
-XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBNCOL VBNCCOL CMP VDDA VDDD 0 column
-CCOL COL 0 2p
-CFF CMP 0 15f"""
+{COLUMN_UNDER_TEST}"""
     gr = chip.probe_name_in("xcol.xcmp.gr", circuit_head)
     gc = chip.probe_name_in("xcol.xcmp.gc", circuit_head)
     fd = chip.probe_name_in("xcol.xpix.fd", circuit_head)
