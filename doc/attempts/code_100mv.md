@@ -38,5 +38,11 @@ The trim procedure then changed for full scale (design review T13): the larger r
 (serlume/trim.py). Before the bias lines were split, the chain model's trim picked code 19 at tt
 and the transistor trim code 20, since the transistor trials gave 1.0-1.5% more codes than the
 model's at the same code; in a hand run the chain's ramp fell 0.7% slower than the model's between
-counts 50 and 250, where the trial's crossings lie, and sat 0.9 mV below it at count 50, which is
-the disturbance of the shared VBN found above.
+counts 50 and 250, where the trial's crossings lie, and sat 0.9 mV below it at count 50, in runs
+whose ramp generator still shared VBN with the column.
+
+With the split lines and the changed procedure, the whole CI run on a clean clone (2026-12-25)
+gives 207.4 at tt (trim code 18) and 207.0-208.1 at the other corners (trim codes 26, 26 and 10),
+so both rows are met. The transistor trim now lands one code below the chain model's at every
+corner (19, 27, 27 and 11): noiseless, it reads one pair of integer codes a trial (about 180 over
+the segment, 0.55% a code), where the model averages 1024 noisy pairs.
