@@ -116,12 +116,13 @@ forced time points; CMP reaches the logic on the ring's grid and CODE is held un
 edges and source impedance, and the time step is unchanged.
 
 The whole sign-off took 34 minutes of its spec check on 8 cores before this change, on the
-schematics. The whole `.ci/run` now takes 22 min 17 s wall and 124.6 CPU-minutes (user + sys,
+schematics. The whole `.ci/run` now takes 22 min 26 s wall and 125.7 CPU-minutes (user + sys,
 printed at its end) on 8 cores, both configurations, extraction, the chain model's bench and its
-fault included, so that a 2-core machine needs a little over an hour. The run before it took
-24 min 48 s and 138.5 CPU-minutes, with the same figures but the pixel bench's, whose operating
-points then fell back to ngspice's transient one (doc/failures.md); before the chain model joined,
-17 min 52 s and 117.0 CPU-minutes.
+fault included (22 min 17 s and 124.6 in the run before it, with the same figures), so that a
+2-core machine needs a little over an hour. An earlier run took 24 min 48 s and 138.5
+CPU-minutes, with the same figures but the pixel bench's, whose operating points then fell back to
+ngspice's transient one (doc/failures.md); before the chain model joined, 17 min 52 s and 117.0
+CPU-minutes.
 
 ### Layout
 
