@@ -79,10 +79,10 @@ echo "fd_transfer_err_pct = $&xerr"
 echo "fd_second_tx_lsb = $&lsb2"
 set s_fdr = "$&fd_r"
 set s_colfs = "$&col_fs"
-* k_RD: the reset at VRD and at VRD - 0.1 V, both at the default tolerances and gmin, whose errors
-* the two runs share; at the first run's tolerances this operating point fell back to a transient
-* one at tt
+* The runs below need only the default tolerances and gmin: at the first run's, the k_RD reset's
+* operating point and every point of the compliance sweep fell back to a transient one at tt
 option gmin=1e-12 reltol=1e-4 vntol=1e-6 abstol=1e-12
+* k_RD: the reset at VRD and at VRD - 0.1 V, whose tolerance errors the two runs share
 tran 1n 1460n 0 2n
 meas tran fd_ra find v(xcol.xpix.fd) at=1450n > /dev/null
 set s_fda = "$&fd_ra"
@@ -92,10 +92,7 @@ meas tran fd_rb find v(xcol.xpix.fd) at=1450n > /dev/null
 let k_rd = ($s_fda - fd_rb)/0.1
 echo "k_rd = $&k_rd"
 alter VVRD dc = 2.2
-* sink compliance: sweep the forced column line of the deselected column. The default tolerances
-* serve a 1% current drop; the tight ones made every point of the sweep fall back to a transient
-* operating point
-option gmin=1e-12 reltol=1e-4 vntol=1e-6 abstol=1e-12
+* sink compliance: sweep the forced column line of the deselected column (a 1% current drop)
 dc VFC 1.5 0.05 -0.005
 let isk = -i(VFC)
 meas dc i15 find isk at=1.5 > /dev/null
@@ -106,9 +103,7 @@ let margin = $s_colfs - v_cmp
 echo "i_col_ua = $&i_col_ua"
 echo "sink_compliance_v = $&v_cmp"
 echo "col_fs_margin_v = $&margin"
-* a_sf at mid window: reset on, VRD = V_R - 0.25 V; a small-signal gain needs only the default
-* tolerances
-option gmin=1e-12 reltol=1e-4 vntol=1e-6 abstol=1e-12
+* a_sf at mid window: reset on, VRD = V_R - 0.25 V
 alter VRG pwl = [ 0 0 1 0 ]
 let vmid = $s_fdr - 0.25
 alter VVRD dc = vmid
