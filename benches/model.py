@@ -420,10 +420,15 @@ def first_code(vvp, params_path, name, code, c_fd):
     return max(transfer.FIRST, zero + 1), max(0, zero)
 
 
-def end_levels(vvp, params_path, name, code, c_fd):
-    """(T(first) and T(1023) from fine sweeps around each end, first)."""
+def aim(vvp, params_path, name, code, c_fd):
+    """(codes a volt, first transition, code at zero swing): what the sweeps of one code aim at."""
     gain = estimated_gain(vvp, params_path, f"{name}_aim", code, c_fd)
-    first, zero = first_code(vvp, params_path, name, code, c_fd)
+    return (gain,) + first_code(vvp, params_path, name, code, c_fd)
+
+
+def end_levels(vvp, params_path, name, code, c_fd, aimed=None):
+    """(T(first) and T(1023) from fine sweeps around each end, first)."""
+    gain, first, zero = aimed or aim(vvp, params_path, name, code, c_fd)
     levels = {}
     for k in (first, transfer.LAST):
         centre = (k - zero) / gain
@@ -434,10 +439,9 @@ def end_levels(vvp, params_path, name, code, c_fd):
     return levels, first
 
 
-def sweep_levels(vvp, params_path, name, code, c_fd):
+def sweep_levels(vvp, params_path, name, code, c_fd, aimed):
     """(Every transition level from a sweep of half an LSB over the window, the first one)."""
-    gain = estimated_gain(vvp, params_path, f"{name}_aim", code, c_fd)
-    first, zero = first_code(vvp, params_path, name, code, c_fd)
+    gain, first, zero = aimed
     top = (transfer.LAST + 3 - zero) / gain
     swings = [-2 * LSB + n * COARSE for n in range(int((top + 2 * LSB) / COARSE) + 1)]
     print(f"* model: sweep of {len(swings)} noiseless conversions at trim code {code}", file=sys.stderr)
@@ -479,9 +483,10 @@ def main():
 
         # the figures at the corner
         c_fd = corner_params.scalars["c_fd_f"]
-        levels, first = sweep_levels(vvp, corner_path, "model_sweep", code, c_fd)
-        ends, first_end = end_levels(vvp, corner_path, "model_fs", code, c_fd)
-        fs = transfer.full_scale(ends, first=first_end)
+        aimed = aim(vvp, corner_path, "model_fs", code, c_fd)
+        levels, first = sweep_levels(vvp, corner_path, "model_sweep", code, c_fd, aimed)
+        ends, _ = end_levels(vvp, corner_path, "model_fs", code, c_fd, aimed)
+        fs = transfer.full_scale(ends, first=first)
         worst, worst_code = transfer.inl(levels, first=first)
         untrimmed = transfer.full_scale(*end_levels(vvp, corner_path, "model_fs16", UNTRIMMED, c_fd))
 
