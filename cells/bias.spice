@@ -1,5 +1,5 @@
 * bias: bias lines from IREF
-.subckt bias IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VDDA VSS
+.subckt bias IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VBPCOL VDDA VSS
 * --- VBN: the IREF diode itself. The unit device of the definition; IREF pin = VBN line.
 XN0  IREF IREF VSS VSS sg13_hv_nmos w=1u l=4u ng=1   $ unit: defines VBN by construction
 XRF  IREF VBN VSS rppd w=0.5u l=20u                    $ 10 k series into the line: with XC0 a 10 ns filter that keeps line kicks off the pin
@@ -22,6 +22,9 @@ XN4  VBNCOL  VBNCOL  VSS  VSS  sg13_hv_nmos w=4u l=4u ng=4 $ 4 unit fingers at I
 XP5  VBNCCOL VBO     VDDA VDDA sg13_hv_pmos w=8u l=4u ng=4 $ 4 unit fingers, 4 uA
 XN5  VBNCCOL VBNCCOL NRCC VSS  sg13_hv_nmos w=4u l=1u ng=4 $ 4 x XN2: the columns' VBNC
 XN5B NRCC    VBNCCOL VSS  VSS  sg13_hv_nmos w=4u l=8u ng=4 $ 4 x XN2B
+* --- the column amplifiers' tail line: four unit copies of IREF into a four-unit PMOS diode
+XN6  VBPCOL  VBN     VSS  VSS  sg13_hv_nmos w=4u l=4u ng=4 $ 4 unit fingers: 4 uA
+XP6  VBPCOL  VBPCOL  VDDA VDDA sg13_hv_pmos w=8u l=4u ng=4 $ 4 fingers of the 2u/4u unit diode: the tails copy 2u/4u per uA
 * --- decoupling: each line held by 1 pF MIM to its own rail (switching kick from the users)
 XC0  VBN  VSS  cap_cmim w=25.8u l=25.8u               $ 1.0 pF
 XC1  VBNC VSS  cap_cmim w=25.8u l=25.8u               $ 1.0 pF
@@ -29,4 +32,5 @@ XC2  VDDA VBO  cap_cmim w=25.8u l=25.8u               $ 1.0 pF, to VDDA so VBO r
 XC3  VDDA VBC  cap_cmim w=25.8u l=25.8u               $ 1.0 pF, to VDDA
 XC4  VBNCOL  VSS cap_cmim w=25.8u l=25.8u             $ 1.0 pF
 XC5  VBNCCOL VSS cap_cmim w=25.8u l=25.8u             $ 1.0 pF
+XC6  VDDA VBPCOL cap_cmim w=25.8u l=25.8u             $ 1.0 pF, to VDDA: the tails switch on and off with the gain
 .ends bias
