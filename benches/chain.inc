@@ -10,6 +10,9 @@
 .option chgtol=1e-17
 
 .param trim_mode=0 long=0
+* column gain: code 0..3 (x1, x2, x4, x8) on GAIN1 GAIN0; gain_b from tgain on, a change between
+* conversions (the logic takes the pins at START)
+.param gain=0 gain_b=-1 tgain=1
 .param t4=1 t3=0 t2=0 t1=0 t0=0
 * reset drain: the chip's level; in trim mode VRD_T is the second reset's level
 .param vrd_hi=2.2 vrd_lo=2.2 vrd_lo2=2.2
@@ -51,11 +54,18 @@ VTM TMS 0 {trim_mode*vddd}
 RTM TMS TRIM_MODE 1k
 VLONG LONGS 0 {long*vddd}
 RLONG LONGS LONG 1k
+VG0 G0S 0 PWL(0 {(gain - 2*floor(gain/2))*vddd} {tgain} {(gain - 2*floor(gain/2))*vddd}
++ {tgain+0.2n} {(gain_b < 0 ? gain - 2*floor(gain/2) : gain_b - 2*floor(gain_b/2))*vddd})
+RG0 G0S GAIN0 1k
+VG1 G1S 0 PWL(0 {floor(gain/2)*vddd} {tgain} {floor(gain/2)*vddd}
++ {tgain+0.2n} {(gain_b < 0 ? floor(gain/2) : floor(gain_b/2))*vddd})
+RG1 G1S GAIN1 1k
 
-xlogic RST_N START TRIM_MODE LONG CMP RG_NL TXL SEL AZ_IN RAMP_RST STEP VRD_SEL
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 NEG OVF DONE serlume_logic
-xa PD VRD VRD_T VRD_SEL RG_N TX SEL IREF AZ_IN RAMP_RST STEP T0 T1 T2 T3 T4 CMP RAMP VDDA VDDD 0
-+ serlume_analog
+xlogic RST_N START TRIM_MODE LONG CMP GAIN0 GAIN1 RG_NL TXL SEL AZ_IN RAMP_RST STEP VRD_SEL
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 NEG OVF DONE AMP_RST_IN BYP_IN SB_IN SC_IN
++ serlume_logic
+xa PD VRD VRD_T VRD_SEL RG_N TX SEL IREF AZ_IN RAMP_RST STEP AMP_RST_IN BYP_IN SB_IN SC_IN T0 T1 T2 T3 T4
++ CMP RAMP VDDA VDDD 0 serlume_analog
 * Row driver's power-on reset: RG_N low until 20 ns, in series with the logic's request. An idle FD
 * has no DC path, and some mismatch samples then found no operating point; the conversion's own reset
 * sets FD again.

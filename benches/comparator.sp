@@ -7,9 +7,10 @@ VD VDDD 0 {vddd}
 VAB VDDAB 0 {vdd}
 IIREF VDDAB IREF 1u
 RIREF VDDAB IREF 1G
-XBIAS IREF rbn rbnc vbc vbo bn bnc VDDAB 0 bias
+XBIAS IREF rbn rbnc vbc vbo bn bnc bp VDDAB 0 bias
 CWBN bn 0 0.5p
 CWBNC bnc 0 0.5p
+CWBP bp 0 0.5p
 VVRD vrd0 0 2.2
 RVRD vrd0 VRD 1k
 * row driver: 0/VDDA, 30 ns edges, 1 kOhm. A TX pulse at 2..18 counts empties the PD
@@ -37,7 +38,10 @@ CR RAMP 0 20p
 * pinned photodiode: 0.4 fC (about 100 mV at FD, C_FD ~ 4 fF)
 .include pd_model.inc
 XPD PD TX 0 pd_model iph=0.4n texp=1u tstart=250n
-XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc CMP VDDA VDDD 0 column
+* gain x1: the column line reaches the comparator through the bypass, the amplifier is off
+.param gain=0 amp_rst=1
+.include gain_lines.inc
+XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc bp BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0 column
 * the pixel array's column line, 2 pF
 CCOL COL 0 2p
 * CMP into the synchroniser flop input (5 fF) and its wire (10 fF)

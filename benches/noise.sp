@@ -8,9 +8,10 @@ VD VDDD 0 {vddd}
 VAB VDDAB 0 {vdd}
 IIREF VDDAB IREF 1u
 RIREF VDDAB IREF 1G
-XBIAS IREF rbn rbnc vbc vbo bn bnc VDDAB 0 bias
+XBIAS IREF rbn rbnc vbc vbo bn bnc bp VDDAB 0 bias
 CWBN bn 0 0.5p
 CWBNC bnc 0 0.5p
+CWBP bp 0 0.5p
 VVRD vrd0 0 DC 2.2 AC 1
 RVRD vrd0 VRD 1k
 VRG rg0 0 0
@@ -31,7 +32,10 @@ RR r0 RAMP 1k noisy=0
 CR RAMP 0 20p
 .include pd_model.inc
 XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
-XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc CMP VDDA VDDD 0 column
+* gain x1: the column line reaches the comparator through the bypass, the amplifier is off
+.param gain=0 amp_rst=1
+.include gain_lines.inc
+XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc bp BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0 column
 * the pixel array's column line, 2 pF
 CCOL COL 0 2p
 CFF CMP 0 15f

@@ -3,6 +3,7 @@
 * tail: 20 unit copies of the VBP line (2u/4u per uA), switched off at x1
 XT   tail_s VBP  VDDA   VDDA sg13_hv_pmos w=40u l=4u ng=10  $ 20 uA; l=4u: lambda small with 0.9 V of V_SD at 3.0 V
 XEN  tail   BYP  tail_s VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ series switch, on while BYP is low: < 20 mV at 20 uA
+XTR  tail   VBP  VDDA   VDDA sg13_hv_pmos w=0.3u l=12u ng=1 $ trickle, 1/400 of the tail: 50 nA keeps every node defined at x1
 
 * input pair, wells on the tail: no body effect, and C_gs and C_gb ride the common mode
 XM1  x1   COL  tail tail sg13_hv_pmos w=120u l=2u ng=12     $ (+) side; gm 118-153 uS at 10 uA; l=2u: V_SG 0.17-0.21 V above the cascodes'
