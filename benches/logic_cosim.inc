@@ -1,8 +1,8 @@
 * logic_cosim.inc: the logic as a d_cosim block
 * RST_N must be low from t = 0 for at least two clocks: held high, the flops never leave X
 * and d_cosim holds every output at 0, so no conversion starts.
-.subckt serlume_logic RST_N START TRIM_MODE LONG CMP RG_N TX SEL AZ RAMP_RST STEP VRD_SEL
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 NEG OVF DONE
+.subckt serlume_logic RST_N START TRIM_MODE LONG CMP GAIN0 GAIN1 RG_N TX SEL AZ RAMP_RST STEP VRD_SEL
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 NEG OVF DONE AMP_RST BYP SB SC
 
 * input pin loads (estimated wire + gate)
 CLRST  RST_N     0 5f
@@ -10,8 +10,11 @@ CLST   START     0 5f
 CLTRIM TRIM_MODE 0 5f
 CLLONG LONG      0 5f
 CLCMP  CMP       0 5f
+CLG0   GAIN0     0 5f
+CLG1   GAIN1     0 5f
 
-ABIN [CMP LONG TRIM_MODE START RST_N] [d_cmp_async d_long d_trim d_start d_rstn] lg_adc
+ABIN [CMP LONG TRIM_MODE START RST_N GAIN0 GAIN1] [d_cmp_async d_long d_trim d_start d_rstn d_gain0 d_gain1]
++ lg_adc
 .model lg_adc adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
 * Counter clock, 100 MHz
@@ -48,16 +51,16 @@ ACKC ck_p d_clk ck_buf
 ACMPS d_cmp_async ck_e NULL NULL d_cmp NULL lg_cmp_flop
 .model lg_cmp_flop d_dff clk_delay=5p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
 
-ALOGIC [d_cmp d_long d_trim d_start d_rstn d_clk]
-+ [q_vrd q_step q_rr_n q_az_n q_sel q_tx q_rgn_n q_done q_ovf q_neg
+ALOGIC [d_gain1 d_gain0 d_cmp d_long d_trim d_start d_rstn d_clk]
++ [q_sc_n q_sb_n q_byp_n q_amp_n q_vrd q_step q_rr_n q_az_n q_sel q_tx q_rgn_n q_done q_ovf q_neg
 +  q_c9 q_c8 q_c7 q_c6 q_c5 q_c4 q_c3 q_c2 q_c1 q_c0] lg_vlog
 .model lg_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/serlume_logic.vvp"] delay=100p
 
 * Edge markers
 * A 100 ps bridge edge after a long time step does not converge (Timestep too small), so each output
 * first drives a marker bridge, whose edge is a breakpoint, and its own bridge 50 ps later.
-AMARK [q_vrd q_step q_rr_n q_az_n q_sel q_tx q_rgn_n q_done]
-+ [m_vrd m_step m_rr m_az m_sel m_tx m_rgn m_done] lg_dac
+AMARK [q_vrd q_step q_rr_n q_az_n q_sel q_tx q_rgn_n q_done q_amp_n q_byp_n q_sb_n q_sc_n]
++ [m_vrd m_step m_rr m_az m_sel m_tx m_rgn m_done m_amp m_byp m_sb m_sc] lg_dac
 RMVRD m_vrd 0 1meg
 RMSTP m_step 0 1meg
 RMRR m_rr 0 1meg
@@ -66,6 +69,10 @@ RMSEL m_sel 0 1meg
 RMTX m_tx 0 1meg
 RMRGN m_rgn 0 1meg
 RMDN m_done 0 1meg
+RMAMP m_amp 0 1meg
+RMBYP m_byp 0 1meg
+RMSB m_sb 0 1meg
+RMSC m_sc 0 1meg
 
 * Output stage, 50 ps
 ABFVRD q_vrd d_vrd lg_buf
@@ -86,16 +93,22 @@ ABFC2 q_c2 d_c2 lg_buf
 ABFC1 q_c1 d_c1 lg_buf
 ABFC0 q_c0 d_c0 lg_buf
 .model lg_buf d_buffer rise_delay=50p fall_delay=50p
-* RG_N, AZ and RAMP_RST come out of the RTL inverted (benches/logic_cosim.sv) and are inverted
-* back here: d_cosim gives 0 on every output before the RTL has run, so the operating point sees
-* these lines at their idle level (high).
+* RG_N, AZ, RAMP_RST, AMP_RST, BYP, SB and SC come out of the RTL inverted (benches/logic_cosim.sv)
+* and are inverted back here: d_cosim gives 0 on every output before the RTL has run, so the
+* operating point sees these lines at their idle level (high).
 AINVRR q_rr_n d_rr lg_inv
 AINVAZ q_az_n d_az lg_inv
 AINVRG q_rgn_n d_rgn lg_inv
+AINVAMP q_amp_n d_amp lg_inv
+AINVBYP q_byp_n d_byp lg_inv
+AINVSB q_sb_n d_sb lg_inv
+AINVSC q_sc_n d_sc lg_inv
 .model lg_inv d_inverter rise_delay=50p fall_delay=50p
 * 1.2 V logic outputs
 ABOUT [d_az d_step d_rr d_vrd d_done d_ovf d_neg d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 + [o_az o_step o_rr o_vrd o_done o_ovf o_neg o_c9 o_c8 o_c7 o_c6 o_c5 o_c4 o_c3 o_c2 o_c1 o_c0] lg_dac
+* gain stage lines, to gaindrv
+AGOUT [d_amp d_byp d_sb d_sc] [o_amp o_byp o_sb o_sc] lg_dac
 .model lg_dac dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
 RAZ  o_az  AZ       1.5k
 RSTP o_step STEP    1.5k
@@ -114,6 +127,10 @@ RC3 o_c3 CODE3 1.5k
 RC2 o_c2 CODE2 1.5k
 RC1 o_c1 CODE1 1.5k
 RC0 o_c0 CODE0 1.5k
+RARST o_amp AMP_RST 1.5k
+RBYP o_byp BYP     1.5k
+RSB  o_sb  SB      1.5k
+RSC  o_sc  SC      1.5k
 
 * row driver: 0/VDDA, 30 ns edges, 1 kOhm
 ARDRV [d_rgn d_tx d_sel] [o_rgn o_tx o_sel] lg_row

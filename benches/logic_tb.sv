@@ -4,8 +4,9 @@
 module logic_tb;
     localparam real TCK = 10.0;                       // 100 MHz
     logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, trim = 1'b0, lng = 1'b0, cmp = 1'b0;
-    wire [19:0] dout;
-    serlume_logic dut (.DIN({cmp, lng, trim, start, rst_n, clk}), .DOUT(dout));
+    logic [1:0] gain = 2'b00;
+    wire [23:0] dout;
+    serlume_logic dut (.DIN({gain, cmp, lng, trim, start, rst_n, clk}), .DOUT(dout));
 
     always #(TCK / 2) clk = ~clk;                    // rising edges at 5, 15, 25 ... ns
 
@@ -13,14 +14,15 @@ module logic_tb;
     int  m_r1, m_r2;                                  // reset release synchroniser
     int  m_s1, m_s2, m_s3;                            // START synchroniser + edge
     int  m_c1, m_c2;                                  // CMP synchroniser
-    int  m_busy, m_t, m_trim, m_long, m_done;
+    int  m_busy, m_t, m_trim, m_long, m_gain, m_done;
     int  m_hist [0:2047];                             // synchronised CMP in each cycle t
     int  m_valid, m_code, m_neg, m_ovf;               // a result (or the reset value) is held
+    int  m_open;                                      // the signal ramp ended without a crossing
 
     task automatic model_reset();
         m_r1 = 0; m_r2 = 0; m_s1 = 0; m_s2 = 0; m_s3 = 0; m_c1 = 0; m_c2 = 0;
-        m_busy = 0; m_t = 0; m_trim = 0; m_long = 0; m_done = 0;
-        m_valid = 1; m_code = 0; m_neg = 0; m_ovf = 0;
+        m_busy = 0; m_t = 0; m_trim = 0; m_long = 0; m_gain = 0; m_done = 0;
+        m_valid = 1; m_code = 0; m_neg = 0; m_ovf = 0; m_open = 0;
     endtask
 
     function automatic int sig_len(input int lg);
@@ -47,7 +49,8 @@ module logic_tb;
                 m_s3 = m_s2; m_s2 = m_s1; m_s1 = start;
                 c2_new = m_c1; m_c2 = m_c1; m_c1 = cmp;
                 if (go) begin
-                    m_busy = 1; m_t = 0; m_trim = trim; m_long = lng; m_done = 0; m_valid = 0;
+                    m_busy = 1; m_t = 0; m_trim = trim; m_long = lng; m_gain = gain; m_done = 0;
+                    m_valid = 0;
                 end else if (m_busy) begin
                     m_t = m_t + 1;
                     if (m_t == 270 + sig_len(m_long)) begin
@@ -56,6 +59,9 @@ module logic_tb;
                         nr = ramp_count(98, 64);
                         ns = ramp_count(270, sig_len(m_long));
                         d  = ns - nr;
+                        m_open = (ns == sig_len(m_long));
+                        // a signal ramp without a crossing is an overload at either length
+                        if (m_open) d = 1024;
                         m_neg = d < 0; m_ovf = d > 1023;
                         m_code = d < 0 ? 0 : (d > 1023 ? 1023 : d);
                         m_valid = 1;
@@ -66,16 +72,23 @@ module logic_tb;
         end
     end
 
-    // expected control outputs in the current cycle: {VRD_SEL STEP RAMP_RST AZ SEL TX RG_N DONE}
-    function automatic logic [7:0] exp_ctl();
-        logic rg_n_e, tx_e, sel_e, az_e, rr_e, step_e, vrd_e;
+    // expected control outputs in the current cycle:
+    // {SC SB BYP AMP_RST VRD_SEL STEP RAMP_RST AZ SEL TX RG_N DONE}
+    function automatic logic [11:0] exp_ctl();
+        logic rg_n_e, tx_e, sel_e, az_e, rr_e, step_e, vrd_e, amp_e, byp_e, sb_e, sc_e;
         int   t, tend;
         t = m_t; tend = 270 + sig_len(m_long);
         rg_n_e = 1; tx_e = 0; sel_e = 0; az_e = 1; rr_e = 1; step_e = 0; vrd_e = 0;  // idle: AZ held
+        amp_e = 1;                                                    // idle: amplifier reset
+        byp_e = (m_gain == 0);                                        // x1: bypassed
+        sb_e = (m_gain != 3);                                         // open at x8
+        sc_e = (m_gain < 2);                                          // open at x4 and x8
         if (m_busy) begin
             az_e = 0;
+            amp_e = 0;
             sel_e = 1;
             if (t < 40) rg_n_e = 0;                                   // reset pulse
+            if (t < 60) amp_e = 1;                                    // amplifier reset
             if (t < 90) az_e = 1;                                     // auto-zero
             if ((t >= 93 && t < 162) || t >= 265) step_e = 1;         // STEP before both ramps
             if ((t >= 98 && t < 162) || (t >= 270 && t < tend)) rr_e = 0; // ramps
@@ -84,16 +97,16 @@ module logic_tb;
             end
             if (m_trim && t >= 162) vrd_e = 1;                        // tester's second level
         end
-        return {vrd_e, step_e, rr_e, az_e, sel_e, tx_e, rg_n_e, m_done[0]};
+        return {sc_e, sb_e, byp_e, amp_e, vrd_e, step_e, rr_e, az_e, sel_e, tx_e, rg_n_e, m_done[0]};
     endfunction
 
     // ------------------------------------------------------------------ checker
     int failures = 0, checked = 0, code_checked = 0, shown = 0;
     always @(negedge clk) begin
-        logic [7:0]  e, g;
+        logic [11:0] e, g;
         logic [11:0] ec, gc;
         e = exp_ctl();
-        g = {dout[19:13], dout[12]};
+        g = {dout[23:13], dout[12]};
         ec = {m_ovf[0], m_neg[0], m_code[9:0]};
         gc = dout[11:0];
         checked++;
@@ -167,18 +180,29 @@ module logic_tb;
 
     int n_conv = 0, n_trim = 0, n_long = 0, n_neg = 0, n_ovf = 0, n_lowlight = 0,
         n_reset_mid = 0, n_start_mid = 0, n_never = 0;
+    int n_gain [0:3] = '{0, 0, 0, 0};
+    int n_gain_new = 0, n_gain_mid = 0, n_gain_carried = 0, n_open_short = 0, n_open_long = 0;
+    int last_gain = 0, last_mid = 0;
 
     task automatic wait_until(input real t);
         if (t > $realtime) #(t - $realtime);
     endtask
 
     task automatic conversion(input int k);
-        real ts, e1, t0, tr1, tr2, tend, xr, xs, rec, t_rst, t_st;
+        real ts, e1, t0, tr1, tr2, tend, xr, xs, rec, t_rst, t_st, t_gain;
         int  lg, tm, len, kind_r, kind_s, hi_before, left_high, do_rst, do_st;
+        int  new_gain, do_gain, gain_mid;
         lg  = (irand(0, 99) < 40);
         tm  = (irand(0, 99) < 25);
         len = lg ? 1088 : 320;
         trim = tm; lng = lg;
+        // GAIN: a new code before half of the conversions, else the one that the last left
+        new_gain = irand(0, 1);
+        if (new_gain) gain = 2'(irand(0, 3));
+        n_gain[gain]++;
+        if (n_conv > 0 && gain != last_gain) n_gain_new++;
+        if (!new_gain && last_mid) n_gain_carried++;
+        last_gain = gain;
         // START at a time away from the clock edges
         ts = $realtime + TCK * irand(3, 20) + urand(1.0, 4.0);
         e1 = $ceil((ts - 5.0) / TCK) * TCK + 5.0;     // first rising edge after START
@@ -222,8 +246,13 @@ module logic_tb;
         do_rst = (irand(0, 99) < 8);
         t_st  = t0 + TCK * off_edge(urand(20.0, len + 200.0));
         t_rst = t0 + TCK * off_edge(urand(0.0, len + 240.0));
+        // a GAIN change in the middle, kept until the next START
+        do_gain  = (irand(0, 99) < 30);
+        gain_mid = gain ^ irand(1, 3);
+        t_gain   = t0 + TCK * off_edge(urand(0.0, len + 265.0));
+        last_mid = do_gain;
         n_conv++; n_trim += tm; n_long += lg;
-        n_start_mid += do_st; n_reset_mid += do_rst;
+        n_start_mid += do_st; n_reset_mid += do_rst; n_gain_mid += do_gain;
         fork
             begin
                 wait_until(ts);       start = 1;
@@ -244,9 +273,23 @@ module logic_tb;
                     #(urand(1.0, 40.0)); rst_n = 1;
                 end
             end
+            begin
+                if (do_gain) begin
+                    wait_until(t_gain); gain = 2'(gain_mid);
+                end
+            end
         join
         wait_until(tend + TCK * 8);
         if (m_valid) begin n_neg += m_neg; n_ovf += m_ovf; end
+        // Check an open signal ramp's result on the pins as well, apart from the model's arithmetic
+        if (m_done && m_open) begin
+            if (lg) n_open_long++; else n_open_short++;
+            if (dout[11:0] !== {1'b1, 1'b0, 10'd1023}) begin
+                failures++;
+                $display("FAIL at %0t ps: the signal ramp (%0d counts) ended without a crossing, result %b, not OVF with 1023",
+                         $time, len, dout[11:0]);
+            end
+        end
     endtask
 
     initial begin
@@ -257,8 +300,10 @@ module logic_tb;
         #200;
         $display("conversions %0d (trim %0d, long %0d, CMP high before the signal STEP %0d, signal CMP never %0d), START mid %0d, RST_N mid %0d",
                  n_conv, n_trim, n_long, n_lowlight, n_never, n_start_mid, n_reset_mid);
-        $display("results NEG %0d, OVF %0d; cycles checked %0d (with code %0d); R1 pattern checks %0d",
-                 n_neg, n_ovf, checked, code_checked, r1_checks);
+        $display("gain x1 %0d, x2 %0d, x4 %0d, x8 %0d; GAIN new at START %0d, changed mid-conversion %0d (kept for the next START %0d)",
+                 n_gain[0], n_gain[1], n_gain[2], n_gain[3], n_gain_new, n_gain_mid, n_gain_carried);
+        $display("results NEG %0d, OVF %0d (signal ramp without a crossing: short %0d, long %0d); cycles checked %0d (with code %0d); R1 pattern checks %0d",
+                 n_neg, n_ovf, n_open_short, n_open_long, checked, code_checked, r1_checks);
         $display("failures = %0d", failures);
         $finish;
     end
@@ -267,15 +312,16 @@ endmodule
 // ---------------------------------------------------------------------------------------------
 module logic_reset_tb;
     logic clk = 1'b0, rst_n = 1'b1, start = 1'bx, trim = 1'bx, lng = 1'bx, cmp = 1'bx;
-    wire [19:0] dout;
-    serlume_logic dut (.DIN({cmp, lng, trim, start, rst_n, clk}), .DOUT(dout));
+    logic [1:0] gain = 2'bxx;
+    wire [23:0] dout;
+    serlume_logic dut (.DIN({gain, cmp, lng, trim, start, rst_n, clk}), .DOUT(dout));
     int unknowns = 0, checks = 0;
     bit run_clk = 0;
     always #5 if (run_clk) clk = ~clk;
 
     task automatic check(input string where);
         checks++;
-        for (int i = 0; i < 20; i++)
+        for (int i = 0; i < 24; i++)
             if (dout[i] !== 1'b0 && dout[i] !== 1'b1) begin
                 unknowns++;
                 $display("UNKNOWN %s at %0t ps: DOUT[%0d] is %b", where, $time, i, dout[i]);
@@ -290,7 +336,7 @@ module logic_reset_tb;
         run_clk = 1;
         repeat (10) @(negedge clk) check("reset, clock running, inputs X");
         // inputs known, reset released: outputs stay known
-        start = 0; trim = 0; lng = 0; cmp = 0;
+        start = 0; trim = 0; lng = 0; cmp = 0; gain = 2'b11;
         @(negedge clk) rst_n = 1;
         repeat (30) @(negedge clk) check("after release");
         // a conversion, then RST_N in the middle of it

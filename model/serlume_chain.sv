@@ -7,6 +7,7 @@ module serlume_chain (
     input  logic       start,
     input  logic       trim_mode,
     input  logic       long_ramp,
+    input  logic [1:0] gain,
     input  logic [4:0] trim,
     output logic [9:0] code,
     output logic       neg,
@@ -40,11 +41,13 @@ module serlume_chain (
     logic cmp = 1'b0;
 
     wire rg_n, tx, sel, az, ramp_rst, step, vrd_sel;
+    wire amp_rst, byp, sb, sc;
 
     serlume_logic_core u_logic (
         .CLK(clk), .RST_N(rst_n), .START(start), .TRIM_MODE(trim_mode), .LONG(long_ramp),
-        .CMP(cmp), .RG_N(rg_n), .TX(tx), .SEL(sel), .AZ(az), .RAMP_RST(ramp_rst), .STEP(step),
-        .VRD_SEL(vrd_sel), .CODE(code), .NEG(neg), .OVF(ovf), .DONE(done)
+        .GAIN(gain), .CMP(cmp), .RG_N(rg_n), .TX(tx), .SEL(sel), .AZ(az), .RAMP_RST(ramp_rst),
+        .STEP(step), .VRD_SEL(vrd_sel), .AMP_RST(amp_rst), .BYP(byp), .SB(sb), .SC(sc),
+        .CODE(code), .NEG(neg), .OVF(ovf), .DONE(done)
     );
 
     // Parameter file

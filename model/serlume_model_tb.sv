@@ -7,7 +7,8 @@ module serlume_model_tb;
     wire  [9:0] code;
     wire        neg, ovf, done;
 
-    serlume_chain u_chain (.clk, .rst_n, .start, .trim_mode, .long_ramp, .trim, .code, .neg, .ovf, .done);
+    serlume_chain u_chain (.clk, .rst_n, .start, .trim_mode, .long_ramp, .gain(2'b00), .trim, .code, .neg, .ovf,
+                           .done);
 
     // 100 MHz counter clock
     always #5 clk = ~clk;

@@ -6,6 +6,7 @@ module counter (
     input  logic       clr,     // synchronous clear at the start of a conversion
     input  logic       en,      // ramp window: count while high and not yet stopped
     input  logic       dn,      // 1: count down (reset ramp), 0: count up (signal ramp)
+    input  logic       last,    // last count of the signal ramp
     input  logic       blank,   // 1: ignore CMP (first counts of a ramp)
     input  logic       cmp,     // asynchronous comparator output, high once the ramp crossed
     output logic [9:0] code,
@@ -45,7 +46,12 @@ module counter (
             val   <= '0;
             ovf_q <= 1'b0;
         end else if (count) begin
-            if (dn) begin
+            // A signal ramp still counting at its last count has no crossing: overload at either
+            // length, so that a short ramp cannot read as a small signal.
+            if (last) begin
+                val   <= VMAX;
+                ovf_q <= 1'b1;
+            end else if (dn) begin
                 if (val != VMIN) val <= val - 11'sd1;
             end else begin
                 if (val == VMAX) ovf_q <= 1'b1;        // saturate: hold 1023, flag it

@@ -6,6 +6,7 @@ module sequencer (
     input  logic start,      // asynchronous, rising edge starts a conversion
     input  logic trim_mode,  // 1: second reset pulse in the TX slot, VRD_SEL high 162..DONE
     input  logic long_ramp,  // 1: signal ramp 1088 counts, 0: 320 counts
+    input  logic [1:0] gain, // column gain: 00 x1 (amplifier bypassed), 01 x2, 10 x4, 11 x8
     output logic rg_n,       // row driver requests (1.2 V)
     output logic tx,
     output logic sel,
@@ -13,14 +14,20 @@ module sequencer (
     output logic ramp_rst,
     output logic step,
     output logic vrd_sel,
+    output logic amp_rst,    // gain stage requests (1.2 V, to gaindrv)
+    output logic byp,
+    output logic sb,
+    output logic sc,
     output logic done,
     output logic cnt_clr,    // counter: clear (cycle 0)
     output logic cnt_en,     // counter: ramp window
     output logic cnt_dn,     // counter: 1 = down (reset ramp)
+    output logic cnt_last,   // counter: last count of the signal ramp
     output logic cnt_blank   // counter: ignore CMP
 );
     // Timing table (counts). The signal-ramp lengths are the only two modes.
     localparam int unsigned T_RG    = 40;   // end of the first RG_N low pulse
+    localparam int unsigned T_AMP   = 60;   // end of the amplifier reset, 30 counts before AZ ends
     localparam int unsigned T_AZ    = 90;   // end of AZ
     localparam int unsigned T_STEP1 = 93;   // first STEP
     localparam int unsigned T_R1    = 98;   // reset ramp released
@@ -41,9 +48,11 @@ module sequencer (
 
     logic        st_s1, st_s2, st_s3;   // START synchroniser + edge detector
     logic        busy, trim_q, long_q, done_q;
+    logic [1:0]  gain_q;
     logic [10:0] t;
 
     logic        busy_n, trim_n, long_n, done_n;
+    logic [1:0]  gain_n;
     logic [10:0] t_n;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -56,9 +65,11 @@ module sequencer (
 
     // next state
     always_comb begin
-        busy_n = busy;  t_n = t;  trim_n = trim_q;  long_n = long_q;  done_n = done_q;
+        busy_n = busy;  t_n = t;  trim_n = trim_q;  long_n = long_q;  gain_n = gain_q;
+        done_n = done_q;
         if (go) begin
-            busy_n = 1'b1;  t_n = '0;  trim_n = trim_mode;  long_n = long_ramp;  done_n = 1'b0;
+            busy_n = 1'b1;  t_n = '0;  trim_n = trim_mode;  long_n = long_ramp;  gain_n = gain;
+            done_n = 1'b0;
         end else if (busy) begin
             if (t + 11'd1 == t_end) begin
                 busy_n = 1'b0;  done_n = 1'b1;
@@ -69,9 +80,11 @@ module sequencer (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            busy <= 1'b0;  t <= '0;  trim_q <= 1'b0;  long_q <= 1'b0;  done_q <= 1'b0;
+            busy <= 1'b0;  t <= '0;  trim_q <= 1'b0;  long_q <= 1'b0;  gain_q <= 2'b00;
+            done_q <= 1'b0;
         end else begin
-            busy <= busy_n;  t <= t_n;  trim_q <= trim_n;  long_q <= long_n;  done_q <= done_n;
+            busy <= busy_n;  t <= t_n;  trim_q <= trim_n;  long_q <= long_n;  gain_q <= gain_n;
+            done_q <= done_n;
         end
 
     // decode of the next state, registered
@@ -82,12 +95,15 @@ module sequencer (
     wire ramp1_n = busy_n & in_win(t_n, T_R1, T_R1END);
     wire ramp2_n = busy_n & (t_n >= 11'(T_R2 + `SEQ_SETTLE_ADD));  // busy ends at T_END
     wire slot_n  = busy_n & in_win(t_n, T_TX, T_TXEND);
+    // t_end still holds the old ramp length at go, where t_n = 0 is never the last count
+    wire last_n  = busy_n & (t_n + 11'd1 == t_end);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             rg_n <= 1'b1;  tx <= 1'b0;  sel <= 1'b0;  az <= 1'b1;  ramp_rst <= 1'b1;
             step <= 1'b0;  vrd_sel <= 1'b0;  done <= 1'b0;
-            cnt_clr <= 1'b0;  cnt_en <= 1'b0;  cnt_dn <= 1'b0;  cnt_blank <= 1'b0;
+            amp_rst <= 1'b1;  byp <= 1'b1;  sb <= 1'b1;  sc <= 1'b1;
+            cnt_clr <= 1'b0;  cnt_en <= 1'b0;  cnt_dn <= 1'b0;  cnt_last <= 1'b0;  cnt_blank <= 1'b0;
         end else begin
             rg_n      <= ~(busy_n & ((t_n < 11'(T_RG)) | (trim_n & slot_n)));
             tx        <= slot_n & ~trim_n;
@@ -96,10 +112,15 @@ module sequencer (
             ramp_rst  <= ~(ramp1_n | ramp2_n);
             step      <= busy_n & (in_win(t_n, T_STEP1, T_R1END) | (t_n >= 11'(T_STEP2 + `SEQ_SETTLE_ADD)));
             vrd_sel   <= busy_n & trim_n & (t_n >= 11'(T_R1END));
+            amp_rst   <= ~busy_n | (t_n < 11'(T_AMP));
+            byp       <= gain_n == 2'b00;
+            sb        <= gain_n != 2'b11;
+            sc        <= ~gain_n[1];
             done      <= done_n;
             cnt_clr   <= go;
             cnt_en    <= ramp1_n | ramp2_n;
             cnt_dn    <= ramp1_n;
+            cnt_last  <= last_n;
             cnt_blank <= busy_n & (in_win(t_n, T_R1, T_R1 + T_BLANK) |
                                    in_win(t_n, T_R2 + `SEQ_SETTLE_ADD, T_R2 + `SEQ_SETTLE_ADD + T_BLANK));
         end
