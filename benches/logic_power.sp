@@ -9,14 +9,16 @@ VDDD vddd 0 {vddd}
 VCLK clk_s 0 PULSE(0 {vddd} 5n 100p 100p 4.9n 10n)
 RCLK clk_s clk 100
 * control: reset released at 20 ns; counting enabled from 50 ns, down for 40 counts (the reset
-* ramp), then up for the rest; CMP never rises (the count runs the whole window). 1 kOhm sources,
-* changes midway between clock edges.
+* ramp), then up for the rest; CMP never rises (the count runs the whole window), and the signal
+* ramp's last count lies beyond the run. 1 kOhm sources, changes midway between clock edges.
 VRST rst_s 0 PWL(0 0 20n 0 20.2n {vddd})
 RRST rst_s rst_n 1k
 VEN en_s 0 PWL(0 0 50n 0 50.2n {vddd})
 REN en_s en 1k
 VDN dn_s 0 PWL(0 0 50n 0 50.2n {vddd} 450n {vddd} 450.2n 0)
 RDN dn_s dn 1k
+VLAST last_s 0 0
+RLAST last_s last 1k
 VCLR clr_s 0 0
 RCLR clr_s clr 1k
 VBL bl_s 0 0
@@ -24,7 +26,7 @@ RBL bl_s blank 1k
 VCMP cmp_s 0 0
 RCMP cmp_s cmp 1k
 
-XCNT clk rst_n clr en dn blank cmp code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8
+XCNT clk rst_n clr en dn last blank cmp code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8
 + code_9 neg ovf vddd 0 counter
 
 * output loads: readout wires and the next stage's pins (estimated)
