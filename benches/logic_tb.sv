@@ -246,7 +246,7 @@ module logic_tb;
         do_rst = (irand(0, 99) < 8);
         t_st  = t0 + TCK * off_edge(urand(20.0, len + 200.0));
         t_rst = t0 + TCK * off_edge(urand(0.0, len + 240.0));
-        // a GAIN change in the middle, kept until the next START
+        // a GAIN change in the middle, which must wait for the next START
         do_gain  = (irand(0, 99) < 30);
         gain_mid = gain ^ irand(1, 3);
         t_gain   = t0 + TCK * off_edge(urand(0.0, len + 265.0));
