@@ -292,6 +292,62 @@ class SpiceChip:
         return first, second
 
 
+# The column's noise deck
+GAIN_LINE = re.compile(r"(?m)^\.param gain=0 amp_rst=1$")
+
+
+def noise_run(name, gain, trim_condition=False, extra_circuit="", extra_control=""):
+    """benches/noise.sp's circuit at a column gain (0..3 for x1..x8) with extra_circuit added, and its
+    control section with extra_control run after it; the nodes below the column (xcol....) looked up
+    in this run's netlist. Returns the lines printed as 'name = number' by the deck and by
+    serlume.cdsnoise, which integrates the spectra into the CDS-weighted read noise at FD."""
+    text = (BENCHES / "noise.sp").read_text()
+    text, count = GAIN_LINE.subn(f".param gain={gain} amp_rst=1", text)
+    if count != 1:
+        raise ChipError(f"noise.sp holds {count} lines '.param gain=0 amp_rst=1', not one")
+    body = []
+    for line in text.split("\n")[1:]:
+        if re.match(r"(?i)^\.end\s*$", line):
+            continue
+        match = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if match:
+            path = (BENCHES / match[1]).resolve()
+            if path.name == "bias.spice":
+                continue  # the netlist holds the bias cell
+            line = f".include {path}"
+        body.append(line)
+    body = "\n".join(body).replace("noise_out.txt", f"noise_out_{name}.txt").replace("gain.txt", f"gain_{name}.txt")
+    circuit, control = re.split(r"(?im)^\.control\s*$", body, maxsplit=1)
+    control = re.split(r"(?im)^\.endc\s*$", control, maxsplit=1)[0] + "\n" + extra_control
+    for path in sorted(set(re.findall(r"\b(xcol\.[\w.]+)", control + extra_circuit))):
+        name_here = probe_name_in(path, circuit)
+        control = re.sub(rf"\b{re.escape(path)}\b", name_here, control)
+        extra_circuit = re.sub(rf"\b{re.escape(path)}\b", name_here, extra_circuit)
+    circuit += "\n" + extra_circuit
+    folder = pathlib.Path(env("SIGNOFF_DIR"))
+    lines = [f"* {name}: the column's noise deck (benches/noise.sp) at gain code {gain}, {env('SIGNOFF_CORNER')}",
+             f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}", circuit]
+    lines += condition_lines(trim_condition) + [".control", control, ".endc", ".end"]
+    stdout = run_text(name, "\n".join(lines) + "\n")
+    done = subprocess.run([sys.executable, "-m", "serlume.cdsnoise", "--psd", str(folder / f"noise_out_{name}.txt"),
+                           "--gain", str(folder / f"gain_{name}.txt"), "--timing", str(ROOT / "rtl" / "sequencer.sv"),
+                           "--flo", "1", "--fhi", "1e9", "--fhi", "1e10"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not re.search(r"^read_noise_mv = \S+$", done.stdout, re.M):
+        raise ChipError(f"serlume.cdsnoise failed on {name}: {done.stderr.strip()[:200]}")
+    return [line for line in (stdout + done.stdout).split("\n") if re.match(r"^\w+ = \S+$", line)]
+
+
+def figure(lines, key, what):
+    """The number printed as 'key = number' in lines; a missing or garbled one is a ChipError."""
+    found = [line.split(" = ", 1)[1] for line in lines if line.split(" = ", 1)[0] == key]
+    if len(found) != 1:
+        raise ChipError(f"{what} printed {key} {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise ChipError(f"{what} printed {key} = {found[0]!r}, not a number") from None
+
+
 # The chain model in Icarus
 MODEL_SOURCES = ["model/serlume_chain.sv", "model/serlume_model_tb.sv", "rtl/counter.sv", "rtl/sequencer.sv",
                  "rtl/serlume_logic_core.sv"]

@@ -34,6 +34,13 @@ VSTP STS 0 PWL(0 0 1030n 0 1030.2n {vddd} 1720n {vddd} 1720.2n 0 2750n 0 2750.2n
 RSTP STS STEP 1k
 VRR RRS 0 PWL(0 {vddd} 1080n {vddd} 1080.2n 0 1720n 0 1720.2n {vddd} 2800n {vddd} 2800.2n 0)
 RRR RRS RAMP_RST 1k
+* gain x1: BYP, SB, SC high; the amplifier's reset 0..60, as the sequencer gives it
+VARI ARS 0 PWL(0 {vddd} 700n {vddd} 700.2n 0)
+RARI ARS AMP_RST_IN 1k
+VGXI GXS 0 {vddd}
+RBYI GXS BYP_IN 1k
+RSBI GXS SB_IN 1k
+RSCI GXS SC_IN 1k
 * row driver, 0/VDDA with 30 ns edges through 1 kOhm: RG_N low 0..40, SEL high, the shutter
 * TX pulse during the reset (counts 5..30), the signal TX 172..202
 VRG RGS 0 PWL(0 0 500n 0 530n {vdd})
@@ -45,8 +52,8 @@ RTX TXS TX 1k
 * exposure 0.6..1.6 us
 xpd PD TX 0 pd_model iph={qph/1u} texp=1u tstart=600n
 
-xa PD VRD VRD_T VRD_SEL RG_N TX SEL IREF AZ_IN RAMP_RST STEP T0 T1 T2 T3 T4 CMP RAMP VDDA VDDD 0
-+ serlume_analog
+xa PD VRD VRD_T VRD_SEL RG_N TX SEL IREF AZ_IN RAMP_RST STEP AMP_RST_IN BYP_IN SB_IN SC_IN T0 T1 T2 T3 T4
++ CMP RAMP VDDA VDDD 0 serlume_analog
 
 .control
 * FD's name in the run's netlist: benches/gaindrift.py writes it on this line

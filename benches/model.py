@@ -38,13 +38,14 @@ VD VDDD 0 {vddd}
 * IREF: 1.00 uA with a cascoded source's 1 GOhm, as in the chain
 II VDDA IREF 1u
 RIREF VDDA IREF 1G
-xbias IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VDDA 0 bias
+xbias IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VBPCOL VDDA 0 bias
 cw_vbn VBN 0 0.5p
 cw_vbnc VBNC 0 0.5p
 cw_vbc VBC 0 0.5p
 cw_vbo VBO 0 0.5p
 cw_vbncol VBNCOL 0 0.5p
-cw_vbnccol VBNCCOL 0 0.5p"""
+cw_vbnccol VBNCCOL 0 0.5p
+cw_vbpcol VBPCOL 0 0.5p"""
 
 
 def code_bits(code, name="t"):
@@ -54,7 +55,11 @@ def code_bits(code, name="t"):
 # The column under test: dark photodiode, the array's column line, the counter's input
 COLUMN_UNDER_TEST = f""".include {BENCHES / 'pd_model.inc'}
 XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
-XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBNCOL VBNCCOL CMP VDDA VDDD 0 column
+* gain x1: the column line reaches the comparator through the bypass, the amplifier is off
+.param gain=0 amp_rst=1
+.include {BENCHES / 'gain_lines.inc'}
+XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBNCOL VBNCCOL VBPCOL BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0
++ column
 CCOL COL 0 2p
 CFF CMP 0 15f"""
 
@@ -275,40 +280,6 @@ echo "chip: comparator ramp_b $&ramp_b col_b $&col_b"
     return found["delay"], column / ramp
 
 
-# Read noise
-def noise_run(tag, trim_condition):
-    """The column's CDS-weighted read noise at FD (V): benches/noise.sp's circuit, probes looked up in
-    the run's netlist, its spectra integrated by serlume.cdsnoise."""
-    text = (BENCHES / "noise.sp").read_text()
-    lines = text.split("\n")
-    body = []
-    for line in lines[1:]:
-        if re.match(r"(?i)^\.end\s*$", line):
-            continue
-        match = re.match(r"(?i)^\.include\s+(\S+)", line)
-        if match:
-            path = (BENCHES / match[1]).resolve()
-            if path.name == "bias.spice":
-                continue  # the netlist holds the bias cell
-            line = f".include {path}"
-        body.append(line)
-    body = "\n".join(body).replace("noise_out.txt", f"noise_out_{tag}.txt").replace("gain.txt", f"gain_{tag}.txt")
-    circuit, control = re.split(r"(?im)^\.control\s*$", body, maxsplit=1)
-    control = re.split(r"(?im)^\.endc\s*$", control, maxsplit=1)[0]
-    for path in sorted(set(re.findall(r"v\((xcol\.[\w.]+)\)", body))):
-        control = control.replace(f"v({path})", f"v({chip.probe_name_in(path, circuit)})")
-    chip.run_circuit(f"model_noise_{tag}", "chain model's noise run (the circuit of benches/noise.sp)", circuit,
-                     control, trim_condition)
-    folder = pathlib.Path(chip.env("SIGNOFF_DIR"))
-    done = subprocess.run([sys.executable, "-m", "serlume.cdsnoise", "--psd", str(folder / f"noise_out_{tag}.txt"),
-                           "--gain", str(folder / f"gain_{tag}.txt"), "--timing", str(ROOT / "rtl" / "sequencer.sv"),
-                           "--flo", "1", "--fhi", "1e9", "--fhi", "1e10"], cwd=ROOT, capture_output=True, text=True)
-    found = re.search(r"^read_noise_mv = (\S+)$", done.stdout, re.M)
-    if done.returncode != 0 or not found:
-        raise chip.ChipError(f"serlume.cdsnoise failed on the noise run ({tag}): {done.stderr.strip()[:200]}")
-    return float(found[1]) * 1e-3
-
-
 # Helpers
 def named(lines, word, what):
     """{name: number} of the 'chip: WORD name value ...' lines."""
@@ -371,7 +342,8 @@ def characterise(tag, trim_condition):
     params = transfer.ModelParams(scalars, bits, curve, table)
     slope_16 = (table[10] - table[RAMP_NEEDED]) / (RAMP_NEEDED - 10) * params.slope_ratio(UNTRIMMED)
     scalars["cmp_delay_ns"], scalars["cmp_ramp_weight"] = comparator_run(tag, trim_condition, slope_16)
-    scalars["read_noise_v"] = noise_run(tag, trim_condition)
+    noise = chip.noise_run(f"model_noise_{tag}", 0, trim_condition)
+    scalars["read_noise_v"] = chip.figure(noise, "read_noise_mv", f"the noise run ({tag})") * 1e-3
     params.check(f"the model's parameters ({tag})")
     path = pathlib.Path(chip.env("SIGNOFF_DIR")) / f"model_params_{tag}.txt"
     params.write(path, f"Serlume chain model parameters at {condition}, corner {chip.env('SIGNOFF_CORNER')}")

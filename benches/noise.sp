@@ -32,7 +32,8 @@ RR r0 RAMP 1k noisy=0
 CR RAMP 0 20p
 .include pd_model.inc
 XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
-* gain x1: the column line reaches the comparator through the bypass, the amplifier is off
+* gain x1 (the column line reaches the comparator through the bypass, the amplifier is off); the
+* amplifier's reset closed for the first balance, then held weakly on as the AZ switches are
 .param gain=0 amp_rst=1
 .include gain_lines.inc
 XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc bp BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0 column
@@ -53,6 +54,13 @@ VRRZ rrz 0 2.2
 XRR1 rrd rg_r rrs VDDA sg13_hv_pmos w=0.3u l=0.45u ng=1
 XRR0 rrz rg_r rrs VDDA sg13_hv_pmos w=0.3u l=0.45u ng=1
 VRGR rg_r 0 2.2
+* replica of the amplifier's reset switch (NMOS w=2u l=0.45u, body at VSS as in the cell)
+VMRS mrs 0 1.35
+VMRD mrd 0 1.34
+VMRZ mrz 0 1.35
+XMR1 mrd rg_m mrs 0 sg13_hv_nmos w=2u l=0.45u ng=1
+XMR0 mrz rg_m mrs 0 sg13_hv_nmos w=2u l=0.45u ng=1
+VRGM rg_m 0 1.8
 .options gmin=1e-15 abstol=1e-15
 * carries rsw_scale into .control
 VSCL scl 0 {rsw_scale}
@@ -64,6 +72,11 @@ let vb = v(xcol.xcmp.gc)
 let vbd = vb - 0.01
 let vrd_dc = v(vrd)
 let vrdd = vrd_dc - 0.01
+let vm = v(xcol.xamp.inn)
+let vmd = vm - 0.01
+alter VMRS dc = vm
+alter VMRZ dc = vm
+alter VMRD dc = vmd
 alter VRAS dc = vb
 alter VRAZ dc = vb
 alter VRAD dc = vbd
@@ -76,23 +89,37 @@ let alo = vb - 1.5
 let ahi = vb + 0.5
 let rlo = vrd_dc - 1.5
 let rhi = vrd_dc + 0.5
+let mlo = vm
+let mhi = vm + 1.5
 set s_rat = "$&ra_t"
 set s_rrt = "$&rr_t"
 set s_alo = "$&alo"
 set s_ahi = "$&ahi"
 set s_rlo = "$&rlo"
 set s_rhi = "$&rhi"
-* 2) bisect each replica's gate voltage for R = 10 GOhm (AZ) and 10 TOhm (RST) x rsw_scale
+set s_mlo = "$&mlo"
+set s_mhi = "$&mhi"
+* 2) bisect each replica's gate voltage for R = 10 GOhm (AZ and the amplifier's reset) and
+*    10 TOhm (RST) x rsw_scale; the NMOS replica conducts more as its gate rises
 repeat 28
   let am = ($s_alo + $s_ahi)/2
   let rm = ($s_rlo + $s_rhi)/2
+  let mm = ($s_mlo + $s_mhi)/2
   set s_am = "$&am"
   set s_rm = "$&rm"
+  set s_mm = "$&mm"
   alter VRGA dc = $s_am
   alter VRGR dc = $s_rm
+  alter VRGM dc = $s_mm
   op
   let ia = abs(i(VRAD) - i(VRAZ))
   let ir = abs(i(VRRD) - i(VRRZ))
+  let im = abs(i(VMRD) - i(VMRZ))
+  if 0.01/im < $s_rat
+    set s_mhi = "$s_mm"
+  else
+    set s_mlo = "$s_mm"
+  end
   if 0.01/ia < $s_rat
     set s_alo = "$s_am"
   else
@@ -106,8 +133,10 @@ repeat 28
 end
 alter VAZN dc = $s_am
 alter VRG dc = $s_rm
+alter VAR dc = $s_mm
 alter VRGA dc = $s_am
 alter VRGR dc = $s_rm
+alter VRGM dc = $s_mm
 op
 let r_az_g = 0.01/abs(i(VRAD) - i(VRAZ))/1e9
 let r_rst_t = 0.01/abs(i(VRRD) - i(VRRZ))/1e12
@@ -117,6 +146,10 @@ echo "vbal_err_mv = $&vbal"
 echo "vbal_err_ramp_side_mv = $&vbal_r"
 echo "r_az_gohm = $&r_az_g"
 echo "r_rst_tohm = $&r_rst_t"
+let r_amp_g = 0.01/abs(i(VMRD) - i(VMRZ))/1e9
+let vamp = 1000*abs(v(xcol.xamp.inn) - v(xcol.xamp.aout))
+echo "r_amp_rst_gohm = $&r_amp_g"
+echo "amp_hold_err_mv = $&vamp"
 let fd_dc = v(xcol.xpix.fd)
 echo "fd_dc_v = $&fd_dc"
 * 3) output noise spectrum at the first-stage output

@@ -19,6 +19,11 @@ BRR RRS 0 V = v(VDDD) * v(PER)
 RRR RRS RAMP_RST 1.5k
 BAZ AZS 0 V = v(VDDD)
 RAZ AZS AZ_IN 1.5k
+* gain x1 and the amplifier's reset closed, as the logic holds them while idle
+RARI AZS AMP_RST_IN 1.5k
+RBYI AZS BYP_IN 1.5k
+RSBI AZS SB_IN 1.5k
+RSCI AZS SC_IN 1.5k
 RSTP STEP 0 1.5k
 RSEL VRD_SEL 0 1.5k
 BT4 T4S 0 V = v(VDDD)
@@ -35,8 +40,8 @@ RTX TX 0 1k
 RSL SEL 0 1k
 xpd PD TX 0 pd_model iph=0 texp=1u tstart=1u
 
-xa PD VRD VRD_T VRD_SEL RG_N TX SEL IREF AZ_IN RAMP_RST STEP T0 T1 T2 T3 T4 CMP RAMP VDDA VDDD 0
-+ serlume_analog
+xa PD VRD VRD_T VRD_SEL RG_N TX SEL IREF AZ_IN RAMP_RST STEP AMP_RST_IN BYP_IN SB_IN SC_IN T0 T1 T2 T3 T4
++ CMP RAMP VDDA VDDD 0 serlume_analog
 
 .control
 save v(ramp)

@@ -7,7 +7,7 @@ VD   VDDD 0 {vddd}
 VIR  VIRS 0 {vdd}
 IIR  VIRS IREF 1u
 RIR  VIRS IREF 100meg
-XBIAS IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VDDA 0 bias
+XBIAS IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VBPCOL VDDA 0 bias
 XRAMP RAMP RST STP T0 T1 T2 T3 T4 VBN VBNC VBC VBO VDDA VDDD 0 rampgen
 * rampbuf carries the integrator's 20 pF load itself; its output drives the columns' coupling caps
 XBUF RAMP BUF VBN VBNC VDDA 0 rampbuf

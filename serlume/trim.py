@@ -12,7 +12,7 @@ DAC_BASE, DAC_STEP = 0.8, 0.0129  # I_INT = I0 * (DAC_BASE + code * DAC_STEP): t
 # Trim levels: a reset at VRD_T, then a second reset lower by DELTA1 or DELTA2, the segment centred
 # mid-window (V_R - 0.25 V, V_R = VRD_NOMINAL = 2.20 V). DELTA2 is 0.110 V, not 0.130 V: with 0.130 V
 # the larger step's code reached the end of the 320-count short signal ramp at code 16 at ss_hot
-# (270 in every pair, chain model), and the trim decided its first bit on a clipped code.
+# (chain model), and the trim decided its first bit on a code that the ramp's end had cut short.
 VRD_NOMINAL, DELTA1, DELTA2 = 2.20, 0.020, 0.110
 VRD_T = VRD_NOMINAL - 0.25 + (DELTA1 + DELTA2) / 2
 # k_RD, FD per VRD in a trim conversion: the pixel bench at typical on the drawn column's
