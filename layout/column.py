@@ -25,15 +25,22 @@ PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "sg13_lv_nmos": "n
           "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
 
 # Nets that cross the strip on full-width Metal3 and join the next copy
-CROSSING = {"RG_N", "TX", "SEL", "VRD", "VBN", "VBNC", "RAMP", "AZ", "AZ_N", "VDDA", "VDDD", "VSS"}
+CROSSING = {"RG_N", "TX", "SEL", "VRD", "VBN", "VBNC", "RAMP", "AZ", "AZ_N", "VBP", "BYP", "BYP_N", "SB", "SB_N",
+            "SC", "SC_N", "AMP_RST", "VDDA", "VDDD", "VSS"}
+
+# VBN's spine through the gain stage's band, between the supplies' spines
+VBN_BAND = 22.95
 
 # Ports labelled on their device's own pad, with no track: the photodiode abuts the transfer gate,
 # so a wire on PD is a capacitance that the pixel does not have (1.3 fF on a Metal3 track)
 PAD_PORTS = {"PD"}
 
-# Metal4 spines that join a net's tracks in different channels
+# Metal4 spines that join a net's tracks in different channels. The gain stage's spines share x
+# with the comparator's lower ones (OUT2, gr, d1 ...), which end below the coupling capacitors.
 SPINES = {"tail": 21.95, "VSS": 22.45, "OUT2": 22.95, "VDDA": 23.45, "gr": 23.95, "gc": 24.45,
-          "COL": 21.30, "VBN": 19.00, "sn": 19.60, "d1": 6.00, "out1": 10.00, "AZ_N": 16.00}
+          "COL": 21.30, "VBN": 19.00, "sn": 19.60, "d1": 6.00, "out1": 10.00, "AZ_N": 16.00,
+          "CIN": 21.30, "VBNC": 0.90, "amp_aout": 23.95, "BYP": 24.45, "amp_d1": 17.50, "amp_x2": 16.00,
+          "amp_x1": 15.00, "amp_tail": 17.00, "amp_inn": 12.50, "amp_tail_s": 8.00, "VBP": 4.00}
 
 
 def parse(path):
@@ -46,7 +53,7 @@ def parse(path):
             inside = True
         elif line.lower().startswith(".ends"):
             inside = False
-        elif inside and line[:1] in "xX":
+        elif inside and line[:1] in ("x", "X"):
             words = line.split()
             sizes = dict(re.findall(r"(\w+)=([\d.eE+-]+)u?", " ".join(words)))
             model = next(word for word in words if word in PCELLS)
@@ -56,14 +63,19 @@ def parse(path):
 
 
 # Nets of a leaf that take another name in the column
-RENAMED = {"lvlshift": {"IN": "OUT2", "OUT": "CMP"}}
+RENAMED = {"lvlshift": {"IN": "OUT2", "OUT": "CMP"}, "comparator": {"COL": "CIN"}}
+
+# The gain stage's inner nets get a prefix, apart from the comparator's tail and d1
+AMP_PORTS = {"COL", "CIN", "BYP", "BYP_N", "SB", "SB_N", "SC", "SC_N", "AMP_RST", "VBP", "VBNC", "VDDA", "VSS"}
 
 
 def cells():
     found = {}
-    for cell in ("pixel", "col_sink", "comparator", "lvlshift"):
+    for cell in ("pixel", "col_sink", "colamp", "comparator", "lvlshift"):
         for name, (model, nets, size) in parse(os.path.join(ROOT, "cells", cell + ".spice")).items():
             nets = [RENAMED.get(cell, {}).get(net, net) for net in nets]
+            if cell == "colamp":
+                nets = [net if net in AMP_PORTS else "amp_" + net for net in nets]
             found[cell + "." + name] = (model, nets, size)
     return found
 
@@ -81,6 +93,8 @@ class Column:
         self.risers = []       # (channel, net, x, y of the terminal)
         self.spine_points = {}  # net -> [y]
         self.reach = []        # (channel, net, x) that a track must reach
+        self.off_spine = {}    # net -> channels whose track stays off the net's spine
+        self.spine_breaks = {}  # net -> (low, high): its spine leaves this span to another x
 
     def box(self, layer, x1, y1, x2, y2):
         layer_index = self.layout.layer(*LAYERS[layer])
@@ -155,6 +169,66 @@ class Column:
             self.riser(net, terminal_x, y + width / 2, down=end not in up)
         return right
 
+    def fingers(self, key, x, y, strips, gates, down=(), gate_end="right", tied=None):
+        """Draw part of a multi-finger MOS as one PCell: strips are the source and drain nets left to
+        right, gates the (net, "up" or "down") of each finger; returns its right edge. tied is a
+        (strip, finger) whose strip joins that finger's lower gate pad on Metal1 instead of a riser."""
+        model, _, size = self.devices[key]
+        finger_width = size["w"] / size.get("ng", 1)
+        length = size["l"]
+        count = len(gates)
+        if len(strips) != count + 1:
+            sys.exit("%s: %d fingers need %d source and drain strips" % (key, count, count + 1))
+        self.pcell(PCELLS[model], {"w": "%gu" % (finger_width * count), "l": "%gu" % length, "ng": count}, x, y)
+        pitch = length + 0.38
+        right = x + count * pitch + 0.3
+
+        def gate_x(index):
+            return x + 0.34 + length / 2 + index * pitch
+
+        for index, net in enumerate(strips):
+            strip_x = x + 0.15 + index * pitch
+            if tied and tied[0] == index:
+                pad_x = gate_x(tied[1])
+                self.box("Metal1", strip_x - 0.08, y - 0.705, strip_x + 0.08, y + 0.3)
+                self.box("Metal1", min(strip_x, pad_x) - 0.08, y - 0.705, max(strip_x, pad_x) + 0.08, y - 0.255)
+                continue
+            self.via1(strip_x, y + finger_width / 2, 0.45 if finger_width < 0.6 else 0.29)
+            self.riser(net, strip_x, y + finger_width / 2, down=net in down)
+
+        # Join each run of fingers with one net and side by a poly bar beyond the channel's end
+        index = 0
+        while index < count:
+            last = index
+            while last + 1 < count and gates[last + 1] == gates[index]:
+                last += 1
+            net, side = gates[index]
+            sign, edge = (-1, y) if side == "down" else (1, y + finger_width)
+            contacts = [gate_x(i) for i in range(index, last + 1)]
+            if last == index:
+                via_x = contacts[0]
+                half = min(max(length, 0.36), 0.6) / 2
+            elif pitch >= 1.0:
+                via_x = contacts[(last - index) // 2]
+                half = length / 2
+            else:
+                # Take a short-pitch gate at the end, clear of the source and drain risers
+                via_x = x - 0.35 if gate_end == "left" else right + 0.35
+                contacts.append(via_x)
+                half = length / 2
+            low, high = min(contacts), max(contacts)
+            self.box("GatPoly", min(low - half, via_x - 0.15), edge + sign * 0.1, max(high + half, via_x + 0.15),
+                     edge + sign * 0.66)
+            for contact_x in contacts:
+                self.square("Cont", contact_x, edge + sign * 0.48, 0.16)
+            self.box("Metal1", min(low, via_x) - 0.13, edge + sign * 0.255, max(high, via_x) + 0.13,
+                     edge + sign * 0.705)
+            self.square("Via1", via_x, edge + sign * 0.48, 0.19)
+            self.box("Metal2", via_x - 0.1, edge + sign * 0.335, via_x + 0.1, edge + sign * 0.625)
+            self.riser(net, via_x, edge + sign * 0.48, down=side == "down")
+            index = last + 1
+        return right
+
     def tap(self, kind, x, y, net, down=False):
         size = 1.0 if kind == "ntap1" else 0.78
         self.pcell(kind, {"w": "%gu" % size, "l": "%gu" % size}, x, y)
@@ -187,13 +261,33 @@ class Column:
     def track_y(self, channel, net):
         return self.bases[channel] + 0.5 + TRACK * self.tracks[channel].index(net)
 
+    def joins_spine(self, channel, net):
+        return net in SPINES and channel not in self.off_spine.get(net, ())
+
+    def check_risers(self):
+        """Stop on two Metal2 risers of different nets that would touch."""
+        spans = []
+        for channel, net, x, y in self.risers:
+            track = self.track_y(channel, net)
+            low, high = min(y, track) - 0.145, max(y, track) + 0.145
+            spans.append((net, x, low, high))
+        clashes = []
+        for index, (net, x, low, high) in enumerate(spans):
+            for other, other_x, other_low, other_high in spans[index + 1:]:
+                if net != other and abs(x - other_x) < 0.41 and low < other_high + 0.21 and other_low < high + 0.21:
+                    clashes.append("%s at %.2f (%.2f-%.2f) and %s at %.2f (%.2f-%.2f)"
+                                   % (net, x, low, high, other, other_x, other_low, other_high))
+        if clashes:
+            sys.exit("risers touch:\n  " + "\n  ".join(clashes))
+
     def draw_tracks(self):
+        self.check_risers()
         for channel, nets in self.tracks.items():
             for net in nets:
                 y = self.track_y(channel, net)
                 xs = [x for lane, name, x, _ in self.risers if lane == channel and name == net]
                 xs += [x for lane, name, x in self.reach if lane == channel and name == net]
-                if net in SPINES:
+                if self.joins_spine(channel, net):
                     xs.append(SPINES[net])
                     self.spine_points.setdefault(net, []).append(y)
                     self.via3(SPINES[net], y)
@@ -203,14 +297,23 @@ class Column:
                     left, right = min(xs) - 0.2, max(xs) + 0.2
                     right = max(right, left + 1.0)
                 self.box("Metal3", left, y - 0.15, right, y + 0.15)
-        for channel, net, x, y in self.risers:
+        landed = {}
+        for channel, net, x, y in sorted(self.risers, key=lambda riser: riser[2]):
             track = self.track_y(channel, net)
             low, high = min(y, track) - 0.145, max(y, track) + 0.145
             # Lengthen a short riser towards its device to the Metal2 minimum area
             if high - low < 0.72:
                 low, high = (low, low + 0.72) if y > track else (high - 0.72, high)
             self.box("Metal2", x - 0.1, low, x + 0.1, high)
-            self.via2(x, track)
+
+            # Two risers of one net landing close together share a via: fill the notch between them
+            near = [(other_x, other_low, other_high) for other_x, other_low, other_high in landed.get((channel, net), [])
+                    if x - other_x < 0.41]
+            for other_x, other_low, other_high in near:
+                self.box("Metal2", other_x - 0.1, max(low, other_low), x + 0.1, min(high, other_high))
+            if not near:
+                self.via2(x, track)
+            landed.setdefault((channel, net), []).append((x, low, high))
 
     def draw_spines(self, extra):
         for net, x in SPINES.items():
@@ -219,8 +322,14 @@ class Column:
                 points = [y for y in points if y > self.caps_top]
             elif net in ("d1", "out1", "AZ_N"):
                 points = [y for y in points if y < self.caps_bottom]
-            if len(points) > 1:
-                self.box("Metal4", x - 0.13, min(points) - 0.145, x + 0.13, max(points) + 0.145)
+            if net in self.spine_breaks:
+                low, high = self.spine_breaks[net]
+                spans = [[y for y in points if y <= low], [y for y in points if y >= high]]
+            else:
+                spans = [points]
+            for span in spans:
+                if len(span) > 1:
+                    self.box("Metal4", x - 0.13, min(span) - 0.145, x + 0.13, max(span) + 0.145)
 
     def mim(self, key, x, y):
         """One MIM at (x, y) of its MIM layer; returns (plate right edge, top plate stub x)."""
@@ -228,14 +337,313 @@ class Column:
         self.pcell("cmim", {"w": "%gu" % size["w"], "l": "%gu" % size["l"]}, x, y)
         return x + size["w"], x + size["l"]
 
-    def top_plate_stub(self, x_mim_right, y, stub_x):
+    def top_plate_stub(self, x_mim_right, y, stub_x, narrow=False, down=True):
         """TopMetal1 from the top plate to a TopVia1 on a Metal5 pad at stub_x, Via4 down."""
         self.box("TopMetal1", x_mim_right - 1.0, y - 0.82, stub_x + 0.63, y + 0.82)
         self.square("TopVia1", stub_x, y, 0.42)
         self.square("Metal5", stub_x, y, 0.62)
+        if not down:
+            return
         self.square("Via4", stub_x, y, 0.19)
-        self.square("Metal4", stub_x, y, 0.4)
+        if narrow:
+            self.box("Metal4", stub_x - 0.13, y - 0.2, stub_x + 0.13, y + 0.2)
+        else:
+            self.square("Metal4", stub_x, y, 0.4)
 
+    def plate_tab(self, x_plate, y, x_via):
+        """A Metal5 tab from a bottom plate's edge to a Via4 at x_via, landing on a spine's width."""
+        self.box("Metal5", x_plate - 0.1, y - 0.3, x_via + 0.2, y + 0.3)
+        self.square("Via4", x_via, y, 0.19)
+        self.box("Metal4", x_via - 0.13, y - 0.2, x_via + 0.13, y + 0.2)
+
+
+def gain_stage(column, y):
+    """Draw the gain stage as a band of rows from y up, with its MIMs over the rows; returns the top
+    of the band and the extra points of its spines."""
+    devices = column.devices
+    amp = "colamp."
+
+    def nets(name):
+        return devices[amp + name][1][:3]
+
+    def finger_width(name):
+        size = devices[amp + name][2]
+        return size["w"] / size.get("ng", 1)
+
+    def thick(x1, y1, x2, y2):
+        column.box("ThickGateOx", x1 - 0.7, y1 - 0.7, x2 + 0.7, y2 + 1.4)
+
+    def alternate(source, drain, count):
+        return [source if index % 2 == 0 else drain for index in range(count + 1)]
+
+    # Every band channel's tracks, bottom up. Rows send their risers into these; a net that is
+    # missing here stops the script.
+    column.tracks.update({
+        "a0": ["VSS", "BYP", "BYP_N", "amp_s1", "amp_s2", "CIN", "COL"],
+        "a1": ["amp_d1", "VBNC", "amp_aout"],
+        "a2": ["amp_x2", "COL", "amp_d1"],
+        "a3": ["amp_x1", "amp_tail"],
+        "a8": ["VBP", "VDDA", "amp_tail_s", "amp_tail"],
+        "a9": ["BYP", "amp_tail_s", "VDDA", "VBP"],
+        "a10": ["SB", "SB_N", "SC", "SC_N", "AMP_RST", "amp_aout"],
+        "caps": ["amp_fb", "amp_fc", "amp_aout", "VSS", "amp_inn"],
+    })
+    # The input pair's channels: each input between its own drain and the tail
+    for channel in ("a4", "a5", "a6", "a7"):
+        column.tracks[channel] = ["amp_x1", "COL", "amp_tail", "amp_inn", "amp_x2"]
+    preset = {channel: list(tracks) for channel, tracks in column.tracks.items()}
+    rows = {}
+
+    def row_mirror(y):
+        # Cascoded NMOS mirror as matched neighbours, then the comparator's input switches
+        column.row("a0", "a1")
+        x = 1.0
+        x = column.tap("ptap1", x, y, "VSS", down=True) + GAP
+        for name in ("XN3", "XN5", "XN6", "XN4"):
+            drain, gate, source = nets(name)
+            count = int(devices[amp + name][2].get("ng", 1))
+            if count == 1:
+                x = column.mos(amp + name, x, y, up="g") + GAP
+            else:
+                x = column.fingers(amp + name, x, y, alternate(source, drain, count), [(gate, "up")] * count,
+                                   down={source}) + GAP
+        x = column.mos(amp + "XGS", x, y, up="s", gate_down=True) + GAP
+        x = column.mos(amp + "XBP", x, y, up="", gate_down=True) + GAP
+        height = max(finger_width(name) for name in ("XN3", "XN4", "XN5", "XN6", "XGS", "XBP"))
+        thick(1.0, y, x - GAP, y + height)
+        return height
+
+    def row_cascode_pmos(name, gate_side):
+        # Each cascode in two halves around its well tap, in a well of its own on its source
+        def draw(y):
+            drain, gate, source = nets(name)
+            half = int(devices[amp + name][2]["ng"]) // 2
+            strips = alternate(source, drain, half)
+            x = left = 1.6
+            x = column.fingers(amp + name, x, y, strips, [(gate, gate_side)] * half, down={drain},
+                               gate_end="left") + GAP
+            x = column.tap("ntap1", x, y, source) + GAP
+            x = column.fingers(amp + name, x, y, strips, [(gate, gate_side)] * half, down={drain}, gate_end="left")
+            height = finger_width(name)
+            column.box("NWell", left - 0.62, y - 0.62, x + 0.62, y + height + 0.62)
+            thick(left, y, x, y + height)
+            rows[name] = (y, height)
+            return height
+        return draw
+
+    def row_pair(left_name, right_name):
+        # Quarter of the input pair: dummy, half of one input, the tail tap, half of the other, dummy
+        def draw(y):
+            x = left = 1.6
+            for side, name in (("left", left_name), ("right", right_name)):
+                drain, gate, source = nets(name)
+                count = int(devices[amp + name][2]["ng"]) // 4
+                inner = alternate(source, drain, count)
+                # The dummy's outer strip joins its gate pad, so no tail riser comes near VBN's spine
+                if side == "left":
+                    strips = [source] + inner
+                    gates = [(source, "down")] + [(gate, "up")] * count
+                    tied = (0, 0)
+                else:
+                    strips = inner[::-1] + [source]
+                    gates = [(gate, "up")] * count + [(source, "down")]
+                    tied = (count + 1, count)
+                x = column.fingers(amp + name, x, y, strips, gates, down={source}, tied=tied) + GAP
+                if side == "left":
+                    x = column.tap("ntap1", x, y, source, down=True) + GAP
+            height = finger_width(left_name)
+            rows.setdefault("pair", []).append((y, height, left, x - GAP))
+            thick(left, y, x - GAP, y + height)
+            return height
+        return draw
+
+    def row_enable(y):
+        # Tail switch between well taps, which serve the tail source rows on either side
+        column.row("a8", "a9")
+        drain, gate, source = nets("XEN")
+        count = int(devices[amp + "XEN"][2]["ng"])
+        column.tap("ntap1", 1.6, y, "VDDA")
+        right = column.fingers(amp + "XEN", 6.6, y, alternate(source, drain, count), [(gate, "up")] * count,
+                               down={drain})
+        column.tap("ntap1", 11.5, y, "VDDA")
+        column.tap("ntap1", 21.0, y, "VDDA")
+        height = finger_width("XEN")
+        rows["XEN"] = (y, height)
+        return height
+
+    def row_tail_source(gate_side):
+        # Half of the tail source, centred
+        def draw(y):
+            drain, gate, source = nets("XT")
+            count = int(devices[amp + "XT"][2]["ng"]) // 2
+            size = devices[amp + "XT"][2]
+            width = count * (size["l"] + 0.38) + 0.3
+            x = (PITCH - width) / 2
+            down = {source, drain} if gate_side == "down" else set()
+            column.fingers(amp + "XT", x, y, alternate(source, drain, count), [(gate, gate_side)] * count,
+                           down=down)
+            height = finger_width("XT")
+            rows.setdefault("XT", []).append((y, height))
+            return height
+        return draw
+
+    def row_switches(y):
+        # Unit selects, then the reset switch beside the (-) input's drop
+        column.row("a10", "caps")
+        x = 1.0
+        x = column.tap("ptap1", x, y, "VSS") + GAP
+        for name in ("XB1", "XB2", "XC1", "XC2"):
+            x = column.mos(amp + name, x, y, up="ds", gate_down=True) + GAP
+        # Send the reset switch's output side down, away from its (-) input riser
+        x = max(x, 12.9)
+        right = column.mos(amp + "XSR", x, y, up="d", gate_down=True)
+        height = max(finger_width(name) for name in ("XB1", "XB2", "XC1", "XC2", "XSR"))
+        thick(1.0, y, right, y + max(height, 0.78))
+        return height
+
+    def before(below, above, draw):
+        def wrapped(y):
+            column.row(below, above)
+            return draw(y)
+        return wrapped
+
+    order = [("a1", row_mirror),
+             ("a2", before("a1", "a2", row_cascode_pmos("XP2", "up"))),
+             ("a3", before("a2", "a3", row_cascode_pmos("XP1", "down"))),
+             ("a4", before("a3", "a4", row_pair("XM1", "XM2"))),
+             ("a5", before("a4", "a5", row_pair("XM2", "XM1"))),
+             ("a6", before("a5", "a6", row_pair("XM2", "XM1"))),
+             ("a7", before("a6", "a7", row_pair("XM1", "XM2"))),
+             ("a8", before("a7", "a8", row_tail_source("up"))),
+             ("a9", row_enable),
+             ("a10", before("a9", "a10", row_tail_source("down"))),
+             ("caps", row_switches)]
+    bottom = y
+    y = column.channel_y("a0", y)
+    for channel, draw in order:
+        row_y = y + EDGE
+        height = draw(row_y)
+        y = row_y + height + 0.705 + EDGE
+        y = column.channel_y(channel, y)
+    for channel, tracks in column.tracks.items():
+        if channel in preset and tracks != preset[channel]:
+            sys.exit("channel %s gained %s" % (channel, [net for net in tracks if net not in preset[channel]]))
+    top = y
+
+    # Wells: the pair's on the tail, the tail source's and switch's at VDDA across the strip
+    pair = rows["pair"]
+    column.box("NWell", pair[0][2] - 0.62, pair[0][0] - 0.62, pair[0][3] + 0.62, pair[-1][0] + pair[-1][1] + 0.62)
+    low_y, _ = rows["XT"][0]
+    high_y, high_height = rows["XT"][-1]
+    column.box("NWell", 0.0, low_y - 0.62, PITCH, high_y + high_height + 0.62)
+    thick(0.0, low_y, PITCH, high_y + high_height)
+    thick(0.0, pair[0][0], PITCH, pair[-1][0] + pair[-1][1])
+    # Capacitors over the rows, bottom up: the load XCL, a VSS shield, unit A, the four D units over
+    # the input pair's channels, then B, C1 and C2 over the tail source and the unit selects
+    units = ["XCA", "XCD1", "XCD2", "XCD3", "XCD4", "XCB", "XCC1", "XCC2"]
+    sizes = {(devices[amp + name][2]["w"], devices[amp + name][2]["l"]) for name in units}
+    if len(sizes) != 1:
+        sys.exit("the feedback units differ in size: %s" % sorted(sizes))
+    unit_w, unit_l = sizes.pop()
+    space = 1.8        # MIM to MIM: the Metal5 plates 0.6 apart (Mn.f), each 0.6 beyond its MIM
+    unit_x = 1.0
+    unit_right = unit_x + unit_w
+    spine_points = {}
+
+    # Centre the D units on the input pair's (-) tracks, so that VSS plates lie over them
+    inn_low = column.track_y("a4", "amp_inn")
+    inn_high = column.track_y("a7", "amp_inn")
+    d_height = 4 * unit_l + 3 * space
+    d_bottom = (inn_low + inn_high - d_height) / 2
+    if d_bottom - 0.6 > inn_low - 0.15 or d_bottom + d_height + 0.6 < inn_high + 0.15:
+        sys.exit("the D units do not cover the (-) input's tracks")
+    places = {}
+    for index, name in enumerate(units[1:5]):
+        places[name] = d_bottom + index * (unit_l + space)
+    places["XCA"] = d_bottom - space - unit_l
+    for index, name in enumerate(units[5:]):
+        places[name] = d_bottom + d_height + space + index * (unit_l + space)
+
+    # The load below unit A, behind a TopMetal1 shield on its own bottom plate (VSS): the shield is
+    # 1.64 um from either top plate (TM1.b), so that A's top plate (-) does not see XCL's (aout)
+    _, _, load = devices[amp + "XCL"]
+    shield_low = places["XCA"] - 1.64 + 0.08 - 1.64
+    load_top = shield_low - 1.64 + 0.08
+    load_y = load_top - load["l"]
+    load_x = 0.75
+    if load_y - 0.6 < bottom + 1.4:
+        sys.exit("XCL reaches down to XCC: %.2f" % load_y)
+    load_right, _ = column.mim(amp + "XCL", load_x, load_y)
+    column.box("Metal5", load_x - 0.6, load_top, unit_right + 1.0, shield_low + 1.64)
+    column.box("TopMetal1", unit_x - 0.5, shield_low, unit_right + 0.6, shield_low + 1.64)
+    for via_x in (unit_x + 1.0, (unit_x + unit_right) / 2, unit_right - 1.0):
+        column.square("TopVia1", via_x, shield_low + 0.82, 0.42)
+    # Its top plate reaches the aout spine on Metal5: TopMetal1 may not come closer to the next
+    # copy's XCL than 1.64 um
+    stub_y = load_top - 2.0
+    column.top_plate_stub(load_right, stub_y, load_right + 1.45, down=False)
+    column.plate_tab(load_right + 1.45, stub_y, SPINES["amp_aout"])
+    column.plate_tab(load_right + 0.6, load_y + 2.0, SPINES["VSS"])
+    spine_points["amp_aout"] = [stub_y]
+    spine_points["VSS"] = [load_y + 2.0]
+
+    # Units, their top plates joined by a TopMetal1 strap down the middle of the column
+    for name in units:
+        column.mim(amp + name, unit_x, places[name])
+    middle = (unit_x + unit_right) / 2
+    column.box("TopMetal1", middle - 0.82, places["XCA"] + unit_l / 2,
+               middle + 0.82, places["XCC2"] + unit_l / 2)
+
+    # Bottom plates: D to the VSS spine, A to the aout spine, B and C over to drops at x 15 and 16
+    drops = {"amp_fb": 15.0, "amp_fc": 16.0}
+    for name in units:
+        tab_y = places[name] + 2.0
+        plate = devices[amp + name][1][1]
+        if plate == "VSS":
+            column.plate_tab(unit_right + 0.6, tab_y, SPINES["VSS"])
+            spine_points["VSS"].append(tab_y)
+        elif plate == "amp_aout":
+            column.plate_tab(unit_right + 0.6, tab_y, SPINES["amp_aout"])
+            spine_points["amp_aout"].append(tab_y)
+        else:
+            drop_x = drops[plate]
+            column.plate_tab(unit_right + 0.6, tab_y, drop_x)
+            track = column.track_y("caps", plate)
+            column.box("Metal4", drop_x - 0.13, min(tab_y, track) - 0.2, drop_x + 0.13, max(tab_y, track) + 0.2)
+            column.via3(drop_x, track)
+            column.reach.append(("caps", plate, drop_x))
+
+    # The (-) input drops beside the column: once to its spine over the pair, once to XSR
+    drop_x = 14.0
+    middle_d = places["XCD2"] + unit_l / 2
+    column.top_plate_stub(unit_right, middle_d, drop_x)
+    column.box("Metal4", SPINES["amp_inn"] - 0.13, middle_d - 0.2, drop_x + 0.2, middle_d + 0.2)
+    spine_points["amp_inn"] = [middle_d]
+    reset_y = column.track_y("caps", "amp_inn")
+    if not places["XCC2"] + 0.9 < reset_y < places["XCC2"] + unit_l - 0.9:
+        sys.exit("XSR's track at %.2f is off unit C2 (%.2f)" % (reset_y, places["XCC2"]))
+    column.top_plate_stub(unit_right, reset_y, drop_x)
+    column.via3(drop_x, reset_y)
+    column.reach.append(("caps", "amp_inn", drop_x))
+    column.off_spine["amp_inn"] = {"caps"}
+
+    # VBN crosses the band between VSS and VDDA, away from the stage's moving nodes:
+    # Metal3 jogs over to it just above XCC's plate and just above the highest unit
+    vbn_low = bottom - 0.45
+    vbn_high = places["XCC2"] + unit_l + 0.6 + 0.5
+    column.spine_breaks["VBN"] = (vbn_low, vbn_high)
+    column.box("Metal4", VBN_BAND - 0.13, vbn_low - 0.145, VBN_BAND + 0.13, vbn_high + 0.145)
+    for jog_y in (vbn_low, vbn_high):
+        column.box("Metal3", SPINES["VBN"] - 0.2, jog_y - 0.15, VBN_BAND + 0.2, jog_y + 0.15)
+        column.via3(SPINES["VBN"], jog_y)
+        column.via3(VBN_BAND, jog_y)
+    spine_points["VBN"] = [vbn_low, vbn_high]
+
+    # The band ends above the highest plate and VBN's jog
+    top = max(top, vbn_high + 0.5)
+    print("gain stage: %.2f to %.2f um; XCL at %.2f, units from %.2f to %.2f" %
+          (bottom, top, load_y, places["XCA"], places["XCC2"] + unit_l))
+    return top, spine_points
 
 def build(layout):
     top = layout.create_cell("column")
@@ -392,10 +800,10 @@ def build(layout):
     cap_y = y + 0.6 + 0.6
     stubs = {}
     straps = {}
-    for key, top_net, bottom_net in (("comparator.XCR", "RAMP", "gr"), ("comparator.XCC", "COL", "gc")):
+    for key, top_net, bottom_net in (("comparator.XCR", "RAMP", "gr"), ("comparator.XCC", "CIN", "gc")):
         right, _ = column.mim(key, mim_x, cap_y)
         stub_y = cap_y + size["w"] - 2.0
-        column.top_plate_stub(right, stub_y, 21.3)
+        column.top_plate_stub(right, stub_y, 21.3 if top_net == "RAMP" else SPINES["CIN"])
         stubs[top_net] = stub_y
         strap_y = cap_y + 2.0
         column.via4(right + 0.3, strap_y)
@@ -415,9 +823,10 @@ def build(layout):
     # on FD. Those two gates are therefore taken from the channel below.
     column.tracks["pix"] = ["fd", "sfs", "VDDA", "VSS"]
 
+    # Gain stage, a band of its own above XCC
+    y, band = gain_stage(column, y)
+
     # Upper half
-    column.bases["caps"] = y
-    y = y + 0.5
     order = [("g1", upper_rows[0]), ("g2", upper_rows[1]), ("g3", upper_rows[2]), ("cas", row_cascode),
              ("pix", row_pixel)]
     for channel, draw in order:
@@ -453,7 +862,10 @@ def build(layout):
     column.reach.append(("bottom", "CMP", cmp_x))
 
     column.draw_tracks()
-    column.draw_spines({"gr": [straps["gr"]], "gc": [straps["gc"]], "COL": [stubs["COL"], height - 0.145]})
+    extra = {"gr": [straps["gr"]], "gc": [straps["gc"]], "COL": [height - 0.145], "CIN": [stubs["CIN"]]}
+    for net, points in band.items():
+        extra.setdefault(net, []).extend(points)
+    column.draw_spines(extra)
 
     # Column line leaves at the top
     column.box("Metal4.pin", SPINES["COL"] - 0.13, height - 0.5, SPINES["COL"] + 0.13, height)

@@ -29,5 +29,5 @@ for (layer, datatype), colour in SHOWN:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(PICTURE, 360, 1400)
+view.save_image(PICTURE, 360, 2900)
 print("picture: %s" % PICTURE)
