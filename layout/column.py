@@ -1,4 +1,5 @@
 # Column core layout
+import math
 import os
 import re
 import sys
@@ -35,12 +36,12 @@ VBN_BAND = 22.95
 # so a wire on PD is a capacitance that the pixel does not have (1.3 fF on a Metal3 track)
 PAD_PORTS = {"PD"}
 
-# Metal4 spines that join a net's tracks in different channels. The gain stage's spines share x
-# with the comparator's lower ones (OUT2, gr, d1 ...), which end below the coupling capacitors.
+# Metal4 spines that join a net's tracks in different channels. Some of the gain stage's share x
+# with the comparator's AZ_N, gr and gc, which end below the coupling capacitors.
 SPINES = {"tail": 21.95, "VSS": 22.45, "OUT2": 22.95, "VDDA": 23.45, "gr": 23.95, "gc": 24.45,
           "COL": 21.30, "VBN": 19.00, "sn": 19.60, "d1": 6.00, "out1": 10.00, "AZ_N": 16.00,
-          "CIN": 21.30, "VBNC": 0.90, "amp_aout": 23.95, "BYP": 24.45, "amp_d1": 17.50, "amp_x2": 16.00,
-          "amp_x1": 15.00, "amp_tail": 17.00, "amp_inn": 12.50, "amp_tail_s": 8.00, "VBP": 4.00}
+          "CIN": 21.30, "VBNC": 0.90, "amp_aout": 23.95, "BYP": 24.45, "amp_d1": 18.00, "amp_x2": 16.50,
+          "amp_x1": 15.50, "amp_tail": 17.50, "amp_inn": 12.50, "amp_tail_s": 8.00, "VBP": 4.00}
 
 
 def parse(path):
@@ -370,6 +371,12 @@ def gain_stage(column, y):
         size = devices[amp + name][2]
         return size["w"] / size.get("ng", 1)
 
+    def share(name, parts):
+        count = int(devices[amp + name][2].get("ng", 1))
+        if count % parts:
+            sys.exit("%s: %d fingers do not split into %d equal parts" % (name, count, parts))
+        return count // parts
+
     def thick(x1, y1, x2, y2):
         column.box("ThickGateOx", x1 - 0.7, y1 - 0.7, x2 + 0.7, y2 + 1.4)
 
@@ -396,7 +403,6 @@ def gain_stage(column, y):
 
     def row_mirror(y):
         # Cascoded NMOS mirror as matched neighbours, then the comparator's input switches
-        column.row("a0", "a1")
         x = 1.0
         x = column.tap("ptap1", x, y, "VSS", down=True) + GAP
         for name in ("XN3", "XN5", "XN6", "XN4"):
@@ -417,7 +423,7 @@ def gain_stage(column, y):
         # Each cascode in two halves around its well tap, in a well of its own on its source
         def draw(y):
             drain, gate, source = nets(name)
-            half = int(devices[amp + name][2]["ng"]) // 2
+            half = share(name, 2)
             strips = alternate(source, drain, half)
             x = left = 1.6
             x = column.fingers(amp + name, x, y, strips, [(gate, gate_side)] * half, down={drain},
@@ -427,7 +433,6 @@ def gain_stage(column, y):
             height = finger_width(name)
             column.box("NWell", left - 0.62, y - 0.62, x + 0.62, y + height + 0.62)
             thick(left, y, x, y + height)
-            rows[name] = (y, height)
             return height
         return draw
 
@@ -437,7 +442,7 @@ def gain_stage(column, y):
             x = left = 1.6
             for side, name in (("left", left_name), ("right", right_name)):
                 drain, gate, source = nets(name)
-                count = int(devices[amp + name][2]["ng"]) // 4
+                count = share(name, 4)
                 inner = alternate(source, drain, count)
                 # The dummy's outer strip joins its gate pad, so no tail riser comes near VBN's spine
                 if side == "left":
@@ -459,23 +464,19 @@ def gain_stage(column, y):
 
     def row_enable(y):
         # Tail switch between well taps, which serve the tail source rows on either side
-        column.row("a8", "a9")
         drain, gate, source = nets("XEN")
         count = int(devices[amp + "XEN"][2]["ng"])
         column.tap("ntap1", 1.6, y, "VDDA")
-        right = column.fingers(amp + "XEN", 6.6, y, alternate(source, drain, count), [(gate, "up")] * count,
-                               down={drain})
+        column.fingers(amp + "XEN", 6.6, y, alternate(source, drain, count), [(gate, "up")] * count, down={drain})
         column.tap("ntap1", 11.5, y, "VDDA")
         column.tap("ntap1", 21.0, y, "VDDA")
-        height = finger_width("XEN")
-        rows["XEN"] = (y, height)
-        return height
+        return finger_width("XEN")
 
     def row_tail_source(gate_side):
         # Half of the tail source, centred
         def draw(y):
             drain, gate, source = nets("XT")
-            count = int(devices[amp + "XT"][2]["ng"]) // 2
+            count = share("XT", 2)
             size = devices[amp + "XT"][2]
             width = count * (size["l"] + 0.38) + 0.3
             x = (PITCH - width) / 2
@@ -489,7 +490,6 @@ def gain_stage(column, y):
 
     def row_switches(y):
         # Unit selects, then the reset switch beside the (-) input's drop
-        column.row("a10", "caps")
         x = 1.0
         x = column.tap("ptap1", x, y, "VSS") + GAP
         for name in ("XB1", "XB2", "XC1", "XC2"):
@@ -501,30 +501,26 @@ def gain_stage(column, y):
         thick(1.0, y, right, y + max(height, 0.78))
         return height
 
-    def before(below, above, draw):
-        def wrapped(y):
-            column.row(below, above)
-            return draw(y)
-        return wrapped
-
-    order = [("a1", row_mirror),
-             ("a2", before("a1", "a2", row_cascode_pmos("XP2", "up"))),
-             ("a3", before("a2", "a3", row_cascode_pmos("XP1", "down"))),
-             ("a4", before("a3", "a4", row_pair("XM1", "XM2"))),
-             ("a5", before("a4", "a5", row_pair("XM2", "XM1"))),
-             ("a6", before("a5", "a6", row_pair("XM2", "XM1"))),
-             ("a7", before("a6", "a7", row_pair("XM1", "XM2"))),
-             ("a8", before("a7", "a8", row_tail_source("up"))),
-             ("a9", row_enable),
-             ("a10", before("a9", "a10", row_tail_source("down"))),
-             ("caps", row_switches)]
+    # Rows bottom up, each between its two channels; the input pair is A B / B A / B A / A B
+    order = [("a0", "a1", row_mirror),
+             ("a1", "a2", row_cascode_pmos("XP2", "up")),
+             ("a2", "a3", row_cascode_pmos("XP1", "down")),
+             ("a3", "a4", row_pair("XM1", "XM2")),
+             ("a4", "a5", row_pair("XM2", "XM1")),
+             ("a5", "a6", row_pair("XM2", "XM1")),
+             ("a6", "a7", row_pair("XM1", "XM2")),
+             ("a7", "a8", row_tail_source("up")),
+             ("a8", "a9", row_enable),
+             ("a9", "a10", row_tail_source("down")),
+             ("a10", "caps", row_switches)]
     bottom = y
     y = column.channel_y("a0", y)
-    for channel, draw in order:
+    for below, above, draw in order:
+        column.row(below, above)
         row_y = y + EDGE
         height = draw(row_y)
         y = row_y + height + 0.705 + EDGE
-        y = column.channel_y(channel, y)
+        y = column.channel_y(above, y)
     for channel, tracks in column.tracks.items():
         if channel in preset and tracks != preset[channel]:
             sys.exit("channel %s gained %s" % (channel, [net for net in tracks if net not in preset[channel]]))
@@ -538,12 +534,15 @@ def gain_stage(column, y):
     column.box("NWell", 0.0, low_y - 0.62, PITCH, high_y + high_height + 0.62)
     thick(0.0, low_y, PITCH, high_y + high_height)
     thick(0.0, pair[0][0], PITCH, pair[-1][0] + pair[-1][1])
+
     # Capacitors over the rows, bottom up: the load XCL, a VSS shield, unit A, the four D units over
     # the input pair's channels, then B, C1 and C2 over the tail source and the unit selects
     units = ["XCA", "XCD1", "XCD2", "XCD3", "XCD4", "XCB", "XCC1", "XCC2"]
     sizes = {(devices[amp + name][2]["w"], devices[amp + name][2]["l"]) for name in units}
     if len(sizes) != 1:
         sys.exit("the feedback units differ in size: %s" % sorted(sizes))
+    if {devices[amp + name][1][0] for name in units} != {"amp_inn"}:
+        sys.exit("the feedback units' top plates are not all on inn")
     unit_w, unit_l = sizes.pop()
     space = 1.8        # MIM to MIM: the Metal5 plates 0.6 apart (Mn.f), each 0.6 beyond its MIM
     unit_x = 1.0
@@ -554,7 +553,7 @@ def gain_stage(column, y):
     inn_low = column.track_y("a4", "amp_inn")
     inn_high = column.track_y("a7", "amp_inn")
     d_height = 4 * unit_l + 3 * space
-    d_bottom = (inn_low + inn_high - d_height) / 2
+    d_bottom = snap((inn_low + inn_high - d_height) / 2)
     if d_bottom - 0.6 > inn_low - 0.15 or d_bottom + d_height + 0.6 < inn_high + 0.15:
         sys.exit("the D units do not cover the (-) input's tracks")
     places = {}
@@ -594,8 +593,11 @@ def gain_stage(column, y):
     column.box("TopMetal1", middle - 0.82, places["XCA"] + unit_l / 2,
                middle + 0.82, places["XCC2"] + unit_l / 2)
 
-    # Bottom plates: D to the VSS spine, A to the aout spine, B and C over to drops at x 15 and 16
-    drops = {"amp_fb": 15.0, "amp_fc": 16.0}
+    # Bottom plates: D to the VSS spine, A to the aout spine, B and C over to drops beside the column
+    drop_x = unit_right + 1.5
+    if drop_x + 0.2 + 0.21 > SPINES["amp_x1"] - 0.13:
+        sys.exit("the units are too wide for the (-) input's drop beside them")
+    drops = {"amp_fb": drop_x + 1.0, "amp_fc": drop_x + 2.0}
     for name in units:
         tab_y = places[name] + 2.0
         plate = devices[amp + name][1][1]
@@ -606,15 +608,14 @@ def gain_stage(column, y):
             column.plate_tab(unit_right + 0.6, tab_y, SPINES["amp_aout"])
             spine_points["amp_aout"].append(tab_y)
         else:
-            drop_x = drops[plate]
-            column.plate_tab(unit_right + 0.6, tab_y, drop_x)
+            plate_x = drops[plate]
+            column.plate_tab(unit_right + 0.6, tab_y, plate_x)
             track = column.track_y("caps", plate)
-            column.box("Metal4", drop_x - 0.13, min(tab_y, track) - 0.2, drop_x + 0.13, max(tab_y, track) + 0.2)
-            column.via3(drop_x, track)
-            column.reach.append(("caps", plate, drop_x))
+            column.box("Metal4", plate_x - 0.13, min(tab_y, track) - 0.2, plate_x + 0.13, max(tab_y, track) + 0.2)
+            column.via3(plate_x, track)
+            column.reach.append(("caps", plate, plate_x))
 
     # The (-) input drops beside the column: once to its spine over the pair, once to XSR
-    drop_x = 14.0
     middle_d = places["XCD2"] + unit_l / 2
     column.top_plate_stub(unit_right, middle_d, drop_x)
     column.box("Metal4", SPINES["amp_inn"] - 0.13, middle_d - 0.2, drop_x + 0.2, middle_d + 0.2)
@@ -639,11 +640,13 @@ def gain_stage(column, y):
         column.via3(VBN_BAND, jog_y)
     spine_points["VBN"] = [vbn_low, vbn_high]
 
-    # The band ends above the highest plate and VBN's jog
-    top = max(top, vbn_high + 0.5)
+    # The band ends above the highest plate and VBN's jog, on a 10 nm step so that the rows above
+    # keep their grid
+    top = math.ceil(max(top, vbn_high + 0.5) * 100 - 1e-6) / 100
     print("gain stage: %.2f to %.2f um; XCL at %.2f, units from %.2f to %.2f" %
           (bottom, top, load_y, places["XCA"], places["XCC2"] + unit_l))
     return top, spine_points
+
 
 def build(layout):
     top = layout.create_cell("column")
