@@ -532,8 +532,10 @@ def gain_stage(column, y):
     low_y, _ = rows["XT"][0]
     high_y, high_height = rows["XT"][-1]
     column.box("NWell", 0.0, low_y - 0.62, PITCH, high_y + high_height + 0.62)
-    thick(0.0, low_y, PITCH, high_y + high_height)
-    thick(0.0, pair[0][0], PITCH, pair[-1][0] + pair[-1][1])
+
+    # Thick oxide across the strip over the pair and the tail source, joining the next copy's
+    for low, high in ((pair[0][0], pair[-1][0] + pair[-1][1]), (low_y, high_y + high_height)):
+        column.box("ThickGateOx", 0.0, low - 0.7, PITCH, high + 1.4)
 
     # Capacitors over the rows, bottom up: the load XCL, a VSS shield, unit A, the four D units over
     # the input pair's channels, then B, C1 and C2 over the tail source and the unit selects
@@ -900,7 +902,7 @@ def main():
     os.makedirs(OUT, exist_ok=True)
     path = os.path.join(OUT, "column.gds")
     layout.write(path)
-    print("column: %.2f x %.2f um, %s" % (PITCH, height, path))
+    print("column: %.2f x %.3f um, %s" % (PITCH, height, path))
 
     # Two copies at the pitch for the abutment check
     pair = layout.create_cell("column_x2")
