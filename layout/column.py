@@ -392,7 +392,7 @@ def gain_stage(column, y):
         "a3": ["amp_x1", "amp_tail"],
         "a8": ["VBP", "VDDA", "amp_tail_s", "amp_tail"],
         "a9": ["BYP", "amp_tail_s", "VDDA", "VBP"],
-        "a10": ["SB", "SB_N", "SC", "SC_N", "AMP_RST", "amp_aout"],
+        "a10": ["amp_aout", "SB", "SB_N", "SC", "SC_N", "AMP_RST"],
         "caps": ["amp_fb", "amp_fc", "amp_aout", "VSS", "amp_inn"],
     })
     # The input pair's channels: each input between its own drain and the tail
