@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 VENV := build/venv
 CONFIG := signoff/serlume.toml
 
-.PHONY: all rtl synth layout layout-plot venv plots plots-check test test-python test-logic conversion bench signoff clean
+.PHONY: all rtl synth layout extract layout-plot venv plots plots-check test test-python test-logic conversion bench signoff clean
 
-all: rtl synth layout
+all: rtl synth layout extract
 
 # The logic as Icarus code for d_cosim (every transistor bench) and for its own bench.
 rtl: build/rtl/serlume_logic.vvp
@@ -29,6 +29,15 @@ layout: build/layout/column.gds
 build/layout/column.gds: layout/column.py cells/pixel.spice cells/col_sink.spice cells/colamp.spice cells/comparator.spice \
 		cells/lvlshift.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/column.py
+
+# The drawn column's C-only extraction (Magic, by the sign-off's extract command, which also matches
+# it against the schematic) with parallel fingers merged into one device each: every bench simulates
+# this netlist. A fault that redraws the layout (make layout) leaves it as it was.
+extract: build/extracted/column_merged.spice
+
+build/extracted/column_merged.spice: build/layout/column.gds layout/extracted.py
+	$(SIGNOFF) extract signoff/column.toml column
+	$(PYTHON) layout/extracted.py build/extracted/column.spice $@
 
 # The layout's picture in doc/ (committed), from the drawn column.
 layout-plot: doc/column_layout.png

@@ -3,7 +3,7 @@
 * tail: 20 unit copies of the VBP line (2u/4u per uA), switched off at x1
 XT   tail_s VBP  VDDA   VDDA sg13_hv_pmos w=40u l=4u ng=10  $ 20 uA; l=4u: lambda small with 0.9 V of V_SD at 3.0 V
 XEN  tail   BYP  tail_s VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ series switch, on while BYP is low: < 20 mV at 20 uA
-XTR  tail   VBP  VDDA   VDDA sg13_hv_pmos w=0.3u l=12u ng=1 $ trickle, 1/400 of the tail: 50 nA keeps every node defined at x1
+XTR  tail   VBP  VDDA   VDDA sg13_hv_pmos w=0.3u l=8u ng=1  $ trickle, 1/267 of the tail: 75 nA keeps every node defined at x1
 
 * input pair, wells on the tail: no body effect, and C_gs and C_gb ride the common mode
 XM1  x1   COL  tail tail sg13_hv_pmos w=120u l=2u ng=12     $ (+) side; gm 118-153 uS at 10 uA; l=2u: V_SG 0.17-0.21 V above the cascodes'
@@ -21,17 +21,19 @@ XN5  s1   d1   VSS  VSS  sg13_hv_nmos w=5u l=2u ng=1        $ mirror input, gate
 XN6  s2   d1   VSS  VSS  sg13_hv_nmos w=5u l=2u ng=1        $ mirror output
 
 * feedback network: eight 200 fF units on the (-) input, G = 8 units over the units on the output:
-* x2 A, B, C (4), x4 A, B (2), x8 A (1); the rest go to VSS. Every unit stays on inn in every
-* mode, so inn's own capacitance adds the same small error at every gain. 200 fF, not 100: the
-* tail's noise reaches inn through the pair's 0.6 pF of gate in proportion to that over the units
-XCA  inn  aout cap_cmim w=11.5u l=11.5u                     $ unit A, always on the output
-XCB  inn  fb   cap_cmim w=11.5u l=11.5u                     $ unit B
-XCC1 inn  fc   cap_cmim w=11.5u l=11.5u                     $ units C
-XCC2 inn  fc   cap_cmim w=11.5u l=11.5u
-XCD1 inn  VSS  cap_cmim w=11.5u l=11.5u                     $ units D, always on VSS
-XCD2 inn  VSS  cap_cmim w=11.5u l=11.5u
-XCD3 inn  VSS  cap_cmim w=11.5u l=11.5u
-XCD4 inn  VSS  cap_cmim w=11.5u l=11.5u
+* x2 A, B, C (4), x4 A, B (2), x8 A (1); the rest go to VSS. 10.5 um wide: two columns of four. Every unit stays on inn in every
+* mode, so inn's own capacitance to ground (about 21 fF drawn, mostly the top plates' fringe to the
+* substrate) adds the same error at every gain, and the D units are smaller by as much. 200 fF, not
+* 100: the tail's noise reaches inn through the pair's 0.6 pF of gate in proportion to that over
+* the units
+XCA  inn  aout cap_cmim w=10.5u l=12.6u                     $ unit A, always on the output
+XCB  inn  fb   cap_cmim w=10.5u l=12.6u                     $ unit B
+XCC1 inn  fc   cap_cmim w=10.5u l=12.6u                     $ units C
+XCC2 inn  fc   cap_cmim w=10.5u l=12.6u
+XCD1 inn  VSS  cap_cmim w=10.5u l=12.25u                    $ units D, always on VSS: 195 fF, 4 x 5 fF less for inn's own
+XCD2 inn  VSS  cap_cmim w=10.5u l=12.25u
+XCD3 inn  VSS  cap_cmim w=10.5u l=12.25u
+XCD4 inn  VSS  cap_cmim w=10.5u l=12.25u
 
 * unit selects, static in a conversion
 XB1  fb   SB   aout VSS  sg13_hv_nmos w=2u l=0.45u ng=1     $ B on the output at x2, x4
