@@ -21,11 +21,11 @@ XN5  s1   d1   VSS  VSS  sg13_hv_nmos w=5u l=2u ng=1        $ mirror input, gate
 XN6  s2   d1   VSS  VSS  sg13_hv_nmos w=5u l=2u ng=1        $ mirror output
 
 * feedback network: eight 200 fF units on the (-) input, G = 8 units over the units on the output:
-* x2 A, B, C (4), x4 A, B (2), x8 A (1); the rest go to VSS. 10.5 um wide: two columns of four. Every unit stays on inn in every
-* mode, so inn's own capacitance to ground (about 21 fF drawn, mostly the top plates' fringe to the
+* x2 A, B, C (4), x4 A, B (2), x8 A (1); the rest go to VSS. Every unit stays on inn in every mode,
+* so inn's own capacitance to ground (about 21 fF drawn, mostly the top plates' fringe to the
 * substrate) adds the same error at every gain, and the D units are smaller by as much. 200 fF, not
 * 100: the tail's noise reaches inn through the pair's 0.6 pF of gate in proportion to that over
-* the units
+* the units. 10.5 um wide: two columns of four in the strip.
 XCA  inn  aout cap_cmim w=10.5u l=12.6u                     $ unit A, always on the output
 XCB  inn  fb   cap_cmim w=10.5u l=12.6u                     $ unit B
 XCC1 inn  fc   cap_cmim w=10.5u l=12.6u                     $ units C
