@@ -44,6 +44,13 @@ SPINES = {"tail": 21.95, "VSS": 22.45, "OUT2": 22.95, "VDDA": 23.45, "gr": 23.95
           "amp_x1": 15.50, "amp_tail": 17.50, "amp_inn": 12.50, "amp_tail_s": 8.00, "VBP": 4.00}
 
 
+def stop(message):
+    """Stop the build with a message and a failing status: KLayout exits 0 on sys.exit(text)."""
+    sys.stderr.write("layout/column.py: %s\n" % message)
+    sys.stderr.flush()
+    sys.exit(1)
+
+
 def parse(path):
     """Devices of the one subcircuit in a cell file: name -> (model, nets, sizes in um)."""
     devices = {}
@@ -112,7 +119,7 @@ class Column:
     def pcell(self, name, params, x, y, rotation=0):
         cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
         if cell is None:
-            sys.exit("PCell %s did not build" % name)
+            stop("PCell %s did not build" % name)
         self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, snap(x), snap(y))))
         return cell
 
@@ -139,7 +146,7 @@ class Column:
         """Draw one single-finger MOS with its gate contact above (or below); returns its right edge."""
         model, device_nets, size = self.devices[key]
         if int(size.get("ng", 1)) != 1:
-            sys.exit("%s: the strip draws single-finger devices (ng=1)" % key)
+            stop("%s: the strip draws single-finger devices (ng=1)" % key)
         drain, gate, source = (nets or device_nets)[:3]
         width, length = w or size["w"], size["l"]
         self.pcell(PCELLS[model], {"w": "%gu" % width, "l": "%gu" % length, "ng": 1}, x, y)
@@ -179,7 +186,7 @@ class Column:
         length = size["l"]
         count = len(gates)
         if len(strips) != count + 1:
-            sys.exit("%s: %d fingers need %d source and drain strips" % (key, count, count + 1))
+            stop("%s: %d fingers need %d source and drain strips" % (key, count, count + 1))
         self.pcell(PCELLS[model], {"w": "%gu" % (finger_width * count), "l": "%gu" % length, "ng": count}, x, y)
         pitch = length + 0.38
         right = x + count * pitch + 0.3
@@ -256,7 +263,7 @@ class Column:
     def order(self, channel, nets):
         """Put a channel's tracks in the given order, bottom up; the nets must be those it holds."""
         if sorted(self.tracks[channel]) != sorted(nets):
-            sys.exit("channel %s holds %s, not %s" % (channel, self.tracks[channel], nets))
+            stop("channel %s holds %s, not %s" % (channel, self.tracks[channel], nets))
         self.tracks[channel] = list(nets)
 
     def track_y(self, channel, net):
@@ -279,7 +286,7 @@ class Column:
                     clashes.append("%s at %.2f (%.2f-%.2f) and %s at %.2f (%.2f-%.2f)"
                                    % (net, x, low, high, other, other_x, other_low, other_high))
         if clashes:
-            sys.exit("risers touch:\n  " + "\n  ".join(clashes))
+            stop("risers touch:\n  " + "\n  ".join(clashes))
 
     def draw_tracks(self):
         self.check_risers()
@@ -374,7 +381,7 @@ def gain_stage(column, y):
     def share(name, parts):
         count = int(devices[amp + name][2].get("ng", 1))
         if count % parts:
-            sys.exit("%s: %d fingers do not split into %d equal parts" % (name, count, parts))
+            stop("%s: %d fingers do not split into %d equal parts" % (name, count, parts))
         return count // parts
 
     def thick(x1, y1, x2, y2):
@@ -523,7 +530,7 @@ def gain_stage(column, y):
         y = column.channel_y(above, y)
     for channel, tracks in column.tracks.items():
         if channel in preset and tracks != preset[channel]:
-            sys.exit("channel %s gained %s" % (channel, [net for net in tracks if net not in preset[channel]]))
+            stop("channel %s gained %s" % (channel, [net for net in tracks if net not in preset[channel]]))
     top = y
 
     # Wells: the pair's on the tail, the tail source's and switch's at VDDA across the strip
@@ -542,9 +549,9 @@ def gain_stage(column, y):
     units = ["XCA", "XCD1", "XCD2", "XCD3", "XCD4", "XCB", "XCC1", "XCC2"]
     sizes = {(devices[amp + name][2]["w"], devices[amp + name][2]["l"]) for name in units}
     if len(sizes) != 1:
-        sys.exit("the feedback units differ in size: %s" % sorted(sizes))
+        stop("the feedback units differ in size: %s" % sorted(sizes))
     if {devices[amp + name][1][0] for name in units} != {"amp_inn"}:
-        sys.exit("the feedback units' top plates are not all on inn")
+        stop("the feedback units' top plates are not all on inn")
     unit_w, unit_l = sizes.pop()
     space = 1.8        # MIM to MIM: the Metal5 plates 0.6 apart (Mn.f), each 0.6 beyond its MIM
     unit_x = 1.0
@@ -557,7 +564,7 @@ def gain_stage(column, y):
     d_height = 4 * unit_l + 3 * space
     d_bottom = snap((inn_low + inn_high - d_height) / 2)
     if d_bottom - 0.6 > inn_low - 0.15 or d_bottom + d_height + 0.6 < inn_high + 0.15:
-        sys.exit("the D units do not cover the (-) input's tracks")
+        stop("the D units do not cover the (-) input's tracks")
     places = {}
     for index, name in enumerate(units[1:5]):
         places[name] = d_bottom + index * (unit_l + space)
@@ -573,7 +580,7 @@ def gain_stage(column, y):
     load_y = load_top - load["l"]
     load_x = 0.75
     if load_y - 0.6 < bottom + 1.4:
-        sys.exit("XCL reaches down to XCC: %.2f" % load_y)
+        stop("XCL reaches down to XCC: %.2f" % load_y)
     load_right, _ = column.mim(amp + "XCL", load_x, load_y)
     column.box("Metal5", load_x - 0.6, load_top, unit_right + 1.0, shield_low + 1.64)
     column.box("TopMetal1", unit_x - 0.5, shield_low, unit_right + 0.6, shield_low + 1.64)
@@ -598,7 +605,7 @@ def gain_stage(column, y):
     # Bottom plates: D to the VSS spine, A to the aout spine, B and C over to drops beside the column
     drop_x = unit_right + 1.5
     if drop_x + 0.2 + 0.21 > SPINES["amp_x1"] - 0.13:
-        sys.exit("the units are too wide for the (-) input's drop beside them")
+        stop("the units are too wide for the (-) input's drop beside them")
     drops = {"amp_fb": drop_x + 1.0, "amp_fc": drop_x + 2.0}
     for name in units:
         tab_y = places[name] + 2.0
@@ -624,7 +631,7 @@ def gain_stage(column, y):
     spine_points["amp_inn"] = [middle_d]
     reset_y = column.track_y("caps", "amp_inn")
     if not places["XCC2"] + 0.9 < reset_y < places["XCC2"] + unit_l - 0.9:
-        sys.exit("XSR's track at %.2f is off unit C2 (%.2f)" % (reset_y, places["XCC2"]))
+        stop("XSR's track at %.2f is off unit C2 (%.2f)" % (reset_y, places["XCC2"]))
     column.top_plate_stub(unit_right, reset_y, drop_x)
     column.via3(drop_x, reset_y)
     column.reach.append(("caps", "amp_inn", drop_x))
