@@ -470,14 +470,20 @@ def gain_stage(column, y):
         return draw
 
     def row_enable(y):
-        # Tail switch between well taps, which serve the tail source rows on either side
+        # Tail switch and trickle between well taps, which serve the tail source rows on either side
         drain, gate, source = nets("XEN")
         count = int(devices[amp + "XEN"][2]["ng"])
         column.tap("ntap1", 1.6, y, "VDDA")
         column.fingers(amp + "XEN", 6.6, y, alternate(source, drain, count), [(gate, "up")] * count, down={drain})
-        column.tap("ntap1", 11.5, y, "VDDA")
-        column.tap("ntap1", 21.0, y, "VDDA")
-        return finger_width("XEN")
+        x = column.tap("ntap1", 11.5, y, "VDDA") + GAP
+
+        # Trickle, turned round so that its drain (the tail) lands where the tail's track runs already
+        drain, gate, source = nets("XTR")
+        x = column.mos(amp + "XTR", x, y, nets=[source, gate, drain], up="") + GAP
+        if x + 1.0 > PITCH - 0.6:
+            stop("XTR (l=%gu) leaves no room for the enable row's last tap" % devices[amp + "XTR"][2]["l"])
+        column.tap("ntap1", x, y, "VDDA")
+        return max(finger_width("XEN"), finger_width("XTR"))
 
     def row_tail_source(gate_side):
         # Half of the tail source, centred
@@ -544,48 +550,64 @@ def gain_stage(column, y):
     for low, high in ((pair[0][0], pair[-1][0] + pair[-1][1]), (low_y, high_y + high_height)):
         column.box("ThickGateOx", 0.0, low - 0.7, PITCH, high + 1.4)
 
-    # Capacitors over the rows, bottom up: the load XCL, a VSS shield, unit A, the four D units over
-    # the input pair's channels, then B, C1 and C2 over the tail source and the unit selects
-    units = ["XCA", "XCD1", "XCD2", "XCD3", "XCD4", "XCB", "XCC1", "XCC2"]
-    sizes = {(devices[amp + name][2]["w"], devices[amp + name][2]["l"]) for name in units}
-    if len(sizes) != 1:
-        stop("the feedback units differ in size: %s" % sorted(sizes))
-    if {devices[amp + name][1][0] for name in units} != {"amp_inn"}:
+    # Feedback units in two columns of four over the upper rows, every top plate on inn
+    left = ["XCC1", "XCB", "XCA", "XCC2"]
+    right = ["XCD1", "XCD2", "XCD3", "XCD4"]
+    if {devices[amp + name][1][0] for name in left + right} != {"amp_inn"}:
         stop("the feedback units' top plates are not all on inn")
-    unit_w, unit_l = sizes.pop()
+    if {devices[amp + name][1][1] for name in right} != {"VSS"}:
+        stop("the right column's units (%s) do not all go to VSS" % ", ".join(right))
+    shapes = {}
+    for side, names in (("left", left), ("right", right)):
+        sizes = {(devices[amp + name][2]["w"], devices[amp + name][2]["l"]) for name in names}
+        if len(sizes) != 1:
+            stop("the %s column's units differ in size: %s" % (side, sorted(sizes)))
+        shapes[side] = sizes.pop()
+    (left_w, left_l), (right_w, right_l) = shapes["left"], shapes["right"]
     space = 1.8        # MIM to MIM: the Metal5 plates 0.6 apart (Mn.f), each 0.6 beyond its MIM
-    unit_x = 1.0
-    unit_right = unit_x + unit_w
+    left_x = 0.6
+    right_x = left_x + left_w + space
+    # The next copy's left plate 0.6 um on (Mn.f)
+    if right_x + right_w + 0.6 + 0.6 > PITCH + left_x - 0.6:
+        stop("two columns of units %.2f and %.2f um wide do not fit the pitch" % (left_w, right_w))
+
+    # The D units' plates (VSS) lie over the (-) input's spine and over the stage's and the
+    # column's spines, VBN's among them
+    if right_x - 0.6 > SPINES["amp_inn"] - 0.13:
+        stop("the (-) input's spine at %.2f is not under the D units' plates (from %.2f)"
+             % (SPINES["amp_inn"], right_x - 0.6))
+
+    # Rows at one pitch, each unit centred in its row, the top row just below a pad on XSR's (-)
+    # input track. The C units take the left column's ends, C1 over the (-) input's track in a6
+    # and C2 over the select and reset lines, so that aout's plate (A) lies over neither.
+    pitch = max(left_l, right_l) + space
+    reset_y = column.track_y("caps", "amp_inn")
+    clear = 0.6 + 0.21 + 0.31   # MIM edge to a pad's centre: the plate's margin, Mn.b, half the pad
+    centres = [snap(reset_y - clear - right_l / 2 - (3 - row) * pitch) for row in range(4)]
+    places = {}
+    for row, centre in enumerate(centres):
+        places[left[row]] = (left_x, snap(centre - left_l / 2), left_l)
+        places[right[row]] = (right_x, snap(centre - right_l / 2), right_l)
+    for name, (x, y, length) in places.items():
+        column.mim(amp + name, x, y)
     spine_points = {}
 
-    # Centre the D units on the input pair's (-) tracks, so that VSS plates lie over them
-    inn_low = column.track_y("a4", "amp_inn")
-    inn_high = column.track_y("a7", "amp_inn")
-    d_height = 4 * unit_l + 3 * space
-    d_bottom = snap((inn_low + inn_high - d_height) / 2)
-    if d_bottom - 0.6 > inn_low - 0.15 or d_bottom + d_height + 0.6 < inn_high + 0.15:
-        stop("the D units do not cover the (-) input's tracks")
-    places = {}
-    for index, name in enumerate(units[1:5]):
-        places[name] = d_bottom + index * (unit_l + space)
-    places["XCA"] = d_bottom - space - unit_l
-    for index, name in enumerate(units[5:]):
-        places[name] = d_bottom + d_height + space + index * (unit_l + space)
+    # The (-) input's pads beside the D units' TopMetal1 edge: below the lowest, and on XSR's
+    # track above the highest
+    drop_x = right_x + 0.21 + 0.82
+    lowest, highest = places[right[0]], places[right[-1]]
+    low_y = lowest[1] - clear
 
-    # The load below unit A, behind a TopMetal1 shield on its own bottom plate (VSS): the shield is
-    # 1.64 um from either top plate (TM1.b), so that A's top plate (-) does not see XCL's (aout)
+    # The load over the mirror and the cascodes; its height above the band's foot keeps aout's
+    # couplings to those rows
     _, _, load = devices[amp + "XCL"]
-    shield_low = places["XCA"] - 1.64 + 0.08 - 1.64
-    load_top = shield_low - 1.64 + 0.08
-    load_y = load_top - load["l"]
+    load_y = bottom + 6.87
+    load_top = load_y + load["l"]
     load_x = 0.75
-    if load_y - 0.6 < bottom + 1.4:
-        stop("XCL reaches down to XCC: %.2f" % load_y)
+    units_low = min(y for _, y, _ in places.values())
+    if low_y - 0.63 - load_top < 1.64 or units_low - load_top < 1.8:
+        stop("XCL (top %.2f) reaches the units (from %.2f)" % (load_top, units_low))
     load_right, _ = column.mim(amp + "XCL", load_x, load_y)
-    column.box("Metal5", load_x - 0.6, load_top, unit_right + 1.0, shield_low + 1.64)
-    column.box("TopMetal1", unit_x - 0.5, shield_low, unit_right + 0.6, shield_low + 1.64)
-    for via_x in (unit_x + 1.0, (unit_x + unit_right) / 2, unit_right - 1.0):
-        column.square("TopVia1", via_x, shield_low + 0.82, 0.42)
     # Its top plate reaches the aout spine on Metal5: TopMetal1 may not come closer to the next
     # copy's XCL than 1.64 um
     stub_y = load_top - 2.0
@@ -595,52 +617,59 @@ def gain_stage(column, y):
     spine_points["amp_aout"] = [stub_y]
     spine_points["VSS"] = [load_y + 2.0]
 
-    # Units, their top plates joined by a TopMetal1 strap down the middle of the column
-    for name in units:
-        column.mim(amp + name, unit_x, places[name])
-    middle = (unit_x + unit_right) / 2
-    column.box("TopMetal1", middle - 0.82, places["XCA"] + unit_l / 2,
-               middle + 0.82, places["XCC2"] + unit_l / 2)
+    # Top plates joined by TopMetal1: a strap down each column and one across each row
+    left_middle = left_x + left_w / 2
+    right_middle = right_x + right_w / 2
+    for middle in (left_middle, right_middle):
+        column.box("TopMetal1", middle - 0.82, centres[0], middle + 0.82, centres[-1])
+    for centre in centres:
+        column.box("TopMetal1", left_middle, centre - 0.82, right_middle, centre + 0.82)
 
-    # Bottom plates: D to the VSS spine, A to the aout spine, B and C over to drops beside the column
-    drop_x = unit_right + 1.5
-    if drop_x + 0.2 + 0.21 > SPINES["amp_x1"] - 0.13:
-        stop("the units are too wide for the (-) input's drop beside them")
-    drops = {"amp_fb": drop_x + 1.0, "amp_fc": drop_x + 2.0}
-    for name in units:
-        tab_y = places[name] + 2.0
+    # Bottom plates from a via in the margin above each MIM: D to the VSS spine under it, A, B
+    # and C down Metal4 lines under their own column to their tracks over the unit selects
+    left_edge = left_x + left_w
+    drops = {"amp_aout": left_edge - 1.7, "amp_fb": left_edge - 1.1, "amp_fc": left_edge - 0.5}
+    if min(drops.values()) - 0.13 - 0.21 < SPINES["amp_tail_s"] + 0.13:
+        stop("the units are too narrow for their drops beside the tail source's spine")
+    taps = {}
+    for name, (x, y, length) in places.items():
         plate = devices[amp + name][1][1]
+        tap_y = y + length + 0.3
         if plate == "VSS":
-            column.plate_tab(unit_right + 0.6, tab_y, SPINES["VSS"])
-            spine_points["VSS"].append(tab_y)
-        elif plate == "amp_aout":
-            column.plate_tab(unit_right + 0.6, tab_y, SPINES["amp_aout"])
-            spine_points["amp_aout"].append(tab_y)
+            column.square("Via4", SPINES["VSS"], tap_y, 0.19)
+            column.box("Metal4", SPINES["VSS"] - 0.13, tap_y - 0.2, SPINES["VSS"] + 0.13, tap_y + 0.2)
+        elif plate in drops:
+            column.square("Via4", drops[plate], tap_y, 0.19)
+            taps.setdefault(plate, []).append(tap_y)
         else:
-            plate_x = drops[plate]
-            column.plate_tab(unit_right + 0.6, tab_y, plate_x)
-            track = column.track_y("caps", plate)
-            column.box("Metal4", plate_x - 0.13, min(tab_y, track) - 0.2, plate_x + 0.13, max(tab_y, track) + 0.2)
-            column.via3(plate_x, track)
-            column.reach.append(("caps", plate, plate_x))
+            stop("unit %s: no track for its bottom plate %s" % (name, plate))
+    for plate, ys in taps.items():
+        plate_x = drops[plate]
+        track = column.track_y("caps", plate)
+        column.box("Metal4", plate_x - 0.13, min(ys + [track]) - 0.2, plate_x + 0.13, max(ys + [track]) + 0.2)
+        column.via3(plate_x, track)
+        column.reach.append(("caps", plate, plate_x))
 
-    # The (-) input drops beside the column: once to its spine over the pair, once to XSR
-    middle_d = places["XCD2"] + unit_l / 2
-    column.top_plate_stub(unit_right, middle_d, drop_x)
-    column.box("Metal4", SPINES["amp_inn"] - 0.13, middle_d - 0.2, drop_x + 0.2, middle_d + 0.2)
-    spine_points["amp_inn"] = [middle_d]
-    reset_y = column.track_y("caps", "amp_inn")
-    if not places["XCC2"] + 0.9 < reset_y < places["XCC2"] + unit_l - 0.9:
-        stop("XSR's track at %.2f is off unit C2 (%.2f)" % (reset_y, places["XCC2"]))
-    column.top_plate_stub(unit_right, reset_y, drop_x)
-    column.via3(drop_x, reset_y)
+    # The (-) input leaves the units at its two pads: down to its spine over the pair, and up to
+    # XSR's track
+    high_y = reset_y
+    column.box("TopMetal1", drop_x - 0.82, low_y - 0.63, drop_x + 0.82, lowest[1] + 1.0)
+    column.box("TopMetal1", drop_x - 0.82, highest[1] + highest[2] - 1.0, drop_x + 0.82, high_y + 0.63)
+    for pad_y in (low_y, high_y):
+        column.square("TopVia1", drop_x, pad_y, 0.42)
+        column.square("Metal5", drop_x, pad_y, 0.62)
+        column.square("Via4", drop_x, pad_y, 0.19)
+        column.square("Metal4", drop_x, pad_y, 0.4)
+    column.box("Metal4", SPINES["amp_inn"] - 0.13, low_y - 0.2, drop_x + 0.2, low_y + 0.2)
+    spine_points["amp_inn"] = [low_y]
+    column.via3(drop_x, high_y)
     column.reach.append(("caps", "amp_inn", drop_x))
     column.off_spine["amp_inn"] = {"caps"}
 
     # VBN crosses the band between VSS and VDDA, away from the stage's moving nodes:
-    # Metal3 jogs over to it just above XCC's plate and just above the highest unit
+    # Metal3 jogs over to it just above XCC's plate and above the band's last channel and units
     vbn_low = bottom - 0.45
-    vbn_high = places["XCC2"] + unit_l + 0.6 + 0.5
+    vbn_high = max(top, max(y + length for _, y, length in places.values()) + 0.6 + 0.5)
     column.spine_breaks["VBN"] = (vbn_low, vbn_high)
     column.box("Metal4", VBN_BAND - 0.13, vbn_low - 0.145, VBN_BAND + 0.13, vbn_high + 0.145)
     for jog_y in (vbn_low, vbn_high):
@@ -653,7 +682,7 @@ def gain_stage(column, y):
     # keep their grid
     top = math.ceil(max(top, vbn_high + 0.5) * 100 - 1e-6) / 100
     print("gain stage: %.2f to %.2f um; XCL at %.2f, units from %.2f to %.2f" %
-          (bottom, top, load_y, places["XCA"], places["XCC2"] + unit_l))
+          (bottom, top, load_y, units_low, max(y + length for _, y, length in places.values())))
     return top, spine_points
 
 
