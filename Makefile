@@ -36,7 +36,7 @@ build/layout/column.gds: layout/column.py cells/pixel.spice cells/col_sink.spice
 extract: build/extracted/column_merged.spice
 
 build/extracted/column_merged.spice: build/layout/column.gds layout/extracted.py
-	$(SIGNOFF) extract signoff/column.toml column
+	$(SIGNOFF) extract -D merged= signoff/column.toml column
 	$(PYTHON) layout/extracted.py build/extracted/column.spice $@
 
 # The layout's picture in doc/ (committed), from the drawn column.

@@ -20,7 +20,8 @@
 * (0.65 fC: about 100 mV on the drawn column's FD at typical, whose wiring makes C_FD about
 * 6.5 fF; the conv bench prints the step it measures)
 .param qph=0.65f
-* a second conversion may start at tstart2 (trim pairs); VRD_T moves to vrd_lo2 before it
+* further conversions start every tstart2 - tstart (trim pairs, sequences); VRD_T moves to vrd_lo2
+* before the second
 .param tstart=100n tstart2=1 tstop=6.3u
 
 VA VDDA 0 {vdd}
@@ -44,11 +45,11 @@ VT3 T3S 0 {t3*vddd}
 RT3 T3S T3 1k
 VT4 T4S 0 {t4*vddd}
 RT4 T4S T4 1k
-* logic reset released at 40 ns, START a 20 ns pulse at tstart; mode pins static
+* logic reset released at 40 ns, START a 20 ns pulse at tstart and every tstart2 - tstart after; mode
+* pins static
 VRST RSTS 0 PWL(0 0 40n 0 40.2n {vddd})
 RRST RSTS RST_N 1k
-VSTART STARTS 0 PWL(0 0 {tstart} 0 {tstart+0.2n} {vddd} {tstart+20n} {vddd} {tstart+20.2n} 0
-+ {tstart2} 0 {tstart2+0.2n} {vddd} {tstart2+20n} {vddd} {tstart2+20.2n} 0)
+VSTART STARTS 0 PULSE(0 {vddd} {tstart} 0.2n 0.2n 19.8n {tstart2 - tstart})
 RSTART STARTS START 1k
 VTM TMS 0 {trim_mode*vddd}
 RTM TMS TRIM_MODE 1k
@@ -75,3 +76,12 @@ VPOR RG_N RG_NL PWL(0 {-vdd} 20n {-vdd} 50n 0)
 .param tshut=180n
 VSHUT TX TXL PWL(0 0 {tshut} 0 {tshut+30n} {vdd} {tshut+220n} {vdd} {tshut+250n} 0)
 xpd PD TX 0 pd_model iph={qph/1u} texp=1u tstart=600n
+* The photodiode model's TX-side node (0.1 fF on 10 TOhm) keeps the level where each transfer leaves
+* it, and the next TX pulse shares charge with FD by the change: a pedestal that would differ from
+* conversion to conversion. A bench switch sets the node to pd_hold in the idle time before every
+* START after the first, so that each conversion of a sequence starts as the first one does.
+.param pd_hold=1.0
+VPDF pdfix 0 {pd_hold}
+VPDC pdctl 0 PULSE(0 1 {tstart2 - 150n} 1n 1n 100n {tstart2 - tstart})
+SPD PD pdfix pdctl 0 pd_hold_switch
+.model pd_hold_switch sw vt=0.5 vh=0.1 ron=1meg roff=1e16

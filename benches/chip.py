@@ -195,9 +195,10 @@ def run_circuit(name, title, circuit, control, at_trim_condition=False):
     return [line[5:].strip() for line in stdout.split("\n") if line.startswith("chip:")]
 
 
-def run_deck(name, params, control, at_trim_condition=False):
+def run_deck(name, params, control, at_trim_condition=False, extra_circuit=""):
     """Write and run one conversion deck; returns the lines that the control section printed with 'chip:'."""
     circuit = circuit_part() + "\n" + ".param " + " ".join(f"{key}={value}" for key, value in params.items())
+    circuit += "\n" + extra_circuit
     return run_circuit(name, "Serlume conversion bench (benches/chip.py)", circuit, control, at_trim_condition)
 
 
@@ -239,30 +240,102 @@ def code_of(result):
     return int(round(result["code"]))
 
 
-def step_conversion(name, code):
-    """One conversion of the photo charge at the corner's own supplies and temperature, trim code
-    `code`. Returns the code and the FD step it measured (V)."""
+# Conversions in sequence
+PERIOD = 6.2e-6      # START to START: 590 counts of a short conversion and the idle between
+T_START = 100e-9     # the first START (benches/chain.inc)
+Q_100MV = 0.65e-15   # photo charge of about 100 mV on the drawn FD
+
+
+def sequence_control(conversions, vdd, vddd, fd, power=False, last_counts_only=False):
+    """Control lines that run the conversions [(gain code, photo charge in C), ...] in one transient
+    and print one 'chip: conversion K ...' line each: the code at DONE, the real-valued count
+    N_signal - N_reset from the two ramps' releases and CMP trips (none where CMP never rises), and
+    the FD step over the TX pulse. With power, each conversion's mean VDDA and VDDD power from its
+    START to its DONE. With last_counts_only, the run ends 4.2 us into the last conversion, past
+    a dark signal ramp's trip, and that conversion gives no code."""
+    count = len(conversions)
+    half = vddd / 2
+    stop = T_START + (count - 1) * PERIOD + (4.2e-6 if last_counts_only else 6.2e-6)
+    # gain pins: each conversion's code set in the idle time 100 ns before its START
+    levels = {0: [], 1: []}
+    for k, (gain, _) in enumerate(conversions):
+        t = max(0.0, T_START + k * PERIOD - 100e-9)
+        for bit in (0, 1):
+            level = ((gain >> bit) & 1) * vddd
+            levels[bit] += [f"{t:.6g}", f"{level:.6g}", f"{t + 0.2e-9:.6g}", f"{level:.6g}"] if k else ["0", f"{level:.6g}"]
+    lines = [f"alter VG{bit} pwl = [ {' '.join(levels[bit])} ]" for bit in (0, 1)]
+    lines += [f"save v(done) v(neg) v(ovf) v(tx) v(cmp) v(ramp_rst) v(start) i(va) i(vd) v({fd}) "
+              + " ".join(f"v(code{bit})" for bit in range(10)),
+              f"tran 2n {stop:.6g}"]
+    for k in range(1, count + 1):
+        lines += [f"* conversion {k}",
+                  # its TX pulse is TX's (k + 1)-th: the first is the shutter, during the first reset
+                  f"meas tran t_tx_on{k} when v(tx)={vdd / 2} rise={k + 1}",
+                  f"meas tran t_tx_off{k} when v(tx)={vdd / 2} fall={k + 1}",
+                  f"let t_fd_reset{k} = t_tx_on{k} - 100n",
+                  f"let t_fd_signal{k} = t_tx_off{k} + 500n",
+                  f"meas tran fd_reset{k} find v({fd}) at=$&t_fd_reset{k}",
+                  f"meas tran fd_signal{k} find v({fd}) at=$&t_fd_signal{k}",
+                  f"let dfd{k} = fd_reset{k} - fd_signal{k}",
+                  f"meas tran t_rel_a{k} when v(ramp_rst)={half} fall={2 * k - 1}",
+                  f"meas tran t_rel_b{k} when v(ramp_rst)={half} fall={2 * k}",
+                  f"meas tran t_trip_a{k} when v(cmp)={half} rise=1 from=$&t_rel_a{k} to=$&t_rel_b{k}",
+                  # a signal ramp that never crosses leaves no count (its CMP stays low)
+                  f"let t_end{k} = t_rel_b{k} + 3.25u",
+                  f"meas tran cmp_top{k} max v(cmp) from=$&t_rel_b{k} to=$&t_end{k}",
+                  f"let counts{k} = -1e9",
+                  f"if cmp_top{k} > {half}",
+                  f"  meas tran t_trip_b{k} when v(cmp)={half} rise=1 from=$&t_rel_b{k} to=$&t_end{k}",
+                  f"  let counts{k} = ((t_trip_b{k} - t_rel_b{k}) - (t_trip_a{k} - t_rel_a{k})) / 10n",
+                  "end",
+                  f'echo "chip: step {k} dfd $&dfd{k} counts $&counts{k}"']
+        if power:
+            lines += [f"meas tran t_begin{k} when v(start)={half} rise={k}",
+                      f"meas tran t_end_p{k} when v(done)={half} rise={k}",
+                      f"meas tran i_a{k} avg i(va) from=$&t_begin{k} to=$&t_end_p{k}",
+                      f"meas tran i_d{k} avg i(vd) from=$&t_begin{k} to=$&t_end_p{k}",
+                      f"let p_w{k} = -({vdd})*i_a{k} - ({vddd})*i_d{k}",
+                      f'echo "chip: power {k} $&p_w{k}"']
+        if not (last_counts_only and k == count):
+            lines += measure_conversion(k, vddd, rise=k)
+    return lines, stop
+
+
+def conversions(name, code, plan, power=False, last_counts_only=False):
+    """Conversions at the corner's own supplies and temperature, trim code `code`, one after another
+    in one transient: plan = [(gain code, photo charge in C), ...]. Each conversion's photo charge is
+    collected in the microsecond before the START that precedes its TX. Returns one dict each: code
+    (the counter's, with its clamps as signs), ovf, dfd (V), counts (None where CMP never rose in
+    the signal ramp) and, with power, power_w."""
     vdd, vddd = corner_number("vdd"), corner_number("vddd")
     fd = probe("xa.xcol.xpix.fd")
-    control = [f"save v(done) v(neg) v(ovf) v(tx) v({fd}) " + " ".join(f"v(code{bit})" for bit in range(10)),
-               "tran 2n 6.3u",
-               # the signal's TX pulse is TX's second (the first is the shutter, during the reset)
-               f"meas tran t_tx_on when v(tx)={vdd / 2} rise=2",
-               f"meas tran t_tx_off when v(tx)={vdd / 2} fall=2",
-               "let t_fd_reset = t_tx_on - 100n",
-               "let t_fd_signal = t_tx_off + 500n",
-               f"meas tran fd_reset find v({fd}) at=$&t_fd_reset",
-               f"meas tran fd_signal find v({fd}) at=$&t_fd_signal",
-               "let dfd = fd_reset - fd_signal",
-               'echo "chip: step dfd $&dfd"']
-    control += measure_conversion(1, vddd)
-    params = {"trim_mode": 0, "long": 0} | dict(word.split("=") for word in bits(code).split())
-    lines = run_deck(name, params, "\n".join(control))
-    found = parse(lines, f"the conversion {name}")
-    steps = [line.split() for line in lines if line.startswith("step")]
-    if not steps:
-        raise ChipError(f"the conversion {name} printed no FD step")
-    return code_of(found[1]), float(steps[0][2])
+    control, _ = sequence_control(plan, vdd, vddd, fd, power, last_counts_only)
+    params = {"trim_mode": 0, "long": 0, "qph": plan[0][1], "tstart2": T_START + PERIOD}
+    params |= dict(word.split("=") for word in bits(code).split())
+    extra = "\n".join(f"IPH{k} xpd.w 0 PULSE(0 {charge / 1e-6:.6g} {T_START + k * PERIOD - 1.2e-6:.6g} 1n 1n 1u 1)"
+                       for k, (_, charge) in enumerate(plan) if k and charge)
+    lines = run_deck(name, params, "\n".join(control), extra_circuit=extra)
+    found = parse(lines, f"the conversions {name}") if len(plan) > 1 or not last_counts_only else {}
+    steps = {int(words[1]): words for words in (line.split() for line in lines) if words[0] == "step"}
+    powers = {int(words[1]): float(words[2]) for words in (line.split() for line in lines) if words[0] == "power"}
+    results = []
+    for k in range(1, len(plan) + 1):
+        coded = not (last_counts_only and k == len(plan))
+        if (coded and k not in found) or k not in steps or (power and k not in powers):
+            raise ChipError(f"the conversions {name}: conversion {k} printed no result")
+        counts = float(steps[k][5])
+        result = {"code": code_of(found[k]) if coded else None, "ovf": coded and found[k]["ovf"] > 0.5,
+                  "dfd": float(steps[k][3]), "counts": None if counts < -1e8 else counts}
+        if power:
+            result["power_w"] = powers[k]
+        results.append(result)
+    return results
+
+
+def step_conversion(name, code):
+    """One conversion of the photo charge at x1, trim code `code`: its code and FD step (V)."""
+    result = conversions(name, code, [(0, Q_100MV)])[0]
+    return result["code"], result["dfd"]
 
 
 class SpiceChip:
@@ -331,7 +404,8 @@ def noise_run(name, gain, trim_condition=False, extra_circuit="", extra_control=
     stdout = run_text(name, "\n".join(lines) + "\n")
     done = subprocess.run([sys.executable, "-m", "serlume.cdsnoise", "--psd", str(folder / f"noise_out_{name}.txt"),
                            "--gain", str(folder / f"gain_{name}.txt"), "--timing", str(ROOT / "rtl" / "sequencer.sv"),
-                           "--flo", "1", "--fhi", "1e9", "--fhi", "1e10"], cwd=ROOT, capture_output=True, text=True)
+                           "--flo", "1", "--fhi", "1e9", "--fhi", "1e10"] + (["--amplified"] if gain else []),
+                          cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0 or not re.search(r"^read_noise_mv = \S+$", done.stdout, re.M):
         raise ChipError(f"serlume.cdsnoise failed on {name}: {done.stderr.strip()[:200]}")
     return [line for line in (stdout + done.stdout).split("\n") if re.match(r"^\w+ = \S+$", line)]

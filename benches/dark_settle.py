@@ -1,4 +1,5 @@
 """dark_settle bench: the dark code against the settle after TX."""
+import argparse
 import os
 import pathlib
 import re
@@ -45,7 +46,7 @@ def inline(path, vvp_link):
     return "\n".join(out)
 
 
-def run(name, folder):
+def run(name, folder, deck):
     vvp = LOGIC[name]
     if not vvp.is_file():
         fail(f"{vvp} missing: run rtl/build.sh")
@@ -53,12 +54,13 @@ def run(name, folder):
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(vvp)
-    body = inline(BENCHES / "dark.sp", f"{name}.vvp")
+    body = inline(BENCHES / deck, f"{name}.vvp")
     if name == "settle120":
-        # the signal ramp starts 60 counts later
-        body, count = re.subn(r"^tran 2n 3\.6u$", "tran 2n 4.3u", body, flags=re.M)
-        if count != 1:
-            fail("dark.sp: its transient line is not 'tran 2n 3.6u'")
+        # the signal ramp starts 60 counts later; the run ends 70 counts later
+        found = re.findall(r"^tran 2n ([\d.]+)u$", body, flags=re.M)
+        if len(found) != 1:
+            fail(f"{deck}: {len(found)} transient lines 'tran 2n ...u', not one")
+        body = re.sub(r"^tran 2n [\d.]+u$", f"tran 2n {float(found[0]) + 0.7:g}u", body, flags=re.M)
     deck = [f"* dark_settle: dark conversion, {name}, at {env('SIGNOFF_CORNER')}",
             f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
             body, ".end", ""]
@@ -78,9 +80,12 @@ def run(name, folder):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--deck", default="dark.sp", help="the dark deck in benches/ (dark_hg.sp: gain x8)")
+    args = parser.parse_args()
     folder = pathlib.Path(env("SIGNOFF_DIR"))
-    short = run("settle60", folder)
-    long = run("settle120", folder)
+    short = run("settle60", folder, args.deck)
+    long = run("settle120", folder, args.deck)
     print(f"dark_offset_settle60_lsb = {short:.4f}")
     print(f"dark_offset_settle120_lsb = {long:.4f}")
     print(f"dark_settle_shift_lsb = {abs(long - short):.4f}")

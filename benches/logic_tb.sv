@@ -25,6 +25,11 @@ module logic_tb;
         m_valid = 1; m_code = 0; m_neg = 0; m_ovf = 0; m_open = 0;
     endtask
 
+    // the signal ramp's release: 20 counts later at x2..x8 (T_HG)
+    function automatic int t_sig(input int g);
+        return g != 0 ? 290 : 270;
+    endfunction
+
     function automatic int sig_len(input int lg);
         return lg ? 1088 : 320;
     endfunction
@@ -53,11 +58,11 @@ module logic_tb;
                     m_valid = 0;
                 end else if (m_busy) begin
                     m_t = m_t + 1;
-                    if (m_t == 270 + sig_len(m_long)) begin
+                    if (m_t == t_sig(m_gain) + sig_len(m_long)) begin
                         int nr, ns, d;
                         m_busy = 0; m_done = 1;
                         nr = ramp_count(98, 64);
-                        ns = ramp_count(270, sig_len(m_long));
+                        ns = ramp_count(t_sig(m_gain), sig_len(m_long));
                         d  = ns - nr;
                         m_open = (ns == sig_len(m_long));
                         // a signal ramp without a crossing is an overload at either length
@@ -77,7 +82,7 @@ module logic_tb;
     function automatic logic [11:0] exp_ctl();
         logic rg_n_e, tx_e, sel_e, az_e, rr_e, step_e, vrd_e, amp_e, byp_e, sb_e, sc_e;
         int   t, tend;
-        t = m_t; tend = 270 + sig_len(m_long);
+        t = m_t; tend = t_sig(m_gain) + sig_len(m_long);
         rg_n_e = 1; tx_e = 0; sel_e = 0; az_e = 1; rr_e = 1; step_e = 0; vrd_e = 0;  // idle: AZ held
         amp_e = 1;                                                    // idle: amplifier reset
         byp_e = (m_gain == 0);                                        // x1: bypassed
@@ -90,8 +95,8 @@ module logic_tb;
             if (t < 40) rg_n_e = 0;                                   // reset pulse
             if (t < 60) amp_e = 1;                                    // amplifier reset
             if (t < 90) az_e = 1;                                     // auto-zero
-            if ((t >= 93 && t < 162) || t >= 265) step_e = 1;         // STEP before both ramps
-            if ((t >= 98 && t < 162) || (t >= 270 && t < tend)) rr_e = 0; // ramps
+            if ((t >= 93 && t < 162) || t >= t_sig(m_gain) - 5) step_e = 1; // STEP before both ramps
+            if ((t >= 98 && t < 162) || (t >= t_sig(m_gain) && t < tend)) rr_e = 0; // ramps
             if (t >= 172 && t < 202) begin
                 if (m_trim) rg_n_e = 0; else tx_e = 1;                // TX slot
             end
@@ -207,7 +212,7 @@ module logic_tb;
         ts = $realtime + TCK * irand(3, 20) + urand(1.0, 4.0);
         e1 = $ceil((ts - 5.0) / TCK) * TCK + 5.0;     // first rising edge after START
         t0 = e1 + 2 * TCK;                            // count 0 starts at the third edge
-        tr1 = t0 + 98 * TCK; tr2 = t0 + 270 * TCK; tend = t0 + (270 + len) * TCK;
+        tr1 = t0 + 98 * TCK; tr2 = t0 + t_sig(gain) * TCK; tend = t0 + (t_sig(gain) + len) * TCK;
         nev = 0;
         // the reset ramp
         kind_r = irand(0, 99);

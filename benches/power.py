@@ -12,24 +12,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def analog_power():
-    vdd, vddd = chip.corner_number("vdd"), chip.corner_number("vddd")
-    control = ["save v(done) i(va) i(vd) v(neg) v(ovf) " + " ".join(f"v(code{bit})" for bit in range(10)),
-               "tran 2n 6.3u",
-               f"meas tran t_begin when v(start)={vddd / 2} rise=1",
-               f"meas tran t_end when v(done)={vddd / 2} rise=1",
-               "meas tran i_a avg i(va) from=$&t_begin to=$&t_end",
-               "meas tran i_d avg i(vd) from=$&t_begin to=$&t_end",
-               f"let p_w = -({vdd})*i_a - ({vddd})*i_d",
-               'echo "chip: power $&p_w"']
-    control[0] += " v(start)"
-    control += chip.measure_conversion(1, vddd)
-    params = {"trim_mode": 0, "long": 0} | dict(word.split("=") for word in chip.bits(16).split())
-    lines = chip.run_deck("power_conversion", params, "\n".join(control))
-    chip.parse(lines, "the power conversion")
-    found = [line.split() for line in lines if line.startswith("power")]
-    if not found:
-        raise chip.ChipError("the power conversion printed no power")
-    return float(found[0][1])
+    """VDDA and VDDD power over a conversion at x1 and one at x8 after it (W, W): the 100 mV step at
+    the untrimmed code, then 12.5 mV at x8."""
+    x1, x8 = chip.conversions("power_conversion", 16, [(0, chip.Q_100MV), (3, chip.Q_100MV / 8)], power=True)
+    return x1["power_w"], x8["power_w"]
 
 
 def counter_power():
@@ -47,13 +33,15 @@ def counter_power():
 
 def main():
     try:
-        analog, counter = analog_power(), counter_power()
+        (analog, analog_x8), counter = analog_power(), counter_power()
     except chip.ChipError as error:
         print(f"power bench: error: {error}", file=sys.stderr)
         return 1
     print(f"analog_uw = {analog * 1e6:.4g}")
     print(f"counter_uw = {counter * 1e6:.4g}")
     print(f"power_mw = {(analog + counter) * 1e3:.4g}")
+    print(f"analog_x8_uw = {analog_x8 * 1e6:.4g}")
+    print(f"power_hg_mw = {(analog_x8 + counter) * 1e3:.4g}")
     return 0
 
 

@@ -20,20 +20,20 @@ XN4  aout VBNC s2   VSS  sg13_hv_nmos w=10u l=1u ng=2       $ cascode, 10 units:
 XN5  s1   d1   VSS  VSS  sg13_hv_nmos w=5u l=2u ng=1        $ mirror input, gate from the cascode drain (wide swing); W/L of 10 units
 XN6  s2   d1   VSS  VSS  sg13_hv_nmos w=5u l=2u ng=1        $ mirror output
 
-* feedback network: eight 200 fF units on the (-) input, G = 8 units over the units on the output:
-* x2 A, B, C (4), x4 A, B (2), x8 A (1); the rest go to VSS. Every unit stays on inn in every mode,
-* so inn's own capacitance to ground (about 21 fF drawn, mostly the top plates' fringe to the
-* substrate) adds the same error at every gain, and the D units are smaller by as much. 200 fF, not
-* 100: the tail's noise reaches inn through the pair's 0.6 pF of gate in proportion to that over
-* the units. 10.5 um wide: two columns of four in the strip.
+* feedback network: eight units on the (-) input, G = 8 units over the units on the output: x2 A, B,
+* C (4), x4 A, B (2), x8 A (1); the rest go to VSS. Every unit stays on inn in every mode, so inn's
+* own capacitance to ground (about 10 fF drawn, the top plates' fringe to the substrate) adds the
+* same error at every gain, and the D units are sized to take it. 200 fF units, not 100: the tail's
+* noise reaches inn through the pair's 0.6 pF of gate in proportion to that over the units.
+* 10.5 um wide: two columns of four in the strip.
 XCA  inn  aout cap_cmim w=10.5u l=12.6u                     $ unit A, always on the output
 XCB  inn  fb   cap_cmim w=10.5u l=12.6u                     $ unit B
 XCC1 inn  fc   cap_cmim w=10.5u l=12.6u                     $ units C
 XCC2 inn  fc   cap_cmim w=10.5u l=12.6u
-XCD1 inn  VSS  cap_cmim w=10.5u l=12.25u                    $ units D, always on VSS: 195 fF, 4 x 5 fF less for inn's own
-XCD2 inn  VSS  cap_cmim w=10.5u l=12.25u
-XCD3 inn  VSS  cap_cmim w=10.5u l=12.25u
-XCD4 inn  VSS  cap_cmim w=10.5u l=12.25u
+XCD1 inn  VSS  cap_cmim w=10.5u l=12.5u                     $ units D, always on VSS: 198.7 fF against A's 200.3 (drawn)
+XCD2 inn  VSS  cap_cmim w=10.5u l=12.5u
+XCD3 inn  VSS  cap_cmim w=10.5u l=12.5u
+XCD4 inn  VSS  cap_cmim w=10.5u l=12.5u
 
 * unit selects, static in a conversion
 XB1  fb   SB   aout VSS  sg13_hv_nmos w=2u l=0.45u ng=1     $ B on the output at x2, x4

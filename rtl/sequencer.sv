@@ -37,6 +37,7 @@ module sequencer (
     localparam int unsigned T_STEP2 = 265;  // second STEP (5 counts before its ramp, as the first)
     localparam int unsigned T_R2    = 270;  // signal ramp released
     localparam int unsigned T_BLANK = 10;   // CMP ignored for the first 10 counts of each ramp
+    localparam int unsigned T_HG    = 20;   // settle added after TX at x2..x8 (STEP2, the signal ramp, DONE)
     localparam int unsigned T_SHORT = 320;  // signal ramp, transistor runs
     localparam int unsigned T_LONG  = 1088; // signal ramp, full conversion
 
@@ -60,8 +61,11 @@ module sequencer (
         else        {st_s1, st_s2, st_s3} <= {start, st_s1, st_s2};
 
     wire        go    = ~busy & st_s2 & ~st_s3;
-    wire [10:0] t_end = long_q ? 11'(T_R2 + `SEQ_SETTLE_ADD + T_LONG)
-                               : 11'(T_R2 + `SEQ_SETTLE_ADD + T_SHORT);
+    // The column line's residual after TX's edges is multiplied by the gain: the signal ramp
+    // waits T_HG counts longer when the gain stage amplifies
+    wire [10:0] settle   = 11'(`SEQ_SETTLE_ADD) + ((gain_q != 2'b00) ? 11'(T_HG) : 11'd0);
+    wire [10:0] settle_n = 11'(`SEQ_SETTLE_ADD) + ((gain_n != 2'b00) ? 11'(T_HG) : 11'd0);
+    wire [10:0] t_end = long_q ? 11'(T_R2 + T_LONG) + settle : 11'(T_R2 + T_SHORT) + settle;
 
     // next state
     always_comb begin
@@ -93,7 +97,7 @@ module sequencer (
     endfunction
 
     wire ramp1_n = busy_n & in_win(t_n, T_R1, T_R1END);
-    wire ramp2_n = busy_n & (t_n >= 11'(T_R2 + `SEQ_SETTLE_ADD));  // busy ends at T_END
+    wire ramp2_n = busy_n & (t_n >= 11'(T_R2) + settle_n);  // busy ends at T_END
     wire slot_n  = busy_n & in_win(t_n, T_TX, T_TXEND);
     // t_end still holds the old ramp length at go, where t_n = 0 is never the last count
     wire last_n  = busy_n & (t_n + 11'd1 == t_end);
@@ -110,7 +114,7 @@ module sequencer (
             sel       <= busy_n;
             az        <= ~busy_n | (t_n < 11'(T_AZ));
             ramp_rst  <= ~(ramp1_n | ramp2_n);
-            step      <= busy_n & (in_win(t_n, T_STEP1, T_R1END) | (t_n >= 11'(T_STEP2 + `SEQ_SETTLE_ADD)));
+            step      <= busy_n & (in_win(t_n, T_STEP1, T_R1END) | (t_n >= 11'(T_STEP2) + settle_n));
             vrd_sel   <= busy_n & trim_n & (t_n >= 11'(T_R1END));
             amp_rst   <= ~busy_n | (t_n < 11'(T_AMP));
             byp       <= gain_n == 2'b00;
@@ -122,6 +126,6 @@ module sequencer (
             cnt_dn    <= ramp1_n;
             cnt_last  <= last_n;
             cnt_blank <= busy_n & (in_win(t_n, T_R1, T_R1 + T_BLANK) |
-                                   in_win(t_n, T_R2 + `SEQ_SETTLE_ADD, T_R2 + `SEQ_SETTLE_ADD + T_BLANK));
+                                   ((t_n >= 11'(T_R2) + settle_n) & (t_n < 11'(T_R2 + T_BLANK) + settle_n)));
         end
 endmodule

@@ -47,14 +47,15 @@ def read_wrdata(path, what):
     return freqs, values
 
 
-def sample_interval_counts(sequencer_path):
-    """T_R2 - T_R1 in counts, read from the sequencer's timing table. Raises NoiseInputError on any defect."""
+def sample_interval_counts(sequencer_path, amplified=False):
+    """T_R2 - T_R1 in counts, read from the sequencer's timing table, and T_HG more when the gain stage
+    amplifies (its signal ramp waits T_HG counts longer). Raises NoiseInputError on any defect."""
     path = pathlib.Path(sequencer_path)
     if not path.is_file():
         raise NoiseInputError(f"timing table: no file {path}")
     text = path.read_text(errors="replace")
     counts = {}
-    for name in ("T_R1", "T_R2"):
+    for name in ("T_R1", "T_R2") + (("T_HG",) if amplified else ()):
         found = re.findall(rf"\b(?:localparam|parameter)\b[^;=]*\b{name}\s*=\s*(\d+)\s*[;,)]", text)
         if len(found) != 1:
             raise NoiseInputError(f"timing table: {path}: {name} is defined {len(found)} times, not once")
@@ -62,7 +63,7 @@ def sample_interval_counts(sequencer_path):
     if counts["T_R2"] <= counts["T_R1"]:
         raise NoiseInputError(f"timing table: {path}: the signal ramp (T_R2 = {counts['T_R2']}) must follow "
                               f"the reset ramp (T_R1 = {counts['T_R1']})")
-    return counts["T_R2"] - counts["T_R1"]
+    return counts["T_R2"] - counts["T_R1"] + counts.get("T_HG", 0)
 
 
 def _weighted_segment(f1, f2, s1, s2, omega):
@@ -130,6 +131,8 @@ def main(argv=None):
     timing = parser.add_mutually_exclusive_group(required=True)
     timing.add_argument("--tcds", type=float, help="time between the two samples, s (one fixed T)")
     timing.add_argument("--timing", help="the sequencer's source: T from its timing table over the codes of the FD window")
+    parser.add_argument("--amplified", action="store_true",
+                        help="the gain stage amplifies (x2..x8): the timing table's T_HG joins the interval")
     parser.add_argument("--clock", type=float, default=10e-9, help="count period, s (default 10 ns, 100 MHz)")
     parser.add_argument("--codes", type=int, default=1024, help="codes of the FD window (default 1024: full scale)")
     parser.add_argument("--flo", type=float, default=None, help="lower limit, Hz (default: the spectrum's first point)")
@@ -137,10 +140,12 @@ def main(argv=None):
                         help="upper limit, Hz; give two to show convergence: the figure is taken at the last")
     args = parser.parse_args(argv)
     try:
+        if args.amplified and not args.timing:
+            raise NoiseInputError("--amplified needs --timing: it adds the timing table's T_HG")
         if args.timing:
             if args.clock <= 0 or args.codes < 1:
                 raise NoiseInputError(f"clock {args.clock:g} s and {args.codes} codes: both must be positive")
-            apart = sample_interval_counts(args.timing)
+            apart = sample_interval_counts(args.timing, args.amplified)
             codes = sorted(set(range(0, args.codes, 16)) | {args.codes - 1})
         else:
             apart, codes = None, [None]

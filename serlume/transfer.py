@@ -102,6 +102,26 @@ def agreement_lsb(model_code, transistor_code):
     return abs(model_code - transistor_code)
 
 
+def gain_ratio(step_x1, dark_x1, step_x8, dark_x8):
+    """FD-to-code gain at x8 over x1. Each argument is (counts, FD step in V) of one conversion, the
+    counts real-valued (N_signal - N_reset from the CMP trips), each gain from a step and a dark
+    conversion with the same photodiode history, so that their common pedestal cancels."""
+    gains = []
+    for label, (step, dark) in (("x1", (step_x1, dark_x1)), ("x8", (step_x8, dark_x8))):
+        for name, (counts, dfd) in (("step", step), ("dark", dark)):
+            if counts is None or not (math.isfinite(counts) and math.isfinite(dfd)):
+                raise TransferError(f"gain ratio: the {label} {name} conversion has no count or FD step")
+        swing = step[1] - dark[1]
+        if swing <= 0:
+            raise TransferError(f"gain ratio: the {label} step moves FD by {swing * 1e3:.4g} mV beyond the dark "
+                                f"conversion; a step lowers FD")
+        gain = (step[0] - dark[0]) / swing
+        if gain <= 0:
+            raise TransferError(f"gain ratio: {gain:.4g} counts a volt at {label}: a swapped sign")
+        gains.append(gain)
+    return gains[1] / gains[0]
+
+
 # The chain model's parameter file is one item a line: a name and a number, or a table row
 # ("sf FD COL" for the follower's curve, "ramp COUNT V" for the ramp); '#' starts a comment.
 @dataclasses.dataclass

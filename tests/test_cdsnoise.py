@@ -90,6 +90,16 @@ def test_interval_from_the_timing_table():
     assert cdsnoise.sample_interval_counts(CASES / "sequencer_timing.sv") == 172
 
 
+def test_amplified_interval_adds_the_gain_stage_settle():
+    assert cdsnoise.sample_interval_counts(CASES / "sequencer_timing_hg.sv") == 172
+    assert cdsnoise.sample_interval_counts(CASES / "sequencer_timing_hg.sv", amplified=True) == 192
+
+
+def test_amplified_interval_without_its_entry_fails():
+    with pytest.raises(cdsnoise.NoiseInputError, match="T_HG is defined 0 times"):
+        cdsnoise.sample_interval_counts(CASES / "sequencer_timing.sv", amplified=True)
+
+
 @pytest.mark.parametrize("table, message", [("absent.sv", "no file"), ("sequencer_no_r2.sv", "T_R2 is defined 0 times"),
                                             ("sequencer_swapped.sv", "must follow")])
 def test_bad_timing_table_fails(table, message):

@@ -126,3 +126,34 @@ def test_parameter_file_written_and_read(tmp_path):
 def test_bad_parameter_file_fails(name, message):
     with pytest.raises(transfer.TransferError, match=message):
         transfer.read_params(CASES / name)
+
+
+# Gain ratio of x8 over x1 from step and dark conversions
+def test_gain_ratio_known_answer():
+    # x1: 200 counts for 0.1 V over a dark of 5 counts at a 2 mV pedestal; x8: 8 times the gain
+    step1, dark1 = (5 + 2000 * 0.098, 0.100), (5.0, 0.002)
+    step8, dark8 = (40 + 16000 * 0.0125, 0.0145), (40.0, 0.002)
+    assert transfer.gain_ratio(step1, dark1, step8, dark8) == pytest.approx(8.0, rel=1e-9)
+
+
+def test_gain_ratio_order_of_the_gains():
+    step1, dark1 = (201.0, 0.1), (1.0, 0.0)
+    step8, dark8 = (101.0, 0.0125), (1.0, 0.0)
+    assert transfer.gain_ratio(step1, dark1, step8, dark8) == pytest.approx(4.0)
+    assert transfer.gain_ratio(step8, dark8, step1, dark1) == pytest.approx(0.25)
+
+
+def test_gain_ratio_swapped_step_and_dark_fails():
+    with pytest.raises(transfer.TransferError, match="a step lowers FD"):
+        transfer.gain_ratio((1.0, 0.0), (201.0, 0.1), (101.0, 0.0125), (1.0, 0.0))
+
+
+def test_gain_ratio_falling_count_fails():
+    with pytest.raises(transfer.TransferError, match="swapped sign"):
+        transfer.gain_ratio((1.0, 0.1), (201.0, 0.0), (101.0, 0.0125), (1.0, 0.0))
+
+
+@pytest.mark.parametrize("bad", [(None, 0.1), (float("nan"), 0.1), (100.0, float("inf"))])
+def test_gain_ratio_missing_count_fails(bad):
+    with pytest.raises(transfer.TransferError, match="no count"):
+        transfer.gain_ratio((201.0, 0.1), (1.0, 0.0), bad, (1.0, 0.0))
