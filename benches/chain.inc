@@ -76,12 +76,20 @@ VPOR RG_N RG_NL PWL(0 {-vdd} 20n {-vdd} 50n 0)
 .param tshut=180n
 VSHUT TX TXL PWL(0 0 {tshut} 0 {tshut+30n} {vdd} {tshut+220n} {vdd} {tshut+250n} 0)
 xpd PD TX 0 pd_model iph={qph/1u} texp=1u tstart=600n
-* The photodiode model's TX-side node (0.1 fF on 10 TOhm) keeps the level where each transfer leaves
-* it, and the next TX pulse shares charge with FD by the change: a pedestal that would differ from
-* conversion to conversion. A bench switch sets the node to pd_hold in the idle time before every
-* START after the first, so that each conversion of a sequence starts as the first one does.
-.param pd_hold=1.0
-VPDF pdfix 0 {pd_hold}
-VPDC pdctl 0 PULSE(0 1 {tstart2 - 150n} 1n 1n 100n {tstart2 - tstart})
-SPD PD pdfix pdctl 0 pd_hold_switch
-.model pd_hold_switch sw vt=0.5 vh=0.1 ron=1meg roff=1e16
+* Conversions in sequence: the photodiode model's TX-side node (0.1 fF on 10 TOhm) keeps the level
+* where each transfer leaves it, and the next TX pulse shares charge with FD by the change, a
+* pedestal that would differ from conversion to conversion (a bench artefact: an empty pinned
+* photodiode returns to its own potential). The node's level just after the shutter pulse is sampled
+* (START + 0.34 us, while the first reset holds FD at VRD), and set again at the same point of every
+* later conversion, so that each conversion of a sequence runs on from the first one's state. The
+* set must fall inside the reset (RG_N low to START + 0.40 us): a set while FD floats couples into
+* FD through TX, and a level set before START moved again as the reset pulled FD to VRD; with a
+* 1 MOhm switch into 10 fF the sample had settled to 98% only (doc/failures.md).
+EPDS pd_sense 0 PD 0 1
+SPDS pd_sense pd_held pd_sample 0 pd_switch
+CPDH pd_held 0 10f
+VPDS pd_sample 0 PWL(0 0 {tshut+260n} 0 {tshut+261n} 1 {tshut+300n} 1 {tshut+301n} 0)
+EPDH pd_fix 0 pd_held 0 1
+VPDC pd_set 0 PULSE(0 1 {tstart2 + tshut + 260n - tstart} 1n 1n 40n {tstart2 - tstart})
+SPD PD pd_fix pd_set 0 pd_switch
+.model pd_switch sw vt=0.5 vh=0.1 ron=1k roff=1e16

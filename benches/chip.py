@@ -205,7 +205,7 @@ def run_deck(name, params, control, at_trim_condition=False, extra_circuit=""):
 def measure_conversion(index, vddd, rise=1):
     """Control lines that read the conversion ending at DONE's rise number `rise` of the current tran into a
     'chip:' line numbered index. Each conversion has measures of its own names: a failed measure keeps an
-    old value, so none is reused."""
+    old value, so none is reused. No vector takes a node's name: v(code1) would read a vector code1."""
     half = vddd / 2
     rows = [f"meas tran t_done{index} when v(done)={half} rise={rise}",
             f"let t_read{index} = t_done{index} + 20n",
@@ -217,8 +217,8 @@ def measure_conversion(index, vddd, rise=1):
         rows.append(f"meas tran b{bit}_{index} avg v(code{bit}) {window}")
     rows += [f"meas tran neg{index} avg v(neg) {window}", f"meas tran ovf{index} avg v(ovf) {window}"]
     code = " + ".join(f"{1 << bit}*(b{bit}_{index} gt {half})" for bit in range(10))
-    rows += [f"let code{index} = {code}", f"let neg_{index} = neg{index} gt {half}", f"let ovf_{index} = ovf{index} gt {half}",
-             f'echo "chip: conversion {index} code $&code{index} neg $&neg_{index} ovf $&ovf_{index} done $&t_done{index}"']
+    rows += [f"let result{index} = {code}", f"let neg_{index} = neg{index} gt {half}", f"let ovf_{index} = ovf{index} gt {half}",
+             f'echo "chip: conversion {index} code $&result{index} neg $&neg_{index} ovf $&ovf_{index} done $&t_done{index}"']
     return rows
 
 
@@ -241,7 +241,7 @@ def code_of(result):
 
 
 # Conversions in sequence
-PERIOD = 6.2e-6      # START to START: 590 counts of a short conversion and the idle between
+PERIOD = 6.6e-6      # START to START: the 630 counts of a short conversion at x8 and the idle between
 T_START = 100e-9     # the first START (benches/chain.inc)
 Q_100MV = 0.65e-15   # photo charge of about 100 mV on the drawn FD
 
@@ -251,11 +251,11 @@ def sequence_control(conversions, vdd, vddd, fd, power=False, last_counts_only=F
     and print one 'chip: conversion K ...' line each: the code at DONE, the real-valued count
     N_signal - N_reset from the two ramps' releases and CMP trips (none where CMP never rises), and
     the FD step over the TX pulse. With power, each conversion's mean VDDA and VDDD power from its
-    START to its DONE. With last_counts_only, the run ends 4.2 us into the last conversion, past
+    START to its DONE. With last_counts_only, the run ends 4.4 us into the last conversion, past
     a dark signal ramp's trip, and that conversion gives no code."""
     count = len(conversions)
     half = vddd / 2
-    stop = T_START + (count - 1) * PERIOD + (4.2e-6 if last_counts_only else 6.2e-6)
+    stop = T_START + (count - 1) * PERIOD + (4.4e-6 if last_counts_only else 6.6e-6)
     # gain pins: each conversion's code set in the idle time 100 ns before its START
     levels = {0: [], 1: []}
     for k, (gain, _) in enumerate(conversions):
@@ -280,8 +280,8 @@ def sequence_control(conversions, vdd, vddd, fd, power=False, last_counts_only=F
                   f"meas tran t_rel_a{k} when v(ramp_rst)={half} fall={2 * k - 1}",
                   f"meas tran t_rel_b{k} when v(ramp_rst)={half} fall={2 * k}",
                   f"meas tran t_trip_a{k} when v(cmp)={half} rise=1 from=$&t_rel_a{k} to=$&t_rel_b{k}",
-                  # a signal ramp that never crosses leaves no count (its CMP stays low)
-                  f"let t_end{k} = t_rel_b{k} + 3.25u",
+                  # a signal ramp that never crosses leaves no count (its CMP stays low to the ramp's end)
+                  f"meas tran t_end{k} when v(ramp_rst)={half} rise={2 * k}",
                   f"meas tran cmp_top{k} max v(cmp) from=$&t_rel_b{k} to=$&t_end{k}",
                   f"let counts{k} = -1e9",
                   f"if cmp_top{k} > {half}",

@@ -34,30 +34,43 @@ RR r0 RAMP 1k
 CR RAMP 0 20p
 .include pd_model.inc
 XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
-* x8 first; the amplifier's reset opens at 1 us, 30 counts before the step as in a conversion
-.param gain=3 amp_rst=1
-.include gain_lines.inc
+* the gain driver (cells/gaindrv.spice) from 1.2 V requests through 1 kOhm, x8 first, with the other
+* columns' switch gates on its lines; the amplifier's reset opens at 1 us
+.include ../cells/gaindrv.spice
+VBYPI bypi 0 0
+RBYPI bypi BYP_IN 1k
+VSBI sbi 0 0
+RSBI sbi SB_IN 1k
+VSCI sci 0 0
+RSCI sci SC_IN 1k
+VARI ari 0 PWL(0 {vddd} 1u {vddd} 1.0002u 0)
+RARI ari AMP_RST_IN 1k
+XGD AMP_RST_IN BYP_IN SB_IN SC_IN AMP_RST BYP BYP_N SB SB_N SC SC_N VDDA VDDD 0 gaindrv
+XLAR AMP_RST 0 cap_cmim w=57.7u l=57.7u
+XLBY BYP 0 cap_cmim w=57.7u l=57.7u
+XLBN BYP_N 0 cap_cmim w=57.7u l=57.7u
+XLSB SB 0 cap_cmim w=57.7u l=57.7u
+XLSN SB_N 0 cap_cmim w=57.7u l=57.7u
+XLSC SC 0 cap_cmim w=57.7u l=57.7u
+XLCN SC_N 0 cap_cmim w=57.7u l=57.7u
 XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc bp BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0 column
 * the pixel array's column line, 2 pF
 CCOL COL 0 2p
 CFF CMP 0 15f
 .options method=gear reltol=1e-5
 .control
-save v(COL) v(xcol.xamp.aout) v(VDDA)
+save v(COL) v(xcol.xamp.aout) v(VDDD)
 op
-let vdda = v(VDDA)
-set s_vdd = "$&vdda"
-alter VAR pwl = [ 0 $s_vdd 1u $s_vdd 1.05u 0 ]
+let vdd12 = v(VDDD)
+set s_vddd = "$&vdd12"
 
 * x8, x4 (unit B on the output), x2 (units B and C): each steps FD by 0.5 V / G
 foreach g 8 4 2
   if $g = 4
-    alter VSB dc = $s_vdd
-    alter VSBN dc = 0
+    alter VSBI dc = $s_vddd
   end
   if $g = 2
-    alter VSC dc = $s_vdd
-    alter VSCN dc = 0
+    alter VSCI dc = $s_vddd
   end
   let step = 0.5/$g
   let v_low = 2.2 - step

@@ -25,9 +25,9 @@ module logic_tb;
         m_valid = 1; m_code = 0; m_neg = 0; m_ovf = 0; m_open = 0;
     endtask
 
-    // the signal ramp's release: 20 counts later at x2..x8 (T_HG)
+    // the signal ramp's release: 40 counts later at x2..x8 (T_HG)
     function automatic int t_sig(input int g);
-        return g != 0 ? 290 : 270;
+        return g != 0 ? 310 : 270;
     endfunction
 
     function automatic int sig_len(input int lg);

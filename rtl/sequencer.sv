@@ -37,7 +37,7 @@ module sequencer (
     localparam int unsigned T_STEP2 = 265;  // second STEP (5 counts before its ramp, as the first)
     localparam int unsigned T_R2    = 270;  // signal ramp released
     localparam int unsigned T_BLANK = 10;   // CMP ignored for the first 10 counts of each ramp
-    localparam int unsigned T_HG    = 20;   // settle added after TX at x2..x8 (STEP2, the signal ramp, DONE)
+    localparam int unsigned T_HG    = 40;   // settle added after TX at x2..x8 (STEP2, the signal ramp, DONE)
     localparam int unsigned T_SHORT = 320;  // signal ramp, transistor runs
     localparam int unsigned T_LONG  = 1088; // signal ramp, full conversion
 
