@@ -1,6 +1,7 @@
 * lvlup: up-shifters at the mixed supply pairs
 .include ../cells/lvlup.spice
 .include ../cells/vrdmux.spice
+.include ../cells/gaindrv.spice
 .param pva=3.0 pvd=1.08
 VA VDDA 0 {pva}
 VD VDDD 0 {pvd}
@@ -25,6 +26,16 @@ VT1 t1 0 1.7
 VT2 t2 0 1.7
 CWR R 0 10f                                               $ estimated wire load, ~40 um route in rampgen
 CWRN R_N 0 10f                                            $ estimated wire load
+* --- gaindrv with its real loads: every input on IN, each of its seven lines 5 pF (the columns'
+* switch gates and the wire across the array, as on the macro's top level)
+XGD IN IN IN IN GAR GB GBN GSB GSBN GSC GSCN VDDA VDDD 0 gaindrv
+XCG1 GAR  0 cap_cmim w=57.7u l=57.7u                      $ 5 pF
+XCG2 GB   0 cap_cmim w=57.7u l=57.7u                      $ 5 pF
+XCG3 GBN  0 cap_cmim w=57.7u l=57.7u                      $ 5 pF
+XCG4 GSB  0 cap_cmim w=57.7u l=57.7u                      $ 5 pF
+XCG5 GSBN 0 cap_cmim w=57.7u l=57.7u                      $ 5 pF
+XCG6 GSC  0 cap_cmim w=57.7u l=57.7u                      $ 5 pF
+XCG7 GSCN 0 cap_cmim w=57.7u l=57.7u                      $ 5 pF
 * --- vrdmux (its own shifter) into the pixel's reset drain
 VVRD VRDS 0 2.3
 RVRD VRDS VRD 1k                                          $ chip's VRD source impedance
@@ -36,7 +47,7 @@ CFD  FD 0 3f                                              $ FD (estimate, the pi
 CWP  VPIX 0 50f                                           $ estimated wire load: VRD_PIX line to the pixel
 .options method=gear reltol=1e-4
 .control
-save v(IN) v(AZ) v(AZ_N) v(R) v(R_N) v(xaz.q) v(xvrd.sh) v(VPIX)
+save v(IN) v(AZ) v(AZ_N) v(R) v(R_N) v(xaz.q) v(xvrd.sh) v(VPIX) v(GAR) v(GBN)
 * crossings are counted on a 10 ps grid (no .meas: its lines would print as figures):
 * first crossing of s through th, rising (up) or falling (dn), inside the window [a, b)
 define tup(s, t, th, a, b) a + mean((t ge a)*(t lt b)*(s lt th))*length(t)*1e-11
@@ -52,7 +63,7 @@ foreach va 3.0 3.6
     alterparam pvd = $vd
     reset
     tran 0.01n 420n
-    linearize v(IN) v(AZ) v(AZ_N) v(R) v(R_N) v(xaz.q) v(xvrd.sh) v(VPIX)
+    linearize v(IN) v(AZ) v(AZ_N) v(R) v(R_N) v(xaz.q) v(xvrd.sh) v(VPIX) v(GAR) v(GBN)
     let hd = $vd/2
     let ha = $va/2
     let lo = 0.1*$va
@@ -83,6 +94,15 @@ foreach va 3.0 3.6
     let bzl = v(AZ_N)[21000]
     let tv1 = tup(v(xvrd.sh), time, ha, 15e-9, 215e-9) - ti1
     let tv2 = tdn(v(xvrd.sh), time, ha, 215e-9, 415e-9) - ti2
+    * gaindrv: AMP_RST (= IN) and BYP_N (= not IN) at their 5 pF, delay to VDDA/2
+    let tg1 = tup(v(GAR), time, ha, 15e-9, 215e-9) - ti1
+    let tg2 = tdn(v(GAR), time, ha, 215e-9, 415e-9) - ti2
+    let tb1 = tdn(v(GBN), time, ha, 15e-9, 215e-9) - ti1
+    let tb2 = tup(v(GBN), time, ha, 215e-9, 415e-9) - ti2
+    let gh = v(GAR)[21000]
+    let gl = v(GAR)[41500]
+    let bh = v(GBN)[41500]
+    let bl = v(GBN)[21000]
     let vh = v(xvrd.sh)[21000]
     let vl = v(xvrd.sh)[41500]
     * VRD_PIX settling: samples off their final value by > 0.1 mV after the input edge, x 10 ps
@@ -100,10 +120,10 @@ foreach va 3.0 3.6
     if vl > lo
       set ok = 0
     end
-    let dm = max(max(max(max(tq1, tq2), max(tr1, tr2)), max(tn1, tn2)), max(tv1, tv2))*1e9
+    let dm = max(max(max(max(max(tq1, tq2), max(tr1, tr2)), max(tn1, tn2)), max(tv1, tv2)), max(max(tg1, tg2), max(tb1, tb2)))*1e9
     let em = max(max(ea1, ea2), max(eb1, eb2))*1e9
-    let lowv = max(max(max(ql, rl), max(nl, azl)), bzl)
-    let highv = min(min(min(qh, rh), min(nh, azh)), bzh)
+    let lowv = max(max(max(max(ql, rl), max(nl, azl)), bzl), max(gl, bl))
+    let highv = min(min(min(min(qh, rh), min(nh, azh)), bzh), min(gh, bh))
     if dm > $dmax
       set dmax = "$&dm"
     end
@@ -116,7 +136,8 @@ foreach va 3.0 3.6
     if highv < hi
       set ok = 0
     end
-    echo "pair VDDA=$va VDDD=$vd: worst shifter delay $&dm ns, worst AZ edge $&em ns, worst low $&lowv V, worst high $&highv V, VRD_PIX $&pf1 / $&pf2 V, settled in $&sm ns"
+    let gd = max(max(tg1, tg2), max(tb1, tb2))*1e9
+    echo "pair VDDA=$va VDDD=$vd: worst shifter delay $&dm ns, gain lines $&gd ns, worst AZ edge $&em ns, worst low $&lowv V, worst high $&highv V, VRD_PIX $&pf1 / $&pf2 V, settled in $&sm ns"
   end
 end
 echo "lvlup_delay_ns = $dmax"
