@@ -440,7 +440,7 @@ def build_model():
 
 
 def run_model(vvp, name, params, jobs, noise=False, seed=1):
-    """Run the chain model on job lines (mode long trim_code vrd vrd_t q_fC repeats) in $SIGNOFF_DIR.
+    """Run the chain model on job lines (mode long gain trim_code vrd vrd_t q_fC repeats) in $SIGNOFF_DIR.
     Returns one dict a conversion: code, neg, ovf and counts (N_signal - N_reset before quantization)."""
     folder = pathlib.Path(env("SIGNOFF_DIR"))
     (folder / f"{name}.jobs").write_text("\n".join(jobs) + "\n")
@@ -457,7 +457,7 @@ def run_model(vvp, name, params, jobs, noise=False, seed=1):
             counts = float(match[5])
             found.append({"code": int(match[2]), "neg": int(match[3]), "ovf": int(match[4]),
                           "counts": counts if counts > -1e8 else None})
-    expected = sum(int(job.split()[6]) for job in jobs if job.strip() and not job.startswith("#"))
+    expected = sum(int(job.split()[7]) for job in jobs if job.strip() and not job.startswith("#"))
     if len(found) != expected:
         raise ChipError(f"the chain model gave {len(found)} of {expected} conversions in {name}")
     return found
@@ -482,7 +482,8 @@ class ModelChip:
             self.trials += 1
             jobs = []
             for _ in range(self.pairs):
-                jobs += [f"1 0 {code} {vrd_t:.6f} {vrd_t - delta1:.6f} 0 1", f"1 0 {code} {vrd_t:.6f} {vrd_t - delta2:.6f} 0 1"]
+                jobs += [f"1 0 0 {code} {vrd_t:.6f} {vrd_t - delta1:.6f} 0 1",
+                         f"1 0 0 {code} {vrd_t:.6f} {vrd_t - delta2:.6f} 0 1"]
             found = run_model(self.vvp, f"model_trim{self.trials}_code{code}", self.params, jobs, noise=True,
                               seed=self.seed + 7919 * self.trials)
             codes = [model_code(result) for result in found]

@@ -363,7 +363,7 @@ def same_condition():
 # Transfer from the model
 def conversions(vvp, params_path, name, code, swings, c_fd):
     """Noiseless normal conversions (long ramp) at FD swings (V); returns the results in order."""
-    jobs = [f"0 1 {code} {VRD_NOMINAL} {VRD_NOMINAL} {swing * c_fd * 1e15:.9g} 1" for swing in swings]
+    jobs = [f"0 1 0 {code} {VRD_NOMINAL} {VRD_NOMINAL} {swing * c_fd * 1e15:.9g} 1" for swing in swings]
     return chip.run_model(vvp, name, params_path, jobs)
 
 
@@ -424,7 +424,7 @@ def sweep_levels(vvp, params_path, name, code, c_fd, aimed):
 def t13_term(vvp, params_path, code, params):
     """Full scale by the trim's segment (reset at VRD_T, steps DELTA1 and DELTA2) against the
     end-point full scale, at the test condition and the trim code, noiseless (%)."""
-    jobs = [f"1 0 {code} {VRD_T:.6f} {VRD_T - delta:.6f} 0 1" for delta in (DELTA1, DELTA2)]
+    jobs = [f"1 0 0 {code} {VRD_T:.6f} {VRD_T - delta:.6f} 0 1" for delta in (DELTA1, DELTA2)]
     found = chip.run_model(vvp, "model_t13_segment", params_path, jobs)
     first, second = unquantized(found, "the trim's segment")
     gain = (second - first) / ((DELTA2 - DELTA1) * params.scalars["k_rd"])
@@ -465,7 +465,7 @@ def main():
         # agreement: one transistor conversion of the 100 mV step at the model's trim code
         code_t, dfd = chip.step_conversion("model_agree_conversion", code)
         found = chip.run_model(vvp, "model_agree", corner_path,
-                               [f"0 0 {code} {VRD_NOMINAL} {VRD_NOMINAL} {dfd * c_fd * 1e15:.9g} 1"], noise=True, seed=11)
+                               [f"0 0 0 {code} {VRD_NOMINAL} {VRD_NOMINAL} {dfd * c_fd * 1e15:.9g} 1"], noise=True, seed=11)
         code_m = chip.model_code(found[0])
         agree = transfer.agreement_lsb(code_m, code_t)
     except (chip.ChipError, transfer.TransferError, trim.TrimError) as error:

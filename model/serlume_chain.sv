@@ -17,6 +17,7 @@ module serlume_chain (
     localparam real T_CLK = 10.0;        // ns a count
     localparam real K_BOLTZMANN = 1.380649e-23;
     localparam int  TABLE_MAX = 4096;
+    localparam int  GAIN_MAX = 3;        // gain code of x8
 
     // Stimulus, set by the testbench before each START
     real vrd_v = 2.2;                    // the chip's reset drain
@@ -32,9 +33,13 @@ module serlume_chain (
     real sf_fd[0:TABLE_MAX-1], sf_col[0:TABLE_MAX-1];
     real ramp_v[0:TABLE_MAX-1], ramp_floor[0:TABLE_MAX-1];
     int  sf_points = 0, ramp_points = 0;
+    real amp_col[1:GAIN_MAX][0:TABLE_MAX-1], amp_out[1:GAIN_MAX][0:TABLE_MAX-1], amp_noise[1:GAIN_MAX];
+    int  amp_points[1:GAIN_MAX];
+    bit  amp_noise_seen[1:GAIN_MAX];
 
     // State of the conversion
-    real fd, col_az, ramp_az, col_ramp, ramp_gain;
+    real fd, col_amp, input_az, ramp_az, input_ramp, ramp_gain;
+    int  stage = 0;                      // gain code that BYP, SB and SC select
     real t_release[1:2], t_cross[1:2];
     int  release_index = 0, ramp_id = 0;
     real counts = 0.0;                   // N_signal - N_reset before the counter's quantization
@@ -78,8 +83,13 @@ module serlume_chain (
         real a, b;
         bit seen[NAMES];
         bit [4:0] bits_seen;
+        int gain_code;
         foreach (seen[k]) seen[k] = 1'b0;
         bits_seen = '0;
+        for (int g = 1; g <= GAIN_MAX; g++) begin
+            amp_points[g] = 0;
+            amp_noise_seen[g] = 1'b0;
+        end
         fh = $fopen(path, "r");
         if (fh == 0) $fatal(1, "model: no parameter file %s", path);
         line_number = 0;
@@ -104,6 +114,30 @@ module serlume_chain (
                         $fatal(1, "model: %s:%0d: the ramp table must list counts 0, 1, 2 in order", path, line_number);
                     ramp_v[ramp_points] = b;
                     ramp_points++;
+                end
+                continue;
+            end
+
+            // gain stage: its transfer and read noise at a gain code
+            if (key == "amp" || key == "amp_read_noise_v") begin
+                if (key == "amp" ? $sscanf(line, "%s %d %f %f", key, gain_code, a, b) != 4
+                                 : $sscanf(line, "%s %d %f", key, gain_code, a) != 3)
+                    $fatal(1, "model: %s:%0d: garbled gain stage line: %s", path, line_number, line);
+                if (gain_code < 1 || gain_code > GAIN_MAX)
+                    $fatal(1, "model: %s:%0d: gain code %0d is not one of the amplifier's 1..%0d", path, line_number,
+                           gain_code, GAIN_MAX);
+                if (key == "amp_read_noise_v") begin
+                    amp_noise[gain_code] = a;
+                    amp_noise_seen[gain_code] = 1'b1;
+                end else begin
+                    if (amp_points[gain_code] == TABLE_MAX)
+                        $fatal(1, "model: %s: the gain stage table at gain code %0d is too long", path, gain_code);
+                    if (amp_points[gain_code] > 0 && a <= amp_col[gain_code][amp_points[gain_code]-1])
+                        $fatal(1, "model: %s:%0d: the column's fall must rise down the gain stage table", path,
+                               line_number);
+                    amp_col[gain_code][amp_points[gain_code]] = a;
+                    amp_out[gain_code][amp_points[gain_code]] = b;
+                    amp_points[gain_code]++;
                 end
                 continue;
             end
@@ -151,6 +185,16 @@ module serlume_chain (
             $fatal(1, "model: %s: C_FD, k_RD, the read noise, the delay and the ramp's weight must be positive", path);
         if (ramp_code < 0 || ramp_code > 31) $fatal(1, "model: %s: ramp_code %0d is not a trim code", path, ramp_code);
 
+        // each gain stage table with its read noise
+        for (int g = 1; g <= GAIN_MAX; g++) begin
+            if (amp_points[g] == 1) $fatal(1, "model: %s: the gain stage table at gain code %0d has one row", path, g);
+            if ((amp_points[g] > 0) != amp_noise_seen[g])
+                $fatal(1, "model: %s: gain code %0d has %s", path, g,
+                       amp_noise_seen[g] ? "a read noise but no table" : "a table but no amp_read_noise_v");
+            if (amp_noise_seen[g] && amp_noise[g] < 0.0)
+                $fatal(1, "model: %s: the read noise at gain code %0d is negative", path, g);
+        end
+
         // First-passage floor of the ramp, for the crossing search
         ramp_floor[0] = ramp_v[0];
         for (int k = 1; k < ramp_points; k++)
@@ -182,6 +226,28 @@ module serlume_chain (
             if (sf_fd[mid] <= v_fd) lo = mid; else hi = mid;
         end
         return sf_col[lo] + (sf_col[hi] - sf_col[lo]) * (v_fd - sf_fd[lo]) / (sf_fd[hi] - sf_fd[lo]);
+    endfunction
+
+    // Gain stage: its output's fall for the column's fall since AMP_RST opened, from its measured table
+    function automatic real amp_fall(input int g, input real col_fall);
+        int lo, hi, mid;
+        if (col_fall < amp_col[g][0] || col_fall > amp_col[g][amp_points[g]-1])
+            $fatal(1, "model: a column fall of %.3f mV since AMP_RST opened is outside the gain stage's simulated %s",
+                   col_fall * 1e3, $sformatf("%.3f..%.3f mV at gain code %0d", amp_col[g][0] * 1e3,
+                                             amp_col[g][amp_points[g]-1] * 1e3, g));
+        lo = 0;
+        hi = amp_points[g] - 1;
+        while (hi - lo > 1) begin
+            mid = (lo + hi) / 2;
+            if (amp_col[g][mid] <= col_fall) lo = mid; else hi = mid;
+        end
+        return amp_out[g][lo]
+               + (amp_out[g][hi] - amp_out[g][lo]) * (col_fall - amp_col[g][lo]) / (amp_col[g][hi] - amp_col[g][lo]);
+    endfunction
+
+    // Comparator input: the column line through the bypass at x1, the amplifier's output otherwise
+    function automatic real input_at(input real v_col);
+        return (stage == 0) ? v_col : col_amp - amp_fall(stage, col_amp - v_col);
     endfunction
 
     // Trim DAC: integrator current at a trim code
@@ -216,10 +282,18 @@ module serlume_chain (
     // Transfer: the photo charge on C_FD
     always @(negedge tx) fd -= q_ph / c_fd;
 
+    // Amplifier's reset opens: the gain that the logic took at START, and the column level its fall starts from
+    always @(negedge amp_rst) begin
+        stage = byp ? 0 : !sb ? 3 : !sc ? 2 : 1;
+        if (stage != 0 && amp_points[stage] == 0)
+            $fatal(1, "model: the parameter file holds no gain stage table for gain code %0d", stage);
+        col_amp = column_at(fd);
+    end
+
     // Auto-zero: both comparator inputs held at their levels
     always @(negedge az) begin
         if (step) $fatal(1, "model: AZ fell while STEP was high");
-        col_az = column_at(fd);
+        input_az = input_at(column_at(fd));
         ramp_az = ramp_held;
     end
 
@@ -233,10 +307,10 @@ module serlume_chain (
         t_release[release_index] = $realtime;
         ramp_gain = dac_current(trim) / dac_current(5'(ramp_code));
         v_fd = fd;
-        if (release_index == 2 && noise_on) v_fd += read_noise * gauss();
-        col_ramp = column_at(v_fd);
-        // crossing where the ramp's weighted fall since AZ equals the column's
-        level = ramp_v[0] - ramp_start[release_index] + ramp_az + (col_ramp - col_az) / cmp_ramp_weight;
+        if (release_index == 2 && noise_on) v_fd += ((stage == 0) ? read_noise : amp_noise[stage]) * gauss();
+        input_ramp = input_at(column_at(v_fd));
+        // crossing where the ramp's weighted fall since AZ equals the comparator input's
+        level = ramp_v[0] - ramp_start[release_index] + ramp_az + (input_ramp - input_az) / cmp_ramp_weight;
         x = ramp_counts_to(level);
         x_end = (ramp_points - 1) / ramp_gain;
         if (x >= 0.0) t_cross[release_index] = $realtime + x / ramp_gain * T_CLK;

@@ -3,20 +3,37 @@
 
 module serlume_model_tb;
     logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, trim_mode = 1'b0, long_ramp = 1'b0;
+    logic [1:0] gain = 2'b00;
     logic [4:0] trim = 5'd16;
     wire  [9:0] code;
     wire        neg, ovf, done;
 
-    serlume_chain u_chain (.clk, .rst_n, .start, .trim_mode, .long_ramp, .gain(2'b00), .trim, .code, .neg, .ovf,
-                           .done);
+    serlume_chain u_chain (.clk, .rst_n, .start, .trim_mode, .long_ramp, .gain, .trim, .code, .neg, .ovf, .done);
 
     // 100 MHz counter clock
     always #5 clk = ~clk;
 
+    // Job fields, each one whole word
+    function automatic int whole(input string word, input string where);
+        int value;
+        string rest;
+        if ($sscanf(word, "%d%s", value, rest) != 1) $fatal(1, "model: %s: %s is not a whole number", where, word);
+        return value;
+    endfunction
+
+    function automatic real number(input string word, input string where);
+        real value;
+        string rest;
+        if ($sscanf(word, "%f%s", value, rest) != 1) $fatal(1, "model: %s: %s is not a number", where, word);
+        return value;
+    endfunction
+
     initial begin
         string params, jobs, line;
-        int fh, line_number, mode, long_value, trim_code, repeats, noise, conversions;
+        int fh, line_number, mode, long_value, gain_code, trim_code, repeats, noise, conversions;
         real vrd, vrd_t, q_fc;
+        string mode_word, long_word, gain_word, trim_word, vrd_word, vrd_t_word, charge_word, repeats_word, extra;
+        string where;
         longint unsigned seed;
 
         if (!$value$plusargs("params=%s", params)) $fatal(1, "model: give +params=FILE");
@@ -37,12 +54,29 @@ module serlume_model_tb;
         while ($fgets(line, fh)) begin
             line_number++;
             if (line.len() < 2 || line.substr(0, 0) == "#") continue;
-            // mode long trim_code vrd vrd_t q_fC repeats
-            if ($sscanf(line, "%d %d %d %f %f %f %d", mode, long_value, trim_code, vrd, vrd_t, q_fc, repeats) != 7)
-                $fatal(1, "model: %s:%0d: a job needs 7 fields: %s", jobs, line_number, line);
+
+            // mode long gain trim_code vrd vrd_t q_fC repeats
+            // Split the line into words first: a scan field by field would read a seven-field line's
+            // "2.2" as 2 and ".2" and go on with every field shifted.
+            where = $sformatf("%s:%0d", jobs, line_number);
+            if ($sscanf(line, "%s %s %s %s %s %s %s %s %s", mode_word, long_word, gain_word, trim_word, vrd_word,
+                        vrd_t_word, charge_word, repeats_word, extra) != 8)
+                $fatal(1, "model: %s: a job needs 8 fields (mode long gain trim_code vrd vrd_t q_fC repeats): %s",
+                       where, line);
+            mode = whole(mode_word, where);
+            long_value = whole(long_word, where);
+            gain_code = whole(gain_word, where);
+            trim_code = whole(trim_word, where);
+            vrd = number(vrd_word, where);
+            vrd_t = number(vrd_t_word, where);
+            q_fc = number(charge_word, where);
+            repeats = whole(repeats_word, where);
+            if (gain_code < 0 || gain_code > 3)
+                $fatal(1, "model: %s: gain %0d is not a gain code 0..3", where, gain_code);
             for (int k = 0; k < repeats; k++) begin
                 trim_mode = mode != 0;
                 long_ramp = long_value != 0;
+                gain = 2'(gain_code);
                 trim = 5'(trim_code);
                 u_chain.vrd_v = vrd;
                 u_chain.vrd_t_v = vrd_t;

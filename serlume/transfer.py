@@ -9,6 +9,7 @@ FIRST, LAST = 1, CODES - 1
 SCALARS = ("temp_c", "c_fd_f", "k_rd", "vrd_nominal_v", "fd_reset_v", "read_noise_v", "cmp_delay_ns",
            "ramp_held_v", "ramp_start1_v", "ramp_start2_v", "ramp_code", "dac_base_a", "cmp_ramp_weight")
 DAC_BITS = 5
+GAIN_CODES = (1, 2, 3)
 
 
 class TransferError(Exception):
@@ -123,15 +124,20 @@ def gain_ratio(step_x1, dark_x1, step_x8, dark_x8):
 
 
 # The chain model's parameter file is one item a line: a name and a number, or a table row
-# ("sf FD COL" for the follower's curve, "ramp COUNT V" for the ramp); '#' starts a comment.
+# ("sf FD COL" for the follower's curve, "ramp COUNT V" for the ramp, "amp G COL_FALL OUT_FALL" for
+# the gain stage at gain code G), or a number at a gain code ("amp_read_noise_v G V"); '#' starts a
+# comment.
 @dataclasses.dataclass
 class ModelParams:
     """The chain model's parameters: scalars by name, the trim DAC's bit currents, the follower's
-    curve (FD rising, column) and the ramp at ramp_code (counts 0, 1, 2...)."""
+    curve (FD rising, column), the ramp at ramp_code (counts 0, 1, 2...) and, by gain code, the gain
+    stage's transfer (column fall rising, output fall) with the read noise at that gain (V at FD)."""
     scalars: dict
     dac_bits: list
     follower: list
     ramp: list
+    amp: dict = dataclasses.field(default_factory=dict)
+    amp_noise: dict = dataclasses.field(default_factory=dict)
 
     def write(self, path, title):
         lines = [f"# {title}"]
@@ -139,6 +145,9 @@ class ModelParams:
         lines += [f"dac_bit_a {bit} {value:.9g}" for bit, value in enumerate(self.dac_bits)]
         lines += [f"sf {fd:.9g} {col:.9g}" for fd, col in self.follower]
         lines += [f"ramp {count} {level:.9g}" for count, level in enumerate(self.ramp)]
+        for gain in sorted(self.amp):
+            lines.append(f"amp_read_noise_v {gain} {self.amp_noise[gain]:.9g}")
+            lines += [f"amp {gain} {col:.9g} {out:.9g}" for col, out in self.amp[gain]]
         pathlib.Path(path).write_text("\n".join(lines) + "\n")
         return path
 
@@ -158,6 +167,16 @@ class ModelParams:
         for name in ("c_fd_f", "k_rd", "cmp_ramp_weight"):
             if not self.scalars[name] > 0:
                 raise TransferError(f"{what}: {name} must be positive")
+        if sorted(self.amp) != sorted(self.amp_noise) or not set(self.amp) <= set(GAIN_CODES):
+            raise TransferError(f"{what}: gain stage tables at gain codes {sorted(self.amp)} and read noise at "
+                                f"{sorted(self.amp_noise)}: each of 1..3 needs both or neither")
+        for gain, table in self.amp.items():
+            if len(table) < 2 or any(b[0] <= a[0] for a, b in zip(table, table[1:])):
+                raise TransferError(f"{what}: the gain stage table at gain code {gain} needs two or more points "
+                                    f"with the column's fall rising")
+            if not all(math.isfinite(v) for row in table for v in row) or not self.amp_noise[gain] >= 0:
+                raise TransferError(f"{what}: the gain stage at gain code {gain} has a value that is not a finite "
+                                    f"number, or a negative read noise")
         return self
 
     def slope_ratio(self, code):
@@ -172,7 +191,7 @@ def read_params(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise TransferError(f"model parameters: no file {path}")
-    scalars, bits, follower, ramp = {}, {}, [], []
+    scalars, bits, follower, ramp, amp, amp_noise = {}, {}, [], [], {}, {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("#"):
@@ -189,6 +208,10 @@ def read_params(path):
                     ramp.append(b)
                 else:
                     bits[int(a)] = b
+            elif words[0] == "amp" and len(words) == 4:
+                amp.setdefault(int(words[1]), []).append((float(words[2]), float(words[3])))
+            elif words[0] == "amp_read_noise_v" and len(words) == 3:
+                amp_noise[int(words[1])] = float(words[2])
             elif words[0] in SCALARS and len(words) == 2:
                 scalars[words[0]] = float(words[1])
             else:
@@ -197,4 +220,4 @@ def read_params(path):
             raise TransferError(f"{where}: not a number: {line.strip()[:60]!r}") from None
     if sorted(bits) != list(range(DAC_BITS)):
         raise TransferError(f"{path}: trim DAC bits {sorted(bits)}, not 0..{DAC_BITS - 1}")
-    return ModelParams(scalars, [bits[bit] for bit in range(DAC_BITS)], follower, ramp).check(str(path))
+    return ModelParams(scalars, [bits[bit] for bit in range(DAC_BITS)], follower, ramp, amp, amp_noise).check(str(path))

@@ -119,6 +119,20 @@ def test_parameter_file_written_and_read(tmp_path):
     params = transfer.read_params(CASES / "model_straight.txt")
     again = transfer.read_params(params.write(tmp_path / "again.txt", "copy"))
     assert again.scalars == params.scalars and again.ramp == pytest.approx(params.ramp)
+    assert again.amp == params.amp and again.amp_noise == params.amp_noise == {3: pytest.approx(0.2e-3)}
+    assert len(params.amp[3]) == 111 and params.amp[3][-1] == pytest.approx((0.1, 0.8))
+
+
+def test_gain_stage_table_without_its_read_noise_fails():
+    with pytest.raises(transfer.TransferError, match="each of 1..3 needs both or neither"):
+        transfer.read_params(CASES / "model_amp_no_noise.txt")
+
+
+def test_gain_stage_table_must_rise():
+    params = transfer.read_params(CASES / "model_straight.txt")
+    params.amp[3] = params.amp[3][::-1]
+    with pytest.raises(transfer.TransferError, match="column's fall rising"):
+        params.check()
 
 
 @pytest.mark.parametrize("name, message", [("model_no_kdr.txt", "no k_rd"), ("model_garbled.txt", "not a number"),
