@@ -33,6 +33,17 @@ SWEEP_NEEDED = 0.600
 LSB = 0.5 / 1024
 COARSE, FINE = LSB / 2, LSB / 16
 
+# Gain stage run at x8: the pixel in reset, so that FD follows the drain; AMP_RST opens at 1 us,
+# the drain rises 15 mV by 1.5 us and falls from 2 us over the x8 full scale and 20% more in
+# 10 us. At that slope the amplifier's lag shifts the table by a near-constant column fall, which
+# cancels between the two samples of a conversion. The table starts at 3 us, when the lag has
+# settled, and must span from a column rise of 1 mV to the fall at FD 70 mV below V_R.
+GAIN_X8 = 3
+AMP_ABOVE, AMP_BELOW = 0.015, 0.075
+T_AMP_OPEN, T_AMP_RISE, T_AMP_FALL, T_AMP_TABLE, T_AMP_END = 1e-6, 1.3e-6, 2e-6, 3e-6, 12e-6
+AMP_STEP = 20e-9
+AMP_NEEDED_RISE, AMP_NEEDED_FD = 0.001, 0.070
+
 SUPPLY = """VA VDDA 0 {vdd}
 VD VDDD 0 {vddd}
 * IREF: 1.00 uA with a cascoded source's 1 GOhm, as in the chain
@@ -53,15 +64,21 @@ def code_bits(code, name="t"):
 
 
 # The column under test: dark photodiode, the array's column line, the counter's input
-COLUMN_UNDER_TEST = f""".include {BENCHES / 'pd_model.inc'}
+def column_under_test(gain=0):
+    path = ("gain x1: the column line reaches the comparator through the bypass, the amplifier is off" if gain == 0
+            else f"gain x{1 << gain}: the amplifier's output reaches the comparator, its reset closed until altered")
+    return f""".include {BENCHES / 'pd_model.inc'}
 XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
-* gain x1: the column line reaches the comparator through the bypass, the amplifier is off
-.param gain=0 amp_rst=1
+* {path}
+.param gain={gain} amp_rst=1
 .include {BENCHES / 'gain_lines.inc'}
 XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBNCOL VBNCCOL VBPCOL BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0
 + column
 CCOL COL 0 2p
 CFF CMP 0 15f"""
+
+
+COLUMN_UNDER_TEST = column_under_test()
 
 
 # Ramp generator
@@ -198,6 +215,79 @@ def follower_curve(points, fd_reset, what):
         raise chip.ChipError(f"{what} covers FD {low:.4f}..{high:.4f} V; the model needs "
                              f"V_R = {fd_reset:.4f} V down to V_R - {SWEEP_NEEDED} V")
     return curve
+
+
+# Gain stage
+def amp_run(tag, trim_condition, follower, fd_reset):
+    """The gain stage's transfer at x8: (column fall, output fall) since AMP_RST opened, every
+    AMP_STEP of a slow fall of the reset drain."""
+    vdd = chip.corner_number("trim_vdd" if trim_condition else "vdd")
+    high, low = 2.2 + AMP_ABOVE, 2.2 - AMP_BELOW
+    circuit_head = f"""{SUPPLY}
+VVRD vrd0 0 PWL(0 2.2 {T_AMP_RISE:.6g} 2.2 {T_AMP_RISE + 0.2e-6:.6g} {high} {T_AMP_FALL:.6g} {high}
++ {T_AMP_END:.6g} {low})
+RVRD vrd0 VRD 1k
+* reset on throughout: FD follows the drain
+VRG rg0 0 0
+RRG rg0 RG_N 1k
+VTX tx0 0 0
+RTX tx0 TX 1k
+VSEL sel0 0 {{vdd}}
+RSEL sel0 SEL 1k
+* AZ held: a comparator released from AZ trips as the output passes its level, and its kick moved
+* the output by 1 mV there
+VAZ az0 0 {{vdd}}
+RAZ az0 AZ 2k
+CAZ AZ 0 20p
+VAZN azn0 0 0
+RAZN azn0 AZ_N 2k
+CAZN AZ_N 0 20p
+VR r0 0 1.5
+RR r0 RAMP 1k
+CR RAMP 0 20p
+{column_under_test(GAIN_X8)}"""
+    aout = chip.probe_name_in("xcol.xamp.aout", circuit_head)
+    circuit = circuit_head + "\n.options method=gear reltol=1e-4"
+    before = T_AMP_OPEN - 10e-9
+    control = f"""save v(COL) v({aout})
+alter VAR pwl = [ 0 {vdd} {T_AMP_OPEN:.6g} {vdd} {T_AMP_OPEN + 50e-9:.6g} 0 ]
+tran 10n {T_AMP_END:.6g} 0 10n
+meas tran col_reset find v(COL) at={before:.6g}
+meas tran out_reset find v({aout}) at={before:.6g}
+echo "chip: amp col_reset $&col_reset out_reset $&out_reset"
+wrdata amp_{tag}.txt v(COL) v({aout})"""
+    lines = chip.run_circuit(f"model_amp_{tag}", "chain model's gain stage run at x8 (benches/model.py)", circuit,
+                             control, trim_condition)
+    found = named(lines, "amp", f"the gain stage run ({tag})")
+    rows = read_rows(pathlib.Path(chip.env("SIGNOFF_DIR")) / f"amp_{tag}.txt", 4, f"the gain stage run ({tag})")
+    times, columns, outputs = [], [], []
+    for t, col, _, out in rows:
+        if times and t <= times[-1]:
+            continue
+        times += [t]
+        columns += [col]
+        outputs += [out]
+    # every AMP_STEP from T_AMP_TABLE, short of the run's last point
+    grid = [T_AMP_TABLE + n * AMP_STEP for n in range(int(round((T_AMP_END - T_AMP_TABLE) / AMP_STEP)))]
+    table = [(found["col_reset"] - transfer.lookup(times, columns, t, f"the gain stage run ({tag})"),
+              found["out_reset"] - transfer.lookup(times, outputs, t, f"the gain stage run ({tag})")) for t in grid]
+    return amp_table(table, follower, fd_reset, f"the gain stage run ({tag})")
+
+
+def amp_table(table, follower, fd_reset, what):
+    """The gain stage's (column fall, output fall) rows; a table whose column fall does not rise, or
+    that does not span from a 1 mV column rise to the fall at FD AMP_NEEDED_FD below V_R, is an
+    error, since the model never extrapolates."""
+    if any(b[0] <= a[0] for a, b in zip(table, table[1:])):
+        raise chip.ChipError(f"{what}: the column's fall does not rise through the slow fall of the drain")
+    fds, columns = zip(*follower)
+    needed = (transfer.lookup(fds, columns, fd_reset, what)
+              - transfer.lookup(fds, columns, fd_reset - AMP_NEEDED_FD, what))
+    if table[0][0] > -AMP_NEEDED_RISE or table[-1][0] < needed:
+        raise chip.ChipError(f"{what} covers a column fall of {table[0][0] * 1e3:.2f}..{table[-1][0] * 1e3:.2f} mV; "
+                             f"the model needs {-AMP_NEEDED_RISE * 1e3:.2f}..{needed * 1e3:.2f} mV (FD "
+                             f"{AMP_NEEDED_FD * 1e3:.0f} mV below V_R)")
+    return table
 
 
 # Comparator
@@ -344,6 +434,11 @@ def characterise(tag, trim_condition):
     scalars["cmp_delay_ns"], scalars["cmp_ramp_weight"] = comparator_run(tag, trim_condition, slope_16)
     noise = chip.noise_run(f"model_noise_{tag}", 0, trim_condition)
     scalars["read_noise_v"] = chip.figure(noise, "read_noise_mv", f"the noise run ({tag})") * 1e-3
+
+    # gain stage at x8
+    params.amp[GAIN_X8] = amp_run(tag, trim_condition, curve, pixel["fd_reset"])
+    noise = chip.noise_run(f"model_noise_x8_{tag}", GAIN_X8, trim_condition)
+    params.amp_noise[GAIN_X8] = chip.figure(noise, "read_noise_mv", f"the x8 noise run ({tag})") * 1e-3
     params.check(f"the model's parameters ({tag})")
     path = pathlib.Path(chip.env("SIGNOFF_DIR")) / f"model_params_{tag}.txt"
     params.write(path, f"Serlume chain model parameters at {condition}, corner {chip.env('SIGNOFF_CORNER')}")
@@ -352,6 +447,12 @@ def characterise(tag, trim_condition):
           f"{(ramp['start2'] - ramp['held']) * 1e3:.2f} mV, delay {scalars['cmp_delay_ns']:.1f} ns, read noise "
           f"{scalars['read_noise_v'] * 1e3:.3f} mV, ramp's weight at the comparator {scalars['cmp_ramp_weight']:.5f}",
           file=sys.stderr)
+    table = params.amp[GAIN_X8]
+    middle = [row for row in table if 0.1 * table[-1][0] < row[0] < 0.9 * table[-1][0]]
+    slope = (middle[-1][1] - middle[0][1]) / (middle[-1][0] - middle[0][0])
+    print(f"* model ({tag}): gain stage at x8 {slope:.4f} over the middle of its table, column fall "
+          f"{table[0][0] * 1e3:.2f}..{table[-1][0] * 1e3:.2f} mV to output fall {table[0][1] * 1e3:.1f}.."
+          f"{table[-1][1] * 1e3:.1f} mV, read noise at FD {params.amp_noise[GAIN_X8] * 1e3:.4f} mV", file=sys.stderr)
     return params, path
 
 
@@ -361,9 +462,9 @@ def same_condition():
 
 
 # Transfer from the model
-def conversions(vvp, params_path, name, code, swings, c_fd):
-    """Noiseless normal conversions (long ramp) at FD swings (V); returns the results in order."""
-    jobs = [f"0 1 0 {code} {VRD_NOMINAL} {VRD_NOMINAL} {swing * c_fd * 1e15:.9g} 1" for swing in swings]
+def conversions(vvp, params_path, name, code, swings, c_fd, gain=0):
+    """Noiseless normal conversions (long ramp) at FD swings (V) at a gain code; returns the results in order."""
+    jobs = [f"0 1 {gain} {code} {VRD_NOMINAL} {VRD_NOMINAL} {swing * c_fd * 1e15:.9g} 1" for swing in swings]
     return chip.run_model(vvp, name, params_path, jobs)
 
 
@@ -375,27 +476,27 @@ def unquantized(found, what):
     return counts
 
 
-def estimated_gain(vvp, params_path, name, code, c_fd):
+def estimated_gain(vvp, params_path, name, code, c_fd, gain=0):
     """Codes a volt at FD from two noiseless conversions' unquantized counts, to aim the sweeps."""
     # inside any full scale the trim range can give
-    low, high = 0.05, 0.25
-    first, second = unquantized(conversions(vvp, params_path, name, code, [low, high], c_fd), name)
+    low, high = 0.05 / (1 << gain), 0.25 / (1 << gain)
+    first, second = unquantized(conversions(vvp, params_path, name, code, [low, high], c_fd, gain), name)
     return (second - first) / (high - low)
 
 
-def first_code(vvp, params_path, name, code, c_fd):
+def first_code(vvp, params_path, name, code, c_fd, gain=0):
     """The first transition that the FD window reaches: code 1, or above the code at zero swing when an
     offset puts that code above 0 (a chip whose reset sample is clipped, for instance)."""
-    zero = chip.model_code(conversions(vvp, params_path, f"{name}_zero", code, [0.0], c_fd)[0])
+    zero = chip.model_code(conversions(vvp, params_path, f"{name}_zero", code, [0.0], c_fd, gain)[0])
     if zero >= transfer.FIRST:
         print(f"* model: {name}: code {zero} at zero swing; the end-point line starts at T({zero + 1})", file=sys.stderr)
     return max(transfer.FIRST, zero + 1), max(0, zero)
 
 
-def aim(vvp, params_path, name, code, c_fd):
-    """(codes a volt, first transition, code at zero swing): what the sweeps of one code aim at."""
-    gain = estimated_gain(vvp, params_path, f"{name}_aim", code, c_fd)
-    return (gain,) + first_code(vvp, params_path, name, code, c_fd)
+def aim(vvp, params_path, name, code, c_fd, gain=0):
+    """(codes a volt, first transition, code at zero swing): what the sweeps of one code and gain aim at."""
+    slope = estimated_gain(vvp, params_path, f"{name}_aim", code, c_fd, gain)
+    return (slope,) + first_code(vvp, params_path, name, code, c_fd, gain)
 
 
 def end_levels(vvp, params_path, name, code, c_fd, aimed=None):
@@ -411,13 +512,14 @@ def end_levels(vvp, params_path, name, code, c_fd, aimed=None):
     return levels, first
 
 
-def sweep_levels(vvp, params_path, name, code, c_fd, aimed):
-    """(Every transition level from a sweep of half an LSB over the window, the first one)."""
-    gain, first, zero = aimed
-    top = (transfer.LAST + 3 - zero) / gain
-    swings = [-2 * LSB + n * COARSE for n in range(int((top + 2 * LSB) / COARSE) + 1)]
-    print(f"* model: sweep of {len(swings)} noiseless conversions at trim code {code}", file=sys.stderr)
-    found = conversions(vvp, params_path, name, code, swings, c_fd)
+def sweep_levels(vvp, params_path, name, code, c_fd, aimed, gain=0):
+    """(Every transition level from a sweep of half an LSB of the gain over the window, the first one)."""
+    slope, first, zero = aimed
+    lsb, coarse = LSB / (1 << gain), COARSE / (1 << gain)
+    top = (transfer.LAST + 3 - zero) / slope
+    swings = [-2 * lsb + n * coarse for n in range(int((top + 2 * lsb) / coarse) + 1)]
+    print(f"* model: sweep of {len(swings)} noiseless conversions at trim code {code}, x{1 << gain}", file=sys.stderr)
+    found = conversions(vvp, params_path, name, code, swings, c_fd, gain)
     return transfer.transition_levels(swings, [chip.model_code(result) for result in found], first=first), first
 
 
@@ -462,21 +564,45 @@ def main():
         worst, worst_code = transfer.inl(levels, first=first)
         untrimmed = transfer.full_scale(*end_levels(vvp, corner_path, "model_fs16", UNTRIMMED, c_fd))
 
-        # agreement: one transistor conversion of the 100 mV step at the model's trim code
-        code_t, dfd = chip.step_conversion("model_agree_conversion", code)
-        found = chip.run_model(vvp, "model_agree", corner_path,
-                               [f"0 0 0 {code} {VRD_NOMINAL} {VRD_NOMINAL} {dfd * c_fd * 1e15:.9g} 1"], noise=True, seed=11)
-        code_m = chip.model_code(found[0])
+        # the same at x8 with the x1 trim code, from one sweep
+        aimed = aim(vvp, corner_path, "model_hg", code, c_fd, GAIN_X8)
+        levels_hg, first_hg = sweep_levels(vvp, corner_path, "model_hg_sweep", code, c_fd, aimed, GAIN_X8)
+        fs_hg = transfer.full_scale(levels_hg, first=first_hg)
+        worst_hg, worst_code_hg = transfer.inl(levels_hg, first=first_hg)
+
+        # agreement: two transistor conversions in one run at the model's trim code, the 100 mV step at
+        # x1 and an eighth of its charge at x8, each FD step as measured given to the noisy model
+        plan = [(0, chip.Q_100MV), (GAIN_X8, chip.Q_100MV / 8)]
+        measured = chip.conversions("model_agree_conversion", code, plan)
+        jobs = [f"0 0 {gain} {code} {VRD_NOMINAL} {VRD_NOMINAL} {one['dfd'] * c_fd * 1e15:.9g} 1"
+                for (gain, _), one in zip(plan, measured)]
+        found = chip.run_model(vvp, "model_agree", corner_path, jobs, noise=True, seed=11)
+        (code_t, code_t_hg), (dfd, dfd_hg) = ([one[key] for one in measured] for key in ("code", "dfd"))
+        code_m, code_m_hg = (chip.model_code(one) for one in found)
         agree = transfer.agreement_lsb(code_m, code_t)
+        agree_hg = transfer.agreement_lsb(code_m_hg, code_t_hg)
+
+        # An overflowed x8 conversion gives 1023 whatever its step, so it leaves nothing to compare:
+        # its figures are left out and the row fails for want of them.
+        hg_void = measured[1]["ovf"] or found[1]["ovf"] or measured[1]["counts"] is None
+        if hg_void:
+            print(f"model bench: error: the x8 agreement conversion overflowed (FD step {dfd_hg * 1e3:.3f} mV; "
+                  f"transistors {code_t_hg}, OVF {int(measured[1]['ovf'])}; model {code_m_hg}, OVF {found[1]['ovf']}): "
+                  f"no hg_agree figures", file=sys.stderr)
     except (chip.ChipError, transfer.TransferError, trim.TrimError) as error:
         print(f"model bench: error: {error}", file=sys.stderr)
         return 1
 
-    rows = ["code,fd_mv,inl_pct"] + [f"{k},{level * 1e3:.5f},{value:.5f}" for k, level, value in transfer.inl_curve(levels, first=first)]
-    (pathlib.Path(chip.env("SIGNOFF_DIR")) / "model_transfer.csv").write_text("\n".join(rows) + "\n")
+    for name, curve_levels, curve_first in (("model_transfer.csv", levels, first),
+                                            ("model_transfer_x8.csv", levels_hg, first_hg)):
+        rows = ["code,fd_mv,inl_pct"] + [f"{k},{level * 1e3:.5f},{value:.5f}"
+                                         for k, level, value in transfer.inl_curve(curve_levels, first=curve_first)]
+        (pathlib.Path(chip.env("SIGNOFF_DIR")) / name).write_text("\n".join(rows) + "\n")
     print(f"* model: trim code {code}; INL worst at code {worst_code}; T13: trim conversions {trim_codes[0]} and "
           f"{trim_codes[1]}; agreement: model {code_m}, transistors {code_t} for an FD step of {dfd * 1e3:.3f} mV",
           file=sys.stderr)
+    print(f"* model: x8 INL worst at code {worst_code_hg}; x8 agreement: model {code_m_hg}, transistors {code_t_hg} "
+          f"for an FD step of {dfd_hg * 1e3:.3f} mV", file=sys.stderr)
     print(f"model_trim_code = {code}")
     print(f"fs_mv = {fs * 1e3:.5g}")
     print(f"fs_untrimmed_err_pct = {transfer.fs_error_pct(untrimmed):.4g}")
@@ -488,6 +614,13 @@ def main():
     print(f"t13_term_pct = {term:.4g}")
     print(f"c_fd_ff = {c_fd * 1e15:.4g}")
     print(f"read_noise_model_mv = {corner_params.scalars['read_noise_v'] * 1e3:.4g}")
+    print(f"hg_inl_pct = {abs(worst_hg):.4g}")
+    if not hg_void:
+        print(f"hg_agree_lsb = {agree_hg:.4g}")
+        print(f"hg_agree_model_code = {code_m_hg}")
+        print(f"hg_agree_transistor_code = {code_t_hg}")
+    print(f"hg_fs_mv = {fs_hg * 1e3:.5g}")
+    print(f"hg_read_noise_model_mv = {corner_params.amp_noise[GAIN_X8] * 1e3:.4g}")
     return 0
 
 

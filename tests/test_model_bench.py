@@ -37,3 +37,31 @@ def test_follower_sweep_must_reach_600_mv_below_the_reset_level():
     # up to 2.25 V only, below a reset level of 2.3 V
     with pytest.raises(chip.ChipError, match="down to V_R - 0.6 V"):
         model.follower_curve(points, 2.3, "sweep")
+
+
+def straight_amp_table(low, high):
+    """(column fall, output fall) rows of a gain of 8, every 0.1 mV from low to high (V)."""
+    return [(n * 1e-4, 8 * n * 1e-4) for n in range(round(low * 1e4), round(high * 1e4) + 1)]
+
+
+FOLLOWER = [(1.6 + 0.005 * n, 0.85 * (1.6 + 0.005 * n) - 0.7) for n in range(131)]
+
+
+def test_gain_stage_table_over_the_x8_window_is_kept():
+    # FD 70 mV below V_R is a column fall of 59.5 mV on a follower of 0.85
+    table = straight_amp_table(-0.005, 0.064)
+    assert model.amp_table(table, FOLLOWER, 2.2, "gain stage") == table
+
+
+@pytest.mark.parametrize("low, high", [(-0.005, 0.055), (-0.0005, 0.064)])
+def test_gain_stage_table_short_of_the_window_fails(low, high):
+    print(f"a gain stage table from {low * 1e3:.1f} to {high * 1e3:.1f} mV of column fall")
+    with pytest.raises(chip.ChipError, match=r"the model needs -1.00..59.50 mV"):
+        model.amp_table(straight_amp_table(low, high), FOLLOWER, 2.2, "gain stage")
+
+
+def test_gain_stage_table_whose_column_fall_does_not_rise_fails():
+    table = straight_amp_table(-0.005, 0.064)
+    table[100] = table[99]
+    with pytest.raises(chip.ChipError, match="does not rise"):
+        model.amp_table(table, FOLLOWER, 2.2, "gain stage")
