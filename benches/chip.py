@@ -241,7 +241,7 @@ def code_of(result):
 
 
 # Conversions in sequence
-PERIOD = 6.6e-6      # START to START: the 630 counts of a short conversion at x8 and the idle between
+PERIOD = 7.0e-6      # START to START: the 660 counts of a short conversion at x8 and the idle between
 T_START = 100e-9     # the first START (benches/chain.inc)
 Q_100MV = 0.65e-15   # photo charge of about 100 mV on the drawn FD
 
@@ -251,11 +251,11 @@ def sequence_control(conversions, vdd, vddd, fd, power=False, last_counts_only=F
     and print one 'chip: conversion K ...' line each: the code at DONE, the real-valued count
     N_signal - N_reset from the two ramps' releases and CMP trips (none where CMP never rises), and
     the FD step over the TX pulse. With power, each conversion's mean VDDA and VDDD power from its
-    START to its DONE. With last_counts_only, the run ends 4.4 us into the last conversion, past
+    START to its DONE. With last_counts_only, the run ends 4.7 us into the last conversion, past
     a dark signal ramp's trip, and that conversion gives no code."""
     count = len(conversions)
     half = vddd / 2
-    stop = T_START + (count - 1) * PERIOD + (4.4e-6 if last_counts_only else 6.6e-6)
+    stop = T_START + (count - 1) * PERIOD + (4.7e-6 if last_counts_only else 7.0e-6)
     # gain pins: each conversion's code set in the idle time 100 ns before its START
     levels = {0: [], 1: []}
     for k, (gain, _) in enumerate(conversions):

@@ -1,10 +1,10 @@
 * dark_hg: column offset after digital CDS at x8, dark input, referred to FD
 .include chain.inc
-.param qph=0 tstop=4.4u gain=3
+.param qph=0 tstop=4.7u gain=3
 
 .control
 save v(cmp) v(ramp_rst) v(vddd) v(xa.rampi) v(tx) v(vdda) v(xa.xcol.xpix_fd)
-tran 2n 4.4u
+tran 2n 4.7u
 meas tran vddd_now find v(vddd) at=10n
 let half = vddd_now / 2
 meas tran t_ramp1 when v(ramp_rst)=$&half fall=1 from=100n
@@ -12,6 +12,13 @@ meas tran t_trip1 when v(cmp)=$&half rise=1 from=$&t_ramp1
 meas tran t_ramp2 when v(ramp_rst)=$&half fall=2 from=100n
 meas tran t_trip2 when v(cmp)=$&half rise=1 from=$&t_ramp2
 let landing = (t_trip1 - t_ramp1) / 10n
+* CMP at the end of each ramp's 10-count blanking: still high there, the counter takes the blanking's
+* end for the crossing (the trip times above would not show it)
+let t_bl1 = t_ramp1 + 100n
+let t_bl2 = t_ramp2 + 100n
+meas tran cmp_bl1 find v(cmp) at=$&t_bl1
+meas tran cmp_bl2 find v(cmp) at=$&t_bl2
+let cmp_clear = (cmp_bl1 lt half) * (cmp_bl2 lt half)
 let offset = ((t_trip2 - t_ramp2) - (t_trip1 - t_ramp1)) / 10n
 * the integrator's own slope over counts 10..60 of the signal ramp: the offset in counts at this
 * die's slope, over the gain, is the offset at FD (the ramp reaches the columns through a copy of
@@ -37,6 +44,7 @@ let fd_step = (fd_a - fd_b) * 1e6
 let stage_fd = offset_fd - fd_step
 echo "fd_dark_step_uv = $&fd_step"
 echo "stage_offset_fd_uv = $&stage_fd"
+echo "cmp_clear_at_blank_end = $&cmp_clear"
 echo "reset_landing_counts = $&landing"
 echo "offset_lsb = $&offset"
 echo "ramp_slope_uv = $&slope_uv"

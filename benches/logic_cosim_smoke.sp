@@ -22,11 +22,13 @@ RG1 gain1_s GAIN1 1k
 * CMP, first conversion: reset ramp released at count 98 = 1105 ns, rises 105 ns later at 1210 ns
 * and falls after the ramp reset (count 162 = 1745 ns); signal ramp released at count 270 =
 * 2825 ns, rises 1105 ns later at 3930 ns, 100 counts further in, and falls after DONE.
-* Second conversion: reset ramp released at 7405 ns, rises at 7710 ns and falls after its reset
-* (8045 ns); the signal ramp from 9125 ns never crosses.
+* Second conversion, x8: AZ's end and all after it 30 counts later (T_HGA), the signal ramp 40 more
+* (T_HG): reset ramp released at count 128 = 7705 ns, rises at 8010 ns and falls after its reset
+* (count 192 = 8345 ns); the signal ramp from count 340 = 9825 ns never crosses; DONE at count 660
+* = 13025 ns.
 * 1 ns edges (lvlshift edge <= 2 ns), 2 kOhm source.
 VCMP cmp_s 0 PWL(0 0 1210n 0 1211n {vddd} 1760n {vddd} 1761n 0 3930n 0 3931n {vddd}
-+ 6100n {vddd} 6101n 0 7710n 0 7711n {vddd} 8060n {vddd} 8061n 0)
++ 6100n {vddd} 6101n 0 8010n 0 8011n {vddd} 8360n {vddd} 8361n 0)
 RCMP cmp_s CMP 2k
 
 XLOGIC RST_N START TRIM_MODE LONG CMP GAIN0 GAIN1 RG_N TX SEL AZ RAMP_RST STEP VRD_SEL
@@ -62,7 +64,7 @@ CC9 CODE9 0 5f
 .control
 save v(vref) v(done) v(neg) v(ovf) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 save v(amp_rst) v(byp) v(sb) v(sc)
-tran 0.5n 12.6u
+tran 0.5n 13.4u
 * Read each result over 100 ns while DONE holds it, without .meas, which would print each bit as
 * a figure. A value that moves inside its window reads -1.
 let th = v(vref)[0]/2
@@ -82,8 +84,8 @@ let hi = vecmax(ovfs * w)
 let lo = vecmin(ovfs * w + 2 * (1 - w))
 let ovf = hi * (hi eq lo) - (hi ne lo)
 
-* second conversion, x8, signal ramp without a crossing: 12.5 to 12.6 us
-let w = (time ge 12.5u) * (time le 12.6u)
+* second conversion, x8, signal ramp without a crossing: 13.2 to 13.3 us
+let w = (time ge 13.2u) * (time le 13.3u)
 let hi = vecmax(codes * w)
 let lo = vecmin(codes * w + 2048 * (1 - w))
 let ovf_code = hi * (hi eq lo) - (hi ne lo)

@@ -25,9 +25,14 @@ module logic_tb;
         m_valid = 1; m_code = 0; m_neg = 0; m_ovf = 0; m_open = 0;
     endtask
 
-    // the signal ramp's release: 40 counts later at x2..x8 (T_HG)
+    // x2..x8: AZ's end and every event after it 30 counts later (T_HGA), the signal ramp's release
+    // 40 more (T_HG)
+    function automatic int pre(input int g);
+        return g != 0 ? 30 : 0;
+    endfunction
+
     function automatic int t_sig(input int g);
-        return g != 0 ? 310 : 270;
+        return g != 0 ? 340 : 270;
     endfunction
 
     function automatic int sig_len(input int lg);
@@ -61,7 +66,7 @@ module logic_tb;
                     if (m_t == t_sig(m_gain) + sig_len(m_long)) begin
                         int nr, ns, d;
                         m_busy = 0; m_done = 1;
-                        nr = ramp_count(98, 64);
+                        nr = ramp_count(98 + pre(m_gain), 64);
                         ns = ramp_count(t_sig(m_gain), sig_len(m_long));
                         d  = ns - nr;
                         m_open = (ns == sig_len(m_long));
@@ -81,8 +86,8 @@ module logic_tb;
     // {SC SB BYP AMP_RST VRD_SEL STEP RAMP_RST AZ SEL TX RG_N DONE}
     function automatic logic [11:0] exp_ctl();
         logic rg_n_e, tx_e, sel_e, az_e, rr_e, step_e, vrd_e, amp_e, byp_e, sb_e, sc_e;
-        int   t, tend;
-        t = m_t; tend = t_sig(m_gain) + sig_len(m_long);
+        int   t, tend, p;
+        t = m_t; tend = t_sig(m_gain) + sig_len(m_long); p = pre(m_gain);
         rg_n_e = 1; tx_e = 0; sel_e = 0; az_e = 1; rr_e = 1; step_e = 0; vrd_e = 0;  // idle: AZ held
         amp_e = 1;                                                    // idle: amplifier reset
         byp_e = (m_gain == 0);                                        // x1: bypassed
@@ -94,13 +99,13 @@ module logic_tb;
             sel_e = 1;
             if (t < 40) rg_n_e = 0;                                   // reset pulse
             if (t < 60) amp_e = 1;                                    // amplifier reset
-            if (t < 90) az_e = 1;                                     // auto-zero
-            if ((t >= 93 && t < 162) || t >= t_sig(m_gain) - 5) step_e = 1; // STEP before both ramps
-            if ((t >= 98 && t < 162) || (t >= t_sig(m_gain) && t < tend)) rr_e = 0; // ramps
-            if (t >= 172 && t < 202) begin
+            if (t < 90 + p) az_e = 1;                                 // auto-zero
+            if ((t >= 93 + p && t < 162 + p) || t >= t_sig(m_gain) - 5) step_e = 1; // STEP before both ramps
+            if ((t >= 98 + p && t < 162 + p) || (t >= t_sig(m_gain) && t < tend)) rr_e = 0; // ramps
+            if (t >= 172 + p && t < 202 + p) begin
                 if (m_trim) rg_n_e = 0; else tx_e = 1;                // TX slot
             end
-            if (m_trim && t >= 162) vrd_e = 1;                        // tester's second level
+            if (m_trim && t >= 162 + p) vrd_e = 1;                        // tester's second level
         end
         return {sc_e, sb_e, byp_e, amp_e, vrd_e, step_e, rr_e, az_e, sel_e, tx_e, rg_n_e, m_done[0]};
     endfunction
@@ -212,7 +217,7 @@ module logic_tb;
         ts = $realtime + TCK * irand(3, 20) + urand(1.0, 4.0);
         e1 = $ceil((ts - 5.0) / TCK) * TCK + 5.0;     // first rising edge after START
         t0 = e1 + 2 * TCK;                            // count 0 starts at the third edge
-        tr1 = t0 + 98 * TCK; tr2 = t0 + t_sig(gain) * TCK; tend = t0 + (t_sig(gain) + len) * TCK;
+        tr1 = t0 + (98 + pre(gain)) * TCK; tr2 = t0 + t_sig(gain) * TCK; tend = t0 + (t_sig(gain) + len) * TCK;
         nev = 0;
         // the reset ramp
         kind_r = irand(0, 99);
@@ -241,7 +246,7 @@ module logic_tb;
             if (xs >= 0 && xs < rec + 1) xs = rec + 1 + urand(0.0, 20.0);
             add_ev(tr2 + TCK * off_edge(rec), 0);
         end else begin
-            add_ev(t0 + TCK * off_edge(162 + urand(1.0, 40.0)), 0);
+            add_ev(t0 + TCK * off_edge(162 + pre(gain) + urand(1.0, 40.0)), 0);
         end
         if (xs >= 0 && xs < len + 5) add_ev(tr2 + TCK * off_edge(xs), 1);
         add_ev(tend + TCK * off_edge(urand(1.0, 5.0)), 0);

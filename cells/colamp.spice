@@ -1,12 +1,12 @@
 * colamp: column gain stage
 .subckt colamp COL CIN BYP BYP_N SB SB_N SC SC_N AMP_RST VBP VBNC VDDA VSS
-* tail: 20 unit copies of the VBP line (2u/4u per uA), switched off at x1
-XT   tail_s VBP  VDDA   VDDA sg13_hv_pmos w=40u l=4u ng=10  $ 20 uA; l=4u: lambda small with 0.9 V of V_SD at 3.0 V
-XEN  tail   BYP  tail_s VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ series switch, on while BYP is low: < 20 mV at 20 uA
-XTR  tail   VBP  VDDA   VDDA sg13_hv_pmos w=0.3u l=8u ng=1  $ trickle, 1/267 of the tail: 75 nA keeps every node defined at x1
+* tail: 20 unit copies of the VBP line (2u/4u at 1.5 uA each), switched off at x1
+XT   tail_s VBP  VDDA   VDDA sg13_hv_pmos w=40u l=4u ng=10  $ 30 uA; l=4u: lambda small with 0.9 V of V_SD at 3.0 V
+XEN  tail   BYP  tail_s VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ series switch, on while BYP is low: < 30 mV at 30 uA
+XTR  tail   VBP  VDDA   VDDA sg13_hv_pmos w=0.3u l=8u ng=1  $ trickle, 1/267 of the tail: 112 nA keeps every node defined at x1
 
 * input pair, wells on the tail: no body effect, and C_gs and C_gb ride the common mode
-XM1  x1   COL  tail tail sg13_hv_pmos w=120u l=2u ng=12     $ (+) side; gm 118-153 uS at 10 uA; l=2u: V_SG 0.17-0.21 V above the cascodes'
+XM1  x1   COL  tail tail sg13_hv_pmos w=120u l=2u ng=12     $ (+) side; 15 uA a side; l=2u: V_SG 0.17-0.21 V above the cascodes'
 XM2  x2   inn  tail tail sg13_hv_pmos w=120u l=2u ng=12     $ (-) side
 
 * cascodes with their gates on the input, so the pair's drains follow the common mode: XM2's C_gd
@@ -45,7 +45,7 @@ XC2  fc   SC_N VSS  VSS  sg13_hv_nmos w=2u l=0.45u ng=1     $ C on VSS at x4, x8
 XSR  inn  AMP_RST aout VSS sg13_hv_nmos w=2u l=0.45u ng=1   $ NMOS: a few k at the 1.3-1.5 V common mode
 
 * load: sets the noise bandwidth
-XCL  aout VSS  cap_cmim w=21u l=31.7u                       $ 1.0 pF: tau 67-91 ns at x8
+XCL  aout VSS  cap_cmim w=21u l=31.7u                       $ 1.0 pF: loop's time constant 63-75 ns at x8 (ss_hot, ff_hot; colamp_ac)
 
 * path to the comparator: the column line at x1, the output otherwise
 XBP  CIN  BYP   COL  VSS sg13_hv_nmos w=2u l=0.45u ng=1     $ bypass

@@ -27,7 +27,7 @@ module sequencer (
 );
     // Timing table (counts). The signal-ramp lengths are the only two modes.
     localparam int unsigned T_RG    = 40;   // end of the first RG_N low pulse
-    localparam int unsigned T_AMP   = 60;   // end of the amplifier reset, 30 counts before AZ ends
+    localparam int unsigned T_AMP   = 60;   // end of the amplifier reset, 30 counts before AZ ends (60 at x2..x8)
     localparam int unsigned T_AZ    = 90;   // end of AZ
     localparam int unsigned T_STEP1 = 93;   // first STEP
     localparam int unsigned T_R1    = 98;   // reset ramp released
@@ -37,6 +37,7 @@ module sequencer (
     localparam int unsigned T_STEP2 = 265;  // second STEP (5 counts before its ramp, as the first)
     localparam int unsigned T_R2    = 270;  // signal ramp released
     localparam int unsigned T_BLANK = 10;   // CMP ignored for the first 10 counts of each ramp
+    localparam int unsigned T_HGA   = 30;   // settle added after the amplifier's reset at x2..x8 (AZ's end and all after it)
     localparam int unsigned T_HG    = 40;   // settle added after TX at x2..x8 (STEP2, the signal ramp, DONE)
     localparam int unsigned T_SHORT = 320;  // signal ramp, transistor runs
     localparam int unsigned T_LONG  = 1088; // signal ramp, full conversion
@@ -61,10 +62,13 @@ module sequencer (
         else        {st_s1, st_s2, st_s3} <= {start, st_s1, st_s2};
 
     wire        go    = ~busy & st_s2 & ~st_s3;
-    // The column line's residual after TX's edges is multiplied by the gain: the signal ramp
-    // waits T_HG counts longer when the gain stage amplifies
-    wire [10:0] settle   = 11'(`SEQ_SETTLE_ADD) + ((gain_q != 2'b00) ? 11'(T_HG) : 11'd0);
-    wire [10:0] settle_n = 11'(`SEQ_SETTLE_ADD) + ((gain_n != 2'b00) ? 11'(T_HG) : 11'd0);
+    // At x2..x8 the stage's output is still settling from its reset's release (the switch's charge
+    // and the column line's own tail, both multiplied by the gain) when AZ would end: AZ's end and
+    // every event after it come T_HGA counts later. The column line's residual after TX's edges is
+    // multiplied by the gain too: the signal ramp waits T_HG counts longer again.
+    wire [10:0] pre_n    = (gain_n != 2'b00) ? 11'(T_HGA) : 11'd0;
+    wire [10:0] settle   = 11'(`SEQ_SETTLE_ADD) + ((gain_q != 2'b00) ? 11'(T_HGA + T_HG) : 11'd0);
+    wire [10:0] settle_n = 11'(`SEQ_SETTLE_ADD) + ((gain_n != 2'b00) ? 11'(T_HGA + T_HG) : 11'd0);
     wire [10:0] t_end = long_q ? 11'(T_R2 + T_LONG) + settle : 11'(T_R2 + T_SHORT) + settle;
 
     // next state
@@ -91,14 +95,15 @@ module sequencer (
             done_q <= done_n;
         end
 
-    // decode of the next state, registered
-    function automatic logic in_win(input logic [10:0] x, input int unsigned a, input int unsigned b);
-        return (x >= 11'(a)) && (x < 11'(b));
+    // decode of the next state, registered; the windows are x1's, shifted by pre_n at x2..x8
+    function automatic logic in_win_p(input logic [10:0] x, input int unsigned a, input int unsigned b,
+                                      input logic [10:0] p);
+        return (x >= 11'(a) + p) && (x < 11'(b) + p);
     endfunction
 
-    wire ramp1_n = busy_n & in_win(t_n, T_R1, T_R1END);
+    wire ramp1_n = busy_n & in_win_p(t_n, T_R1, T_R1END, pre_n);
     wire ramp2_n = busy_n & (t_n >= 11'(T_R2) + settle_n);  // busy ends at T_END
-    wire slot_n  = busy_n & in_win(t_n, T_TX, T_TXEND);
+    wire slot_n  = busy_n & in_win_p(t_n, T_TX, T_TXEND, pre_n);
     // t_end still holds the old ramp length at go, where t_n = 0 is never the last count
     wire last_n  = busy_n & (t_n + 11'd1 == t_end);
 
@@ -112,10 +117,10 @@ module sequencer (
             rg_n      <= ~(busy_n & ((t_n < 11'(T_RG)) | (trim_n & slot_n)));
             tx        <= slot_n & ~trim_n;
             sel       <= busy_n;
-            az        <= ~busy_n | (t_n < 11'(T_AZ));
+            az        <= ~busy_n | (t_n < 11'(T_AZ) + pre_n);
             ramp_rst  <= ~(ramp1_n | ramp2_n);
-            step      <= busy_n & (in_win(t_n, T_STEP1, T_R1END) | (t_n >= 11'(T_STEP2) + settle_n));
-            vrd_sel   <= busy_n & trim_n & (t_n >= 11'(T_R1END));
+            step      <= busy_n & (in_win_p(t_n, T_STEP1, T_R1END, pre_n) | (t_n >= 11'(T_STEP2) + settle_n));
+            vrd_sel   <= busy_n & trim_n & (t_n >= 11'(T_R1END) + pre_n);
             amp_rst   <= ~busy_n | (t_n < 11'(T_AMP));
             byp       <= gain_n == 2'b00;
             sb        <= gain_n != 2'b11;
@@ -125,7 +130,7 @@ module sequencer (
             cnt_en    <= ramp1_n | ramp2_n;
             cnt_dn    <= ramp1_n;
             cnt_last  <= last_n;
-            cnt_blank <= busy_n & (in_win(t_n, T_R1, T_R1 + T_BLANK) |
+            cnt_blank <= busy_n & (in_win_p(t_n, T_R1, T_R1 + T_BLANK, pre_n) |
                                    ((t_n >= 11'(T_R2) + settle_n) & (t_n < 11'(T_R2 + T_BLANK) + settle_n)));
         end
 endmodule

@@ -280,3 +280,48 @@ within each block.
   transfer_complete at tt (0.195 to 0.137 LSB, from the defined starting state; still missed) and
   k_RD (0.989-0.992 over the corners, both resets now at the same tolerances).
 
+
+## Column gain stage (colamp, gaindrv, its benches)
+
+- **The layout script's checks passed make without a GDS.** KLayout ends a script that calls
+  sys.exit with a message with status 0 and prints nothing, so `make layout` passed whenever one of
+  layout/column.py's checks stopped it (the feedback units' sizes after a netlist change, for one).
+  Fix: the checks print their message on stderr and exit 1.
+- **The extracted column too slow for the chain.** Every finger of the drawn stage came out of the
+  extraction as its own device (146 MOS in the column), and the trim DAC's unit devices as many
+  instances: a conversion took longer than the CI budget allows. Fix: layout/extracted.py merges
+  parallel fingers of one device into one instance with its fingers (40 MOS, tests/test_extracted.py),
+  `make extract` writes that netlist, and the trim DAC's bits are one multi-finger device each.
+- **A measure vector read as a node.** benches/chip.py named each conversion's code `code{n}`; in
+  a sequence, the second conversion's bit 1 was then read by `v(code1)` from the first conversion's
+  vector instead of the node CODE1 (ngspice takes a vector of that name first), and the trim's
+  trial pairs read their second conversion with bit 1 at the first one's value. Fix: the vectors are
+  named `result{n}`, and the docstring says why.
+- **The photodiode model remembered the last conversion.** In a sequence, the model's TX-side node
+  (0.1 fF on 10 TOhm) keeps the level at which each TX pulse leaves it, and the next TX shares
+  charge with FD by the change. The first remedy sampled the level after the shutter and set it
+  again before each START: through its 1 MOhm switch into 10 fF the sample settled to 98% only, and
+  a level set before START moved again as the reset pulled FD to VRD, so the dark FD step read
+  2.2 mV in the first conversion and 5.0 mV in the next (gainswitch, hand run at tt). Set instead
+  between TX and the signal ramp's start, the set kicked the floating FD through TX and an overload
+  still moved the next dark conversion by 28 LSB of x8. Fix (benches/chain.inc): a 1 kOhm switch,
+  and the level set at START + 0.34 us, inside the reset that holds FD at VRD, the point at which
+  the first conversion's sample is taken; the conversion after an overload then reads 46.968
+  counts against 46.972 before it (hand run at tt).
+- **The gain lines' edges.** gaindrv first gave each line the bare 1.2 to 3.3 V shifter, whose
+  2u/0.4u buffer drives about 100 fF: into the 5 pF of a line across the array its delay was 25 ns
+  and its edge 52 ns (ss_cold, VDDA 3.0 V, VDDD 1.08 V, hand run), against the 10 ns that every
+  shifter keeps. Fix: a final inverter on each line (12u/4u, a quarter of azdrv's stage with a third
+  more), driven from the shifter's complementary output: 7.4 ns there, and the lvlup bench takes
+  the gain lines at their 5 pF.
+- **Settling after TX at x8.** With the signal ramp at count 270 at every gain, the dark conversion
+  at x8 moved by 0.195 LSB of x8 at ss_cold when the settle time after TX was lengthened (row
+  hg_settle, limit 0.1; dark_settle_hg): the stage's step after TX is eight times the follower's.
+  Fix: the sequencer waits T_HG counts longer after TX at x2..x8 (rtl/sequencer.sv); 20 counts
+  gave 0.123 LSB, 40 counts 0.080 LSB (hand runs of dark_settle_hg at ss_cold).
+- **The dark offset at x8 is the pixel's.** hg_offset_sigma came out at 227 uV against 61 uV
+  (dark_hg, 3 samples at tt, extracted column). The bench now gives the dark FD step over the TX
+  pulse: it spreads by 241 uV, the offset less it by 14 uV, and a shorter TX took the step's spread
+  to 7 uV; TX's length is held by the transfer rows. Not fixed: the row stays open
+  (doc/attempts/hg_offset_sigma.md, signoff/pending), and the stage's own part is row
+  hg_stage_offset_sigma.
