@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 VENV := build/venv
 CONFIG := signoff/serlume.toml
 
-.PHONY: all rtl synth layout extract layout-plot venv plots plots-check test test-python test-logic conversion bench signoff clean
+.PHONY: all rtl synth layout extract layout-plot venv plots plots-check test test-python test-logic conversion bench hg-offset signoff clean
 
 all: rtl synth layout extract
 
@@ -88,6 +88,11 @@ B ?= noise
 C ?= tt
 bench: all
 	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(C)
+
+# The x8 dark bench (rows hg_offset_sigma, hg_stage_offset_sigma, hg_dark_landing, hg_cmp_clear) at
+# the corners that CI leaves out for its time, 20 mismatch samples each; the datasheet gives the results.
+hg-offset: all
+	for c in ss_cold ss_hot ff_hot; do $(SIGNOFF) sim $(CONFIG) dark_hg --corner $$c --samples 20 -j 3 || exit 1; done
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
