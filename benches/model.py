@@ -536,6 +536,16 @@ def t13_term(vvp, params_path, code, params):
     return (segment_fs / endpoint_fs - 1) * 100, [chip.model_code(r) for r in found]
 
 
+
+def compared(measured, found, label):
+    """(|model - transistors| in LSB, None), or (None, why) when either conversion overflowed or the
+    transistor run gave no count: a code of 1023 on both sides says nothing of their agreement."""
+    if measured["ovf"] or measured["counts"] is None or found["ovf"]:
+        return None, (f"the {label} agreement conversion overflowed or gave no count (transistors "
+                      f"{measured['code']}, OVF {int(measured['ovf'])}; model {chip.model_code(found)}, "
+                      f"OVF {int(found['ovf'])}): no {label} agreement figures")
+    return transfer.agreement_lsb(chip.model_code(found), measured["code"]), None
+
 def main():
     try:
         vvp = chip.build_model()
@@ -579,16 +589,13 @@ def main():
         found = chip.run_model(vvp, "model_agree", corner_path, jobs, noise=True, seed=11)
         (code_t, code_t_hg), (dfd, dfd_hg) = ([one[key] for one in measured] for key in ("code", "dfd"))
         code_m, code_m_hg = (chip.model_code(one) for one in found)
-        agree = transfer.agreement_lsb(code_m, code_t)
-        agree_hg = transfer.agreement_lsb(code_m_hg, code_t_hg)
-
-        # An overflowed x8 conversion gives 1023 whatever its step, so it leaves nothing to compare:
-        # its figures are left out and the row fails for want of them.
-        hg_void = measured[1]["ovf"] or found[1]["ovf"] or measured[1]["counts"] is None
-        if hg_void:
-            print(f"model bench: error: the x8 agreement conversion overflowed (FD step {dfd_hg * 1e3:.3f} mV; "
-                  f"transistors {code_t_hg}, OVF {int(measured[1]['ovf'])}; model {code_m_hg}, OVF {found[1]['ovf']}): "
-                  f"no hg_agree figures", file=sys.stderr)
+        # An overflowed conversion gives 1023 whatever its step, so it leaves nothing to compare: its
+        # figures are left out and the row fails for want of them (at x1 as at x8).
+        agree, void = compared(measured[0], found[0], "x1")
+        agree_hg, hg_void = compared(measured[1], found[1], "x8")
+        for reason in (void, hg_void):
+            if reason:
+                print(f"model bench: error: {reason}", file=sys.stderr)
     except (chip.ChipError, transfer.TransferError, trim.TrimError) as error:
         print(f"model bench: error: {error}", file=sys.stderr)
         return 1
@@ -608,9 +615,10 @@ def main():
     print(f"fs_untrimmed_err_pct = {transfer.fs_error_pct(untrimmed):.4g}")
     print(f"fs_untrimmed_mv = {untrimmed * 1e3:.5g}")
     print(f"inl_pct = {abs(worst):.4g}")
-    print(f"agree_lsb = {agree:.4g}")
-    print(f"agree_model_code = {code_m}")
-    print(f"agree_transistor_code = {code_t}")
+    if not void:
+        print(f"agree_lsb = {agree:.4g}")
+        print(f"agree_model_code = {code_m}")
+        print(f"agree_transistor_code = {code_t}")
     print(f"t13_term_pct = {term:.4g}")
     print(f"c_fd_ff = {c_fd * 1e15:.4g}")
     print(f"read_noise_model_mv = {corner_params.scalars['read_noise_v'] * 1e3:.4g}")

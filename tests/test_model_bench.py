@@ -65,3 +65,24 @@ def test_gain_stage_table_whose_column_fall_does_not_rise_fails():
     table[100] = table[99]
     with pytest.raises(chip.ChipError, match="does not rise"):
         model.amp_table(table, FOLLOWER, 2.2, "gain stage")
+
+
+def conversion(code, ovf=False, counts=0.0, neg=False):
+    return {"code": code, "ovf": ovf, "counts": counts, "neg": neg}
+
+
+def test_agreement_of_unequal_codes_in_both_orders():
+    assert model.compared(conversion(205, counts=205.3), conversion(201), "x1") == (4, None)
+    assert model.compared(conversion(201, counts=201.2), conversion(205), "x1") == (4, None)
+
+
+@pytest.mark.parametrize("measured, found", [
+    (conversion(1023, ovf=True, counts=1030.0), conversion(1023, ovf=True)),  # both overflowed: equal codes
+    (conversion(1023, ovf=True, counts=1030.0), conversion(900)),
+    (conversion(900, counts=900.1), conversion(1023, ovf=True)),
+    (conversion(1023, counts=None), conversion(1023)),                        # no crossing in the transistors
+])
+def test_overflowed_agreement_conversion_gives_no_figure(measured, found):
+    agree, why = model.compared(measured, found, "x8")
+    assert agree is None
+    assert "no x8 agreement figures" in why
