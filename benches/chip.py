@@ -280,8 +280,10 @@ def sequence_control(conversions, vdd, vddd, fd, power=False, last_counts_only=F
                   f"meas tran t_rel_a{k} when v(ramp_rst)={half} fall={2 * k - 1}",
                   f"meas tran t_rel_b{k} when v(ramp_rst)={half} fall={2 * k}",
                   f"meas tran t_trip_a{k} when v(cmp)={half} rise=1 from=$&t_rel_a{k} to=$&t_rel_b{k}",
-                  # a signal ramp that never crosses leaves no count (its CMP stays low to the ramp's end)
-                  f"meas tran t_end{k} when v(ramp_rst)={half} rise={2 * k}",
+                  # a signal ramp that never crosses leaves no count (its CMP stays low to the ramp's end);
+                  # a last conversion cut short (last_counts_only) ends with the run
+                  (f"let t_end{k} = {stop:.6g}" if last_counts_only and k == count
+                   else f"meas tran t_end{k} when v(ramp_rst)={half} rise={2 * k}"),
                   f"meas tran cmp_top{k} max v(cmp) from=$&t_rel_b{k} to=$&t_end{k}",
                   f"let counts{k} = -1e9",
                   f"if cmp_top{k} > {half}",

@@ -98,7 +98,7 @@ module logic_tb;
             amp_e = 0;
             sel_e = 1;
             if (t < 40) rg_n_e = 0;                                   // reset pulse
-            if (t < 60) amp_e = 1;                                    // amplifier reset
+            if (t < 60 || m_gain == 0) amp_e = 1;                     // amplifier reset (x1: parked)
             if (t < 90 + p) az_e = 1;                                 // auto-zero
             if ((t >= 93 + p && t < 162 + p) || t >= t_sig(m_gain) - 5) step_e = 1; // STEP before both ramps
             if ((t >= 98 + p && t < 162 + p) || (t >= t_sig(m_gain) && t < tend)) rr_e = 0; // ramps

@@ -1,13 +1,18 @@
 * trimdac: 5-bit trim current DAC
 .subckt trimdac IOUT TN0 TN1 TN2 TN3 TN4 VBN VBNC VBO VDDA VSS
-* --- reference: 0.25 uA = one unit NMOS at four times the unit's length, cascoded at VBNC, into the
+* --- reference: 0.25 uA = four unit NMOS in series (a stack of units, not one device of 4x length:
+*     the single 1u/16u device carried 6% less at tt and 9.6% less at ss_cold, and the FD-to-code
+*     gain then drifted by -6.1% from -20 to 85 C), cascoded at VBNC, into the
 *     48-finger PMOS reference XPR. XPR is not a diode: a PMOS follower (XPF) drives the gate line
 *     VBI from XPR's drain DR, so the line's ~20 pF of unit gates is charged by the follower's 8 uA
 *     instead of the reference's 0.25 uA (a plain diode settled with tau ~3 us).
 *     Loop: DR integrates XPR's current error on CDR (dominant pole, unity gain ~ gm_XPR / CDR ~ 1 MHz);
 *     the follower's pole on VBI (gm ~ 0.2 mS into ~20 pF, ~1.6 MHz) sits above it.
-XR1  R1   VBN  VSS  VSS sg13_hv_nmos w=1u l=16u ng=1    $ 4x the unit's length, gate at VBN: 1/4 of a unit's 1 uA
-XR5  DR   VBNC R1   VSS sg13_hv_nmos w=1u l=1u ng=1     $ cascode: the reference no longer follows VDDA
+XR1  R1   VBN  VSS  VSS sg13_hv_nmos w=1u l=4u ng=1     $ 4-stack of units, gates at VBN: 1/4 of a unit's 1 uA
+XR2  R2   VBN  R1   VSS sg13_hv_nmos w=1u l=4u ng=1
+XR3  R3   VBN  R2   VSS sg13_hv_nmos w=1u l=4u ng=1
+XR4  R4   VBN  R3   VSS sg13_hv_nmos w=1u l=4u ng=1
+XR5  DR   VBNC R4   VSS sg13_hv_nmos w=1u l=1u ng=1     $ cascode: the stack's current no longer follows VDDA
 XPR  DR   VBI  VDDA VDDA sg13_hv_pmos w=96u l=16u ng=48 $ 48 unit fingers: ~5.3 nA each at the line's V_SG
 XCDR DR   VSS  cap_cmim w=25.8u l=25.8u                  $ 1 pF: dominant pole of the reference loop; to VSS, so DR starts low at power-up and XPR charges it with its full current
 XPF  VSS  DR   VBI  VBI sg13_hv_pmos w=8u l=1u ng=2     $ follower, own n-well at VBI (no body effect): DR = VBI - ~0.9 V

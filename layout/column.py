@@ -470,20 +470,13 @@ def gain_stage(column, y):
         return draw
 
     def row_enable(y):
-        # Tail switch and trickle between well taps, which serve the tail source rows on either side
+        # Tail switch between well taps, which serve the tail source rows on either side
         drain, gate, source = nets("XEN")
         count = int(devices[amp + "XEN"][2]["ng"])
         column.tap("ntap1", 1.6, y, "VDDA")
         column.fingers(amp + "XEN", 6.6, y, alternate(source, drain, count), [(gate, "up")] * count, down={drain})
-        x = column.tap("ntap1", 11.5, y, "VDDA") + GAP
-
-        # Trickle, turned round so that its drain (the tail) lands where the tail's track runs already
-        drain, gate, source = nets("XTR")
-        x = column.mos(amp + "XTR", x, y, nets=[source, gate, drain], up="") + GAP
-        if x + 1.0 > PITCH - 0.6:
-            stop("XTR (l=%gu) leaves no room for the enable row's last tap" % devices[amp + "XTR"][2]["l"])
-        column.tap("ntap1", x, y, "VDDA")
-        return max(finger_width("XEN"), finger_width("XTR"))
+        column.tap("ntap1", 11.5, y, "VDDA")
+        return finger_width("XEN")
 
     def row_tail_source(gate_side):
         # Half of the tail source, centred

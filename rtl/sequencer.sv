@@ -121,7 +121,7 @@ module sequencer (
             ramp_rst  <= ~(ramp1_n | ramp2_n);
             step      <= busy_n & (in_win_p(t_n, T_STEP1, T_R1END, pre_n) | (t_n >= 11'(T_STEP2) + settle_n));
             vrd_sel   <= busy_n & trim_n & (t_n >= 11'(T_R1END) + pre_n);
-            amp_rst   <= ~busy_n | (t_n < 11'(T_AMP));
+            amp_rst   <= ~busy_n | (t_n < 11'(T_AMP)) | (gain_n == 2'b00);  // x1: parked, reset closed
             byp       <= gain_n == 2'b00;
             sb        <= gain_n != 2'b11;
             sc        <= ~gain_n[1];
