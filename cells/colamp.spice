@@ -1,11 +1,13 @@
 * colamp: column gain stage
 .subckt colamp COL CIN BYP BYP_N SB SB_N SC SC_N AMP_RST VBP VBNC VDDA VSS
-* tail: 20 unit copies of the VBP line (2u/4u at 1.5 uA each), switched off at x1, where the stage
-* is parked with no current and its reset closed: a trickle of 75-112 nA left its nodes slewing for
-* tens of microseconds after SEL rose, and the tail's drift reached the column line through the
-* pair's gates (0.2 LSB of dark-code change over 60 counts of wait at ss_hot, dark_settle)
+* tail: 20 unit copies of the VBP line (2u/4u at 1.5 uA each), on at every gain: at x1 the stage
+* is a follower of the column line (its reset closed), so that its nodes track the line. Switched
+* off at x1, its nodes floated (no operating point at ss_cold in the gaindrift bench), and with a
+* trickle of 75-112 nA instead they slewed for tens of microseconds after SEL rose, and the tail's
+* drift reached the line through the pair's gates (0.1-0.2 LSB of dark-code change over 60 counts
+* of wait, dark_settle at ss_hot)
 XT   tail_s VBP  VDDA   VDDA sg13_hv_pmos w=40u l=4u ng=10  $ 30 uA; l=4u: lambda small with 0.9 V of V_SD at 3.0 V
-XEN  tail   BYP  tail_s VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ series switch, on while BYP is low: < 30 mV at 30 uA
+XEN  tail   VSS  tail_s VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ series device, always on: < 30 mV at 30 uA (the tail's drawn row)
 
 * input pair, wells on the tail: no body effect, and C_gs and C_gb ride the common mode
 XM1  x1   COL  tail tail sg13_hv_pmos w=120u l=2u ng=12     $ (+) side; 15 uA a side; l=2u: V_SG 0.17-0.21 V above the cascodes'

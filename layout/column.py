@@ -338,6 +338,9 @@ class Column:
             for span in spans:
                 if len(span) > 1:
                     self.box("Metal4", x - 0.13, min(span) - 0.145, x + 0.13, max(span) + 0.145)
+                elif span:
+                    # a spine with one track left on it: its via's pad at the Metal4 minimum area
+                    self.box("Metal4", x - 0.13, span[0] - 0.28, x + 0.13, span[0] + 0.28)
 
     def mim(self, key, x, y):
         """One MIM at (x, y) of its MIM layer; returns (plate right edge, top plate stub x)."""
@@ -398,7 +401,7 @@ def gain_stage(column, y):
         "a2": ["amp_x2", "COL", "amp_d1"],
         "a3": ["amp_x1", "amp_tail"],
         "a8": ["VBP", "VDDA", "amp_tail_s", "amp_tail"],
-        "a9": ["BYP", "amp_tail_s", "VDDA", "VBP"],
+        "a9": ["VSS", "amp_tail_s", "VDDA", "VBP"],
         "a10": ["amp_aout", "SB", "SB_N", "SC", "SC_N", "AMP_RST"],
         "caps": ["amp_fb", "amp_fc", "amp_aout", "VSS", "amp_inn"],
     })
