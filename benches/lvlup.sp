@@ -62,7 +62,7 @@ foreach va 3.0 3.6
     alterparam pva = $va
     alterparam pvd = $vd
     reset
-    tran 0.01n 420n
+    tran 0.01n 420n 0 0.1n
     linearize v(IN) v(AZ) v(AZ_N) v(R) v(R_N) v(xaz.q) v(xvrd.sh) v(VPIX) v(GAR) v(GBN)
     let hd = $vd/2
     let ha = $va/2
