@@ -96,14 +96,19 @@ let ovf_flag = hi * (hi eq lo) - (hi ne lo)
 * DONE's first crossing of VDDD/2: earliest time point with DONE above it
 let tdone = vecmin(time + 1 - (v(done) gt th))
 let done_us = (tdone - 125n)*1e6
-* AMP_RST's fall after the first START: earliest time point past 102 ns with AMP_RST below VDDD/2
-let tamp = vecmin(time + 1 - (v(amp_rst) lt th) * (time gt 102n))
-let amp_rst_us = tamp*1e6
+* AMP_RST: held through the x1 conversion (the stage parked, its reset closed), and its fall in
+* the x8 one, given from that conversion's START (6.3 us after the first, so that the figure reads
+* as the first conversion's count 60 would)
+let w = (time gt 102n) * (time lt 6300n)
+let amp_held = vecmin(v(amp_rst) * w + 2 * th * (1 - w)) gt th
+let tamp = vecmin(time + 1 - (v(amp_rst) lt th) * (time gt 6402n))
+let amp_rst_us = (tamp - 6300n)*1e6
 echo "cosim_code = $&code"
 echo "cosim_neg = $&neg"
 echo "cosim_ovf = $&ovf"
 echo "cosim_done_us = $&done_us"
 echo "cosim_amp_rst_us = $&amp_rst_us"
+echo "cosim_amp_rst_x1_held = $&amp_held"
 echo "cosim_ovf_code = $&ovf_code"
 echo "cosim_ovf_flag = $&ovf_flag"
 .endc

@@ -22,11 +22,11 @@ XN4  VBNCOL  VBNCOL  VSS  VSS  sg13_hv_nmos w=4u l=4u ng=4 $ 4 unit fingers at I
 XP5  VBNCCOL VBO     VDDA VDDA sg13_hv_pmos w=8u l=4u ng=4 $ 4 unit fingers, 4 uA
 XN5  VBNCCOL VBNCCOL NRCC VSS  sg13_hv_nmos w=4u l=1u ng=4 $ 4 x XN2: the columns' VBNC
 XN5B NRCC    VBNCCOL VSS  VSS  sg13_hv_nmos w=4u l=8u ng=4 $ 4 x XN2B
-* --- the column amplifiers' tail line: six unit copies of IREF into a four-unit PMOS diode, so
-* that each 2u/4u of a tail carries 1.5 uA: 30 uA in colamp's 20 units, for a settling time
-* constant under 100 ns at x8 at every corner (20 uA gave 136-171 ns, colamp_ac)
-XN6  VBPCOL  VBN     VSS  VSS  sg13_hv_nmos w=6u l=4u ng=6 $ 6 unit fingers: 6 uA
-XP6  VBPCOL  VBPCOL  VDDA VDDA sg13_hv_pmos w=8u l=4u ng=4 $ 4 fingers of the 2u/4u unit diode: 1.5 uA per 2u/4u
+* --- the column amplifiers' tail line: four unit copies of IREF into a four-unit PMOS diode
+*     (30 uA in the tails, from six copies, settled faster but took the x8 gain to 7.92-7.94 and
+*     the chain's x8/x1 ratio to 7.84 at ff_hot, against 7.84-8.16)
+XN6  VBPCOL  VBN     VSS  VSS  sg13_hv_nmos w=4u l=4u ng=4 $ 4 unit fingers: 4 uA
+XP6  VBPCOL  VBPCOL  VDDA VDDA sg13_hv_pmos w=8u l=4u ng=4 $ 4 fingers of the 2u/4u unit diode: the tails copy 2u/4u per uA
 * --- decoupling: each line held by 1 pF MIM to its own rail (switching kick from the users)
 XC0  VBN  VSS  cap_cmim w=25.8u l=25.8u               $ 1.0 pF
 XC1  VBNC VSS  cap_cmim w=25.8u l=25.8u               $ 1.0 pF

@@ -1,16 +1,16 @@
 * colamp: column gain stage
 .subckt colamp COL CIN BYP BYP_N SB SB_N SC SC_N AMP_RST VBP VBNC VDDA VSS
-* tail: 20 unit copies of the VBP line (2u/4u at 1.5 uA each), on at every gain: at x1 the stage
+* tail: 20 unit copies of the VBP line (2u/4u per uA), on at every gain: at x1 the stage
 * is a follower of the column line (its reset closed), so that its nodes track the line. Switched
 * off at x1, its nodes floated (no operating point at ss_cold in the gaindrift bench), and with a
 * trickle of 75-112 nA instead they slewed for tens of microseconds after SEL rose, and the tail's
 * drift reached the line through the pair's gates (0.1-0.2 LSB of dark-code change over 60 counts
 * of wait, dark_settle at ss_hot)
-XT   tail_s VBP  VDDA   VDDA sg13_hv_pmos w=40u l=4u ng=10  $ 30 uA; l=4u: lambda small with 0.9 V of V_SD at 3.0 V
-XEN  tail   VSS  tail_s VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ series device, always on: < 30 mV at 30 uA (the tail's drawn row)
+XT   tail_s VBP  VDDA   VDDA sg13_hv_pmos w=40u l=4u ng=10  $ 20 uA; l=4u: lambda small with 0.9 V of V_SD at 3.0 V
+XEN  tail   VSS  tail_s VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ series device, always on: < 20 mV at 20 uA (the tail's drawn row)
 
 * input pair, wells on the tail: no body effect, and C_gs and C_gb ride the common mode
-XM1  x1   COL  tail tail sg13_hv_pmos w=120u l=2u ng=12     $ (+) side; 15 uA a side; l=2u: V_SG 0.17-0.21 V above the cascodes'
+XM1  x1   COL  tail tail sg13_hv_pmos w=120u l=2u ng=12     $ (+) side; gm 118-153 uS at 10 uA; l=2u: V_SG 0.17-0.21 V above the cascodes'
 XM2  x2   inn  tail tail sg13_hv_pmos w=120u l=2u ng=12     $ (-) side
 
 * cascodes with their gates on the input, so the pair's drains follow the common mode: XM2's C_gd
@@ -49,7 +49,7 @@ XC2  fc   SC_N VSS  VSS  sg13_hv_nmos w=2u l=0.45u ng=1     $ C on VSS at x4, x8
 XSR  inn  AMP_RST aout VSS sg13_hv_nmos w=2u l=0.45u ng=1   $ NMOS: a few k at the 1.3-1.5 V common mode
 
 * load: sets the noise bandwidth
-XCL  aout VSS  cap_cmim w=21u l=31.7u                       $ 1.0 pF: loop's time constant 63-75 ns at x8 (ss_hot, ff_hot; colamp_ac)
+XCL  aout VSS  cap_cmim w=21u l=31.7u                       $ 1.0 pF: the x8 loop's time constant 136-171 ns (ss_cold, ss_hot; colamp_ac)
 
 * path to the comparator: the column line at x1, the output otherwise
 XBP  CIN  BYP   COL  VSS sg13_hv_nmos w=2u l=0.45u ng=1     $ bypass

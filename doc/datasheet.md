@@ -37,7 +37,14 @@ ramp generator, bias cell and auto-zero driver per macro.
   TRIM[4:0] (static) ------->| rampgen: OTA, C_INT       |<-------- RAMP_RST ------+       |
                              | 8.5 pF, 5-bit trim DAC    |<-------- STEP ------------------+
                              +---------------------------+
-  IREF ---> bias ---> VBN, VBNC, VBC, VBO to the ramp generator; VBNCOL, VBNCCOL to the columns
+  IREF ---> bias ---> VBN, VBNC, VBC, VBO to the ramp generator; VBNCOL, VBNCCOL, VBPCOL to the columns
+
+  column gain stage (in the column core, between COL and the comparator's column input CIN):
+       COL --+--[XBP: BYP]---------------------------+--> CIN
+             |                                       |
+             +--> colamp: x2 / x4 / x8 --> aout --[XGS: BYP_N]
+  GAIN[1:0] -> sequencer -> AMP_RST_IN, BYP_IN, SB_IN, SC_IN -> gaindrv (1.2 to 3.3 V, 5 pF lines)
+     -> AMP_RST, BYP/BYP_N, SB/SB_N, SC/SC_N -> every column's stage
 ```
 
 The pixel's source follower drives the column line, which a cascoded 3 uA sink loads. The
@@ -48,6 +55,16 @@ through rampbuf, eight copies of the pixel's follower, so that the ramp carries 
 and its drift with temperature and the FD-to-code gain does not. The reset-drain selector vrdmux
 switches the pixel's reset drain from VRD to the tester's second level VRD_T in trim mode.
 
+For low light each column has a gain stage, selected for the whole macro by GAIN[1:0] (x1, x2, x4,
+x8). At x1 the comparator sees the column line through the bypass switch XBP. At x2 to x8 it sees
+the output of colamp, a telescopic PMOS stage with capacitive feedback: eight 200 fF units on its
+(-) input, of which one (x8), two (x4) or four (x2) are on the output and the rest on VSS, so the
+gain is a ratio of like capacitors. The stage is reset (its output shorted to its (-) input) with
+the pixel's reset and released at count 60, 60 counts before AZ ends at x2 to x8; it then holds the
+reset level of the column line, and its output moves by G times the column's fall after TX. At x1 the stage
+stays in reset as a follower of the column line, with its tail on, so that its nodes track the
+line (its output is not on the comparator).
+
 ## Blocks
 
 | Block | Cell | Function | Current from VDDA, by design |
@@ -57,6 +74,8 @@ switches the pixel's reset drain from VRD to the tester's second level VRD_T in 
 | comparator | cells/comparator.spice | two-stage comparator, AC-coupled to RAMP and COL through 0.5 pF each and auto-zeroed; OUT2 rises when the falling ramp crosses the column | 10 uA: tail 8 uA, second stage 2 uA while OUT2 is high or balanced |
 | lvlshift | cells/lvlshift.spice | OUT2 (0 to VDDA) to CMP (0/VDDD): a thick-oxide inverter on VDDD, then a thin-oxide inverter | none static |
 | rampgen | cells/rampgen.spice | Miller integrator with C_INT = 8.5 pF fed by the trim DAC, reset switch across C_INT, held level and STEP, own up-shifters for RAMP_RST, STEP and T0..T4 | about 91 uA: OTA 72, held level 10, trim DAC about 9 |
+| colamp | cells/colamp.spice | column gain stage: PMOS pair 120u/2u with cascodes gated from the column line, cascoded NMOS mirror, eight 200 fF feedback units, 1 pF load, reset switch, gain-select switches, bypass and gain-path switches to CIN | 20 uA at every gain |
+| gaindrv | cells/gaindrv.spice | 1.2 to 3.3 V shifter and a final inverter for each of the seven gain lines (AMP_RST, BYP/BYP_N, SB/SB_N, SC/SC_N), 5 pF each across the array | none static |
 | ota | cells/ota.spice | folded-cascode OTA of the integrator: NMOS pair on a 48 uA tail, PMOS folding sources of 36 uA, wide-swing cascoded NMOS mirror | 72 uA |
 | trimdac | cells/trimdac.spice | 5-bit binary PMOS current DAC with a base of 62 units, each unit a separate 2u/16u device | 0.25 uA reference, 8 uA follower |
 | rampbuf | cells/rampbuf.spice | replica follower: eight copies of the pixel's follower and select at its current density, into the columns' load on RAMP | 24 uA |
@@ -152,6 +171,7 @@ units removed only a third of it and is left out.
 | START | input | 1.2 V, rising edge | chip | starts a conversion; asynchronous, synchronised by two flops |
 | TRIM_MODE | input | 1.2 V, static | tester | trim conversion: a second reset in the TX slot |
 | LONG | input | 1.2 V, static | chip | signal ramp of 1088 counts (1) or 320 counts (0) |
+| GAIN[1:0] | input | 1.2 V, static in a conversion | chip | column gain: 00 x1, 01 x2, 10 x4, 11 x8; taken at START |
 | CODE[9:0] | output | 1.2 V | counter | result, valid while DONE is high |
 | NEG | output | 1.2 V | counter | result below 0; CODE reads 0 |
 | OVF | output | 1.2 V | counter | result above 1023; CODE reads 1023 |
@@ -162,8 +182,9 @@ units removed only a third of it and is left out.
 | RAMP | output | analog | rampbuf | the shared ramp at the columns, for observation |
 
 Every logic output is a flop, so no output glitches. After RST_N the logic is idle, with RG_N,
-RAMP_RST and AZ high and every other output low. START, TRIM_MODE and LONG are taken at START's
-synchronised edge, so TRIM_MODE and LONG must be stable when START rises; a START edge during a
+RAMP_RST and AZ high and every other output low. START, TRIM_MODE, LONG and GAIN are taken at START's
+synchronised edge, so TRIM_MODE, LONG and GAIN must be stable when START rises (a GAIN change in a
+conversion reaches the stage at the next START); a START edge during a
 conversion is ignored. The logic's timing budgets are 2 ns on every input and 10 fF on every
 output (flow/constraint.sdc).
 
@@ -181,6 +202,10 @@ output (flow/constraint.sdc).
 | RAMPI | rampgen | rampbuf | analog | integrator output |
 | VBN, VBNC, VBC, VBO | bias | rampgen, rampbuf | analog | sink gate, NMOS cascode gate, PMOS cascode gate, PMOS source gate |
 | VBNCOL, VBNCCOL | bias | column cores (their VBN and VBNC pins) | analog | the columns' sink gate and NMOS cascode gate |
+| VBPCOL | bias | column cores (their VBP pin) | analog | the gain stages' tail gate (2u/4u per uA) |
+| AMP_RST_IN, BYP_IN, SB_IN, SC_IN | sequencer | gaindrv | 1.2 V | gain stage requests: reset, x1 bypass, unit B on the output (x2, x4), units C on the output (x2) |
+| AMP_RST, BYP, BYP_N, SB, SB_N, SC, SC_N | gaindrv | column cores | 0/VDDA, 5 pF each | the stage's reset switch, bypass and gain-path switches, unit selects |
+| CIN | XBP or XGS | comparator | analog | the comparator's column input: COL at x1, the stage's output at x2..x8 |
 
 In the d_cosim view (rtl/serlume_logic.sv) the logic has one input and one output vector:
 
@@ -192,6 +217,7 @@ In the d_cosim view (rtl/serlume_logic.sv) the logic has one input and one outpu
 | DIN[3] | TRIM_MODE |
 | DIN[4] | LONG |
 | DIN[5] | CMP |
+| DIN[7:6] | GAIN[1:0] |
 | DOUT[9:0] | CODE[9:0] |
 | DOUT[10] | NEG |
 | DOUT[11] | OVF |
@@ -203,6 +229,10 @@ In the d_cosim view (rtl/serlume_logic.sv) the logic has one input and one outpu
 | DOUT[17] | RAMP_RST |
 | DOUT[18] | STEP |
 | DOUT[19] | VRD_SEL |
+| DOUT[20] | AMP_RST |
+| DOUT[21] | BYP |
+| DOUT[22] | SB |
+| DOUT[23] | SC |
 
 d_cosim maps the ports by position and lists a vector MSB first, so the single vectors keep the map
 the same whatever order a generator gives the ports.
@@ -216,6 +246,7 @@ of 10 ns; a..b means counts a to b-1.
 | Counts | Event |
 |---|---|
 | 0..40 | RG_N low: the pixel is reset to VRD. SEL rises at 0 and stays high until the end. |
+| 0..60 | AMP_RST high: the gain stage is reset (at x1 it stays high through the conversion). |
 | 0..90 | AZ high: the comparator is auto-zeroed. |
 | 93 | STEP rises, 3 counts after AZ falls, so that the switches are open before the step. |
 | 98..162 | Reset ramp, 64 counts: RAMP_RST low, the counter counts down. CMP is ignored for 98..108. |
@@ -226,9 +257,16 @@ of 10 ns; a..b means counts a to b-1.
 | 270..T_END | Signal ramp: RAMP_RST low, the counter counts up. CMP is ignored for 270..280. |
 | T_END | DONE rises; RAMP_RST high, STEP low, SEL low. |
 
+At x2 to x8 every event from AZ's end on comes T_HGA = 30 counts later, so that the stage has
+settled from its reset's release before the comparator's auto-zero ends (AZ ends at 120, the reset
+ramp runs 128..192, TX 202..232), and the signal ramp waits T_HG = 40 counts more, for the column
+line's settling after TX, which the stage multiplies: it is released at 340.
+
 T_END is 590 with LONG low (signal ramp 320 counts, 5.90 us) and 1358 with LONG high (1088 counts,
-13.58 us). A full-scale conversion needs LONG high. The 320-count ramp covers about 290 codes
-(0.14 V at FD) after the reset landing; it serves the trim conversions and the transistor benches.
+13.58 us) at x1, and 660 and 1428 at x2 to x8. A full-scale conversion needs LONG high. The
+320-count ramp covers about 290 codes (0.14 V at FD) after the reset landing; it serves the trim
+conversions and the transistor benches. A signal ramp that ends without a crossing reads 1023 with
+OVF at either length (an overload at x8 on the short ramp reads as one).
 
 The counter holds an 11-bit signed value. It is cleared at count 0, counts down through the reset
 ramp and up through the signal ramp, and each ramp's count stops at the first clock at which the
