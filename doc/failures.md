@@ -325,3 +325,50 @@ within each block.
   to 7 uV; TX's length is held by the transfer rows. Not fixed: the row stays open
   (doc/attempts/hg_offset_sigma.md, signoff/pending), and the stage's own part is row
   hg_stage_offset_sigma.
+- **The x8 code 21 LSB high at ss_hot.** With AZ ending 30 counts after the stage's reset opened,
+  the stage's output was still rising (the reset switch's charge, about 15 mV at the output, and the
+  column line's own tail after its reset, both times eight) when the comparator's auto-zero ended.
+  CMP then cleared only 10.2-10.4 counts after the reset ramp's release, past the 10-count blanking,
+  the counter took the blanking's end for the reset crossing, and the code read 220 where the trip
+  times gave 198.5 (transistor conversion of a 12.5 mV step at trim code 31, ss_hot; the trip-time
+  counts of the dark bench did not show it). Fix: at x2..x8 AZ's end and every event after it come
+  T_HGA = 30 counts later (rtl/sequencer.sv), and the x8 dark bench flags CMP at each blanking's
+  end (row hg_cmp_clear). The same conversion then reads 199 against 199.5 counts (20 uA tail).
+- **The trim DAC's reference as one long device.** To save simulation time the reference's stack of
+  four 1u/4u units was drawn as one 1u/16u device. It is not the same device: the ramp's slope at
+  code 16 fell by 6% at tt and 9.6% at ss_cold, the trim ran to code 31 at ss_cold, fs_trimmed read
+  474.9 mV there and the FD-to-code gain drifted by -6.1% from -20 to 85 C (CI run of this tree
+  before the fix). Fix: the stack of four units again (cells/trimdac.spice); the parallel units stay
+  merged into multi-finger devices, which are the same device. gain_drift is then 0.36% at ss_cold.
+- **The stage at x1.** Parked with its tail off and a trickle of 75-112 nA, the stage's nodes
+  slewed for tens of microseconds after SEL rose (the output from 0.08 V towards the column level),
+  and the tail's drift reached the column line through the pair's gates: the dark code moved by
+  0.1-0.2 LSB when the wait after TX went from 60 to 120 counts (row settle_after_tx, CI run of this
+  tree). With its reset closed as well at x1 the shift was 0.11 LSB at ss_hot; with the trickle
+  removed too it was 0.015 LSB, but with every node of the stage floating the gaindrift bench found
+  no operating point at ss_cold. Fix: at x1 the stage keeps its tail on (XEN's gate on VSS) and its
+  reset closed, a follower of the column line whose nodes track the line; settle_after_tx is then
+  0.0024 LSB at ss_hot and 0.020 at tt (hand runs), at 66 uW more at x1.
+- **A faster stage that cost the gain ratio.** A 30 uA tail (six units into VBPCOL) took the x8
+  loop's time constant from 136-171 ns to 63-75 ns, but the stage's closed-loop gain fell to
+  7.92-7.94 and the chain's x8/x1 ratio to 7.84 at ff_hot, at the edge of 7.84-8.16 (CI run of this
+  tree). Fix: 20 uA again; the settling is the sequencer's (T_HGA, T_HG), and the ratio is 7.90 at
+  ff_hot (trim bench, hand run).
+- **A cut-short last conversion with no end.** benches/chip.py took each conversion's end from
+  RAMP_RST's rise; a last conversion cut short (last_counts_only) has none within its run, and the
+  trim bench stopped on "measure t_end3 out of interval" at every corner. Fix: such a conversion ends
+  with the run.
+- **The model's x1 agreement on two overflowed codes.** On the trim DAC fault both the model and the
+  transistors read 1023 with OVF, and agree_lsb gave 0, a pass that says nothing. Fix: benches/model.py
+  gives no agreement figure at x1 or x8 when either conversion overflowed or gave no count
+  (tests/test_model_bench.py).
+- **The lvlup bench's step.** With the gain driver's seven 5 pF lines added, the bench took 170 s a
+  corner: its 10 ps print step was also ngspice's default step cap. Fix: a 0.1 ns cap, the 10 ps
+  crossing grid kept (linearize); 22 s at tt with the same delays.
+- **The d_cosim smoke's AMP_RST figure.** Once AMP_RST stays high through an x1 conversion, the
+  smoke's first AMP_RST fall came in its x8 conversion, 7.03 us in (row cosim_amp_rst, 0.72-0.73 us).
+  Fix: the figure is the x8 conversion's fall from its own START, and a second figure checks that
+  AMP_RST stays high through the x1 conversion (row cosim_amp_rst_x1).
+- **A lone via on a spine.** With XEN's gate moved from BYP to VSS, BYP's spine in the band kept one
+  track, and its via's Metal4 pad (0.26 x 0.29 um) broke the Metal4 minimum area. Fix
+  (layout/column.py): a spine with one track gets a pad of the minimum area.
