@@ -4,12 +4,14 @@ Serlume is a hard macro for a CMOS image sensor on IHP SG13G2: one pixel column 
 ramp generator of a 10-bit single-slope converter with digital correlated double sampling (CDS),
 counted at 100 MHz. Full scale is trimmed in production to 0.500 V at the floating diffusion
 (1 LSB = 0.488 mV), by a trim procedure that ships with it. Analog blocks are thick-oxide
-(sg13_hv) at VDDA = 3.3 V; the logic is sg13g2_stdcell at VDDD = 1.2 V.
+(sg13_hv) at VDDA = 3.3 V; the logic is sg13g2_stdcell at VDDD = 1.2 V. For low light each column
+has a gain stage, set for the whole macro by GAIN[1:0]: x1 (bypassed), x2, x4 or x8, so that at x8
+full scale is 62.5 mV at FD (1 LSB = 61 uV).
 
 ```
  row driver (chip)          COLUMN CORE (cell "column")                          LOGIC 1.2 V (per column)
  RG_N TX SEL ───────►┌───────┐ COL ┌──────────────────┐ CMP3 ┌──────────┐ CMP ┌──────────────────┐
- PD (bench model) ──►│ pixel ├──┬─►│ comparator, AZ   ├─────►│ lvlshift ├────►│ counter 10b u/d  ├─► CODE[9:0]
+ PD (bench model) ──►│ pixel ├──┬─►│ colamp, cmp, AZ  ├─────►│ lvlshift ├────►│ counter 10b u/d  ├─► CODE[9:0]
  VRD ──►┌────────┐──►└───────┘  │  └──▲─────────▲─────┘      └──────────┘     └──────▲───────────┘   NEG OVF
  VRD_T ►│ vrdmux │     col_sink ┘     │AZ,AZ_N  │ RAMP (+20 pF: the other columns)   │
         └───▲────┘                    │         │                                    │
@@ -19,11 +21,18 @@ counted at 100 MHz. Full scale is trimmed in production to 0.500 V at the floati
         └──────┘                  └───────┘ │ OTA, C_INT 8.5 pF, 5-bit │  │ (timing table) │◄ START, RST_N,
  TRIM[4:0] (1.2 V, static) ────────────────►│ trim DAC, reset + STEP   │  └────────────────┘  TRIM_MODE, LONG
             VRD_SEL from the sequencer ─────┴──────────────────────────┘
+ GAIN[1:0] ─► sequencer ─► gaindrv (1.2 → 3.3 V) ─► AMP_RST, BYP, SB, SC and complements ─► every colamp
 ```
 
 The top that every bench includes is `cells/serlume_analog` (cells/serlume_top.spice); the leaf
-blocks are cells/column.spice (pixel, col_sink, comparator, lvlshift), rampgen.spice (ota, trimdac,
-lvlup), rampbuf.spice, bias.spice, azdrv.spice and vrdmux.spice. The ramp reaches the columns
+blocks are cells/column.spice (pixel, col_sink, colamp, comparator, lvlshift), rampgen.spice (ota,
+trimdac, lvlup), rampbuf.spice, bias.spice, azdrv.spice, gaindrv.spice and vrdmux.spice. The gain
+stage (cells/colamp.spice) sits between the column line and the comparator's column input: a
+telescopic PMOS stage with eight 200 fF feedback units on its (-) input, one (x8), two (x4) or four
+(x2) of them on its output, reset with the pixel and released 60 counts before AZ ends; at x1 the
+column line reaches the comparator through a bypass switch and the stage follows the line with its
+reset closed. gaindrv shifts the sequencer's four gain-stage requests to the seven 3.3 V lines
+that every column shares. The ramp reaches the columns
 through rampbuf, eight copies of the pixel's source follower, so that the ramp carries the
 follower's gain and its drift with temperature, and the FD-to-code gain does not. The logic is rtl/ (sequencer, counter); in every
 transistor bench it runs as RTL in ngspice's d_cosim with Icarus (benches/logic_cosim.inc). The
@@ -162,7 +171,8 @@ doc/design_review.rst and the crossing-corner runs in doc/crossings.md.
     make && make test                       # build from source (RTL, counter netlist, layout), run the tests
 
 One bench at one corner: `make bench B=noise C=tt` (or `signoff sim signoff/serlume.toml noise
---corner tt`); one conversion at typical: `make conversion`.
+--corner tt`); one conversion at typical: `make conversion`; the x8 dark bench at the corners that
+CI leaves out (20 mismatch samples each): `make hg-offset`.
 
 `signoff` is a required tool: it is the project's sign-off (read `signoff help`), and it is not
 part of this repository. Its last line is the verdict, and only **SIGNOFF PASS** is signed off;
@@ -173,7 +183,7 @@ SIGNOFF OPEN means that all that failed is on the pending list.
 - cells/: one block a file, hand-written SPICE, each device's size explained beside it.
 - rtl/: the sequencer, the counter and the logic's top (synthesisable SystemVerilog).
 - benches/: plain ngspice decks and the command benches (trim, power, conv, dark_settle, gaindrift,
-  model) with their chip driver.
+  gainswitch, colamp_ac, model) with their chip driver (benches/chip.py).
 - model/: the chain model (real-number SystemVerilog around the logic's RTL) and its testbench.
 - serlume/: the noise integrator, the trim procedure and the transfer figures; tests/ their tests
   and the model's.
@@ -181,4 +191,5 @@ SIGNOFF OPEN means that all that failed is on the pending list.
 - signoff/: the configuration, the locked limits (a copy) and the pending list.
 - layout/: the column core's layout script and its picture's generator.
 - doc/: the datasheet (doc/datasheet.md), the design-review table, the design-failure notes, the
-  crossing runs, the records of attempts, and the plots with their generator (doc/plots.py).
+  crossing runs, the records of attempts, the plots with their generator (doc/plots.py), and the
+  generator of the datasheet's table of rows (doc/rows_table.py).
