@@ -136,18 +136,20 @@ CPU-minutes.
 ### Layout
 
 The column core is drawn by layout/column.py from the kit's PCells (`make layout`,
-build/layout/column.gds, not committed): a strip 25.00 um wide and 126.55 um tall
-(3163.8 um^2). COL enters at the top on Metal4, CMP leaves at the bottom on Metal2, PD is a pin
-on the transfer gate's pad, and RG_N, TX, SEL, VRD, VBN, VBNC, RAMP, AZ, AZ_N and the supplies
+build/layout/column.gds, not committed): a strip 25.00 um wide and 271.505 um tall (6787.6 um^2),
+of which the gain stage's band takes 85.5 to 231.0 um. COL enters at the top on Metal4, CMP leaves
+at the bottom on Metal2, PD is a pin on the transfer gate's pad, and RG_N, TX, SEL, VRD, VBN, VBNC,
+VBP, RAMP, AZ, AZ_N, the gain lines (AMP_RST, BYP, SB, SC and their complements) and the supplies
 cross the strip on full-width Metal3 tracks at fixed heights, so that copies abut at the 25 um
-pitch. The input pair is drawn A B B A between dummies, the mirror with dummies, the two
-0.5 pF coupling MIMs as identical neighbours, and the VBN unit sinks of the column and the
-comparator's tail share one centroid. doc/column_layout.png shows it (layout/render.py, `make
-layout-plot`).
+pitch. The comparator's input pair is drawn A B B A between dummies, the gain stage's pair as a
+common centroid in four rows, and the stage's eight feedback units as one array over the pair's
+channels. `make extract` extracts it (Magic, through `signoff extract`) and merges parallel fingers
+into one device each (layout/extracted.py): the netlist that every bench listing the column
+simulates. doc/column_layout.png shows it (layout/render.py, `make layout-plot`).
 
 `make layout` also writes build/layout/column_x2.gds, two copies abutted at the pitch. The kit's
-decks ran on it by hand on 2026-12-25 with the sign-off's options (ihp-sg13g2.drc deep for the
-front end and flat for the back end, and sg13g2_maximal.drc): 0 violations in each.
+DRC decks (run_drc.py, deep mode, density left out) ran on it by hand on 2026-12-26, on this tree's
+layout: no violation.
 
 ### Plots
 

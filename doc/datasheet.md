@@ -578,42 +578,57 @@ only while DONE is high, because each toggle would be a breakpoint of the whole 
 
 ## Layout
 
-The column core (pixel, column sink, comparator and level shifter) is drawn from the kit's PCells by
-layout/column.py (`make layout`, build/layout/column.gds, not committed). It is a strip 25.00 um wide
-and 126.55 um tall (3163.8 um^2). Its extraction passes LVS and DRC in `signoff run
-signoff/column.toml`, and every bench that lists the column simulates its C-only extraction.
+The column core (pixel, column sink, gain stage, comparator and level shifter) is drawn from the
+kit's PCells by layout/column.py (`make layout`, build/layout/column.gds, not committed). It is a
+strip 25.00 um wide and 271.505 um tall (6787.6 um^2), of which the gain stage's band takes 85.5 to
+231.0 um. Its extraction passes LVS and DRC in `signoff run signoff/column.toml`, and every bench
+that lists the column simulates its C-only extraction with parallel fingers merged (make extract,
+layout/extracted.py).
 
 ![Column core layout](column_layout.png)
 
-The pitch is set by the two 0.5 pF coupling MIMs. Copies abut at the 25 um pitch: the row and bias
-lines and the supplies cross the strip on full-width Metal3 tracks at fixed heights and join the
-next copy. `make layout` also writes build/layout/column_x2.gds, two copies abutted at the pitch; the
-kit's DRC decks found no violation in it (hand run with the sign-off's options).
+The pitch is set by the comparator's two 0.5 pF coupling MIMs and the gain stage's feedback units,
+two columns of four. Copies abut at the 25 um pitch: the row, gain and bias lines and the supplies
+cross the strip on full-width Metal3 tracks at fixed heights and join the next copy. `make layout`
+also writes build/layout/column_x2.gds, two copies abutted at the pitch; the kit's DRC decks
+(run_drc.py, deep mode, density left out) found no violation in it (hand run of 2026-12-26 on this
+tree's layout).
 
 | Pin | Layer | Where | Height (um) |
 |---|---|---|---|
 | CMP | Metal2 | bottom edge, x = 13.53 um | 0 |
-| VSS | Metal3 | crossing | 0.50, 9.51, 41.53, 90.63, 97.04, 103.44, 109.25, 123.65 |
+| VSS | Metal3 | crossing | 0.50, 9.51, 41.53, 86.03, 209.47, 229.28, 235.59, 241.99, 248.40, 254.20, 268.61 |
 | VDDD | Metal3 | crossing | 1.10 |
-| VBN | Metal3 | crossing | 10.11, 90.03, 96.44, 102.84 |
+| VBN | Metal3 | crossing | 10.11, 234.99, 241.39, 247.80 |
 | AZ_N | Metal3 | crossing | 13.51, 31.12 |
 | AZ | Metal3 | crossing | 14.11 |
-| VDDA | Metal3 | crossing | 22.92, 32.92, 42.73, 123.05 |
+| VDDA | Metal3 | crossing | 22.92, 32.92, 42.73, 200.67, 210.67, 268.01 |
 | RAMP | Metal3 | crossing | 61.33 |
-| VBNC | Metal3 | crossing | 109.85 |
-| TX | Metal3 | crossing | 111.65 |
-| RG_N | Metal3 | crossing | 112.25 |
-| PD | Metal2 | the transfer gate's pad, x = 2.53 um | 113.90 |
-| SEL | Metal3 | crossing | 124.25 |
-| VRD | Metal3 | crossing | 125.45 |
-| COL | Metal4 | top edge, x = 21.30 um | 126.55 |
+| BYP | Metal3 | crossing | 86.63 |
+| BYP_N | Metal3 | crossing | 87.23 |
+| VBNC | Metal3 | crossing | 98.83, 254.80 |
+| VBP | Metal3 | crossing | 200.07, 211.27 |
+| SB | Metal3 | crossing | 219.48 |
+| SB_N | Metal3 | crossing | 220.08 |
+| SC | Metal3 | crossing | 220.68 |
+| SC_N | Metal3 | crossing | 221.28 |
+| AMP_RST | Metal3 | crossing | 221.88 |
+| TX | Metal3 | crossing | 256.60 |
+| RG_N | Metal3 | crossing | 257.20 |
+| PD | Metal2 | the transfer gate's pad, x = 2.53 um | 258.85 |
+| SEL | Metal3 | crossing | 269.21 |
+| VRD | Metal3 | crossing | 270.41 |
+| COL | Metal4 | top edge, x = 21.30 um | 271.505 |
 
-Heights are track centres from the strip's lower edge. COL leaves at the top towards the pixel
-array's column line and CMP at the bottom towards the counter. PD has no track: the photodiode abuts
-the transfer gate, and a wire on PD would add a capacitance that the pixel does not have. The input
-pair of the comparator is drawn A B B A between dummies, the mirror with dummies, the two coupling
-MIMs as identical neighbours, and the column sink's and the comparator tail's unit sinks share one
-centroid. FD lies on the pixel channel's lowest track, away from the RG_N and TX tracks.
+Heights are track centres from the strip's lower edge (label positions of the drawn GDS). COL leaves
+at the top towards the pixel array's column line and CMP at the bottom towards the counter. PD has
+no track: the photodiode abuts the transfer gate, and a wire on PD would add a capacitance that the
+pixel does not have. The comparator's input pair is drawn A B B A between dummies, the mirror with
+dummies, the two coupling MIMs as identical neighbours, and the column sink's and the comparator
+tail's unit sinks share one centroid. The gain stage's input pair is a common centroid in four rows,
+its cascodes and mirror matched neighbours, and its eight feedback units one array over the pair's
+channels, every top plate on the (-) input. FD lies on the pixel channel's lowest track, away from
+the RG_N and TX tracks.
 
-The ramp generator, rampbuf, the bias and the AZ driver are not drawn; the sign-off simulates them
-as schematics.
+The ramp generator, rampbuf, the bias, the AZ driver and the gain driver are not drawn; the
+sign-off simulates them as schematics.
