@@ -103,8 +103,9 @@ def line(row, found, benches):
     high = max(found, key=lambda item: item[1])
     several = len({corner for corner, _, _ in found}) > 1 or len(found) > 1
     typ = number(typical[0]) if len(typical) == 1 else ("-" if not typical else f"{number(min(typical))}..{number(max(typical))}")
-    least = f"{number(low[1])} ({low[0]})" if several else "-"
-    greatest = f"{number(high[1])} ({high[0]})" if several else "-"
+    # a single figure away from tt (a row run at one other corner) stands in both columns
+    least = f"{number(low[1])} ({low[0]})" if several or not typical else "-"
+    greatest = f"{number(high[1])} ({high[0]})" if several or not typical else "-"
     if "min" not in row and "max" not in row:
         result = "reported"
     else:
