@@ -34,7 +34,8 @@ CR RAMP 0 20p
 * photodiode bench model (dark)
 .include pd_model.inc
 XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
-* gain x1: the column line reaches the comparator through the bypass, the amplifier is off
+* gain x1: the column line reaches the comparator through the bypass; the gain stage follows the
+* line with its reset closed (its output is not on the comparator)
 .param gain=0 amp_rst=1
 .include gain_lines.inc
 XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc bp BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0 column

@@ -32,7 +32,7 @@ RR r0 RAMP 1k noisy=0
 CR RAMP 0 20p
 .include pd_model.inc
 XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
-* gain x1 (the column line reaches the comparator through the bypass, the amplifier is off); the
+* gain x1 (the column line reaches the comparator through the bypass, the stage follows the line); the
 * amplifier's reset closed for the first balance, then held weakly on as the AZ switches are
 .param gain=0 amp_rst=1
 .include gain_lines.inc

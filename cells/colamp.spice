@@ -49,7 +49,7 @@ XC2  fc   SC_N VSS  VSS  sg13_hv_nmos w=2u l=0.45u ng=1     $ C on VSS at x4, x8
 XSR  inn  AMP_RST aout VSS sg13_hv_nmos w=2u l=0.45u ng=1   $ NMOS: a few k at the 1.3-1.5 V common mode
 
 * load: sets the noise bandwidth
-XCL  aout VSS  cap_cmim w=21u l=31.7u                       $ 1.0 pF: the x8 loop's time constant 136-171 ns (ss_cold, ss_hot; colamp_ac)
+XCL  aout VSS  cap_cmim w=21u l=31.7u                       $ 1.0 pF: the x8 loop's time constant 125-169 ns over the corners (colamp_ac)
 
 * path to the comparator: the column line at x1, the output otherwise
 XBP  CIN  BYP   COL  VSS sg13_hv_nmos w=2u l=0.45u ng=1     $ bypass

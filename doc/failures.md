@@ -372,3 +372,9 @@ within each block.
 - **A lone via on a spine.** With XEN's gate moved from BYP to VSS, BYP's spine in the band kept one
   track, and its via's Metal4 pad (0.26 x 0.29 um) broke the Metal4 minimum area. Fix
   (layout/column.py): a spine with one track gets a pad of the minimum area.
+- **The pixel bench's first operating point.** Since the gain stage joined the column, the pixel
+  bench's first transient, run at its tight tolerances (gmin 1e-15, vntol 1e-9), finds its
+  operating point only by ngspice's transient fallback at tt and ss_hot (gmin and source stepping
+  fail; the sign-off notes it). A nodeset of the stage's nodes at the fallback's own levels did not
+  help (hand run at tt). Not fixed: the fallback ends in a settled state before the bench's first
+  measure at 1.45 us, and the bench's figures at tt are the same with and without the nodeset.

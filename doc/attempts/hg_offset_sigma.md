@@ -13,6 +13,10 @@ row hg_stage_offset_sigma).
 | 2 | TX l=0.45u | 9.9 uV (1746..1764 uV) | 7.1 uV (1365..1379 uV) | 6.2 uV | attempt 1's three decks by hand, TX's L changed in the extracted netlist |
 | 3 | TX w=0.6u l=0.45u | 16.0 uV (2859..2888 uV) | 17.8 uV (2465..2499 uV) | 5.2 uV | as attempt 2 |
 
+The design as it stands in the CI run of 2026-12-26 (20 samples at tt, extracted column, with the
+stage's settling before AZ's end and its x1 follower state that came after the runs above): offset
+sigma 161 uV, the stage's own part 18 uV (rows hg_offset_sigma and hg_stage_offset_sigma).
+
 Cause, from the runs: the spread is the pixel's, not the gain stage's. The dark FD step over the
 TX pulse (about 2.2 mV: the charge that TX's channel and its photodiode-side node take from FD and
 leave there) spreads by 241 uV over the three samples, while the offset less that step spreads by
