@@ -556,9 +556,8 @@ def main():
         else:
             corner_params, corner_path = characterise("corner", False)
 
-        # the model's trim at the test condition, with the procedure's k_RD as on the tester
-        result = trim.trim(chip.ModelChip(vvp, test_path, pairs=PAIRS), VRD_T, DELTA1, DELTA2, trim.K_RD, pairs=PAIRS,
-                           endpoint_per_segment=trim.ENDPOINT_PER_SEGMENT)
+        # the model's trim at the test condition: the shipped procedure, as on the tester
+        result = trim.trim(chip.ModelChip(vvp, test_path, pairs=PAIRS), VRD_T, pairs=PAIRS)
         for one in result.trials:
             print(f"* model trim: code {one.code} gain {one.gain:.1f}/V against {result.target_gain:.1f}/V, "
                   f"{'kept' if one.kept else 'cleared'}", file=sys.stderr)

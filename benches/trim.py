@@ -13,8 +13,7 @@ X8 = 3
 
 def main():
     try:
-        result = trim.trim(chip.SpiceChip(), trim.VRD_T, trim.DELTA1, trim.DELTA2, trim.K_RD, pairs=1,
-                           endpoint_per_segment=trim.ENDPOINT_PER_SEGMENT)
+        result = trim.trim(chip.SpiceChip(), trim.VRD_T, pairs=1)
         for one in result.trials:
             print(f"* trial code {one.code}: {one.mean_delta_code:.1f} codes over {(trim.DELTA2 - trim.DELTA1) * 1e3:.0f} mV, "
                   f"gain {one.gain:.1f}/V against {result.target_gain:.1f}/V, {'kept' if one.kept else 'cleared'}")

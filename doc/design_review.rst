@@ -430,3 +430,24 @@ that covers it. Figures are from the extracted column.
        cell.
      - The benches' netlists.
      - Changed with the split.
+
+Findings on the built chain
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - C1
+     - ``trim(chip, VRD_T)`` ran old defaults (130 mV, k_RD 1.0, factor 1.0): 1-2 codes low, about
+       2.5% of full scale at tt.
+     - high
+     - The defaults are the module's constants.
+     - tests/test_trim.py (test_defaults_are_the_documented_procedure).
+     - Passes; it read code 11 for 12 before the fix.

@@ -55,7 +55,8 @@ def dac_current(code):
     return DAC_BASE + DAC_STEP * code
 
 
-def trim(chip, vrd_t, delta1=0.020, delta2=0.130, k_rd=1.0, full_scale=0.500, pairs=1024, endpoint_per_segment=1.0):
+def trim(chip, vrd_t, delta1=DELTA1, delta2=DELTA2, k_rd=K_RD, full_scale=0.500, pairs=1024,
+         endpoint_per_segment=ENDPOINT_PER_SEGMENT):
     """Bisect the trim code, MSB first. chip.trial(code, vrd_t, delta1, delta2) -> (code1, code2).
 
     endpoint_per_segment is the end-point gain over 1024 codes divided by the gain that the trim's
@@ -95,16 +96,20 @@ def trim(chip, vrd_t, delta1=0.020, delta2=0.130, k_rd=1.0, full_scale=0.500, pa
 
 
 class StandInChip:
-    """A stand-in chip whose gain follows the DAC's law exactly: gain(code) = g_ideal / I(code).
+    """A stand-in chip whose end-point gain follows the DAC's law exactly: gain(code) = g_ideal / I(code).
 
-    centre is the real-valued code at which the gain is on target. Codes are rounded to integers, and
-    sigma adds Gaussian noise (codes rms) to each conversion, from a fixed seed.
+    centre is the real-valued code at which the gain is on target. A trim conversion moves FD by
+    k_rd per volt of VRD and sees the gain over endpoint_per_segment (both 1.0 unless given). Codes
+    are rounded to integers, and sigma adds Gaussian noise (codes rms) to each conversion, from a
+    fixed seed.
     """
 
-    def __init__(self, centre, sigma=0.0, seed=1, offset=3.0, full_scale=0.5, fail_at=None):
+    def __init__(self, centre, sigma=0.0, seed=1, offset=3.0, full_scale=0.5, fail_at=None, k_rd=1.0,
+                 endpoint_per_segment=1.0):
         import random
         self.g_ideal = 1024 / full_scale * dac_current(centre)
         self.sigma, self.offset, self.fail_at = sigma, offset, fail_at
+        self.k_rd, self.endpoint_per_segment = k_rd, endpoint_per_segment
         self.random = random.Random(seed)
 
     def gain(self, code):
@@ -113,18 +118,22 @@ class StandInChip:
     def trial(self, code, vrd_t, delta1, delta2):
         if self.fail_at is not None and code == self.fail_at:
             raise ChipError("the conversion gave no DONE")
-        return tuple(round(self.offset + self.gain(code) * d + self.random.gauss(0, self.sigma)) for d in (delta1, delta2))
+        segment = self.gain(code) / self.endpoint_per_segment
+        return tuple(round(self.offset + segment * self.k_rd * d + self.random.gauss(0, self.sigma))
+                     for d in (delta1, delta2))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Trim against the stand-in chip (the transistor chip is benches/trim.py).")
+    parser = argparse.ArgumentParser(description="The trim procedure against a stand-in chip with the procedure's k_RD and "
+                                                 "end-point factor (the transistor chip is benches/trim.py).")
     parser.add_argument("--centre", type=float, required=True, help="code at which the stand-in chip is on target")
     parser.add_argument("--sigma", type=float, default=0.0)
     parser.add_argument("--pairs", type=int, default=1024)
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
     try:
-        result = trim(StandInChip(args.centre, args.sigma, args.seed), vrd_t=2.0, pairs=args.pairs)
+        chip = StandInChip(args.centre, args.sigma, args.seed, k_rd=K_RD, endpoint_per_segment=ENDPOINT_PER_SEGMENT)
+        result = trim(chip, VRD_T, pairs=args.pairs)
     except TrimError as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 2

@@ -411,7 +411,9 @@ far.
 The trim sets the ramp slope, and so full scale, once per die. The ramp current is
 I_INT = (62 + code) x I_U from the 5-bit DAC, with I_U = 0.25 uA / 48 = 5.21 nA by design, so the
 converter's gain falls as the code rises and the code spans -20.5% to +19.2% of the slope at code 16.
-The procedure is serlume/trim.py; benches/trim.py runs it on the transistor chain.
+The procedure is serlume/trim.py: `trim(chip, vrd_t)`, called with a chip and VRD_T alone, runs
+the procedure below with its 20 and 110 mV steps, k_RD = 0.990, the factor 1.0043 and 1024 pairs a
+trial. benches/trim.py runs it on the transistor chain with one pair a trial.
 
 The procedure measures the gain at FD with two trim conversions that need no light. In a trim
 conversion (TRIM_MODE high) the pixel is reset to VRD as usual, and in the TX slot it is reset a
@@ -450,8 +452,13 @@ Each trim conversion holds two separate resets, so the kTC noise of four resets 
 FD) stands in each difference: use 1024 pairs a trial, which bring its 3-sigma share of the gain to
 about 0.2%. A trim conversion takes about 593 counts from START (5.93 us), so 5 trials of 1024 pairs take
 61 ms of conversions, plus the time that your tester needs to move VRD_T between conversions. The
-transistor bench is noiseless and uses one pair a trial. tests/test_trim.py checks the rounding
-from both sides of a half code and with 4.8 codes rms of noise on each difference.
+transistor bench is noiseless and uses one pair a trial. Noiseless codes are integers: one code of
+the difference (about 184 codes, 0.54%) is 0.35 of a step near code 3 and 0.49 near code 28, so a
+noiseless chip whose ideal code lies that close to a half code can land on the farther code. The
+reset noise on silicon dithers the codes, and the pairs' average rounds them. tests/test_trim.py
+checks the rounding from both sides of a half code, noiseless and with 4.8 codes rms of noise on
+each difference, and that the function's defaults are this procedure; one noiseless case (ideal
+code 3.2, which lands on 4) is kept there as a listed miss.
 
 ## Read noise
 

@@ -243,6 +243,15 @@ within each block.
   26, but a trial nearer the target would have been cleared). Fix: the larger step is 0.110 V
   (serlume/trim.py, for the model's trim and the transistor trim alike); the same trial's second
   code is 252 on average and 262 at most over 1024 pairs (chain model, ss_hot).
+- **The trim function's defaults were not the procedure.** serlume/trim.py's `trim()` kept the
+  defaults of its first version (steps 20 and 130 mV, k_RD 1.0, end-point factor 1.0) after the
+  module's constants became 0.110 V, 0.990 and 1.0043, and its command line used them. Both benches
+  passed the constants, and tests/test_trim.py ran on a stand-in chip whose law has neither term,
+  so nothing failed; a tester calling `trim(chip, VRD_T)` would have trimmed 1 to 2 codes low
+  (about 2.5% of full scale on a tt die). Fix: the defaults are the constants, the command line's
+  stand-in chip has the procedure's k_RD and factor, and a test on a chip with both terms holds
+  the defaults to the procedure (it read code 11 for 12 before the fix). With the 110 mV step
+  the noiseless stand-in at code 3.2 lands on 4 (a listed miss; the noisy trim rounds it).
 - **No DC operating point in two ss_cold mismatch samples.** Samples 1 and 9 of the dark bench at
   ss_cold failed gmin and source stepping; ngspice's transient operating point then left the trim
   DAC's reference loop with DR at 2.10 V instead of 1.26 V, the DAC's units almost off, and DR
