@@ -451,3 +451,10 @@ Findings on the built chain
      - The defaults are the module's constants.
      - tests/test_trim.py (test_defaults_are_the_documented_procedure).
      - Passes; it read code 11 for 12 before the fix.
+   * - C2
+     - The datasheet's offset sigma read as the spread between an array's columns, and its reset
+       landing as 28-29 counts; the runs give one column over samples, and up to 46 counts.
+     - low
+     - The texts say what the runs measure.
+     - The datasheet and README.
+     - Changed.

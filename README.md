@@ -63,7 +63,7 @@ SIGNOFF OPEN (every miss is on signoff/pending). Only SIGNOFF PASS is signed off
 | full scale before trim (code 16), reported | none | -12.3% at ss_hot; -12.0% ss_cold, -3.6% tt, +6.6% ff_hot | model, model bench |
 | read noise at FD, CDS-weighted .noise estimate | <= 0.8 mV (stretch 0.5) | 0.234 mV at ff_hot; 0.203 tt, 0.186 ss_cold, 0.226 ss_hot; dark (samples 1.72 us apart) 0.177-0.216 | extracted column, noise bench + serlume.cdsnoise |
 | read noise of the column alone (column configuration) | <= 0.8 mV | 0.234 mV at ff_hot, 0.186-0.234 | extracted column, signoff/column.toml |
-| column offset sigma after CDS, dark, 20 mismatch samples a corner | <= 1 LSB | 0.309 LSB at tt; 0.132 ff_hot, 0.070 ss_hot, 0.034 ss_cold; 80 of 80 runs, each operating point by gmin stepping | extracted column, dark bench |
+| column offset sigma after CDS, dark: one column's spread over 20 mismatch samples a corner, each column alone on the ramp and bias lines (the spread between columns that share those lines is not in the figure) | <= 1 LSB | 0.309 LSB at tt; 0.132 ff_hot, 0.070 ss_hot, 0.034 ss_cold; 80 of 80 runs, each operating point by gmin stepping | extracted column, dark bench |
 | INL FD to code | <= 0.5% FS (stretch 0.2) | 0.084% at ff_hot; 0.054 tt, 0.040 ss_cold, 0.048 ss_hot | model, model bench |
 | power: column, ramp generator with rampbuf, bias and AZ driver, counter | <= 0.9 mW | 0.538 mW at tt | extracted column and schematics, the counter's synthesised netlist, power bench |
 | model against transistors, 100 mV code | <= 3 LSB | 1 LSB at tt and ss_cold (200 against 201 at tt), 0 at ss_hot and ff_hot | model and extracted column, model bench |

@@ -284,8 +284,8 @@ follow the counter during a conversion, so read them while DONE is high.
 
 The ramp is stepped up by STEP before both ramps in the same way, so the comparator's delay and the
 start transient are the same in both samples and cancel in the difference. The reset sample lands
-28-29 counts into the reset ramp (row cmp_landing below), inside the 12 to 56 counts that the
-64-count ramp leaves for offsets and delay.
+28 to 46 counts into the reset ramp over the corners and mismatch samples (rows cmp_landing and
+dark_landing), inside the 12 to 56 counts that the 64-count ramp leaves for offsets and delay.
 
 ## Power-up
 
@@ -338,7 +338,7 @@ The rows and their limits are those of signoff/serlume.limits.toml, signoff/colu
 | agreement | model against transistors, 100 mV code | at most 3 | 0 (ss_hot) | 1 | 1 (tt) | LSB | model, extracted conversion | met |
 | read_noise | read noise at FD, CDS-weighted .noise estimate | at most 0.8 (stretch 0.5) | 0.186 (ss_cold) | 0.2032 | 0.2338 (ff_hot) | mV rms | extracted, noise | met, stretch met |
 | column_read_noise | the same, column configuration alone | at most 0.8 | 0.186 (ss_cold) | 0.2032 | 0.2338 (ff_hot) | mV rms | extracted, noise | met |
-| offset_sigma | column offset sigma after CDS, dark, 20 mismatch samples | at most 1 | 0.03433 (ss_cold) | 0.3092 | 0.3092 (tt) | LSB | extracted, dark | met, 80 of 80 runs |
+| offset_sigma | one column's offset sigma after CDS, dark, over 20 mismatch samples, each column alone on the ramp and bias lines (the spread between columns that share those lines is not in it) | at most 1 | 0.03433 (ss_cold) | 0.3092 | 0.3092 (tt) | LSB | extracted, dark | met, 80 of 80 runs |
 | dark_landing | reset crossing in every mismatch sample | 12 to 56 | 29.58 | - | 45.99 | count | extracted, dark | met, 80 of 80 samples |
 | power | one column, ramp generator with rampbuf, bias, AZ driver, counter | at most 0.9, tt | - | 0.5383 | - | mW | extracted, counter's synthesised netlist, power | met |
 | ramp_pm | ramp integrator phase margin into 20 pF | at least 60 | 85.15 (ff_hot) | 85.52 | 86.06 (ss_hot) | deg | schematic, rampac | met |
@@ -384,7 +384,9 @@ transistor trim bench is noiseless and runs one pair a trial, so its trials read
 (about 180 over the segment, a quantization of 0.55%), and it lands one code below the model's at
 every corner, which puts its 100 mV codes at 207-208 rather than at 205. The offset_sigma figures
 per corner are 0.309 LSB (tt), 0.034 (ss_cold), 0.070 (ss_hot) and 0.132 (ff_hot), from 20 samples
-each; every conversion bench found its operating point by gmin stepping, with no transient
+each. Each is the spread of one column from sample to sample: the dark bench holds one column in
+each mismatch sample, alone on the ramp and the bias lines, so the spread between the columns of one
+array, which share those lines, is not in the figure; every conversion bench found its operating point by gmin stepping, with no transient
 fallback.
 
 Block figures of the model bench: C_FD 6.45-6.51 fF on the extraction over the corners, and the T13

@@ -387,3 +387,12 @@ within each block.
   fail; the sign-off notes it). A nodeset of the stage's nodes at the fallback's own levels did not
   help (hand run at tt). Not fixed: the fallback ends in a settled state before the bench's first
   measure at 1.45 us, and the bench's figures at tt are the same with and without the nodeset.
+
+## Documents
+
+- **Two statements that claimed more than their runs.** The datasheet and the README called the
+  dark bench's figure "column offset sigma", which a reader takes as the spread between the columns
+  of one array, while the bench holds one column a mismatch sample, alone on the ramp and bias
+  lines. The datasheet gave the reset landing as 28-29 counts, the comparator bench's figure
+  against an ideal ramp, while the dark bench's samples land up to 46 counts. Fix: both say what
+  their runs measure.
