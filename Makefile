@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 VENV := build/venv
 CONFIG := signoff/serlume.toml
 
-.PHONY: all rtl synth layout extract layout-plot venv plots plots-check test test-python test-logic conversion bench hg-offset signoff clean
+.PHONY: all rtl synth layout extract layout-plot venv plots plots-check test test-python test-logic conversion bench hg-offset array-separate signoff clean
 
 all: rtl synth layout extract
 
@@ -93,6 +93,11 @@ bench: all
 # the corners that CI leaves out for its time, 20 mismatch samples each; the datasheet gives the results.
 hg-offset: all
 	for c in ss_cold ss_hot ff_hot; do $(SIGNOFF) sim $(CONFIG) dark_hg --corner $$c --samples 20 -j 3 || exit 1; done
+
+# The array bench with 39 separate columns on the lines in place of 39 in parallel (about ten times
+# the CPU time of the CI's array bench): make array-separate C=ff_hot
+array-separate: all
+	SERLUME_ARRAY=separate $(SIGNOFF) sim $(CONFIG) array --corner $(C) --out build/signoff/array_separate_$(C)
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -29,8 +29,9 @@ def corner_number(name):
     return float(env(f"SIGNOFF_{name.upper()}"))
 
 
-def circuit_part():
-    """chain.inc with its includes made absolute and the logic linked into the run folder."""
+def circuit_part(array=False):
+    """chain.inc with its includes made absolute and the logic linked into the run folder. With array,
+    the analog top's stand-in for the other columns gives way to the columns themselves (array_top())."""
     out = []
     for line in (BENCHES / "chain.inc").read_text().split("\n"):
         if re.match(r"(?i)^\.end\s*$", line):
@@ -43,6 +44,8 @@ def circuit_part():
             if path.name == "logic_cosim.inc":
                 out.append(cosim_text(path))
                 continue
+            if array and path.name == "serlume_top.spice":
+                path = array_top(path, env("SIGNOFF_NETLIST"), separate=array == "separate")
             line = f".include {path}"
         out.append(line)
     return "\n".join(out)
@@ -155,6 +158,110 @@ def probe_name_in(path, circuit):
     return probe_name(path, env("SIGNOFF_NETLIST"), file)
 
 
+# The array
+# The analog top stands for the 39 other columns that share the ramp with a lumped copy of their
+# comparators' first stages (cells/other_columns.spice). The array bench puts the columns themselves in
+# its place: the column of the run's netlist as 39 identical copies in parallel, each kit device with
+# m=39 and each MIM repeated 39 times, with 39 column lines, CMP wires and dark photodiodes. On the
+# shared lines this is 39 separate copies while their draws are alike (no mismatch): at ff_hot the
+# two land within 0.001 count and count within 0.03 (make array-separate), at a tenth of the CPU time.
+OTHER_COLUMNS = 39
+ARRAY_OPTIONS = "option gminfactor=10"
+KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix ('2p', '3.5e-17', '1meg'); anything else is a ChipError."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
+    if not match:
+        raise ChipError(f"{text!r} is not a number")
+    return float(match[1]) * SI.get(match[2], 1.0)
+
+
+def parallel_copies(lines, name, n):
+    """Subcircuit `name` of `lines` (as spice_lines() gives them) and the subcircuits below it as n
+    identical copies in parallel, named NAME_xN: each kit MOSFET's m times n, each MIM repeated n
+    times, each plain capacitor times n. Any other element is a ChipError, as is a missing subcircuit."""
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            cells[current] = [words]
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            cells[current].append(words)
+    if name not in cells:
+        raise ChipError(f"parallel copies: no subcircuit {name}")
+    out, todo, done = [], [name], set()
+    while todo:
+        cell = todo.pop()
+        if cell in done:
+            continue
+        done.add(cell)
+        header, *body = cells[cell]
+        out.append(" ".join([".subckt", f"{cell}_x{n}"] + header[2:]))
+        for words in body:
+            kind = words[0][0]
+            model = [word for word in words[1:] if "=" not in word][-1]
+            if kind == "x" and model in KIT_DEVICES:
+                m = next((spice_number(word[2:]) for word in words if word.startswith("m=")), 1.0)
+                out.append(" ".join([word for word in words if not word.startswith("m=")] + [f"m={m * n:g}"]))
+            elif kind == "x" and model == "cap_cmim":
+                out += [" ".join([f"{words[0]}_{k}"] + words[1:]) for k in range(n)]
+            elif kind == "x" and model in cells:
+                todo.append(model)
+                at = len(words) - 1 - words[::-1].index(model)
+                out.append(" ".join(words[:at] + [f"{model}_x{n}"] + words[at + 1:]))
+            elif kind == "c" and len(words) >= 4:
+                out.append(" ".join(words[:3] + [f"{spice_number(words[3]) * n:g}"] + words[4:]))
+            else:
+                raise ChipError(f"parallel copies of {name}: {' '.join(words)[:60]} is not a kit MOSFET, a MIM, a "
+                                f"capacitor or a subcircuit of the netlist")
+        out.append(f".ends {cell}_x{n}")
+    return "\n".join(out)
+
+
+def array_top(path, netlist, n=OTHER_COLUMNS, separate=False):
+    """The analog top at `path` with its stand-in for the other columns (instance xoth) replaced by n copies
+    of its own column (instance xcol, the netlist's cell) in parallel, each copy with the top's loads on
+    COL and CMP and a dark photodiode; written into $SIGNOFF_DIR, whose path it returns. With separate,
+    n separate instances of the column, each with its own loads and photodiode (ten times the CPU time)."""
+    text = path.read_text()
+    text = re.sub(r"(?im)^\.include\s+(\S+)", lambda m: f".include {(path.parent / m[1]).resolve()}", text)
+    joined = re.sub(r"\n\+", " ", text)
+    column = re.findall(r"(?im)^xcol\s.*$", joined)
+    stand_in = re.findall(r"(?im)^xoth\s.*$", text)
+    if len(column) != 1 or len(stand_in) != 1:
+        raise ChipError(f"{path.name} holds {len(column)} column instances xcol and {len(stand_in)} stand-ins "
+                        f"xoth, not one each")
+    words = column[0].split()
+    own = {"PD": "pd_other", "COL": "col_other", "CMP": "cmp_other"}
+    if any(net not in words for net in own) or words[-1] != "column":
+        raise ChipError(f"{path.name}: xcol is not the column with its own PD, COL and CMP")
+    loads = [line.split() for line in joined.split("\n") if re.match(r"(?i)^c\w*\s+(COL|CMP)\s+VSS\s", line)]
+    if len(loads) != 2:
+        raise ChipError(f"{path.name} holds {len(loads)} loads on COL and CMP, not 2")
+    if separate:
+        array = []
+        for k in range(n):
+            nets = {net: f"{name}{k}" for net, name in own.items()}
+            array += [" ".join([f"xother{k}"] + [nets.get(word, word) for word in words[1:]])]
+            array += [f"{load[0]}_other{k} {nets[load[1]]} VSS {load[3]}" for load in loads]
+            array += [f"xpd_other{k} {nets['PD']} TX VSS pd_model iph=0 texp=1u tstart=600n"]
+    else:
+        array = [" ".join(["xother"] + [own.get(word, word) for word in words[1:-1]] + [f"column_x{n}"])]
+        array += [f"{load[0]}_other {own[load[1]]} VSS {spice_number(load[3]) * n:g}" for load in loads]
+        array += [f"xpd_other{k} pd_other TX VSS pd_model iph=0 texp=1u tstart=600n" for k in range(n)]
+        text += "\n" + parallel_copies(spice_lines(netlist), "column", n) + "\n"
+    text = text.replace(stand_in[0], "* the other columns themselves (benches/chip.py, array_top)\n" + "\n".join(array))
+    out = pathlib.Path(env("SIGNOFF_DIR")) / "array_top.spice"
+    out.write_text(f"* {path.name} with the other columns in place of their stand-in (benches/chip.py)\n" + text)
+    return out
+
+
 def bits(code):
     return " ".join(f"t{bit}={(code >> bit) & 1}" for bit in range(5))
 
@@ -195,9 +302,9 @@ def run_circuit(name, title, circuit, control, at_trim_condition=False):
     return [line[5:].strip() for line in stdout.split("\n") if line.startswith("chip:")]
 
 
-def run_deck(name, params, control, at_trim_condition=False, extra_circuit=""):
+def run_deck(name, params, control, at_trim_condition=False, extra_circuit="", array=False):
     """Write and run one conversion deck; returns the lines that the control section printed with 'chip:'."""
-    circuit = circuit_part() + "\n" + ".param " + " ".join(f"{key}={value}" for key, value in params.items())
+    circuit = circuit_part(array) + "\n" + ".param " + " ".join(f"{key}={value}" for key, value in params.items())
     circuit += "\n" + extra_circuit
     return run_circuit(name, "Serlume conversion bench (benches/chip.py)", circuit, control, at_trim_condition)
 
@@ -241,6 +348,7 @@ def code_of(result):
 
 
 # Conversions in sequence
+SYNC_SAMPLE = 8      # counts from a ramp's release to the synchroniser's last sample in its blanking
 PERIOD = 7.0e-6      # START to START: the 660 counts of a short conversion at x8 and the idle between
 T_START = 100e-9     # the first START (benches/chain.inc)
 Q_100MV = 0.65e-15   # photo charge of about 100 mV on the drawn FD
@@ -264,7 +372,7 @@ def sequence_control(conversions, vdd, vddd, fd, power=False, last_counts_only=F
             level = ((gain >> bit) & 1) * vddd
             levels[bit] += [f"{t:.6g}", f"{level:.6g}", f"{t + 0.2e-9:.6g}", f"{level:.6g}"] if k else ["0", f"{level:.6g}"]
     lines = [f"alter VG{bit} pwl = [ {' '.join(levels[bit])} ]" for bit in (0, 1)]
-    lines += [f"save v(done) v(neg) v(ovf) v(tx) v(cmp) v(ramp_rst) v(start) i(va) i(vd) v({fd}) "
+    lines += [f"save v(done) v(neg) v(ovf) v(tx) v(cmp) v(ramp_rst) v(start) i(va) i(vd) i(v.xa.voth) v({fd}) "
               + " ".join(f"v(code{bit})" for bit in range(10)),
               f"tran 2n {stop:.6g}"]
     for k in range(1, count + 1):
@@ -279,44 +387,76 @@ def sequence_control(conversions, vdd, vddd, fd, power=False, last_counts_only=F
                   f"let dfd{k} = fd_reset{k} - fd_signal{k}",
                   f"meas tran t_rel_a{k} when v(ramp_rst)={half} fall={2 * k - 1}",
                   f"meas tran t_rel_b{k} when v(ramp_rst)={half} fall={2 * k}",
-                  f"meas tran t_trip_a{k} when v(cmp)={half} rise=1 from=$&t_rel_a{k} to=$&t_rel_b{k}",
+                  # CMP where the synchroniser takes its last sample inside each ramp's blanking
+                  f"let t_sync_a{k} = t_rel_a{k} + {SYNC_SAMPLE * T_CLK:.6g}",
+                  f"let t_sync_b{k} = t_rel_b{k} + {SYNC_SAMPLE * T_CLK:.6g}",
+                  f"meas tran cmp_sync_a{k} find v(cmp) at=$&t_sync_a{k}",
+                  f"meas tran cmp_sync_b{k} find v(cmp) at=$&t_sync_b{k}",
+                  f"let clear{k} = (cmp_sync_a{k} lt {half}) * (cmp_sync_b{k} lt {half})",
                   # a signal ramp that never crosses leaves no count (its CMP stays low to the ramp's end);
                   # a last conversion cut short (last_counts_only) ends with the run
                   (f"let t_end{k} = {stop:.6g}" if last_counts_only and k == count
                    else f"meas tran t_end{k} when v(ramp_rst)={half} rise={2 * k}"),
                   f"meas tran cmp_top{k} max v(cmp) from=$&t_rel_b{k} to=$&t_end{k}",
+                  # a reset ramp whose CMP is still high at that sample has lost its reset crossing
+                  f"let landing{k} = -1e9",
                   f"let counts{k} = -1e9",
-                  f"if cmp_top{k} > {half}",
-                  f"  meas tran t_trip_b{k} when v(cmp)={half} rise=1 from=$&t_rel_b{k} to=$&t_end{k}",
-                  f"  let counts{k} = ((t_trip_b{k} - t_rel_b{k}) - (t_trip_a{k} - t_rel_a{k})) / 10n",
+                  f"let cleared{k} = -1e9",
+                  f"if cmp_sync_a{k} < {half}",
+                  f"  meas tran t_trip_a{k} when v(cmp)={half} rise=1 from=$&t_sync_a{k} to=$&t_rel_b{k}",
+                  f"  let landing{k} = (t_trip_a{k} - t_rel_a{k}) / 10n",
+                  # CMP's last fall before that sample, from the release, where CMP was high in AZ's
+                  # last counts
+                  f"  let t_az_a{k} = t_rel_a{k} - 100n",
+                  f"  meas tran cmp_az_a{k} find v(cmp) at=$&t_az_a{k}",
+                  f"  if cmp_az_a{k} > {half}",
+                  f"    meas tran t_clear_a{k} when v(cmp)={half} fall=LAST from=$&t_az_a{k} to=$&t_sync_a{k}",
+                  f"    let cleared{k} = (t_clear_a{k} - t_rel_a{k}) / 10n",
+                  "  end",
+                  f"  if cmp_top{k} > {half}",
+                  f"    meas tran t_trip_b{k} when v(cmp)={half} rise=1 from=$&t_rel_b{k} to=$&t_end{k}",
+                  f"    let counts{k} = ((t_trip_b{k} - t_rel_b{k}) - (t_trip_a{k} - t_rel_a{k})) / 10n",
+                  "  end",
                   "end",
-                  f'echo "chip: step {k} dfd $&dfd{k} counts $&counts{k}"']
+                  f'echo "chip: step {k} dfd $&dfd{k} counts $&counts{k} landing $&landing{k} clear $&clear{k} '
+                  f'cleared $&cleared{k}"']
         if power:
+            # the stand-in for the other columns draws from VDDA through its own branch, left out
             lines += [f"meas tran t_begin{k} when v(start)={half} rise={k}",
                       f"meas tran t_end_p{k} when v(done)={half} rise={k}",
                       f"meas tran i_a{k} avg i(va) from=$&t_begin{k} to=$&t_end_p{k}",
+                      f"meas tran i_o{k} avg i(v.xa.voth) from=$&t_begin{k} to=$&t_end_p{k}",
                       f"meas tran i_d{k} avg i(vd) from=$&t_begin{k} to=$&t_end_p{k}",
-                      f"let p_w{k} = -({vdd})*i_a{k} - ({vddd})*i_d{k}",
+                      f"let p_w{k} = -({vdd})*(i_a{k} + i_o{k}) - ({vddd})*i_d{k}",
                       f'echo "chip: power {k} $&p_w{k}"']
         if not (last_counts_only and k == count):
             lines += measure_conversion(k, vddd, rise=k)
     return lines, stop
 
 
-def conversions(name, code, plan, power=False, last_counts_only=False):
+def conversions(name, code, plan, power=False, last_counts_only=False, array=False):
     """Conversions at the corner's own supplies and temperature, trim code `code`, one after another
     in one transient: plan = [(gain code, photo charge in C), ...]. Each conversion's photo charge is
     collected in the microsecond before the START that precedes its TX. Returns one dict each: code
     (the counter's, with its clamps as signs), ovf, dfd (V), counts (None where CMP never rose in
-    the signal ramp) and, with power, power_w."""
+    the signal ramp, or was still high at the synchroniser's last sample of the reset ramp's
+    blanking), landing (counts from the reset ramp's release to its CMP rise, None in the latter
+    case), clear (CMP low at that sample in both ramps), cleared (counts from the reset ramp's
+    release to CMP's last fall before that sample, None where CMP did not fall) and, with power,
+    power_w. With array, the other columns are the run's column itself (array_top())."""
     vdd, vddd = corner_number("vdd"), corner_number("vddd")
     fd = probe("xa.xcol.xpix.fd")
     control, _ = sequence_control(plan, vdd, vddd, fd, power, last_counts_only)
+    if array:
+        # With the other columns in place, dynamic gmin stepping at the configuration's factor of 3
+        # found no operating point at ss_cold, and ngspice's transient fallback left the trim DAC's
+        # reference unsettled, so that the ramp stalled; a factor of 10 converges.
+        control = [ARRAY_OPTIONS] + control
     params = {"trim_mode": 0, "long": 0, "qph": plan[0][1], "tstart2": T_START + PERIOD}
     params |= dict(word.split("=") for word in bits(code).split())
     extra = "\n".join(f"IPH{k} xpd.w 0 PULSE(0 {charge / 1e-6:.6g} {T_START + k * PERIOD - 1.2e-6:.6g} 1n 1n 1u 1)"
                        for k, (_, charge) in enumerate(plan) if k and charge)
-    lines = run_deck(name, params, "\n".join(control), extra_circuit=extra)
+    lines = run_deck(name, params, "\n".join(control), extra_circuit=extra, array=array)
     found = parse(lines, f"the conversions {name}") if len(plan) > 1 or not last_counts_only else {}
     steps = {int(words[1]): words for words in (line.split() for line in lines) if words[0] == "step"}
     powers = {int(words[1]): float(words[2]) for words in (line.split() for line in lines) if words[0] == "power"}
@@ -325,9 +465,11 @@ def conversions(name, code, plan, power=False, last_counts_only=False):
         coded = not (last_counts_only and k == len(plan))
         if (coded and k not in found) or k not in steps or (power and k not in powers):
             raise ChipError(f"the conversions {name}: conversion {k} printed no result")
-        counts = float(steps[k][5])
+        counts, landing = float(steps[k][5]), float(steps[k][7])
         result = {"code": code_of(found[k]) if coded else None, "ovf": coded and found[k]["ovf"] > 0.5,
-                  "dfd": float(steps[k][3]), "counts": None if counts < -1e8 else counts}
+                  "dfd": float(steps[k][3]), "counts": None if counts < -1e8 else counts,
+                  "landing": None if landing < -1e8 else landing, "clear": float(steps[k][9]) > 0.5,
+                  "cleared": None if float(steps[k][11]) < -1e8 else float(steps[k][11])}
         if power:
             result["power_w"] = powers[k]
         results.append(result)

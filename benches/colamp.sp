@@ -29,6 +29,7 @@ CAZ AZ 0 20p
 VAZN azn0 0 PWL(0 0 0.5u 0 0.52u {vdd})
 RAZN azn0 AZ_N 2k
 CAZN AZ_N 0 20p
+* ramp at its start level: rampbuf through 1 kOhm into its 20 pF hold
 VR r0 0 1.5
 RR r0 RAMP 1k
 CR RAMP 0 20p

@@ -28,7 +28,8 @@ CAZ AZ 0 20p
 VAZN azn0 0 PULSE(0 {vdd} 700n 2n 2n 100u 200u)
 RAZN azn0 AZ_N 1k
 CAZN AZ_N 0 20p
-* ramp: 1.5 V start, +10 mV step (5 ns) at 730 ns, released at 780 ns, 0.042 mV/ns;
+* ramp through 1 kOhm into rampbuf's 20 pF hold: 1.5 V start, +10 mV step (5 ns) at 730 ns, released
+* at 780 ns, 0.042 mV/ns;
 * reset at 1420 ns; step at 2420 ns, released at 2500 ns for 320 counts.
 * The first STEP comes 3 counts after AZ falls, as in the sequencer: at the same count the AZ
 * switches are still closing, and the reset ramp's step comes out up to 6 mV smaller.

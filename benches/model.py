@@ -90,8 +90,12 @@ def ramp_run(tag, trim_condition):
     circuit = f"""{SUPPLY}
 xramp RAMPI RST STP T0 T1 T2 T3 T4 VBN VBNC VBC VBO VDDA VDDD 0 rampgen
 xrbuf RAMPI RAMP VBN VBNC VDDA 0 rampbuf
-* the other columns' 20 pF and this column's 0.5 pF coupling MIM
-xcload RAMP 0 cap_cmim w=115.5u l=115.5u
+* the columns' comparators: the stand-in for 39 of them and this column's 0.5 pF coupling MIM. The
+* stand-in's AZ switches are closed at the operating point, so that its gates start balanced, and
+* open 300 ns before STEP, so that their release has settled before the held level is taken.
+.include {ROOT / 'cells' / 'other_columns.spice'}
+VAZNO AZ_NO 0 PWL(0 0 {T_STEP1 - 300e-9} 0 {T_STEP1 - 290e-9} {{vdd}})
+xoth RAMP AZ_NO VBNCOL VDDA 0 other_columns
 xccol RAMP 0 cap_cmim w=18.26u l=18.26u
 {pins}
 * STEP and RAMP_RST in the sequencer's pattern, 1.2 V through 1 k with 200 ps edges

@@ -9,9 +9,13 @@ IIR  VIRS IREF 1u
 RIR  VIRS IREF 100meg
 XBIAS IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VBPCOL VDDA 0 bias
 XRAMP RAMP RST STP T0 T1 T2 T3 T4 VBN VBNC VBC VBO VDDA VDDD 0 rampgen
-* rampbuf carries the integrator's 20 pF load itself; its output drives the columns' coupling caps
+* rampbuf carries the integrator's 20 pF load and its own 20 pF hold on its output
 XBUF RAMP BUF VBN VBNC VDDA 0 rampbuf
-XCL  BUF 0 cap_cmim w=115.3u l=115.3u                    $ 20 pF: the columns' coupling caps
+* the columns' comparators: the analog top's stand-in for 39 of them, released with AZ below, on their
+* own supply so that VA measures only this IP
+.include ../cells/other_columns.spice
+VOTH VDDO 0 {vdd}
+XOTH BUF AZ_N VBNCOL VDDO 0 other_columns
 * logic drivers: 1.2 V, 200 ps edges, 1 k source impedance
 VRST RSTS 0 PWL(0 {vddd} 2.0799u {vddd} 2.0801u 0 2.7199u 0 2.7201u {vddd} 3.7999u {vddd} 3.8001u 0 17.8999u 0 17.9001u {vddd})
 RRST RSTS RST 1k
@@ -27,8 +31,9 @@ VT3 T3S 0 {vddd*b3}
 RT3 T3S T3 1k
 VT4 T4S 0 {vddd*b4}
 RT4 T4S T4 1k
-* azdrv with its loads (20 pF per line)
-VAZI AZS 0 PWL(0 0 1.2999u 0 1.3001u {vddd} 1.9999u {vddd} 2.0001u 0)
+* azdrv with its loads (20 pF per line). AZ is high at the start, as the sequencer holds it in reset,
+* so that the columns' gates start from their balance: then one AZ pulse as in a conversion.
+VAZI AZS 0 PWL(0 {vddd} 0.4999u {vddd} 0.5001u 0 1.2999u 0 1.3001u {vddd} 1.9999u {vddd} 2.0001u 0)
 RAZI AZS AZI 1k
 XAZ  AZI AZ AZ_N VDDAZ VDDD 0 azdrv
 XCA  AZ 0 cap_cmim w=115.3u l=115.3u                     $ 20 pF: the other columns' AZ gates and wire

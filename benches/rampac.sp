@@ -31,7 +31,7 @@ XCLH HRAMP 0 cap_cmim w=115.3u l=115.3u                  $ 20 pF load of the hel
 * the core whose loop is opened
 XCORE RAMP CB X RS RS_N ST ST_N TN0 TN1 TN2 TN3 TN4 VBN VBNC VBC VBO VDDA 0 rampcore
 VINJ CB RAMP DC 0 AC 1                                   $ Middlebrook voltage injection
-XCL  RAMP 0 cap_cmim w=115.3u l=115.3u                   $ 20 pF: the other columns' coupling caps
+XCL  RAMP 0 cap_cmim w=115.3u l=115.3u                   $ 20 pF: rampbuf's load on the integrator's output
 * DC-only loop closure (bench break circuitry): X -> 0.3 V -> 1e12 H -> RAMP
 VOFS XDC  X DC -0.3
 LDC  XDC  RAMP 1e12

@@ -34,6 +34,10 @@ def main():
     print(f"delta_fd_mv = {dfd * 1e3:.4g}")
     print(f"code_raw = {code}")
     print(f"code_100mv = {code * 0.100 / dfd:.4g}")
+    if x1["landing"] is not None:
+        print(f"landing_counts = {x1['landing']:.4g}")
+    if x1["cleared"] is not None:
+        print(f"cmp_cleared_counts = {x1['cleared']:.4g}")
     print(f"delta_fd_x8_mv = {x8['dfd'] * 1e3:.4g}")
     print(f"counts_x8 = {x8['counts']:.4g}")
     print(f"hg_gain_ratio = {ratio:.5g}")

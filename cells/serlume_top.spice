@@ -1,6 +1,8 @@
 * serlume_analog: analog top of the macro
-* vrdmux is not in the sign-off's cell list, so it is included here
+* vrdmux and the stand-in for the other columns are not in the sign-off's cell list, so they are
+* included here
 .include vrdmux.spice
+.include other_columns.spice
 
 .subckt serlume_analog PD VRD VRD_T VRD_SEL RG_N TX SEL IREF AZ_IN RAMP_RST STEP AMP_RST_IN BYP_IN SB_IN SC_IN
 + T0 T1 T2 T3 T4 CMP RAMP VDDA VDDD VSS
@@ -13,13 +15,15 @@ xvrd VRD VRD_T VRD_SEL VRD_PIX VDDA VDDD VSS vrdmux
 xcol PD VRD_PIX RG_N TX SEL COL RAMP AZ AZ_N VBNCOL VBNCCOL VBPCOL BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA
 + VDDD VSS column
 * Loads outside the drawn core: the pixel array's column line and the wire from CMP to the counter.
-* rampbuf drives the columns' load on RAMP and holds the integrator's own 20 pF on RAMPI.
 ccol COL VSS 2p                                          $ column line through the array, estimated
 ccmp CMP VSS 10f                                         $ CMP wire to the synchroniser flop, estimated
-* The other columns: each has a 0.5 pF MIM coupling cap on RAMP and its AZ switch gates on AZ, AZ_N,
-* plus the lines' wire; 20 pF each stands for them, drawn as MIM so that it moves
-* with the cap corner as the real load does. 115.5 um square = 20.0 pF at 1.5 fF/um^2.
-xcload_ramp RAMP VSS cap_cmim w=115.5u l=115.5u
+* The other 39 columns on RAMP: their comparators' first stages, whose AZ switches release with this
+* column's, on their own supply branch so that the power bench can leave their current out.
+voth VDDA VDDA_OTH 0
+xoth RAMP AZ_N VBNCOL VDDA_OTH VSS other_columns
+* The other columns' AZ switch gates on AZ and AZ_N, plus the lines' wire: 20 pF each, drawn as MIM
+* so that it moves with the cap corner as the real load does. 115.5 um square = 20.0 pF at
+* 1.5 fF/um^2.
 xcload_az AZ VSS cap_cmim w=115.5u l=115.5u
 xcload_azn AZ_N VSS cap_cmim w=115.5u l=115.5u
 * Their gain-select and amplifier-reset switch gates with the lines' wire: about 5 pF a line, 57.7 um

@@ -458,3 +458,10 @@ Findings on the built chain
      - The texts say what the runs measure.
      - The datasheet and README.
      - Changed.
+   * - C3
+     - With the 39 other columns on RAMP, their joint AZ release moved RAMP 42 mV at ff_hot; the
+       reset sample was lost. The benches' 20 pF MIM had hidden it.
+     - high
+     - rampbuf holds RAMP with 20 pF; the stand-in is the columns' first stages.
+     - Array bench rows array_cmp_clear, array_landing, array_code_crossings, array_code_100mv.
+     - ARRAY_RESULT

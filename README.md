@@ -13,7 +13,7 @@ full scale is 62.5 mV at FD (1 LSB = 61 uV).
  RG_N TX SEL ───────►┌───────┐ COL ┌──────────────────┐ CMP3 ┌──────────┐ CMP ┌──────────────────┐
  PD (bench model) ──►│ pixel ├──┬─►│ colamp, cmp, AZ  ├─────►│ lvlshift ├────►│ counter 10b u/d  ├─► CODE[9:0]
  VRD ──►┌────────┐──►└───────┘  │  └──▲─────────▲─────┘      └──────────┘     └──────▲───────────┘   NEG OVF
- VRD_T ►│ vrdmux │     col_sink ┘     │AZ,AZ_N  │ RAMP (+20 pF: the other columns)   │
+ VRD_T ►│ vrdmux │     col_sink ┘     │AZ,AZ_N  │ RAMP (and 39 more columns)         │
         └───▲────┘                    │         │                                    │
  SHARED ────┼─────────────────────────┼─────────┼────────────────────────────────────┼─────────────
  IREF ─►┌──────┐ VBN VBNC VBC VBO ┌───┴───┐ ┌───┴──────────────────────┐  ┌──────────┴─────┐
@@ -34,7 +34,11 @@ column line reaches the comparator through a bypass switch and the stage follows
 reset closed. gaindrv shifts the sequencer's four gain-stage requests to the seven 3.3 V lines
 that every column shares. The ramp reaches the columns
 through rampbuf, eight copies of the pixel's source follower, so that the ramp carries the
-follower's gain and its drift with temperature, and the FD-to-code gain does not. The logic is rtl/ (sequencer, counter); in every
+follower's gain and its drift with temperature, and the FD-to-code gain does not. rampbuf holds
+RAMP with its own 20 pF, against the charge that the 40 columns' comparators release into RAMP
+together at the end of auto-zero: one ramp generator serves 40 columns, this one and 39 others, and
+the analog top stands for the others with their comparators' first stages in parallel
+(cells/other_columns.spice). The logic is rtl/ (sequencer, counter); in every
 transistor bench it runs as RTL in ngspice's d_cosim with Icarus (benches/logic_cosim.inc). The
 product code that measures is serlume/: the CDS-weighted noise integrator (`python3 -m
 serlume.cdsnoise`) and the trim procedure (serlume/trim.py).
@@ -174,7 +178,8 @@ doc/design_review.rst and the crossing-corner runs in doc/crossings.md.
 
 One bench at one corner: `make bench B=noise C=tt` (or `signoff sim signoff/serlume.toml noise
 --corner tt`); one conversion at typical: `make conversion`; the x8 dark bench at the corners that
-CI leaves out (20 mismatch samples each): `make hg-offset`.
+CI leaves out (20 mismatch samples each): `make hg-offset`; the array bench with 39 separate columns
+in place of 39 in parallel: `make array-separate C=ff_hot`.
 
 `signoff` is a required tool: it is the project's sign-off (read `signoff help`), and it is not
 part of this repository. Its last line is the verdict, and only **SIGNOFF PASS** is signed off;
@@ -185,7 +190,7 @@ SIGNOFF OPEN means that all that failed is on the pending list.
 - cells/: one block a file, hand-written SPICE, each device's size explained beside it.
 - rtl/: the sequencer, the counter and the logic's top (synthesisable SystemVerilog).
 - benches/: plain ngspice decks and the command benches (trim, power, conv, dark_settle, gaindrift,
-  gainswitch, colamp_ac, model) with their chip driver (benches/chip.py).
+  gainswitch, colamp_ac, model, array) with their chip driver (benches/chip.py).
 - model/: the chain model (real-number SystemVerilog around the logic's RTL) and its testbench.
 - serlume/: the noise integrator, the trim procedure and the transfer figures; tests/ their tests
   and the model's.

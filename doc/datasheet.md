@@ -78,7 +78,7 @@ line (its output is not on the comparator).
 | gaindrv | cells/gaindrv.spice | 1.2 to 3.3 V shifter and a final inverter for each of the seven gain lines (AMP_RST, BYP/BYP_N, SB/SB_N, SC/SC_N), 5 pF each across the array | none static |
 | ota | cells/ota.spice | folded-cascode OTA of the integrator: NMOS pair on a 48 uA tail, PMOS folding sources of 36 uA, wide-swing cascoded NMOS mirror | 72 uA |
 | trimdac | cells/trimdac.spice | 5-bit binary PMOS current DAC with a base of 62 units, each unit a separate 2u/16u device | 0.25 uA reference, 8 uA follower |
-| rampbuf | cells/rampbuf.spice | replica follower: eight copies of the pixel's follower and select at its current density, into the columns' load on RAMP | 24 uA |
+| rampbuf | cells/rampbuf.spice | replica follower: eight copies of the pixel's follower and select at its current density, and RAMP's 20 pF hold capacitor, into the columns' coupling capacitors | 24 uA |
 | bias | cells/bias.spice | IREF to VBN, VBNC, VBC and VBO for the ramp generator and rampbuf, and to the columns' own VBNCOL and VBNCCOL; every branch is a mirror of IREF, so there is no start-up state | 11 uA, plus IREF |
 | azdrv | cells/azdrv.spice | AZ_IN to AZ and AZ_N through one up-shifter and two inverters each, driving 20 pF each; AZ edge 7.6-13.3 ns (lvlup bench, crossing runs) | none static; C x VDDA^2 = 218 pJ a line per auto-zero at 3.3 V |
 | vrdmux | cells/vrdmux.spice | thick-oxide transmission gates that select VRD or VRD_T for the pixel's reset drain, with their own up-shifter; settled to 0.1 mV in 4.2-6.8 ns (lvlup bench, crossing runs) | none static |
@@ -91,7 +91,8 @@ is the column core. The analog top carries the loads of the rest of the array:
 |---|---|---|
 | COL | 2 pF | the column line through the pixel array |
 | CMP | 10 fF | the wire to the counter's synchroniser |
-| RAMP, AZ, AZ_N | 20 pF MIM each | the other columns' coupling capacitors and switch gates, with the lines' wire |
+| RAMP | the first stages of 39 comparators in parallel (cells/other_columns.spice), on their own supply branch | the other columns' coupling capacitors and AZ switches, which release with this column's |
+| AZ, AZ_N | 20 pF MIM each | the other columns' switch gates, with the lines' wire |
 | VBN, VBNC, VBC, VBO, VBNCOL, VBNCCOL | 0.5 pF each | the bias lines' wire, VBNCOL and VBNCCOL along the row of columns |
 
 The bias lines are defined by unit devices, and the users size their devices as multiples of them:
@@ -139,6 +140,35 @@ The OTA's offset only moves the held level, to which the AC-coupled comparators 
 
 ![The ramp at trim code 16 and its deviation from the end-point line, tt, schematic (make plots)](ramp.png)
 
+### The array on RAMP
+
+One ramp generator serves 40 columns: this column and 39 others on the same RAMP, AZ, AZ_N, bias,
+gain and row lines. On RAMP the array keeps each column's 0.5 pF coupling capacitor and the line's
+wire, and nothing else may load or switch RAMP. rampbuf holds RAMP with its own 20 pF MIM.
+
+At the end of auto-zero every comparator opens its ramp-side switch on the same AZ_N edge, and each
+releases about 8 fC of charge into RAMP through its coupling capacitor. The hold capacitor takes the
+40 columns' charge with a step of about 7 mV at tt and 11 mV at ff_hot, and since RAMP is still
+moving while the switches open, every comparator keeps a common offset from it: about 1.5 mV at
+ff_hot, against STEP's 10 mV (hand runs of the extracted column at code 16). Without the hold
+capacitor RAMP's only capacitance to VSS is rampbuf's output: RAMP moved by 42 mV, the common offset
+was 7.6 mV, CMP stayed high through the reset ramp's blanking, and the counter lost the reset
+sample. A wider array needs a ramp generator of its own, since these benches show 40 columns and no
+more.
+
+The analog top stands for the other 39 columns on RAMP with their comparators' first stages, 39 in
+parallel (cells/other_columns.spice: each device with m=39, the coupling capacitors as one MIM of
+their capacitance, the drawn column's wiring at the gates), so that every bench sees their release
+and their load. The array bench (benches/array.py) puts the columns themselves in its place: the
+run's column core as 39 copies in parallel on RAMP and on every shared line, which gives the same
+result as 39 separate copies while their devices are alike (at ff_hot the landing within 0.001 count
+and the crossings' count within 0.03, `make array-separate C=ff_hot` on the extracted column). With the real columns the reset sample lands ARRAY_LAND counts into the reset
+ramp and CMP is low again ARRAY_CLEARED counts after the ramp's release, against the 8 counts that
+the synchroniser allows (rows array_landing and array_cmp_clear, CI run). The columns share the
+bias lines as well: at their release their comparators' second stages kick VBNCOL by about 7 mV
+(tt, hand run), and the reset sample lands BIAS_SHIFT counts earlier than in the benches with the
+stand-in, which carries the columns' part on RAMP alone.
+
 ### Trim DAC
 
 The DAC sources I_OUT = (62 + code) x I_U into the integrator's summing node, with code = T4..T0.
@@ -179,7 +209,7 @@ units removed only a third of it and is left out.
 | RG_N, TX, SEL (requests) | output | 1.2 V | sequencer | row timing to the chip's row driver |
 | RG_N, TX, SEL (row lines) | input | 0/VDDA, 30 ns edges | chip's row driver | reset gate (active low), transfer gate, row select |
 | PD | analog | - | photodiode | pinned photodiode at the transfer gate; a bench model in simulation |
-| RAMP | output | analog | rampbuf | the shared ramp at the columns, for observation |
+| RAMP | output | analog | rampbuf | the shared ramp, held by rampbuf's 20 pF: to the other columns' coupling capacitors (at most 39) |
 
 Every logic output is a flop, so no output glitches. After RST_N the logic is idle, with RG_N,
 RAMP_RST and AZ high and every other output low. START, TRIM_MODE, LONG and GAIN are taken at START's
@@ -539,7 +569,8 @@ ngspice; command benches are Python scripts that build their decks from benches/
 |---|---|---|---|
 | trim | benches/trim.py | the trim at the test condition on the corner's process (one pair a trial), then a conversion of about 100 mV at the corner with that code; the FD step must lie within 100 +- 10 mV and the code is referred to 100 mV | trim_code, delta_fd_mv, code_raw, code_100mv |
 | conv | benches/conv.py | one conversion of about 100 mV at the untrimmed code 16, 320-count ramp | conv_code, conv_delta_fd_mv |
-| power | benches/power.py | the mean of VDDA x I(VDDA) + VDDD x I(VDDD) over one conversion, START to DONE, plus the counter's synthesised netlist counting at 100 MHz (benches/logic_power.sp) | analog_uw, counter_uw, power_mw |
+| power | benches/power.py | the mean of VDDA x I(VDDA) + VDDD x I(VDDD) over one conversion, START to DONE, less the stand-in for the other columns (its own supply branch), plus the counter's synthesised netlist counting at 100 MHz (benches/logic_power.sp) | analog_uw, counter_uw, power_mw |
+| array | benches/array.py | the conversion of about 100 mV with the other 39 columns themselves in place of their stand-in, on RAMP and every shared line (the run's column core, 39 in parallel), at the trim bench's code for the process (19 tt, 27 ss, 10 ff) | array_cmp_clear, array_landing_counts, array_cmp_cleared_counts, array_code_less_crossings, array_code_100mv |
 | dark | benches/dark.sp | a dark conversion, one mismatch sample a run; the offset is real-valued, from each ramp's CMP edge counted from that ramp's release | reset_landing_counts, offset_lsb |
 | dark_settle | benches/dark_settle.py | the dark conversion with the settle after TX at 60 counts and, from a second build of the logic, 60 counts longer | dark_settle_shift_lsb |
 | noise | benches/noise.sp | the column at the trip point in .noise and its FD-to-out1 gain, for serlume/cdsnoise.py | vbal_err_mv, read_noise_mv, read_noise_dark_mv, read_noise_limit_change_pct |
@@ -547,7 +578,7 @@ ngspice; command benches are Python scripts that build their decks from benches/
 | comparator | benches/comparator.sp | the whole column against an ideal ramp with a 100 mV signal; the crossing is taken at the first-stage gate difference against its static trip level, so offsets cancel and the delay is the comparator's and shifter's own | cmp_delay_counts, cmp_land_reset_count, cmp_low_after_step, cmp_edge_ns |
 | azac | benches/azac.sp | the auto-zero loop's return ratio, from two AC current injections (into gc and into out1) | pm_deg, az_loop_ugf_mhz |
 | rampac | benches/rampac.sp | the integrator's loop gain by voltage injection between the OTA output and C_INT, mid-ramp at code 16; an inductor closes the loop at DC only | dc_gain_db, ugf_hz, pm_deg |
-| ramp | benches/ramp.sp | rampgen and rampbuf into 20 pF at codes 0, 16 and 31 with a 1400-count signal ramp, then one short run per trim code | slope_mid_mv, trim_span_pct_lo/hi, ramp_inl_pct, swing_v, buf_gain, buf_slope_pct, trim_step_min_lsb |
+| ramp | benches/ramp.sp | rampgen and rampbuf, with the analog top's stand-in for the columns on RAMP, at codes 0, 16 and 31 with a 1400-count signal ramp, then one short run per trim code | slope_mid_mv, trim_span_pct_lo/hi, ramp_inl_pct, swing_v, buf_gain, buf_slope_pct, trim_step_min_lsb |
 | lvlup | benches/lvlup.sp | the shifters of azdrv, rampgen and vrdmux with their real loads at the four supply pairs VDDA 3.0/3.6 V against VDDD 1.08/1.32 V | lvlup_delay_ns, lvlup_ok, az_edge_ns, vrd_settle_ns |
 | gaindrift | benches/gaindrift.py | one conversion at trim code 26 at -20 C and at 85 C, from ideal sequencer sources (deck benches/gaindrift.sp, FD probed by its name in the run's netlist); the code is taken from the CMP edges as a real number, up to count 790 | gain_drift_pct and its shares: follower, slope, ramp start, comparator |
 | powerup | benches/powerup.sp | supplies, VRD and IREF from 0 in 10 us, a ramp every 2 us at code 16 | powerup_ready_us, powerup_tail_ppm |

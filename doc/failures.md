@@ -132,6 +132,34 @@ within each block.
   reset ramp's crossing was lost (gaindrift bench, ss_cold). Fix: the step resistor 1.17 k, so the
   step at RAMP is about 10 mV again.
 
+- **The ramp lost the reset sample with the real columns on it.** Every bench loaded RAMP with a
+  20 pF MIM to VSS for the other columns, which held RAMP still when the comparators' AZ switches
+  opened. The columns themselves hold nothing: their coupling capacitors lead to gates that float
+  after the release, and RAMP's only capacitance to VSS was rampbuf's output. With 39 columns on
+  RAMP (the array bench, the extracted column as 39 copies in parallel) their release of about 8 fC
+  each moved RAMP by 42 mV at ff_hot, every comparator kept a common offset of 7.6 mV against STEP's
+  10 mV, CMP stayed high past the synchroniser's last sample of the blanking, and the logic read
+  204 for a 100 mV step whose reset crossing was lost (rows array_cmp_clear, array_landing and
+  array_code_crossings failed at ff_hot; at tt the reset sample landed at 17 counts). Fix: rampbuf
+  holds RAMP with its own 20 pF (cells/rampbuf.spice), and the analog top stands for the other
+  columns with their comparators' first stages in parallel (cells/other_columns.spice), which gives
+  the real columns' landing within 0.2 count while the bias lines are left apart. The same runs on the
+  shared bias lines land 2-2.5 counts earlier, from the columns' kicks on VBNCOL, which the stand-in
+  does not carry.
+- **The stand-in's first forms.** The other columns' whole comparators in parallel, with their column
+  side on one node, moved VBNCOL by 17 mV where the real columns moved it by 7 mV, and landed 10
+  counts early; the first stages alone land with the real columns. With their column lines as a
+  capacitor of their own, the column-side node had no DC path, the operating point failed, and
+  ngspice's transient fallback left the ramp stalled (landing 77 counts at tt). Fix: the column side
+  of the coupling capacitors on VSS, the lines being held by their followers.
+- **Operating points with the stand-in or the array.** The ramp bench started with AZ low, so the
+  stand-in's gates floated at the operating point: gmin and source stepping failed in 34 of its 35
+  runs and the trim sweep read a code step of -1.2 (row trim_monotonic). The model's ramp run held
+  AZ_N high throughout, with the same result (its sweep stopped at code 996). Fix: both start with
+  AZ closed and release it before STEP, as a conversion does. With the 39 columns in place, dynamic
+  gmin stepping at the configuration's factor of 3 failed at ss_cold and the fallback left the trim
+  DAC's reference unsettled (the reset ramp never crossed); the array bench sets a factor of 10.
+
 ## The chain
 
 - **No operating point with the logic in place.** d_cosim gives 0 on every output before the RTL
