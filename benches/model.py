@@ -95,7 +95,7 @@ xrbuf RAMPI RAMP VBN VBNC VDDA 0 rampbuf
 * open 300 ns before STEP, so that their release has settled before the held level is taken.
 .include {ROOT / 'cells' / 'other_columns.spice'}
 VAZNO AZ_NO 0 PWL(0 0 {T_STEP1 - 300e-9} 0 {T_STEP1 - 290e-9} {{vdd}})
-xoth RAMP AZ_NO VBNCOL VDDA 0 other_columns
+xoth RAMP AZ_NO VBO VDDA 0 other_columns
 xccol RAMP 0 cap_cmim w=18.26u l=18.26u
 {pins}
 * STEP and RAMP_RST in the sequencer's pattern, 1.2 V through 1 k with 200 ps edges

@@ -15,7 +15,7 @@ XBUF RAMP BUF VBN VBNC VDDA 0 rampbuf
 * own supply so that VA measures only this IP
 .include ../cells/other_columns.spice
 VOTH VDDO 0 {vdd}
-XOTH BUF AZ_N VBNCOL VDDO 0 other_columns
+XOTH BUF AZ_N VBO VDDO 0 other_columns
 * logic drivers: 1.2 V, 200 ps edges, 1 k source impedance
 VRST RSTS 0 PWL(0 {vddd} 2.0799u {vddd} 2.0801u 0 2.7199u 0 2.7201u {vddd} 3.7999u {vddd} 3.8001u 0 17.8999u 0 17.9001u {vddd})
 RRST RSTS RST 1k

@@ -20,7 +20,7 @@ ccmp CMP VSS 10f                                         $ CMP wire to the synch
 * The other 39 columns on RAMP: their comparators' first stages, whose AZ switches release with this
 * column's, on their own supply branch so that the power bench can leave their current out.
 voth VDDA VDDA_OTH 0
-xoth RAMP AZ_N VBNCOL VDDA_OTH VSS other_columns
+xoth RAMP AZ_N VBO VDDA_OTH VSS other_columns
 * The other columns' AZ switch gates on AZ and AZ_N, plus the lines' wire: 20 pF each, drawn as MIM
 * so that it moves with the cap corner as the real load does. 115.5 um square = 20.0 pF at
 * 1.5 fF/um^2.

@@ -2,9 +2,10 @@ Design review
 =============
 
 This table keeps the findings of Serlume's design reviews: the review of the plan before any
-circuit (R1-R12), the second review of the plan (S1-S4), and the review of the typical chain and of
-the plan for the drawn column (T1-T13), the review of the replica ramp follower that T9
-brought in (V1-V9), and the review of the columns' own bias lines (B1-B6). Each row gives the failing case, its severity, the fix or
+circuit (R1-R12), the second review of the plan (S1-S4), the review of the typical chain and of the
+plan for the drawn column (T1-T13), the review of the replica ramp follower that T9 brought in
+(V1-V9), the review of the columns' own bias lines (B1-B6), and findings on the built chain
+(C1-C3). Each row gives the failing case, its severity, the fix or
 the reason for none, the test or run that covers it and its result. Figures name their bench and
 say whether they come from the schematic, the extracted column or the model. The whole sign-off
 run (``signoff run signoff/serlume.toml`` and ``signoff run signoff/column.toml``, both in
