@@ -8,8 +8,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import chip  # noqa: E402
 
-# The trim codes that the trim bench finds on each process at the test condition (CI run). A code
-# more or less moves the ramp's slope by 1.3% and the landing by under half a count.
+# Trim codes that the shipped trim lands on at each process's test condition: the trim bench gives 18
+# or 19 at tt, 27 at ss and 10 or 11 at ff between runs of this circuit (a trial near a half step). A
+# code more or less moves the ramp's slope by 1.3%, and so a landing of about 30 counts by 0.4 count.
 TRIM_CODES = {"tt": 19, "ss": 27, "ff": 10}
 
 # SERLUME_ARRAY=separate puts 39 separate columns on the lines in place of the 39 in parallel, at ten

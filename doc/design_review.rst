@@ -446,23 +446,20 @@ Findings on the built chain
      - Covered by
      - Result
    * - C1
-     - ``trim(chip, VRD_T)`` ran old defaults (130 mV, k_RD 1.0, factor 1.0): 1-2 codes low, about
-       2.5% of full scale at tt.
+     - ``trim(chip, VRD_T)`` ran old defaults (130 mV, k_RD 1.0, factor 1.0): 1-2 codes low.
      - high
-     - The defaults are the module's constants.
-     - tests/test_trim.py (test_defaults_are_the_documented_procedure).
-     - Passes; it read code 11 for 12 before the fix.
+     - Defaults are the module's constants.
+     - tests/test_trim.py, test_defaults_are_the_documented_procedure.
+     - Passes; read 11 for 12 before.
    * - C2
-     - The datasheet's offset sigma read as the spread between an array's columns, and its reset
-       landing as 28-29 counts; the runs give one column over samples, and up to 46 counts.
+     - The datasheet's offset sigma read as an array's column spread, its landing as 28-29 counts.
      - low
      - The texts say what the runs measure.
-     - The datasheet and README.
+     - Datasheet, README.
      - Changed.
    * - C3
-     - With the 39 other columns on RAMP, their joint AZ release moved RAMP 42 mV at ff_hot; the
-       reset sample was lost. The benches' 20 pF MIM had hidden it.
+     - Real columns on RAMP: their joint AZ release moved it 42 mV at ff_hot; reset sample lost.
      - high
-     - rampbuf holds RAMP with 20 pF; the stand-in is the columns' first stages.
-     - Array bench rows array_cmp_clear, array_landing, array_code_crossings, array_code_100mv.
-     - ARRAY_RESULT
+     - rampbuf's own 20 pF hold; stand-in of their first stages.
+     - Array bench rows array_*.
+     - Met; landing 26.1-36.8 counts (CI, 2026-12-27).

@@ -45,53 +45,59 @@ serlume.cdsnoise`) and the trim procedure (serlume/trim.py).
 
 ## Results
 
-All figures below come from the whole `.ci/run` on a clean clone of this tree (2026-12-25, empty
+All figures below come from the whole `.ci/run` on a clean clone of this tree (2026-12-27, empty
 HOME, 8 cores), whose tables are build/signoff/serlume/spec/table.md and
 build/signoff/column/spec/table.md, unless another run is named. The column core (pixel, column
-sink, comparator, level shifter) is its C-only extraction in every bench that lists the cell
-column: such figures are marked **extracted**. The ramp generator, rampbuf, the bias and the AZ
-driver are schematics (marked schematic); the logic is RTL or its routed netlist. Figures marked
-model come from the chain model (model/), whose parameters the model bench takes from its own
-transistor runs of those netlists at the same corner. The sign-off's status column says "on the schematic" for
-every mixed run; the marks here say which netlist each block had. Corners: tt (3.3 V, 1.2 V,
-27 C), ss_cold (3.0 V, 1.08 V, -20 C), ss_hot (3.0 V, 1.08 V, 85 C), ff_hot (3.6 V, 1.32 V, 85 C).
+sink, gain stage, comparator, level shifter) is its C-only extraction in every bench that lists
+the cell column: such figures are marked **extracted**. The ramp generator, rampbuf, the bias and
+the AZ and gain drivers are schematics (marked schematic); the logic is RTL or its routed netlist.
+Figures marked model come from the chain model (model/), whose parameters the model bench takes
+from its own transistor runs of those netlists at the same corner. The sign-off's status column
+says "on the schematic" for every mixed run; the marks here say which netlist each block had.
+Corners: tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -20 C), ss_hot (3.0 V, 1.08 V, 85 C),
+ff_hot (3.6 V, 1.32 V, 85 C).
 
 Verdicts: `signoff run signoff/column.toml` **SIGNOFF PASS**; `signoff run signoff/serlume.toml`
 SIGNOFF OPEN (every miss is on signoff/pending). Only SIGNOFF PASS is signed off.
 
 | row | limit | figure (worst corner first) | from |
 |---|---|---|---|
-| 100 mV FD step after trim, typical | 205 +- 4 | 207.4 (trim code 18, FD step 98.3 mV) | extracted column, trim bench |
-| 100 mV FD step after trim, every corner | 205 +- 8 | 208.1 at ff_hot; 207.4 tt, 207.3 ss_hot, 207.0 ss_cold (trim codes 10, 18, 26, 26) | extracted column, trim bench |
-| full scale after trim | 0.500 V +- 1.5% | 502.1 mV at ss_cold; 500.6 tt, 500.6 ss_hot, 499.1 ff_hot (the model's trim codes 27, 19, 27, 11) | model, model bench |
-| full scale before trim (code 16), reported | none | -12.3% at ss_hot; -12.0% ss_cold, -3.6% tt, +6.6% ff_hot | model, model bench |
-| read noise at FD, CDS-weighted .noise estimate | <= 0.8 mV (stretch 0.5) | 0.234 mV at ff_hot; 0.203 tt, 0.186 ss_cold, 0.226 ss_hot; dark (samples 1.72 us apart) 0.177-0.216 | extracted column, noise bench + serlume.cdsnoise |
-| read noise of the column alone (column configuration) | <= 0.8 mV | 0.234 mV at ff_hot, 0.186-0.234 | extracted column, signoff/column.toml |
-| column offset sigma after CDS, dark: one column's spread over 20 mismatch samples a corner, each column alone on the ramp and bias lines (the spread between columns that share those lines is not in the figure) | <= 1 LSB | 0.309 LSB at tt; 0.132 ff_hot, 0.070 ss_hot, 0.034 ss_cold; 80 of 80 runs, each operating point by gmin stepping | extracted column, dark bench |
-| INL FD to code | <= 0.5% FS (stretch 0.2) | 0.084% at ff_hot; 0.054 tt, 0.040 ss_cold, 0.048 ss_hot | model, model bench |
-| power: column, ramp generator with rampbuf, bias and AZ driver, counter | <= 0.9 mW | 0.538 mW at tt | extracted column and schematics, the counter's synthesised netlist, power bench |
-| model against transistors, 100 mV code | <= 3 LSB | 1 LSB at tt and ss_cold (200 against 201 at tt), 0 at ss_hot and ff_hot | model and extracted column, model bench |
-| ramp integrator phase margin into 20 pF | >= 60 deg | 85.2 deg at ff_hot (OTA gain 80.0 dB worst) | schematic, rampac |
-| comparator first stage, AZ loop phase margin | >= 60 deg | 97.9 deg at ff_hot, up to 100.8 | extracted column, azac |
+| 100 mV FD step after trim, typical | 205 +- 4 | 206.5 (trim code 18, FD step 98.3 mV) | extracted column, trim bench |
+| 100 mV FD step after trim, every corner | 205 +- 8 | 206.5 at tt; 205.1 ff_hot, 204.3 ss_hot, 204.0 ss_cold (trim codes 18, 11, 27, 27) | extracted column, trim bench |
+| full scale after trim | 0.500 V +- 1.5% | 502.2 mV at ss_cold; 500.8 tt, 500.7 ss_hot, 499.2 ff_hot (the model's trim codes 27, 19, 27, 11) | model, model bench |
+| full scale before trim (code 16), reported | none | -12.2% at ss_hot; -12.0% ss_cold, -3.6% tt, +6.7% ff_hot | model, model bench |
+| read noise at FD, CDS-weighted .noise estimate | <= 0.8 mV (stretch 0.5) | 0.236 mV at ff_hot; 0.205 tt, 0.188 ss_cold, 0.228 ss_hot; dark (samples 1.72 us apart) 0.178-0.218 | extracted column, noise bench + serlume.cdsnoise |
+| read noise of the column alone (column configuration) | <= 0.8 mV | 0.236 mV at ff_hot, 0.188-0.236 | extracted column, signoff/column.toml |
+| column offset sigma after CDS, dark: one column's spread over 20 mismatch samples a corner, each column alone on the ramp and bias lines (the spread between columns that share those lines is not in the figure) | <= 1 LSB | 0.413 LSB at tt; 0.121 ff_hot, 0.057 ss_hot, 0.038 ss_cold; 80 of 80 runs, each operating point by gmin stepping | extracted column, dark bench |
+| INL FD to code | <= 0.5% FS (stretch 0.2) | 0.072% at ff_hot; 0.055 tt, 0.032 ss_cold, 0.067 ss_hot | model, model bench |
+| power: column, ramp generator with rampbuf, bias, AZ and gain drivers, counter | <= 0.9 mW | 0.621 mW at tt (0.642 at x8) | extracted column and schematics, the counter's synthesised netlist, power bench |
+| model against transistors, 100 mV code | <= 3 LSB | 2 LSB at tt, 1 at ss_cold, 0 at ss_hot and ff_hot | model and extracted column, model bench |
+| ramp integrator phase margin into 20 pF | >= 60 deg | 85.1 deg at ff_hot (OTA gain 80.0 dB worst) | schematic, rampac |
+| comparator first stage, AZ loop phase margin | >= 60 deg | 99.7 deg at ff_hot, up to 102.4 | extracted column, azac |
 | logic against its reference model / unknowns after reset | 0 / 0 | 0 / 0 | RTL, logic bench (Icarus) |
-| stock flow: route violations, setup and hold slack (slow and fast, 5% derate) | 0, >= 0, >= 0 | 0, 6.855 ns, 0.104 ns | routed logic |
+| stock flow: route violations, setup and hold slack (slow and fast, 5% derate) | 0, >= 0, >= 0 | 0, 5.9 ns, 0.109 ns | routed logic |
 | logic on its routed netlist against the same reference model / unknowns after reset | 0 / 0 | 0 / 0 | routed logic, zero-delay with the kit's cell models, flow bench |
+| the 100 mV conversion with the 39 other columns themselves on the ramp and every shared line: CMP low at the synchroniser's last sample of each blanking, reset landing, code against the crossings' count, code | 1; 12..56 counts; +-1 count; 205 +- 8 | 1 at every corner; 26.1 (ff_hot) to 36.8 (ss_hot) counts; -0.52 to +0.52; 203.9 (ss_cold) to 207.8 (ff_hot) | extracted column, array bench |
 
 The project's own rows (the same run; the column's rows are extracted): FD after reset
 2.220-2.227 V; column headroom 0.501 V at ss_hot; follower V_GS 0.937 V at ss_cold; comparator
-delay 6.90 counts at ss_hot, reset crossing at count 28.3-29.6, CMP low after STEP at every
+delay 6.91 counts at ss_hot, reset crossing at count 28.5-30.2, CMP low after STEP at every
 corner, CMP edge 1.83 ns at ss_hot; OTA gain 80.0 dB; ramp swing 0.731 V at ss_hot; rampbuf's
-slope at count 1400 97.5% of its mean; trim steps 0.998 of the mean; shifters switch at every mixed
-supply pair, 4.03 ns worst; noise-deck balance 0.84 mV at ff_hot; the CDS integral moves 0.19%
-between 1 and 10 GHz; dark landing at count 29.6-46.0 in all 80 samples; FD-to-code gain drift from
--20 to 85 C at ss 0.37% (row gain_drift, limit 0.4%); the dark code moves 0.024 LSB at most when
-the settle after TX goes from 60 to 120 counts (R10, limit 0.1); power-up ready in 18.8 us at
-ss_cold and 16.8 us at ff_hot (limit 20 us). Missed and on signoff/pending: complete transfer at
-full scale (second TX pulse 0.86 LSB, transfer error -3.25%, both at ss_hot; design review R8).
+slope at count 1400 97.6% of its mean; trim steps 0.998 of the mean; shifters switch at every mixed
+supply pair, 8.15 ns worst; noise-deck balance 0.84 mV at ff_hot; the CDS integral moves 0.19%
+between 1 and 10 GHz; dark landing at count 26.7-45.3 in all 80 samples; FD-to-code gain drift from
+-20 to 85 C at ss 0.37% (row gain_drift, limit 0.4%); the dark code moves 0.023 LSB at most when
+the settle after TX goes from 60 to 120 counts (R10, limit 0.1); power-up ready in 16.8 us at
+ss_cold and ff_hot (limit 20 us). The gain stage's rows, all in the datasheet's table: gain 2.00,
+4.00 and 7.97-7.99 at x2, x4 and x8; phase margin at least 75.3 deg; read noise at x8 0.144 mV at
+ff_hot (limit 0.15); x8/x1 ratio 7.88-8.00; x8 settle 0.064 LSB of x8 at ss_cold. Missed and on
+signoff/pending: complete transfer at full scale (second TX pulse 0.94 LSB at ss_hot, transfer error
+-2.98% at tt; design review R8); hg_offset_sigma, 146 uV at tt against 61; and, with the array's
+columns on every shared line, the x8 settle (0.47 LSB of x8 at ss_cold, a hand run).
 
-Blocks (the same run, or the crossing runs of doc/crossings.md): C_FD 6.4-6.6 fF on the
+Blocks (the same run, or the crossing runs of doc/crossings.md): C_FD 6.45-6.52 fF on the
 extraction (3.9 fF on the schematic; the chain's photo charge is 0.65 fC so that the step is about
-100 mV), k_RD 0.990; rampbuf gain 0.84-0.86; trim span -20.5/+19.2%; ramp INL up to 0.17%.
+100 mV), k_RD 0.989-0.992; rampbuf gain 0.84-0.85; trim span -20.5/+19.2%; ramp INL up to 0.16%.
 
 The noise figure is an estimate: a `.noise` run of the column at its trip point, weighted by the
 CDS transfer 2(1 - cos 2 pi f T), with T from the sequencer's timing table (worst over the FD
@@ -121,21 +127,18 @@ CPU a corner (ngspice and Icarus together, one core; the upper figure with two r
 ### Simulation cost
 
 One transistor conversion at tt (`signoff sim signoff/serlume.toml conv --corner tt`, extracted
-column, one other job on the machine) took 82.2 s wall and 81.0 s CPU with the bench's analog
-counter clock, and takes 23.9 s wall and 23.7 s CPU now, in the same conditions: 3.4 times faster,
-with the same code. The counter clock is a digital ring inside the logic's d_cosim block, taken at
-forced time points; CMP reaches the logic on the ring's grid and CODE is held until DONE
-(benches/logic_cosim.inc, doc/attempts/sim_cost.md). The analog-facing lines keep their bridges,
-edges and source impedance, and the time step is unchanged.
+column with its gain stage) took 76 s of CPU with other jobs on the machine, and about 2 minutes of
+wall time inside the whole CI run. The counter clock is a digital ring inside the logic's d_cosim
+block, taken at forced time points; CMP reaches the logic on the ring's grid and CODE is held until
+DONE (benches/logic_cosim.inc, doc/attempts/sim_cost.md). The array bench's conversion, with the 39
+other columns in parallel, takes about twice a conversion's time; with 39 separate columns (`make
+array-separate`) about ten times.
 
-The whole sign-off took 34 minutes of its spec check on 8 cores before this change, on the
-schematics. The whole `.ci/run` now takes 22 min 26 s wall and 125.7 CPU-minutes (user + sys,
-printed at its end) on 8 cores, both configurations, extraction, the chain model's bench and its
-fault included (22 min 17 s and 124.6 in the run before it, with the same figures), so that a
-2-core machine needs a little over an hour. An earlier run took 24 min 48 s and 138.5
-CPU-minutes, with the same figures but the pixel bench's, whose operating points then fell back to
-ngspice's transient one (doc/failures.md); before the chain model joined, 17 min 52 s and 117.0
-CPU-minutes.
+The whole `.ci/run` takes CI_WALL wall and CI_CPU CPU-minutes (user + sys, printed at its end) on 8
+cores, both configurations, extraction and the faults included (CI run of 2026-12-27). That is
+above the aim of 30 minutes and 150 CPU-minutes, and a 2-core machine would pass CI's 120-minute
+stop: the item stands in signoff/pending (ci-time). The largest shares are the 80 dark runs of the
+locked offset_sigma row, the trim bench's 5 trials a corner, the 20 x8 dark runs and the model bench.
 
 ### Layout
 

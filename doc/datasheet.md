@@ -150,7 +150,7 @@ At the end of auto-zero every comparator opens its ramp-side switch on the same 
 releases about 8 fC of charge into RAMP through its coupling capacitor. The hold capacitor takes the
 40 columns' charge with a step of about 7 mV at tt and 11 mV at ff_hot, and since RAMP is still
 moving while the switches open, every comparator keeps a common offset from it: about 1.5 mV at
-ff_hot, against STEP's 10 mV (hand runs of the extracted column at code 16). Without the hold
+ff_hot, against STEP's 10 mV (hand runs of the array at code 16, extracted column). Without the hold
 capacitor RAMP's only capacitance to VSS is rampbuf's output: RAMP moved by 42 mV, the common offset
 was 7.6 mV, CMP stayed high through the reset ramp's blanking, and the counter lost the reset
 sample. A wider array needs a ramp generator of its own, since these benches show 40 columns and no
@@ -158,16 +158,19 @@ more.
 
 The analog top stands for the other 39 columns on RAMP with their comparators' first stages, 39 in
 parallel (cells/other_columns.spice: each device with m=39, the coupling capacitors as one MIM of
-their capacitance, the drawn column's wiring at the gates), so that every bench sees their release
-and their load. The array bench (benches/array.py) puts the columns themselves in its place: the
-run's column core as 39 copies in parallel on RAMP and on every shared line, which gives the same
-result as 39 separate copies while their devices are alike (at ff_hot the landing within 0.001 count
-and the crossings' count within 0.03, `make array-separate C=ff_hot` on the extracted column). With the real columns the reset sample lands ARRAY_LAND counts into the reset
-ramp and CMP is low again ARRAY_CLEARED counts after the ramp's release, against the 8 counts that
-the synchroniser allows (rows array_landing and array_cmp_clear, CI run). The columns share the
-bias lines as well: at their release their comparators' second stages kick VBNCOL by about 7 mV
-(tt, hand run), and the reset sample lands BIAS_SHIFT counts earlier than in the benches with the
-stand-in, which carries the columns' part on RAMP alone.
+their capacitance, the drawn column's wiring at the gates, their tails on a line of their own), so
+that every bench sees their release and their load on RAMP. The array bench (benches/array.py) puts
+the columns themselves in its place: the run's column core as 39 copies in parallel on RAMP and on
+every shared line, which gives the same result as 39 separate copies while their devices are alike
+(at ff_hot the landing within 0.001 count and the crossings' count within 0.03, `make
+array-separate C=ff_hot` on the extracted column). With the real columns the reset sample lands
+26.1 to 36.8 counts into the reset ramp, and CMP is low again 0.3 to 1.6 counts after the ramp's
+release, against the 8 counts that the synchroniser allows (rows array_landing and array_cmp_clear,
+CI run). The columns share the bias lines as well, where the stand-in carries only their wire: at
+their release their comparators' second stages kick VBNCOL by about 7 mV (tt, hand run), and the
+reset sample lands 1.4 to 3.5 counts earlier than in the trim bench's conversion with the stand-in
+(the same CI run). At x8 these lines settle too slowly after TX with 40 columns on them (Rows not
+met, below).
 
 ### Trim DAC
 
@@ -314,8 +317,9 @@ follow the counter during a conversion, so read them while DONE is high.
 
 The ramp is stepped up by STEP before both ramps in the same way, so the comparator's delay and the
 start transient are the same in both samples and cancel in the difference. The reset sample lands
-28 to 46 counts into the reset ramp over the corners and mismatch samples (rows cmp_landing and
-dark_landing), inside the 12 to 56 counts that the 64-count ramp leaves for offsets and delay.
+27 to 45 counts into the reset ramp over the corners and mismatch samples (rows cmp_landing and
+dark_landing), and 26 to 37 counts with the other columns themselves on the ramp (row
+array_landing), inside the 12 to 56 counts that the 64-count ramp leaves for offsets and delay.
 
 ## Power-up
 
@@ -343,8 +347,9 @@ four corners.
 
 ## Electrical characteristics
 
-Every figure comes from the whole CI run (`.ci/run`) on a clean clone of this tree on 2026-12-25,
-unless another run is named.
+Every figure comes from the whole CI run (`.ci/run`) on a clean clone of this tree on 2026-12-27,
+unless another run is named. The table is doc/rows_table.py's, from that run's values, with the
+offset_sigma row's parameter written out.
 Typ is the tt figure, and min and max are taken over the corners at which the row runs, with the
 corner in brackets. A dash means that the run gives no separate figure there. The source column
 says which netlist made the figure, and names the bench:
@@ -360,67 +365,107 @@ The rows and their limits are those of signoff/serlume.limits.toml, signoff/colu
 
 | Row | Parameter | Limit | Min | Typ | Max | Unit | Source | Result |
 |---|---|---|---|---|---|---|---|---|
-| code_100mv_tt | code of a 100 mV FD step after trim, tt | 201 to 209 | - | 207.4 | - | code | extracted, trim | met |
-| code_100mv | code of a 100 mV FD step after trim | 197 to 213 | 207 (ss_cold) | 207.4 | 208.1 (ff_hot) | code | extracted, trim | met |
-| fs_trimmed | full scale at FD after trim | 492.5 to 507.5 | 499.1 (ff_hot) | 500.6 | 502.1 (ss_cold) | mV | model | met |
-| fs_untrimmed | full-scale error before trim | reported | -12.25 (ss_hot) | -3.593 | 6.643 (ff_hot) | % | model | reported |
-| inl | INL from FD to code | at most 0.5 (stretch 0.2) | 0.04034 (ss_cold) | 0.05429 | 0.08397 (ff_hot) | % FS | model | met, stretch met |
-| agreement | model against transistors, 100 mV code | at most 3 | 0 (ss_hot) | 1 | 1 (tt) | LSB | model, extracted conversion | met |
-| read_noise | read noise at FD, CDS-weighted .noise estimate | at most 0.8 (stretch 0.5) | 0.186 (ss_cold) | 0.2032 | 0.2338 (ff_hot) | mV rms | extracted, noise | met, stretch met |
-| column_read_noise | the same, column configuration alone | at most 0.8 | 0.186 (ss_cold) | 0.2032 | 0.2338 (ff_hot) | mV rms | extracted, noise | met |
-| offset_sigma | one column's offset sigma after CDS, dark, over 20 mismatch samples, each column alone on the ramp and bias lines (the spread between columns that share those lines is not in it) | at most 1 | 0.03433 (ss_cold) | 0.3092 | 0.3092 (tt) | LSB | extracted, dark | met, 80 of 80 runs |
-| dark_landing | reset crossing in every mismatch sample | 12 to 56 | 29.58 | - | 45.99 | count | extracted, dark | met, 80 of 80 samples |
-| power | one column, ramp generator with rampbuf, bias, AZ driver, counter | at most 0.9, tt | - | 0.5383 | - | mW | extracted, counter's synthesised netlist, power | met |
-| ramp_pm | ramp integrator phase margin into 20 pF | at least 60 | 85.15 (ff_hot) | 85.52 | 86.06 (ss_hot) | deg | schematic, rampac | met |
-| ota_gain | integrator OTA DC gain | at least 60 | 79.99 (ss_hot) | 81.69 | 82.38 (ss_cold) | dB | schematic, rampac | met |
-| az_pm | comparator first stage, auto-zero loop phase margin | at least 60 | 97.94 (ff_hot) | 99.31 | 100.8 (ss_cold) | deg | extracted, azac | met |
-| conv_code_untrimmed | 100 mV conversion at the untrimmed code 16 | reported | 191 (ff_hot) | 209 | 231 (ss_cold) | code | extracted, conv | reported |
-| fd_reset_hard | FD after reset | 2.2 to 2.3 | 2.22 (ss_cold) | 2.223 | 2.227 (ff_hot) | V | extracted, pixel | met |
-| column_headroom | column line at full scale above the sink's compliance | at least 0.3 | 0.5007 (ss_hot) | 0.5991 | 0.6502 (ff_hot) | V | extracted, pixel | met |
-| sf_vgs | source follower V_GS | at most 1.10 | 0.7582 (ff_hot) | 0.8511 | 0.9371 (ss_cold) | V | extracted, pixel | met |
-| transfer_complete | FD moved by a second TX pulse at full scale | at most 0.1 | 0.1311 (ff_hot) | 0.1372 | 0.8581 (ss_hot) | LSB | extracted, pixel | **not met** |
-| transfer_gain | FD step against Q/C_FD at full scale | -1 to 1 | -3.248 (ss_hot) | -3.015 | -1.264 (ss_cold) | % | extracted, pixel | **not met** |
-| cmp_delay | comparator and shifter delay after the crossing | at most 8 | 6.01 (ss_cold) | 6.183 | 6.903 (ss_hot) | count | extracted, comparator | met |
-| cmp_landing | reset crossing, counts after the reset ramp's release | 12 to 56 | 28.25 (ff_hot) | 28.42 | 29.61 (ss_hot) | count | extracted, comparator | met |
-| cmp_clear_after_step | CMP low again within the blanking after STEP | 1 | 1 | 1 | 1 | flag | extracted, comparator | met |
-| cmp_edge | CMP edge into the counter | at most 2 | 1.462 (tt) | 1.462 | 1.834 (ss_hot) | ns | extracted, comparator | met |
-| ramp_swing | ramp swing below the stepped level, fastest trim code | at least 0.6 | 0.7313 (ss_hot) | 0.8098 | 0.905 (ff_hot) | V | schematic, ramp | met |
-| ramp_buf_headroom | rampbuf slope at count 1400 against its mean, code 31 | at least 95 | 97.53 (ff_hot) | 98.69 | 99.21 (ss_cold) | % | schematic, ramp | met |
-| trim_monotonic | smallest trim step against the mean step | at least 0.5 | 0.998 (tt) | 0.998 | 0.9986 (ss_hot) | step | schematic, ramp | met |
-| lvlup_mixed_supplies | every 1.2 to 3.3 V shifter switches at VDDD 1.08/1.32 V against VDDA 3.0/3.6 V | 1 | 1 | 1 | 1 | flag | schematic, lvlup | met |
-| lvlup_delay | worst up-shifter delay over the four supply pairs | at most 10 | 3.05 (ss_cold) | 3.1 | 4.03 (ss_hot) | ns | schematic, lvlup | met |
-| noise_bias_point | first-stage balance in the noise deck | at most 1 | 3.3e-05 (ss_cold) | 0.0023 | 0.8361 (ff_hot) | mV | extracted, noise | met |
-| noise_upper_limit | CDS integral, 1 GHz against 10 GHz upper limit | at most 2 | 0.158 (ss_hot) | 0.1876 | 0.1924 (ss_cold) | % | extracted, noise | met |
-| gain_drift | FD-to-code gain change from -20 to 85 C, slow process, trim code 26 | -0.4 to 0.4 | - | - | 0.3693 (ss_cold) | % | extracted, gaindrift | met |
-| settle_after_tx | dark code change, settle after TX 60 against 120 counts | at most 0.1 | 0.0023 (ss_hot) | 0.0196 | 0.0238 (ss_cold) | LSB | extracted, dark_settle | met |
-| powerup_ready | ready after supplies and IREF rise in 10 us | at most 20 | 16.8 (ff_hot) | - | 18.8 (ss_cold) | us | schematic, powerup | met |
-| powerup_settled | last three ramp slopes of the power-up run agree | at most 100 | 0 (ff_hot) | - | 33.8 (ss_cold) | ppm | schematic, powerup | met |
-| logic_bench | logic against its reference model | 0 | - | 0 | - | count | RTL, logic | met |
-| logic_reset | outputs unknown after reset | 0 | - | 0 | - | count | RTL, logic | met |
-| cosim_known_code | CMP edges 100 counts apart give code 100 through d_cosim | 100 | 100 | 100 | 100 | code | RTL in d_cosim, cosim_smoke | met |
-| cosim_done_time | DONE after count 0, 320-count signal ramp | 5.89 to 5.91 | 5.900 | 5.900 | 5.900 | us | RTL in d_cosim, cosim_smoke | met |
-| route_violations | violations after routing, stock flow | 0 | - | 0 | - | count | routed, flow | met |
-| setup_slack | worst setup slack, slow and fast corners, 5% derate | at least 0 | - | 6.855 | - | ns | routed, flow | met |
-| hold_slack | worst hold slack, slow and fast corners, 5% derate | at least 0 | - | 0.104 | - | ns | routed, flow | met |
-| routed_logic_bench | logic bench on the routed netlist with the kit's cell models, zero-delay | 0 | - | 0 | - | count | routed, flow | met |
-| routed_logic_reset | outputs unknown after reset on the routed netlist | 0 | - | 0 | - | count | routed, flow | met |
+| code_100mv_tt | 100 mV FD step after trim, code 205 +-4 at typical (transistors, extracted column) | 201 to 209 | - | 206.5 | - | code | extracted, trim | met |
+| code_100mv | 100 mV FD step after trim, code 205 +-8 at every corner (transistors, extracted column) | 197 to 213 | 204 (ss_cold) | 206.5 | 206.5 (tt) | code | extracted, trim | met |
+| fs_trimmed | full scale at FD after trim, 0.500 V +-1.5% (model, ramp slope from transistors) | 492.5 to 507.5 | 499.2 (ff_hot) | 500.8 | 502.2 (ss_cold) | mV | model | met |
+| fs_untrimmed | full-scale error before trim, reported (model) | reported | -12.23 (ss_hot) | -3.557 | 6.663 (ff_hot) | % | model | reported |
+| read_noise | read noise at FD, CDS-weighted .noise estimate (extracted column) | at most 0.8 | 0.1876 (ss_cold) | 0.2049 | 0.2357 (ff_hot) | mV | extracted, noise | met |
+| read_noise_stretch | read noise at FD, stretch (estimate) | at most 0.5 (goal) | 0.1876 (ss_cold) | 0.2049 | 0.2357 (ff_hot) | mV | extracted, noise | goal met |
+| column_read_noise | read noise at FD of the extracted column, CDS-weighted .noise estimate (quantization and row-common ramp noise excluded) | at most 0.8 | 0.1876 (ss_cold) | 0.2049 | 0.2357 (ff_hot) | mV | extracted, noise | met |
+| offset_sigma | one column's offset sigma after CDS, dark, over 20 mismatch samples, each column alone on the ramp and bias lines (the spread between columns that share those lines is not in it) | at most 1 | 0.0377 (ss_cold) | 0.4125 | 0.4125 (tt) | LSB | extracted, dark | met |
+| inl | INL from FD to code (model) | at most 0.5 | 0.03211 (ss_cold) | 0.0551 | 0.07163 (ff_hot) | % FS | model | met |
+| inl_stretch | INL from FD to code, stretch (model) | at most 0.2 (goal) | 0.03211 (ss_cold) | 0.0551 | 0.07163 (ff_hot) | % FS | model | goal met |
+| power | power of one column, the ramp generator and the counter (transistors) | at most 0.9 | - | 0.6207 | - | mW | extracted, power | met |
+| agreement | model and transistors agree on the 100 mV code | at most 3 | 0 (ss_hot) | 2 | 2 (tt) | LSB | model | met |
+| ramp_pm | phase margin of the ramp integrator loop into its 20 pF load | at least 60 | 85.14 (ff_hot) | 85.51 | 86.04 (ss_hot) | deg | schematic, rampac | met |
+| az_pm | phase margin of the comparator first stage in its auto-zero loop | at least 60 | 99.71 (ff_hot) | 101 | 102.4 (ss_hot) | deg | extracted, azac | met |
+| logic_bench | mismatches of the counter and sequencer against their reference model | at most 0 | - | 0 | - | count | RTL, logic | met |
+| logic_reset | outputs unknown after reset | at most 0 | - | 0 | - | count | RTL, logic | met |
+| route_violations | violations after routing in the stock flow | at most 0 | - | 0 | - | count | routed, flow | met |
+| setup_slack | worst setup slack at the slow and fast corners, 5% derate | at least 0 | - | 5.9 | - | ns | routed, flow | met |
+| hold_slack | worst hold slack at the slow and fast corners, 5% derate | at least 0 | - | 0.109 | - | ns | routed, flow | met |
+| conv_code_untrimmed | the 100 mV conversion at the untrimmed code 16, printed for the record (transistors) | reported | - | 209 | - | code | extracted, conv | reported |
+| fd_reset_hard | R4: FD after reset is VRD (2.20 V) plus the reset's upward feedthrough at every corner | 2.2 to 2.3 | 2.22 (ss_cold) | 2.223 | 2.227 (ff_hot) | V | extracted, pixel | met |
+| column_headroom | R4: column line at full scale at least 0.3 V above the sink's compliance | at least 0.3 | 0.5009 (ss_hot) | 0.5992 | 0.6503 (ff_hot) | V | extracted, pixel | met |
+| sf_vgs | source follower V_GS at most 1.10 V | at most 1.1 | 0.7582 (ff_hot) | 0.8511 | 0.9371 (ss_cold) | V | extracted, pixel | met |
+| transfer_complete | R8: a second TX pulse moves FD by less than 0.1 LSB (complete transfer) | at most 0.1 | 0.04301 (ff_hot) | 0.2499 | 0.9359 (ss_hot) | LSB | extracted, pixel | **not met** |
+| transfer_gain | R8: the FD step equals the photodiode's charge over C_FD within 1% | -1 to 1 | -2.983 (tt) | -2.983 | -1.235 (ss_cold) | % | extracted, pixel | **not met** |
+| cmp_delay | R9: comparator and shifter delay after the crossing, recovery from STEP included | at most 8 | 6.011 (ss_cold) | 6.183 | 6.908 (ss_hot) | count | extracted, comparator | met |
+| cmp_landing | R9: the reset ramp's crossing lands at count 12..56 | 12 to 56 | 28.49 (ff_hot) | 28.74 | 30.17 (ss_hot) | count | extracted, comparator | met |
+| cmp_clear_after_step | second review, case 1: CMP is low again within the blanking after STEP | at least 1 | 1 (tt) | 1 | 1 (tt) | flag | extracted, comparator | met |
+| cmp_edge | level shifter's edge into the counter at most 2 ns | at most 2 | 1.46 (tt) | 1.46 | 1.832 (ss_hot) | ns | extracted, comparator | met |
+| ota_gain | integrator OTA DC gain at least 60 dB | at least 60 | 79.99 (ss_hot) | 81.69 | 82.38 (ss_cold) | dB | schematic, rampac | met |
+| ramp_swing | ramp swing below the stepped level at the fastest trim code | at least 0.6 | 0.7313 (ss_hot) | 0.8098 | 0.905 (ff_hot) | V | schematic, ramp | met |
+| ramp_buf_headroom | rampbuf's slope at count 1400 of the fastest code at least 95% of its mean: its sink stays saturated past the longest ramp | at least 95 | 97.56 (ff_hot) | 98.71 | 99.23 (ss_cold) | % | schematic, ramp | met |
+| trim_monotonic | each trim code's slope increment at least half the mean step (monotonic trim) | at least 0.5 | 0.9975 (ss_hot) | 0.998 | 0.9985 (ss_cold) | step | schematic, ramp | met |
+| lvlup_mixed_supplies | second review, case 4: every 1.2 to 3.3 V shifter switches fully at VDDD 1.08/1.32 V against VDDA 3.0/3.6 V with its real load | at least 1 | 1 (tt) | 1 | 1 (tt) | flag | schematic, lvlup | met |
+| lvlup_delay | second review, case 4: worst up-shifter delay over the mixed supply pairs | at most 10 | 5.78 (ff_hot) | 5.99 | 8.15 (ss_hot) | ns | schematic, lvlup | met |
+| noise_bias_point | R3: first stage balanced through the weakly-on AZ switches in the noise deck | at most 1 | 2.437e-05 (ss_cold) | 0.002195 | 0.836 (ff_hot) | mV | extracted, noise | met |
+| noise_upper_limit | R2: the CDS-weighted integral agrees within 2% at 1 GHz and 10 GHz upper limits | at most 2 | 0.1553 (ss_hot) | 0.1868 | 0.1918 (ss_cold) | % | extracted, noise | met |
+| dark_landing | R9: the reset crossing lands at count 12..56 in every mismatch sample | 12 to 56 | 26.74 (ff_hot) | 32.89..35.14 | 45.31 (ss_hot) | count | extracted, dark | met |
+| gain_drift | T9: FD-to-code gain at trim code 26 moves by at most 0.4% from -20 to 85 C at the slow process | -0.4 to 0.4 | 0.3733 (ss_cold) | - | 0.3733 (ss_cold) | % | extracted, gaindrift | met |
+| settle_after_tx | R10: the dark code moves by less than 0.1 LSB when the settle after TX goes from 60 to 120 counts | at most 0.1 | 0.0017 (ff_hot) | 0.0184 | 0.0228 (ss_cold) | LSB | extracted, dark_settle | met |
+| powerup_ready | supplies and IREF from 0 in 10 us: ramp slope within 0.1% and held level within 1 mV of their final values | at most 20 | 16.8 (ss_cold) | - | 16.8 (ss_cold) | us | schematic, powerup | met |
+| powerup_settled | the power-up run ends settled: its last three ramp slopes agree within 0.01% | at most 100 | 0 (ss_cold) | - | 27.7 (ff_hot) | ppm | schematic, powerup | met |
+| routed_logic_bench | the logic bench against its reference model on the routed netlist (6_final.v) with the kit's cell models, zero-delay in Icarus: the flow writes no SDF, and Icarus does not take OpenSTA's as written | at most 0 | - | 0 | - | count | routed, flow | met |
+| routed_logic_reset | outputs unknown after reset on the routed netlist (6_final.v) with the kit's cell models, zero-delay in Icarus | at most 0 | - | 0 | - | count | routed, flow | met |
+| array_cmp_clear | with the 39 other columns on the ramp, CMP is low 8 counts after each ramp's release, before the synchroniser's last sample in the blanking (their AZ release together with this column's) | at least 1 | 1 (tt) | 1 | 1 (tt) | flag | extracted, array | met |
+| array_landing | R9 with the 39 other columns on the ramp: the reset crossing lands at count 12..56 | 12 to 56 | 26.06 (ff_hot) | 30.71 | 36.78 (ss_hot) | count | extracted, array | met |
+| array_code_crossings | with the 39 other columns on the ramp, the logic's code equals N_signal - N_reset from the comparator's crossings within a count (no sample lost to the blanking) | -1 to 1 | -0.524 (ff_hot) | 0.366 | 0.52 (ss_hot) | count | extracted, array | met |
+| array_code_100mv | with the 39 other columns on the ramp, the 100 mV FD step at a code that the shipped trim lands on for the process, 205 +- 8 | 197 to 213 | 203.9 (ss_cold) | 205.8 | 207.8 (ff_hot) | code | extracted, array | met |
+| amp_gain_x2 | gain stage's closed-loop gain at x2 over a full-scale step at its output (0.25 V at FD), within 1.5% | 1.97 to 2.03 | 2.002 (ss_hot) | 2.004 | 2.005 (ff_hot) | V/V | extracted, colamp | met |
+| amp_gain_x4 | gain stage's closed-loop gain at x4 over a full-scale step at its output, within 1.5% | 3.94 to 4.06 | 4 (ss_hot) | 4.005 | 4.007 (ff_hot) | V/V | extracted, colamp | met |
+| amp_gain_x8 | gain stage's closed-loop gain at x8 over a full-scale step at its output, within 1.5% | 7.88 to 8.12 | 7.975 (ss_hot) | 7.988 | 7.989 (ff_hot) | V/V | extracted, colamp | met |
+| amp_pm_x8 | phase margin of the gain stage amplifying at x8 into its load, the comparator in its comparison phase | at least 60 | 105.4 (ss_cold) | 106.8 | 107.3 (ff_hot) | deg | extracted, colamp_ac | met |
+| amp_pm_x2 | phase margin of the gain stage amplifying at x2 into its load | at least 60 | 79.46 (ff_hot) | 79.52 | 79.85 (ss_hot) | deg | extracted, colamp_ac | met |
+| amp_pm_x8_reset | phase margin of the gain stage in reset (a follower through its reset switch) at x8 | at least 60 | 76.43 (ss_hot) | 77.14 | 77.14 (tt) | deg | extracted, colamp_ac | met |
+| amp_pm_x2_reset | phase margin of the gain stage in reset at x2 | at least 60 | 75.29 (ss_hot) | 75.88 | 75.88 (tt) | deg | extracted, colamp_ac | met |
+| hg_read_noise | read noise at FD at x8, CDS-weighted .noise estimate (quantization and row-common ramp noise excluded) | at most 0.15 | 0.1029 (ss_cold) | 0.1141 | 0.1438 (ff_hot) | mV | extracted, colamp_ac | met |
+| hg_read_noise_goal | read noise at FD at x8, goal (estimate) | at most 0.12 (goal) | 0.1029 (ss_cold) | 0.1141 | 0.1438 (ff_hot) | mV | extracted, colamp_ac | goal not met |
+| hg_noise_bias_point | R3 at x8: the comparator's first stage balanced through its weakly-on AZ switches in the noise deck | at most 1 | 2.437e-05 (ss_cold) | 0.002155 | 0.836 (ff_hot) | mV | extracted, colamp_ac | met |
+| hg_noise_upper_limit | R2 at x8: the CDS-weighted integral agrees within 2% at 1 GHz and 10 GHz upper limits | at most 2 | 0.007084 (ff_hot) | 0.009402 | 0.009951 (ss_cold) | % | extracted, colamp_ac | met |
+| hg_offset_sigma | column offset sigma at x8 after CDS, dark, at FD through each sample's own ramp slope (the shared ramp's spread is a die's, which the trim takes out): 1 LSB of x8 | at most 61 | - | 146.3 | - | uV | extracted, dark_hg | **not met** |
+| hg_stage_offset_sigma | the column's own part of hg_offset_sigma (follower, gain stage, comparator): each sample's offset at FD less its own dark FD step over the TX pulse, 1 LSB of x8 | at most 61 | - | 17.05 | - | uV | extracted, dark_hg | met |
+| hg_dark_landing | R9 at x8: the reset crossing lands at count 12..56 in every mismatch sample | 12 to 56 | 31.4 (tt) | 31.4..34.21 | 34.21 (tt) | count | extracted, dark_hg | met |
+| hg_cmp_clear | second review, case 1, at x8: CMP is low at the end of each ramp's blanking in every mismatch sample (the stage still settling from its reset's release had held it high past the reset ramp's blanking at ss_hot) | at least 1 | 1 (tt) | 1..1 | 1 (tt) | flag | extracted, dark_hg | met |
+| hg_settle | R10 at x8: the x8 dark code moves by less than 0.1 LSB of x8 when the settle after TX grows by 60 counts | at most 0.1 | 0.0635 (ss_cold) | - | 0.0635 (ss_cold) | LSB | extracted, dark_settle_hg | met |
+| gain_switch | the first x8 dark conversion after x1 (gain pins changed at DONE) within 1 LSB of x8 of the settled one | at most 1 | 0.1512 (ss_cold) | - | 0.2742 (ff_hot) | LSB | extracted, gainswitch | met |
+| hg_overload_code | a 0.5 V FD step at x8 (eight times its full scale) reads 1023 | 1023 to 1023 | 1023 (ss_cold) | - | 1023 (ss_cold) | code | extracted, gainswitch | met |
+| hg_overload_flag | the overload at x8 sets OVF | at least 1 | 1 (ss_cold) | - | 1 (ss_cold) | flag | extracted, gainswitch | met |
+| hg_overload_recovery | the x8 dark conversion after the overload within 1 LSB of x8 of a dark after dark | at most 1 | 0.001 (ss_cold) | - | 0.007 (ff_hot) | LSB | extracted, gainswitch | met |
+| hg_gain_ratio | FD-to-code gain at x8 over x1 on the same chip after its trim: 12.5 mV and 100 mV steps, each over a dark conversion, within 2% | 7.84 to 8.16 | 7.878 (tt) | 7.878 | 7.999 (ss_hot) | ratio | extracted, trim | met |
+| power_hg | power of one column at x8, the ramp generator and the counter | at most 0.9 | - | 0.6418 | - | mW | extracted, power | met |
+| hg_inl | INL at x8 from FD to code over the x8 full scale (model) | at most 0.5 | 0.1215 (ss_cold) | 0.1307 | 0.1928 (ff_hot) | % FS | model | met |
+| hg_agreement | model and transistors agree on the 12.5 mV code at x8, in LSB of x8 | at most 3 | 1 (ss_cold) | 3 | 3 (tt) | LSB | model | met |
+| cosim_ovf_code | a signal ramp without a crossing reads 1023 in d_cosim (the counter's overload at the short ramp) | 1023 to 1023 | 1023 (tt) | 1023 | 1023 (tt) | code | RTL, cosim_smoke | met |
+| cosim_ovf_flag | and sets OVF | at least 1 | 1 (tt) | 1 | 1 (tt) | flag | RTL, cosim_smoke | met |
+| cosim_amp_rst | AMP_RST falls at count 60 of an x8 conversion in d_cosim (timing table), given from that conversion's START | 0.72 to 0.73 | 0.7253 (ff_hot) | 0.7253 | 0.7253 (ss_cold) | us | RTL, cosim_smoke | met |
+| cosim_amp_rst_x1 | AMP_RST stays high through an x1 conversion in d_cosim: the gain stage parked, its reset closed | at least 1 | 1 (tt) | 1 | 1 (tt) | flag | RTL, cosim_smoke | met |
+| cosim_known_code | the logic in d_cosim converts a CMP edge placed 100 counts apart to code 100 (wrapper and bridges) | 100 to 100 | 100 (tt) | 100 | 100 (tt) | code | RTL, cosim_smoke | met |
+| cosim_done_time | DONE comes 590 counts after count 0 (timing table with the 320-count signal ramp) | 5.89 to 5.91 | 5.9 (ss_cold) | 5.9 | 5.9 (tt) | us | RTL, cosim_smoke | met |
 
 The logic and flow rows run once: the logic bench has no process corner, and the flow times its own
-slow and fast corners in one run. The trim codes that the trim bench found are 18 (tt), 26 (ss_cold),
-26 (ss_hot) and 10 (ff_hot), and the FD step of the 100 mV rows is 98.3-99.5 mV; the code is referred
+slow and fast corners in one run. The trim codes that the trim bench found are 18 (tt), 27 (ss_cold),
+27 (ss_hot) and 11 (ff_hot), and the FD step of the 100 mV rows is 98.3-99.5 mV; the code is referred
 to 100 mV. The chain model's own trim, on 1024 noisy pairs a trial, gives codes 19, 27, 27 and 11;
 the agreement row compares the model and one transistor conversion at the model's code. The
 transistor trim bench is noiseless and runs one pair a trial, so its trials read integer codes
 (about 180 over the segment, a quantization of 0.55%), and it lands one code below the model's at
-every corner, which puts its 100 mV codes at 207-208 rather than at 205. The offset_sigma figures
-per corner are 0.309 LSB (tt), 0.034 (ss_cold), 0.070 (ss_hot) and 0.132 (ff_hot), from 20 samples
-each. Each is the spread of one column from sample to sample: the dark bench holds one column in
-each mismatch sample, alone on the ramp and the bias lines, so the spread between the columns of one
-array, which share those lines, is not in the figure; every conversion bench found its operating point by gmin stepping, with no transient
-fallback.
+tt and on the model's code at the other corners. The offset_sigma figures per corner are 0.413 LSB
+(tt), 0.038 (ss_cold), 0.057 (ss_hot) and 0.121 (ff_hot), from 20 samples each. Each is the spread
+of one column from sample to sample: the dark bench holds one column in each mismatch sample, alone
+on the ramp and the bias lines, so the spread between the columns of one array, which share those
+lines, is not in the figure. Every conversion bench found its operating point by gmin stepping,
+with no transient fallback.
+
+The array rows (array_*) convert with the 39 other columns themselves on the ramp and every shared
+line, at trim codes 19 (tt), 27 (ss) and 10 (ff), one from each process's pair of codes that the
+trim lands on between runs (benches/array.py). The trim bench's conversion at the same corner, with
+the analog top's stand-in, lands at 33.2 (tt), 37.1 (ss_cold), 40.3 (ss_hot) and 28.4 (ff_hot)
+counts, and its CMP is low again 1.2-3.1 counts after the reset ramp's release (the same run).
 
 Block figures of the model bench: C_FD 6.45-6.51 fF on the extraction over the corners, and the T13
-term (the trim's segment against the end-point full scale) +0.39 to +0.47%. Block figures of the
+term (the trim's segment against the end-point full scale) +0.40 to +0.48%. Block figures of the
 crossing runs (doc/crossings.md), the pixel's on the extracted column and the ramp's on the
 schematic: C_FD 6.41-6.55 fF, k_RD (FD per VRD after reset) 0.990-0.991, rampbuf gain 0.839-0.855,
 trim span -20.5% (code 0) and +19.2% (code 31) of the slope at code 16, and ramp INL 0.03-0.17% of
@@ -434,6 +479,13 @@ the drop over counts 10 to 1088.
   still in its linear region, so part of its channel charge stays on the photodiode side
   (doc/attempts/transfer.md). At the 100 mV step of the main rows the second pulse moves FD by
   0.035 LSB at tt (hand run).
+- **hg_offset_sigma**: 146 uV at tt against 61 uV. The spread is the pixel's dark FD step over the
+  TX pulse (TX's threshold); the column's own part is 17 uV (row hg_stage_offset_sigma, met)
+  (doc/attempts/hg_offset_sigma.md).
+- **x8 settling with the array** (no row yet): with the 39 other columns themselves on every shared
+  line, the x8 dark code moves 0.47 LSB of x8 between settles of 60 and 120 counts at ss_cold,
+  against 0.1 (0.06 with the stand-in, row hg_settle). The columns' bias lines, VBPCOL among them,
+  settle too slowly after TX with 40 columns' loads and kicks (hand run, doc/failures.md).
 
 These rows stand in signoff/pending with their figures; doc/failures.md keeps the causes found so
 far.

@@ -146,6 +146,13 @@ within each block.
   the real columns' landing within 0.2 count while the bias lines are left apart. The same runs on the
   shared bias lines land 2-2.5 counts earlier, from the columns' kicks on VBNCOL, which the stand-in
   does not carry.
+- **The stand-in on the columns' VBNCOL.** With the stand-in's 312 tail units on VBNCOL, the x8
+  dark code moved 0.21 LSB of x8 between settles of 60 and 120 counts at ss_cold (row hg_settle,
+  limit 0.1, CI run). Fix: the stand-in's tails draw from a twin of VBNCOL of their own (0.064),
+  so that it stands for the columns on RAMP only. The array itself at x8 (dark_settle_hg by hand on
+  the analog top with the 39 columns in place) gives 0.47 LSB at ss_cold, and 0.31 with the
+  columns' VBNCOL and VBNCCOL kept apart: the columns' lines, VBPCOL among them, settle too slowly
+  with 40 columns' loads and kicks at x8. Not fixed; it stands in signoff/pending.
 - **The stand-in's first forms.** The other columns' whole comparators in parallel, with their column
   side on one node, moved VBNCOL by 17 mV where the real columns moved it by 7 mV, and landed 10
   counts early; the first stages alone land with the real columns. With their column lines as a
