@@ -94,10 +94,10 @@ bench: all
 hg-offset: all
 	for c in ss_cold ss_hot ff_hot; do $(SIGNOFF) sim $(CONFIG) dark_hg --corner $$c --samples 20 -j 3 || exit 1; done
 
-# The array bench with 39 separate columns on the lines in place of 39 in parallel (about ten times
-# the CPU time of the CI's array bench): make array-separate C=ff_hot
+# The trim bench with 39 separate columns on the lines in place of 39 in parallel (about ten times
+# the CPU time of the CI's trim bench, several hours): make array-separate C=ff_hot
 array-separate: all
-	SERLUME_ARRAY=separate $(SIGNOFF) sim $(CONFIG) array --corner $(C) --out build/signoff/array_separate_$(C)
+	SERLUME_ARRAY=separate $(SIGNOFF) sim $(CONFIG) trim --corner $(C) --out build/signoff/array_separate_$(C)
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

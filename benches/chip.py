@@ -159,12 +159,12 @@ def probe_name_in(path, circuit):
 
 
 # The array
-# The analog top stands for the 39 other columns that share the ramp with a lumped copy of their
-# comparators' first stages (cells/other_columns.spice). The array bench puts the columns themselves in
-# its place: the column of the run's netlist as 39 identical copies in parallel, each kit device with
-# m=39 and each MIM repeated 39 times, with 39 column lines, CMP wires and dark photodiodes. On the
-# shared lines this is 39 separate copies while their draws are alike (no mismatch): at ff_hot the
-# two land within 0.001 count and count within 0.03 (make array-separate), at a tenth of the CPU time.
+# The analog top stands for the 39 other columns that share the ramp and the bias lines with a lumped
+# copy of their comparators and sinks (cells/other_columns.spice). The trim bench puts the columns
+# themselves in its place: the column of the run's netlist as 39 identical copies in parallel, each kit
+# device with m=39 and each MIM repeated 39 times, with 39 column lines, CMP wires and photodiodes. On
+# the shared lines this is the same circuit as 39 separate copies while their devices and charges are
+# alike (no mismatch), at a tenth of the CPU time (make array-separate runs the separate copies).
 OTHER_COLUMNS = 39
 ARRAY_OPTIONS = "option gminfactor=10"
 KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
@@ -250,11 +250,11 @@ def array_top(path, netlist, n=OTHER_COLUMNS, separate=False):
             nets = {net: f"{name}{k}" for net, name in own.items()}
             array += [" ".join([f"xother{k}"] + [nets.get(word, word) for word in words[1:]])]
             array += [f"{load[0]}_other{k} {nets[load[1]]} VSS {load[3]}" for load in loads]
-            array += [f"xpd_other{k} {nets['PD']} TX VSS pd_model iph=0 texp=1u tstart=600n"]
+            array += [f"xpd_other{k} {nets['PD']} TX VSS pd_model iph={{qoth/1u}} texp=1u tstart=600n"]
     else:
         array = [" ".join(["xother"] + [own.get(word, word) for word in words[1:-1]] + [f"column_x{n}"])]
         array += [f"{load[0]}_other {own[load[1]]} VSS {spice_number(load[3]) * n:g}" for load in loads]
-        array += [f"xpd_other{k} pd_other TX VSS pd_model iph=0 texp=1u tstart=600n" for k in range(n)]
+        array += [f"xpd_other{k} pd_other TX VSS pd_model iph={{qoth/1u}} texp=1u tstart=600n" for k in range(n)]
         text += "\n" + parallel_copies(spice_lines(netlist), "column", n) + "\n"
     text = text.replace(stand_in[0], "* the other columns themselves (benches/chip.py, array_top)\n" + "\n".join(array))
     out = pathlib.Path(env("SIGNOFF_DIR")) / "array_top.spice"
@@ -434,7 +434,7 @@ def sequence_control(conversions, vdd, vddd, fd, power=False, last_counts_only=F
     return lines, stop
 
 
-def conversions(name, code, plan, power=False, last_counts_only=False, array=False):
+def conversions(name, code, plan, power=False, last_counts_only=False, array=False, others=None):
     """Conversions at the corner's own supplies and temperature, trim code `code`, one after another
     in one transient: plan = [(gain code, photo charge in C), ...]. Each conversion's photo charge is
     collected in the microsecond before the START that precedes its TX. Returns one dict each: code
@@ -443,7 +443,12 @@ def conversions(name, code, plan, power=False, last_counts_only=False, array=Fal
     blanking), landing (counts from the reset ramp's release to its CMP rise, None in the latter
     case), clear (CMP low at that sample in both ramps), cleared (counts from the reset ramp's
     release to CMP's last fall before that sample, None where CMP did not fall) and, with power,
-    power_w. With array, the other columns are the run's column itself (array_top())."""
+    power_w. With array, the other columns are the run's column itself (array_top()), and others gives
+    the photo charge of each of them for each conversion of the plan (dark where it is None)."""
+    others = [0.0] * len(plan) if others is None else list(others)
+    if len(others) != len(plan) or (any(others) and not array):
+        raise ChipError(f"the conversions {name}: the other columns' charges {others} do not match the plan, or "
+                        f"there are no other columns (array)")
     vdd, vddd = corner_number("vdd"), corner_number("vddd")
     fd = probe("xa.xcol.xpix.fd")
     control, _ = sequence_control(plan, vdd, vddd, fd, power, last_counts_only)
@@ -454,8 +459,13 @@ def conversions(name, code, plan, power=False, last_counts_only=False, array=Fal
         control = [ARRAY_OPTIONS] + control
     params = {"trim_mode": 0, "long": 0, "qph": plan[0][1], "tstart2": T_START + PERIOD}
     params |= dict(word.split("=") for word in bits(code).split())
-    extra = "\n".join(f"IPH{k} xpd.w 0 PULSE(0 {charge / 1e-6:.6g} {T_START + k * PERIOD - 1.2e-6:.6g} 1n 1n 1u 1)"
-                       for k, (_, charge) in enumerate(plan) if k and charge)
+    if array:
+        params["qoth"] = others[0]
+    extra = [f"IPH{k} xpd.w 0 PULSE(0 {charge / 1e-6:.6g} {T_START + k * PERIOD - 1.2e-6:.6g} 1n 1n 1u 1)"
+             for k, (_, charge) in enumerate(plan) if k and charge]
+    extra += [f"IPHO{k}_{j} xa.xpd_other{j}.w 0 PULSE(0 {charge / 1e-6:.6g} {T_START + k * PERIOD - 1.2e-6:.6g} 1n 1n 1u 1)"
+              for k, charge in enumerate(others) if k and charge for j in range(OTHER_COLUMNS)]
+    extra = "\n".join(extra)
     lines = run_deck(name, params, "\n".join(control), extra_circuit=extra, array=array)
     found = parse(lines, f"the conversions {name}") if len(plan) > 1 or not last_counts_only else {}
     steps = {int(words[1]): words for words in (line.split() for line in lines) if words[0] == "step"}
@@ -476,6 +486,29 @@ def conversions(name, code, plan, power=False, last_counts_only=False, array=Fal
     return results
 
 
+def scene_figures(alone, flat, dark):
+    """Figures of this column's x1 conversions in three scenes (conversions() results): alone, about 100 mV
+    here with the other columns dark; flat, the same charge in every column; dark, every column dark.
+    Codes for 100 mV are code x 0.100 V / the FD step over TX. The flat field's change from the lone
+    conversion is taken from the crossings' counts (N_signal - N_reset before the counter's rounding),
+    each for 100 mV, so that a code's rounding does not enter it. The dark frame's result from the
+    crossings is set against the pixel's own dark FD step at this column's FD-to-count gain (alone's
+    crossings' count over its FD step). A conversion without a crossing count, or a lit FD step outside
+    100 +- 10 mV, is a ChipError."""
+    for name, one in (("100 mV", alone), ("flat field", flat), ("dark frame", dark)):
+        if one.get("counts") is None or one.get("code") is None:
+            raise ChipError(f"the {name} conversion gave no code or no crossing count (a reset sample lost to "
+                            f"the blanking, or no crossing in the signal ramp)")
+    for name, one in (("100 mV", alone), ("flat field", flat)):
+        if not 0.090 <= one["dfd"] <= 0.110:
+            raise ChipError(f"the FD step of the {name} conversion is {one['dfd'] * 1e3:.2f} mV, outside 100 +- 10 mV")
+    shift = (flat["counts"] / flat["dfd"] - alone["counts"] / alone["dfd"]) * 0.100
+    own = dark["dfd"] * alone["counts"] / alone["dfd"]
+    return {"code_100mv": alone["code"] * 0.100 / alone["dfd"], "flat_code_100mv": flat["code"] * 0.100 / flat["dfd"],
+            "flat_less_alone_counts": shift,
+            "dark_own_step_lsb": own, "dark_less_own_lsb": dark["counts"] - own, "dark_neg": int(dark["code"] < 0)}
+
+
 def step_conversion(name, code):
     """One conversion of the photo charge at x1, trim code `code`: its code and FD step (V)."""
     result = conversions(name, code, [(0, Q_100MV)])[0]
@@ -485,8 +518,8 @@ def step_conversion(name, code):
 class SpiceChip:
     """The trim procedure's chip: a transistor bench at the production test condition."""
 
-    def __init__(self, tstop=6.3e-6):
-        self.tstop, self.trials = tstop, 0
+    def __init__(self, tstop=6.3e-6, array=False):
+        self.tstop, self.trials, self.array = tstop, 0, array
 
     def trial(self, code, vrd_t, delta1, delta2):
         """Two trim conversions in one transient (d_cosim's logic runs once a deck): the second reset
@@ -494,13 +527,16 @@ class SpiceChip:
         self.trials += 1
         vddd = corner_number("trim_vddd")
         second = self.tstop  # the second START, after the first conversion's DONE
-        control = ["save v(done) v(neg) v(ovf) " + " ".join(f"v(code{bit})" for bit in range(10)),
-                   f"tran 2n {2 * self.tstop}"]
+        control = ([ARRAY_OPTIONS] if self.array else []) + [
+            "save v(done) v(neg) v(ovf) " + " ".join(f"v(code{bit})" for bit in range(10)), f"tran 2n {2 * self.tstop}"]
         control += measure_conversion(1, vddd, rise=1) + measure_conversion(2, vddd, rise=2)
         params = {"trim_mode": 1, "long": 0, "vrd_hi": vrd_t, "vrd_lo": vrd_t - delta1, "vrd_lo2": vrd_t - delta2,
                   "qph": 0, "tstart2": second, "tstop": 2 * self.tstop}
         params |= dict(word.split("=") for word in bits(code).split())
-        found = parse(run_deck(f"trim_trial{self.trials}_code{code}", params, "\n".join(control), at_trim_condition=True),
+        if self.array:
+            params["qoth"] = 0  # every column converts the trim's two reset levels on VRD_PIX, dark
+        found = parse(run_deck(f"trim_trial{self.trials}_code{code}", params, "\n".join(control), at_trim_condition=True,
+                               array=self.array),
                       f"trim trial at code {code}")
         if set(found) != {1, 2}:
             raise ChipError(f"trim trial at code {code}: {len(found)} of 2 conversions gave a code")

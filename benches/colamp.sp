@@ -7,7 +7,7 @@ VD VDDD 0 {vddd}
 VAB VDDAB 0 {vdd}
 IIREF VDDAB IREF 1u
 RIREF VDDAB IREF 1G
-XBIAS IREF rbn rbnc vbc vbo bn bnc bp VDDAB 0 bias
+XBIAS IREF rbn rbnc vbc vbo bn bnc bp bk bt VDDAB 0 bias
 CWBN bn 0 0.5p
 CWBNC bnc 0 0.5p
 CWBP bp 0 0.5p
@@ -54,7 +54,7 @@ XLSB SB 0 cap_cmim w=57.7u l=57.7u
 XLSN SB_N 0 cap_cmim w=57.7u l=57.7u
 XLSC SC 0 cap_cmim w=57.7u l=57.7u
 XLCN SC_N 0 cap_cmim w=57.7u l=57.7u
-XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc bp BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0 column
+XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc bp bk bt BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0 column
 * the pixel array's column line, 2 pF
 CCOL COL 0 2p
 CFF CMP 0 15f

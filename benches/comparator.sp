@@ -7,7 +7,7 @@ VD VDDD 0 {vddd}
 VAB VDDAB 0 {vdd}
 IIREF VDDAB IREF 1u
 RIREF VDDAB IREF 1G
-XBIAS IREF rbn rbnc vbc vbo bn bnc bp VDDAB 0 bias
+XBIAS IREF rbn rbnc vbc vbo bn bnc bp bk bt VDDAB 0 bias
 CWBN bn 0 0.5p
 CWBNC bnc 0 0.5p
 CWBP bp 0 0.5p
@@ -43,7 +43,7 @@ XPD PD TX 0 pd_model iph=0.4n texp=1u tstart=250n
 * line with its reset closed (its output is not on the comparator)
 .param gain=0 amp_rst=1
 .include gain_lines.inc
-XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc bp BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0 column
+XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc bp bk bt BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0 column
 * the pixel array's column line, 2 pF
 CCOL COL 0 2p
 * CMP into the synchroniser flop input (5 fF) and its wire (10 fF)

@@ -49,14 +49,16 @@ VD VDDD 0 {vddd}
 * IREF: 1.00 uA with a cascoded source's 1 GOhm, as in the chain
 II VDDA IREF 1u
 RIREF VDDA IREF 1G
-xbias IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VBPCOL VDDA 0 bias
+xbias IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VBPCOL VBNKCOL VBNTCOL VDDA 0 bias
 cw_vbn VBN 0 0.5p
 cw_vbnc VBNC 0 0.5p
 cw_vbc VBC 0 0.5p
 cw_vbo VBO 0 0.5p
 cw_vbncol VBNCOL 0 0.5p
 cw_vbnccol VBNCCOL 0 0.5p
-cw_vbpcol VBPCOL 0 0.5p"""
+cw_vbpcol VBPCOL 0 0.5p
+cw_vbnkcol VBNKCOL 0 0.5p
+cw_vbntcol VBNTCOL 0 0.5p"""
 
 
 def code_bits(code, name="t"):
@@ -72,7 +74,7 @@ XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
 * {path}
 .param gain={gain} amp_rst=1
 .include {BENCHES / 'gain_lines.inc'}
-XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBNCOL VBNCCOL VBPCOL BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0
+XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N VBNCOL VBNCCOL VBPCOL VBNKCOL VBNTCOL BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0
 + column
 CCOL COL 0 2p
 CFF CMP 0 15f"""
@@ -90,12 +92,13 @@ def ramp_run(tag, trim_condition):
     circuit = f"""{SUPPLY}
 xramp RAMPI RST STP T0 T1 T2 T3 T4 VBN VBNC VBC VBO VDDA VDDD 0 rampgen
 xrbuf RAMPI RAMP VBN VBNC VDDA 0 rampbuf
-* the columns' comparators: the stand-in for 39 of them and this column's 0.5 pF coupling MIM. The
+* the other columns: the stand-in for 39 of them (comparators and sinks) and this column's 0.5 pF coupling MIM. The
 * stand-in's AZ switches are closed at the operating point, so that its gates start balanced, and
 * open 300 ns before STEP, so that their release has settled before the held level is taken.
 .include {ROOT / 'cells' / 'other_columns.spice'}
 VAZNO AZ_NO 0 PWL(0 0 {T_STEP1 - 300e-9} 0 {T_STEP1 - 290e-9} {{vdd}})
-xoth RAMP AZ_NO VBO VDDA 0 other_columns
+VAZO AZ_O 0 PWL(0 {{vdd}} {T_STEP1 - 300e-9} {{vdd}} {T_STEP1 - 290e-9} 0)
+xoth RAMP AZ_O AZ_NO VBNCOL VBNCCOL VBNKCOL VBNTCOL VDDA 0 other_columns
 xccol RAMP 0 cap_cmim w=18.26u l=18.26u
 {pins}
 * STEP and RAMP_RST in the sequencer's pattern, 1.2 V through 1 k with 200 ps edges

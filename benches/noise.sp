@@ -8,7 +8,7 @@ VD VDDD 0 {vddd}
 VAB VDDAB 0 {vdd}
 IIREF VDDAB IREF 1u
 RIREF VDDAB IREF 1G
-XBIAS IREF rbn rbnc vbc vbo bn bnc bp VDDAB 0 bias
+XBIAS IREF rbn rbnc vbc vbo bn bnc bp bk bt VDDAB 0 bias
 CWBN bn 0 0.5p
 CWBNC bnc 0 0.5p
 CWBP bp 0 0.5p
@@ -37,7 +37,7 @@ XPD PD TX 0 pd_model iph=0 texp=1u tstart=10n
 * amplifier's reset closed for the first balance, then held weakly on as the AZ switches are
 .param gain=0 amp_rst=1
 .include gain_lines.inc
-XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc bp BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0 column
+XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc bp bk bt BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0 column
 * the pixel array's column line, 2 pF
 CCOL COL 0 2p
 CFF CMP 0 15f

@@ -7,7 +7,7 @@ VD VDDD 0 {vddd}
 VAB VDDAB 0 {vdd}
 IIREF VDDAB IREF 1u
 RIREF VDDAB IREF 1G
-XBIAS IREF rbn rbnc vbc vbo bn bnc bp VDDAB 0 bias
+XBIAS IREF rbn rbnc vbc vbo bn bnc bp bk bt VDDAB 0 bias
 CWBN bn 0 0.5p
 CWBNC bnc 0 0.5p
 CWBP bp 0 0.5p
@@ -36,7 +36,7 @@ XPD PD TX 0 pd_model iph=2n texp=1u tstart=250n
 * line with its reset closed (its output is not on the comparator)
 .param gain=0 amp_rst=1
 .include gain_lines.inc
-XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc bp BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0 column
+XCOL PD VRD RG_N TX SEL COL RAMP AZ AZ_N bn bnc bp bk bt BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA VDDD 0 column
 * the pixel array's column line, 2 pF
 CCOL COL 0 2p
 CFF CMP 0 15f
@@ -45,7 +45,7 @@ ICAL 0 xcol.xpix.fd PULSE(0 2n 6100n 1n 1n 1u 1)
 * second column, pixel deselected, for the sink's compliance: its column line forced
 VSEL2 sel2 0 0
 XPD2 PD2 TX2 0 pd_model iph=0 texp=1u tstart=10n
-XCOL2 PD2 VRD rg2 tx2 sel2 COL2 RAMP AZ AZ_N bn bnc bp BYP BYP_N SB SB_N SC SC_N AMP_RST CMP2 VDDA VDDD 0 column
+XCOL2 PD2 VRD rg2 tx2 sel2 COL2 RAMP AZ AZ_N bn bnc bp bk bt BYP BYP_N SB SB_N SC SC_N AMP_RST CMP2 VDDA VDDD 0 column
 VRG2 rg2 0 {vdd}
 VTX2 tx2 0 0
 CFF2 CMP2 0 15f

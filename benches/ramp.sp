@@ -7,15 +7,15 @@ VD   VDDD 0 {vddd}
 VIR  VIRS 0 {vdd}
 IIR  VIRS IREF 1u
 RIR  VIRS IREF 100meg
-XBIAS IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VBPCOL VDDA 0 bias
+XBIAS IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VBPCOL VBNKCOL VBNTCOL VDDA 0 bias
 XRAMP RAMP RST STP T0 T1 T2 T3 T4 VBN VBNC VBC VBO VDDA VDDD 0 rampgen
 * rampbuf carries the integrator's 20 pF load and its own 20 pF hold on its output
 XBUF RAMP BUF VBN VBNC VDDA 0 rampbuf
-* the columns' comparators: the analog top's stand-in for 39 of them, released with AZ below, on their
-* own supply so that VA measures only this IP
+* the other columns: the analog top's stand-in for 39 of them (comparators and sinks), released with AZ
+* below, on their own supply so that VA measures only this IP
 .include ../cells/other_columns.spice
 VOTH VDDO 0 {vdd}
-XOTH BUF AZ_N VBO VDDO 0 other_columns
+XOTH BUF AZ AZ_N VBNCOL VBNCCOL VBNKCOL VBNTCOL VDDO 0 other_columns
 * logic drivers: 1.2 V, 200 ps edges, 1 k source impedance
 VRST RSTS 0 PWL(0 {vddd} 2.0799u {vddd} 2.0801u 0 2.7199u 0 2.7201u {vddd} 3.7999u {vddd} 3.8001u 0 17.8999u 0 17.9001u {vddd})
 RRST RSTS RST 1k

@@ -3,7 +3,7 @@ VA   VDDA 0 {vdd}
 VIR  VIRS 0 {vdd}
 IIR  VIRS IREF 1u
 RIR  VIRS IREF 100meg
-XBIAS IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VBPCOL VDDA 0 bias
+XBIAS IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VBPCOL VBNKCOL VBNTCOL VDDA 0 bias
 * rampcore's control lines as its shifters leave them mid-ramp: reset open (RS=0, RS_N=VDDA), step
 * applied (ST=VDDA, ST_N=0), code 16 (TN4 low = MSB on, TN3..TN0 high); static, through 1 k
 RRS  RS   0    1k

@@ -1,5 +1,5 @@
 * bias: bias lines from IREF
-.subckt bias IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VBPCOL VDDA VSS
+.subckt bias IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VBPCOL VBNKCOL VBNTCOL VDDA VSS
 * --- VBN: the IREF diode itself. The unit device of the definition; IREF pin = VBN line.
 XN0  IREF IREF VSS VSS sg13_hv_nmos w=1u l=4u ng=1   $ unit: defines VBN by construction
 XRF  IREF VBN VSS rppd w=0.5u l=20u                    $ 10 k series into the line: with XC0 a 10 ns filter that keeps line kicks off the pin
@@ -22,6 +22,17 @@ XN4  VBNCOL  VBNCOL  VSS  VSS  sg13_hv_nmos w=4u l=4u ng=4 $ 4 unit fingers at I
 XP5  VBNCCOL VBO     VDDA VDDA sg13_hv_pmos w=8u l=4u ng=4 $ 4 unit fingers, 4 uA
 XN5  VBNCCOL VBNCCOL NRCC VSS  sg13_hv_nmos w=4u l=1u ng=4 $ 4 x XN2: the columns' VBNC
 XN5B NRCC    VBNCCOL VSS  VSS  sg13_hv_nmos w=4u l=8u ng=4 $ 4 x XN2B
+* --- the comparators' second stages: a line of their own, so that their switching, which every column
+*     of the array does at the same instants, stays off VBNCOL and so off the column sinks' current.
+*     Sixteen units and 10 pF, so that the line holds when the 40 sinks kick it together as CMP clears
+*     after AZ's release (four units and 1 pF slowed that clearing by 2 counts at ff_hot)
+XP7  VBNKCOL VBO     VDDA VDDA sg13_hv_pmos w=32u l=4u ng=16 $ 16 unit fingers, 16 uA
+XN7  VBNKCOL VBNKCOL VSS  VSS  sg13_hv_nmos w=8u l=2u ng=4   $ four fingers of the stage-2 sink (w=2u l=2u), 4 uA each
+* --- the comparators' tails: a line of their own as well, so that VBNCOL carries the column sinks alone.
+*     The 40 tails' drains jump together when the comparators release auto-zero and at STEP; on VBNCOL
+*     that moved every sink's current, and at x8 the column line's shift came out 8 times larger
+XP8  VBNTCOL VBO     VDDA VDDA sg13_hv_pmos w=8u l=4u ng=4 $ 4 unit fingers, 4 uA
+XN8  VBNTCOL VBNTCOL VSS  VSS  sg13_hv_nmos w=4u l=4u ng=4 $ 4 unit fingers: the comparators' tails copy 1u/4u per uA
 * --- the column amplifiers' tail line: four unit copies of IREF into a four-unit PMOS diode
 *     (30 uA in the tails, from six copies, settled faster but took the x8 gain to 7.92-7.94 and
 *     the chain's x8/x1 ratio to 7.84 at ff_hot, against 7.84-8.16)
@@ -34,5 +45,7 @@ XC2  VDDA VBO  cap_cmim w=25.8u l=25.8u               $ 1.0 pF, to VDDA so VBO r
 XC3  VDDA VBC  cap_cmim w=25.8u l=25.8u               $ 1.0 pF, to VDDA
 XC4  VBNCOL  VSS cap_cmim w=25.8u l=25.8u             $ 1.0 pF
 XC5  VBNCCOL VSS cap_cmim w=25.8u l=25.8u             $ 1.0 pF
+XC7  VBNKCOL VSS cap_cmim w=81.6u l=81.6u             $ 10 pF
+XC8  VBNTCOL VSS cap_cmim w=25.8u l=25.8u             $ 1.0 pF
 XC6  VDDA VBPCOL cap_cmim w=25.8u l=25.8u             $ 1.0 pF, to VDDA: the tails switch on and off with the gain
 .ends bias

@@ -6,21 +6,22 @@
 
 .subckt serlume_analog PD VRD VRD_T VRD_SEL RG_N TX SEL IREF AZ_IN RAMP_RST STEP AMP_RST_IN BYP_IN SB_IN SC_IN
 + T0 T1 T2 T3 T4 CMP RAMP VDDA VDDD VSS
-xbias IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VBPCOL VDDA VSS bias
+xbias IREF VBN VBNC VBC VBO VBNCOL VBNCCOL VBPCOL VBNKCOL VBNTCOL VDDA VSS bias
 xramp RAMPI RAMP_RST STEP T0 T1 T2 T3 T4 VBN VBNC VBC VBO VDDA VDDD VSS rampgen
 xrbuf RAMPI RAMP VBN VBNC VDDA VSS rampbuf
 xaz AZ_IN AZ AZ_N VDDA VDDD VSS azdrv
 xgd AMP_RST_IN BYP_IN SB_IN SC_IN AMP_RST BYP BYP_N SB SB_N SC SC_N VDDA VDDD VSS gaindrv
 xvrd VRD VRD_T VRD_SEL VRD_PIX VDDA VDDD VSS vrdmux
-xcol PD VRD_PIX RG_N TX SEL COL RAMP AZ AZ_N VBNCOL VBNCCOL VBPCOL BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA
+xcol PD VRD_PIX RG_N TX SEL COL RAMP AZ AZ_N VBNCOL VBNCCOL VBPCOL VBNKCOL VBNTCOL BYP BYP_N SB SB_N SC SC_N AMP_RST CMP VDDA
 + VDDD VSS column
 * Loads outside the drawn core: the pixel array's column line and the wire from CMP to the counter.
 ccol COL VSS 2p                                          $ column line through the array, estimated
 ccmp CMP VSS 10f                                         $ CMP wire to the synchroniser flop, estimated
-* The other 39 columns on RAMP: their comparators' first stages, whose AZ switches release with this
-* column's, on their own supply branch so that the power bench can leave their current out.
+* The other 39 columns: their comparators on RAMP and on the comparators' lines, whose AZ switches
+* release with this column's and whose stages switch with it, and their column sinks on VBNCOL and
+* VBNCCOL, on their own supply branch so that the power bench can leave their current out.
 voth VDDA VDDA_OTH 0
-xoth RAMP AZ_N VBO VDDA_OTH VSS other_columns
+xoth RAMP AZ AZ_N VBNCOL VBNCCOL VBNKCOL VBNTCOL VDDA_OTH VSS other_columns
 * The other columns' AZ switch gates on AZ and AZ_N, plus the lines' wire: 20 pF each, drawn as MIM
 * so that it moves with the cap corner as the real load does. 115.5 um square = 20.0 pF at
 * 1.5 fF/um^2.
@@ -42,6 +43,8 @@ cw_vbnc VBNC VSS 0.5p
 cw_vbncol VBNCOL VSS 0.5p
 cw_vbnccol VBNCCOL VSS 0.5p
 cw_vbpcol VBPCOL VSS 0.5p
+cw_vbnkcol VBNKCOL VSS 0.5p
+cw_vbntcol VBNTCOL VSS 0.5p
 cw_vbc VBC VSS 0.5p
 cw_vbo VBO VSS 0.5p
 .ends serlume_analog

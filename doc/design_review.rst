@@ -461,5 +461,11 @@ Findings on the built chain
      - Real columns on RAMP: their joint AZ release moved it 42 mV at ff_hot; reset sample lost.
      - high
      - rampbuf's own 20 pF hold; stand-in of their first stages.
-     - Array bench rows array_*.
+     - Trim bench rows array_* (the columns themselves).
      - Met; landing 26.1-36.8 counts (CI, 2026-12-27).
+   * - C4
+     - Columns' joint decisions kicked VBNCOL: flat field 210 at tt, dark frame below its step.
+     - high
+     - Comparator on VBNKCOL, VBNTCOL; VBN away from AZ_N; STEP 14 mV.
+     - Trim bench on the array: flat_*, dark_frame_own_step.
+     - C4_RESULT

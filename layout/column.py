@@ -26,11 +26,8 @@ PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "sg13_lv_nmos": "n
           "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
 
 # Nets that cross the strip on full-width Metal3 and join the next copy
-CROSSING = {"RG_N", "TX", "SEL", "VRD", "VBN", "VBNC", "RAMP", "AZ", "AZ_N", "VBP", "BYP", "BYP_N", "SB", "SB_N",
-            "SC", "SC_N", "AMP_RST", "VDDA", "VDDD", "VSS"}
-
-# VBN's spine through the gain stage's band, between the supplies' spines
-VBN_BAND = 22.95
+CROSSING = {"RG_N", "TX", "SEL", "VRD", "VBN", "VBNC", "RAMP", "AZ", "AZ_N", "VBP", "VBNK", "VBNT", "BYP", "BYP_N",
+            "SB", "SB_N", "SC", "SC_N", "AMP_RST", "VDDA", "VDDD", "VSS"}
 
 # Ports labelled on their device's own pad, with no track: the photodiode abuts the transfer gate,
 # so a wire on PD is a capacitance that the pixel does not have (1.3 fF on a Metal3 track)
@@ -39,7 +36,7 @@ PAD_PORTS = {"PD"}
 # Metal4 spines that join a net's tracks in different channels. Some of the gain stage's share x
 # with the comparator's AZ_N, gr and gc, which end below the coupling capacitors.
 SPINES = {"tail": 21.95, "VSS": 22.45, "OUT2": 22.95, "VDDA": 23.45, "gr": 23.95, "gc": 24.45,
-          "COL": 21.30, "VBN": 19.00, "sn": 19.60, "d1": 6.00, "out1": 10.00, "AZ_N": 16.00,
+          "COL": 21.30, "VBN": 19.00, "sn": 19.60, "VBNT": 20.45, "d1": 6.00, "out1": 10.00, "AZ_N": 16.00,
           "CIN": 21.30, "VBNC": 0.90, "amp_aout": 23.95, "BYP": 24.45, "amp_d1": 18.00, "amp_x2": 16.50,
           "amp_x1": 15.50, "amp_tail": 17.50, "amp_inn": 12.50, "amp_tail_s": 8.00, "VBP": 4.00}
 
@@ -71,7 +68,7 @@ def parse(path):
 
 
 # Nets of a leaf that take another name in the column
-RENAMED = {"lvlshift": {"IN": "OUT2", "OUT": "CMP"}, "comparator": {"COL": "CIN"}}
+RENAMED = {"lvlshift": {"IN": "OUT2", "OUT": "CMP"}, "comparator": {"COL": "CIN", "VBN": "VBNT", "VBN2": "VBNK"}}
 
 # The gain stage's inner nets get a prefix, apart from the comparator's tail and d1
 AMP_PORTS = {"COL", "CIN", "BYP", "BYP_N", "SB", "SB_N", "SC", "SC_N", "AMP_RST", "VBP", "VBNC", "VDDA", "VSS"}
@@ -102,7 +99,6 @@ class Column:
         self.spine_points = {}  # net -> [y]
         self.reach = []        # (channel, net, x) that a track must reach
         self.off_spine = {}    # net -> channels whose track stays off the net's spine
-        self.spine_breaks = {}  # net -> (low, high): its spine leaves this span to another x
 
     def box(self, layer, x1, y1, x2, y2):
         layer_index = self.layout.layer(*LAYERS[layer])
@@ -330,17 +326,11 @@ class Column:
                 points = [y for y in points if y > self.caps_top]
             elif net in ("d1", "out1", "AZ_N"):
                 points = [y for y in points if y < self.caps_bottom]
-            if net in self.spine_breaks:
-                low, high = self.spine_breaks[net]
-                spans = [[y for y in points if y <= low], [y for y in points if y >= high]]
-            else:
-                spans = [points]
-            for span in spans:
-                if len(span) > 1:
-                    self.box("Metal4", x - 0.13, min(span) - 0.145, x + 0.13, max(span) + 0.145)
-                elif span:
-                    # a spine with one track left on it: its via's pad at the Metal4 minimum area
-                    self.box("Metal4", x - 0.13, span[0] - 0.28, x + 0.13, span[0] + 0.28)
+            if len(points) > 1:
+                self.box("Metal4", x - 0.13, min(points) - 0.145, x + 0.13, max(points) + 0.145)
+            elif points:
+                # a spine with one track left on it: its via's pad at the Metal4 minimum area
+                self.box("Metal4", x - 0.13, points[0] - 0.28, x + 0.13, points[0] + 0.28)
 
     def mim(self, key, x, y):
         """One MIM at (x, y) of its MIM layer; returns (plate right edge, top plate stub x)."""
@@ -662,21 +652,15 @@ def gain_stage(column, y):
     column.reach.append(("caps", "amp_inn", drop_x))
     column.off_spine["amp_inn"] = {"caps"}
 
-    # VBN crosses the band between VSS and VDDA, away from the stage's moving nodes:
-    # Metal3 jogs over to it just above XCC's plate and above the band's last channel and units
-    vbn_low = bottom - 0.45
-    vbn_high = max(top, max(y + length for _, y, length in places.values()) + 0.6 + 0.5)
-    column.spine_breaks["VBN"] = (vbn_low, vbn_high)
-    column.box("Metal4", VBN_BAND - 0.13, vbn_low - 0.145, VBN_BAND + 0.13, vbn_high + 0.145)
-    for jog_y in (vbn_low, vbn_high):
-        column.box("Metal3", SPINES["VBN"] - 0.2, jog_y - 0.15, VBN_BAND + 0.2, jog_y + 0.15)
-        column.via3(SPINES["VBN"], jog_y)
-        column.via3(VBN_BAND, jog_y)
-    spine_points["VBN"] = [vbn_low, vbn_high]
+    # VBN stays above the band: its users (the column sinks) are the upper rows, and the comparator's
+    # second stage below takes VBNK, so that VBN has no spine through the band or past AZ_N's tracks
+    lower = [channel for channel in ("bottom", "lvl", "s2", "pb", "pa", "na", "caps") if "VBN" in column.tracks.get(channel, [])]
+    if lower:
+        stop("VBN has a track below the gain stage's band (%s), which it does not cross" % ", ".join(lower))
 
-    # The band ends above the highest plate and VBN's jog, on a 10 nm step so that the rows above
-    # keep their grid
-    top = math.ceil(max(top, vbn_high + 0.5) * 100 - 1e-6) / 100
+    # The band ends above the highest plate, on a 10 nm step so that the rows above keep their grid
+    units_high = max(y + length for _, y, length in places.values()) + 0.6 + 0.5
+    top = math.ceil(max(top, units_high + 0.5) * 100 - 1e-6) / 100
     print("gain stage: %.2f to %.2f um; XCL at %.2f, units from %.2f to %.2f" %
           (bottom, top, load_y, units_low, max(y + length for _, y, length in places.values())))
     return top, spine_points
@@ -713,12 +697,12 @@ def build(layout):
         return max(devices["lvlshift." + n][2]["w"] for n in ("XN1", "XP1", "XP2", "XN2"))
 
     def row_stage2_sink(y):
-        # Stage-2 sinks beside the shifter that OUT2 drives; every terminal down to its channel
+        # Stage-2 sink beside the shifter that OUT2 drives; every terminal down to its channel, where
+        # VSS lies between its gate's track (VBNK) and OUT2's
         column.row("lvl", "s2")
         x = 1.0
         x = column.tap("ptap1", x, y, "VSS", down=True) + GAP + 0.9
-        for name in ("XM6", "XM7"):
-            x = column.mos("comparator." + name, x, y, up="", gate_down=True) + GAP
+        x = column.mos("comparator.XM6", x, y, up="", gate_down=True) + GAP
         height = devices["comparator.XM6"][2]["w"]
         hv_box(1.0, y, x - GAP, y + max(height, 0.78))
         # The row above takes its AZ switch gates from this channel
@@ -876,10 +860,13 @@ def build(layout):
     # Keep AZ_N and the first stage's outputs off the input tracks from the AZ switches
     column.order("pa", ["AZ_N", "d1", "out1", "VDDA", "gr", "gc"])
     column.order("pb", ["out1", "g2", "VDDA", "OUT2"])
+    # Keep the stage-2 sink's gate line off OUT2: VSS between them
+    column.order("lvl", ["OUT2", "x", "VSS", "VBNK"])
 
-    # Keep VBN off the tail: a VSS track between them in each unit channel
+    # Keep VBN, the sinks' gate line, off the comparator's tail and its gate line VBNT: a VSS track between
+    # them in each unit channel
     for channel in ("g1", "g2", "g3"):
-        column.order(channel, ["VBN", "VSS", "tail", "sn"])
+        column.order(channel, ["VBN", "VSS", "VBNT", "tail", "sn"])
 
     # Stage-2 coupling capacitor over the right of the lower rows
     xc2 = devices["comparator.XC2"][2]

@@ -71,9 +71,10 @@ def test_array_top_replaces_the_stand_in(tmp_path, monkeypatch):
     words = others[0].split()
     assert words[-1] == "column_x39" and {"pd_other", "col_other", "cmp_other"} <= set(words)
     # the shared lines stay the column's own: RAMP, AZ, AZ_N, the bias and gain lines
-    assert {"RAMP", "AZ", "AZ_N", "VBNCOL", "VBNCCOL", "VBPCOL", "VRD_PIX", "AMP_RST"} <= set(words)
+    assert {"RAMP", "AZ", "AZ_N", "VBNCOL", "VBNCCOL", "VBPCOL", "VBNKCOL", "VRD_PIX", "AMP_RST"} <= set(words)
     assert "ccol_other col_other VSS 7.8e-11" in text and "ccmp_other cmp_other VSS 3.9e-13" in text
-    assert len(re.findall(r"(?m)^xpd_other\d+ pd_other TX VSS pd_model iph=0 ", text)) == 39
+    # their photodiodes take the deck's charge for the other columns, qoth
+    assert len(re.findall(r"(?m)^xpd_other\d+ pd_other TX VSS pd_model iph=\{qoth/1u\} ", text)) == 39
     assert re.search(r"(?m)^\.subckt column_x39 ", text) and "m=39" in text
     # includes point at the cells' folder
     assert f".include {ROOT / 'cells' / 'other_columns.spice'}" in text
@@ -95,5 +96,5 @@ def test_array_top_separate_columns(tmp_path, monkeypatch):
     assert others[5].split()[1] == "pd_other5" and " col_other5 " in others[5] and " cmp_other5 " in others[5]
     assert others[5].split()[-1] == "column"
     assert "ccol_other5 col_other5 VSS 2p" in text and "ccmp_other5 cmp_other5 VSS 10f" in text
-    assert "xpd_other5 pd_other5 TX VSS pd_model iph=0 " in text
+    assert "xpd_other5 pd_other5 TX VSS pd_model iph={qoth/1u} " in text
     assert "column_x39" not in text

@@ -36,9 +36,12 @@ that every column shares. The ramp reaches the columns
 through rampbuf, eight copies of the pixel's source follower, so that the ramp carries the
 follower's gain and its drift with temperature, and the FD-to-code gain does not. rampbuf holds
 RAMP with its own 20 pF, against the charge that the 40 columns' comparators release into RAMP
-together at the end of auto-zero: one ramp generator serves 40 columns, this one and 39 others, and
-the analog top stands for the others with their comparators' first stages in parallel
-(cells/other_columns.spice). The logic is rtl/ (sequencer, counter); in every
+together at the end of auto-zero: one ramp generator serves 40 columns, this one and 39 others. The
+comparators' tails and second stages take their gates from bias lines of their own (VBNTCOL,
+VBNKCOL), so that the 40 columns' joint decisions stay off the line that sets every column's sink
+current (VBNCOL). The
+trim bench puts the 39 other columns themselves on every shared line; the other benches' analog top
+stands for them with their comparators and sinks in parallel (cells/other_columns.spice). The logic is rtl/ (sequencer, counter); in every
 transistor bench it runs as RTL in ngspice's d_cosim with Icarus (benches/logic_cosim.inc). The
 product code that measures is serlume/: the CDS-weighted noise integrator (`python3 -m
 serlume.cdsnoise`) and the trim procedure (serlume/trim.py).
@@ -121,8 +124,9 @@ or ramp level outside the simulated curves.
 decks at the test condition and at the corner, the model's trim with serlume/trim.py on 1024 noisy
 pairs a trial, a noiseless sweep of the window in half-LSB steps and sixteenth-LSB sweeps at its
 ends, and one transistor conversion of the 100 mV step for the agreement. It writes
-model_transfer.csv (code, transition level, INL) in its run folder and takes 2.5-3.1 minutes of
-CPU a corner (ngspice and Icarus together, one core; the upper figure with two runs side by side).
+model_transfer.csv (code, transition level, INL) in its run folder; with the x8 figures it took
+9-10.5 minutes of wall time a corner inside the CI run of 2026-12-27 (ngspice and Icarus together,
+one core each, the machine's 8 cores all busy).
 
 ### Simulation cost
 
@@ -130,8 +134,9 @@ One transistor conversion at tt (`signoff sim signoff/serlume.toml conv --corner
 column with its gain stage) took 76 s of CPU with other jobs on the machine, and about 2 minutes of
 wall time inside the whole CI run. The counter clock is a digital ring inside the logic's d_cosim
 block, taken at forced time points; CMP reaches the logic on the ring's grid and CODE is held until
-DONE (benches/logic_cosim.inc, doc/attempts/sim_cost.md). The array bench's conversion, with the 39
-other columns in parallel, takes about twice a conversion's time; with 39 separate columns (`make
+DONE (benches/logic_cosim.inc, doc/attempts/sim_cost.md). A conversion with the 39 other columns in
+parallel, as the trim bench runs every deck, took 173 s of CPU at tt against 119 s with the analog
+top's stand-in (hand runs side by side, 2026-12-27); with 39 separate columns (`make
 array-separate`) about ten times.
 
 The whole `.ci/run` takes CI_WALL wall and CI_CPU CPU-minutes (user + sys, printed at its end) on 8
@@ -143,12 +148,13 @@ locked offset_sigma row, the trim bench's 5 trials a corner, the 20 x8 dark runs
 ### Layout
 
 The column core is drawn by layout/column.py from the kit's PCells (`make layout`,
-build/layout/column.gds, not committed): a strip 25.00 um wide and 271.505 um tall (6787.6 um^2),
-of which the gain stage's band takes 85.5 to 231.0 um. COL enters at the top on Metal4, CMP leaves
+build/layout/column.gds, not committed): a strip 25.00 um wide and 271.005 um tall (6775.1 um^2),
+of which the gain stage's band takes 85.5 to 230.5 um. COL enters at the top on Metal4, CMP leaves
 at the bottom on Metal2, PD is a pin on the transfer gate's pad, and RG_N, TX, SEL, VRD, VBN, VBNC,
-VBP, RAMP, AZ, AZ_N, the gain lines (AMP_RST, BYP, SB, SC and their complements) and the supplies
-cross the strip on full-width Metal3 tracks at fixed heights, so that copies abut at the 25 um
-pitch. The comparator's input pair is drawn A B B A between dummies, the gain stage's pair as a
+VBP, VBNK, VBNT, RAMP, AZ, AZ_N, the gain lines (AMP_RST, BYP, SB, SC and their complements) and the
+supplies cross the strip on full-width Metal3 tracks at fixed heights, so that copies abut at the
+25 um pitch. VBN's tracks (the sinks' gates) and VBNT's (the comparator's tail) lie above the gain
+stage's band only, and VBNK's below it, at the comparator's second-stage sink. The comparator's input pair is drawn A B B A between dummies, the gain stage's pair as a
 common centroid in four rows, and the stage's eight feedback units as one array over the pair's
 channels. `make extract` extracts it (Magic, through `signoff extract`) and merges parallel fingers
 into one device each (layout/extracted.py): the netlist that every bench listing the column
@@ -181,8 +187,8 @@ doc/design_review.rst and the crossing-corner runs in doc/crossings.md.
 
 One bench at one corner: `make bench B=noise C=tt` (or `signoff sim signoff/serlume.toml noise
 --corner tt`); one conversion at typical: `make conversion`; the x8 dark bench at the corners that
-CI leaves out (20 mismatch samples each): `make hg-offset`; the array bench with 39 separate columns
-in place of 39 in parallel: `make array-separate C=ff_hot`.
+CI leaves out (20 mismatch samples each): `make hg-offset`; the trim bench with 39 separate columns
+in place of 39 in parallel: `make array-separate C=ff_hot` (several hours).
 
 `signoff` is a required tool: it is the project's sign-off (read `signoff help`), and it is not
 part of this repository. Its last line is the verdict, and only **SIGNOFF PASS** is signed off;
@@ -193,7 +199,7 @@ SIGNOFF OPEN means that all that failed is on the pending list.
 - cells/: one block a file, hand-written SPICE, each device's size explained beside it.
 - rtl/: the sequencer, the counter and the logic's top (synthesisable SystemVerilog).
 - benches/: plain ngspice decks and the command benches (trim, power, conv, dark_settle, gaindrift,
-  gainswitch, colamp_ac, model, array) with their chip driver (benches/chip.py).
+  gainswitch, colamp_ac, model) with their chip driver (benches/chip.py).
 - model/: the chain model (real-number SystemVerilog around the logic's RTL) and its testbench.
 - serlume/: the noise integrator, the trim procedure and the transfer figures; tests/ their tests
   and the model's.

@@ -71,7 +71,7 @@ line (its output is not on the comparator).
 |---|---|---|---|
 | pixel | cells/pixel.spice | 4T pixel: PMOS reset to VRD (active-low RG_N), so FD is reset hard at every corner; transfer gate; source follower; row select | the column sink's 3 uA |
 | col_sink | cells/col_sink.spice | cascoded NMOS column sink, three 1 uA units from the columns' VBN line under cascodes at their VBNC line | 3 uA |
-| comparator | cells/comparator.spice | two-stage comparator, AC-coupled to RAMP and COL through 0.5 pF each and auto-zeroed; OUT2 rises when the falling ramp crosses the column | 10 uA: tail 8 uA, second stage 2 uA while OUT2 is high or balanced |
+| comparator | cells/comparator.spice | two-stage comparator, AC-coupled to RAMP and COL through 0.5 pF each and auto-zeroed; OUT2 rises when the falling ramp crosses the column; tail on VBNTCOL and the second stage's sink on VBNKCOL, lines of the comparators alone | 12 uA: tail 8 uA, second stage 4 uA while OUT2 is high or balanced |
 | lvlshift | cells/lvlshift.spice | OUT2 (0 to VDDA) to CMP (0/VDDD): a thick-oxide inverter on VDDD, then a thin-oxide inverter | none static |
 | rampgen | cells/rampgen.spice | Miller integrator with C_INT = 8.5 pF fed by the trim DAC, reset switch across C_INT, held level and STEP, own up-shifters for RAMP_RST, STEP and T0..T4 | about 91 uA: OTA 72, held level 10, trim DAC about 9 |
 | colamp | cells/colamp.spice | column gain stage: PMOS pair 120u/2u with cascodes gated from the column line, cascoded NMOS mirror, eight 200 fF feedback units, 1 pF load, reset switch, gain-select switches, bypass and gain-path switches to CIN | 20 uA at every gain |
@@ -79,7 +79,7 @@ line (its output is not on the comparator).
 | ota | cells/ota.spice | folded-cascode OTA of the integrator: NMOS pair on a 48 uA tail, PMOS folding sources of 36 uA, wide-swing cascoded NMOS mirror | 72 uA |
 | trimdac | cells/trimdac.spice | 5-bit binary PMOS current DAC with a base of 62 units, each unit a separate 2u/16u device | 0.25 uA reference, 8 uA follower |
 | rampbuf | cells/rampbuf.spice | replica follower: eight copies of the pixel's follower and select at its current density, and RAMP's 20 pF hold capacitor, into the columns' coupling capacitors | 24 uA |
-| bias | cells/bias.spice | IREF to VBN, VBNC, VBC and VBO for the ramp generator and rampbuf, and to the columns' own VBNCOL and VBNCCOL; every branch is a mirror of IREF, so there is no start-up state | 11 uA, plus IREF |
+| bias | cells/bias.spice | IREF to VBN, VBNC, VBC and VBO for the ramp generator and rampbuf, and to the columns' own VBNCOL, VBNCCOL, VBPCOL, VBNKCOL and VBNTCOL; every branch is a mirror of IREF, so there is no start-up state | 35 uA, plus IREF |
 | azdrv | cells/azdrv.spice | AZ_IN to AZ and AZ_N through one up-shifter and two inverters each, driving 20 pF each; AZ edge 7.6-13.3 ns (lvlup bench, crossing runs) | none static; C x VDDA^2 = 218 pJ a line per auto-zero at 3.3 V |
 | vrdmux | cells/vrdmux.spice | thick-oxide transmission gates that select VRD or VRD_T for the pixel's reset drain, with their own up-shifter; settled to 0.1 mV in 4.2-6.8 ns (lvlup bench, crossing runs) | none static |
 | lvlup | cells/lvlup.spice | 1.2 to 3.3 V shifter: ratioed cross-coupled latch with buffered true and complement outputs | none static |
@@ -91,9 +91,9 @@ is the column core. The analog top carries the loads of the rest of the array:
 |---|---|---|
 | COL | 2 pF | the column line through the pixel array |
 | CMP | 10 fF | the wire to the counter's synchroniser |
-| RAMP | the first stages of 39 comparators in parallel (cells/other_columns.spice), on their own supply branch | the other columns' coupling capacitors and AZ switches, which release with this column's |
+| RAMP, VBNCOL, VBNCCOL, VBNKCOL, VBNTCOL, AZ, AZ_N | 39 comparators and 39 column sinks in parallel (cells/other_columns.spice), on their own supply branch | the other columns' coupling capacitors, AZ switches and comparator stages, which release and switch with this column's, and their sinks' gates |
 | AZ, AZ_N | 20 pF MIM each | the other columns' switch gates, with the lines' wire |
-| VBN, VBNC, VBC, VBO, VBNCOL, VBNCCOL | 0.5 pF each | the bias lines' wire, VBNCOL and VBNCCOL along the row of columns |
+| VBN, VBNC, VBC, VBO, VBNCOL, VBNCCOL, VBPCOL, VBNKCOL, VBNTCOL | 0.5 pF each | the bias lines' wire, the columns' lines along the row of columns |
 
 The bias lines are defined by unit devices, and the users size their devices as multiples of them:
 
@@ -105,13 +105,20 @@ The bias lines are defined by unit devices, and the users size their devices as 
 | VBC | gate of a unit PMOS cascode (2u/1u) over a self-cascode partner (2u/8u) at 1 uA, so that a PMOS source under a cascode sits at about 0.28 V |
 | VBNCOL | as VBN, four unit diodes at 4 uA fed from VBO: the columns' sink gate |
 | VBNCCOL | as VBNC, four replicas at 4 uA fed from VBO: the columns' cascode gate |
+| VBPCOL | V_SG of four unit PMOS diodes (2u/4u) at 4 uA: the gain stages' tail gate |
+| VBNKCOL | V_GS of four sg13_hv_nmos w=2u l=2u at 4 uA each, fed from VBO, held by 10 pF: the comparators' second-stage sink gate |
+| VBNTCOL | as VBN, four unit diodes at 4 uA fed from VBO: the comparators' tail gate |
 
-Each line is held by 1 pF of MIM, VBN, VBNC and the columns' lines to VSS and VBO and VBC to VDDA.
+Each line is held by 1 pF of MIM (VBNKCOL by 10 pF), VBN, VBNC and the columns' NMOS lines to VSS and VBO, VBC and VBPCOL to VDDA.
 IREF enters VBN through 10 kOhm, which with the line's capacitor keeps switching kicks off the pin.
-The columns have their own lines because each comparator kicks its sink gates when it decides:
-on a shared VBN, which recovers through a 1 uA diode in about 0.5 us, those kicks moved the ramp's
-held level by 1.5 mV between the two ramps of a conversion. The columns' lines are four-unit
-replicas, so they recover within the settle after TX. The mirror
+The columns have their own lines, apart from the ramp generator's, and the comparators' second
+stages and their tails each a line of their own, apart from the column sinks': the 40 comparators
+decide, clear and release their auto-zero together, their second stages' sinks enter and leave
+their linear region as OUT2 swings, and their tails' drains jump at the release and at STEP, each
+kicking the gate line under them. On VBNKCOL and VBNTCOL that moves only the comparators' own
+currents; VBNCOL, which sets every column's sink current and so its column line (and, at x8, eight
+times that at the comparator), carries the sinks alone. The columns' lines are four-unit replicas,
+so they recover within the settle after TX. The mirror
 branches of the bias cell are not cascoded, because a cascode gate taken from another branch would
 bring back a zero-current state; their 1-3% channel-length error moves only the cascode replicas'
 currents, not VBN or VBO.
@@ -124,13 +131,15 @@ During auto-zero each input gate is shorted to its own drain by a PMOS switch, a
 capacitors store the input minus the balance level, VDDA less the mirror's V_SG. A diode-connected
 PMOS on out1 sets the first stage's gain to about 28, so the stage tracks the ramp with a short lag
 instead of railing after STEP. The second stage is a common-source PMOS coupled from out1 through
-25 fF, with its own auto-zero switch; when out1 falls it turns on hard and OUT2 rises.
+25 fF, with its own auto-zero switch; when out1 falls it turns on hard and OUT2 rises. Its sink, one
+w=2u l=2u on 4 uA, takes its gate from VBNKCOL, and the first stage's tail from VBNTCOL, lines that no
+other block of the column uses.
 
 ### Ramp generator
 
 While RAMP_RST is high the reset switch shorts C_INT and the OTA follows its input VP, so the ramp
-holds. VP is VRB, two stacked NMOS diodes at 10 uA, or with STEP high VRA = VRB + 10 uA x 1.17 kOhm,
-about 11.7 mV higher (about 10 mV at RAMP after rampbuf). When RAMP_RST falls the integrator starts
+holds. VP is VRB, two stacked NMOS diodes at 10 uA, or with STEP high VRA = VRB + 10 uA x 1.40 kOhm,
+about 14 mV higher (about 12 mV at RAMP after rampbuf). When RAMP_RST falls the integrator starts
 from that level and the DAC current I_INT = (62 + code) x I_U falls the ramp at I_INT / C_INT. The
 ramp at the columns is the integrator's output through rampbuf, whose gain of about 0.85 follows the
 pixel follower's over temperature. The OTA's output swings from about 0.45 V to VDDA - 0.5 V, and
@@ -140,37 +149,41 @@ The OTA's offset only moves the held level, to which the AC-coupled comparators 
 
 ![The ramp at trim code 16 and its deviation from the end-point line, tt, schematic (make plots)](ramp.png)
 
-### The array on RAMP
+### The array on the shared lines
 
 One ramp generator serves 40 columns: this column and 39 others on the same RAMP, AZ, AZ_N, bias,
-gain and row lines. On RAMP the array keeps each column's 0.5 pF coupling capacitor and the line's
-wire, and nothing else may load or switch RAMP. rampbuf holds RAMP with its own 20 pF MIM.
+gain, row and VRD_PIX lines. Every column's result must not depend on what the others convert or on
+when they switch, so the array keeps these lines as follows.
 
-At the end of auto-zero every comparator opens its ramp-side switch on the same AZ_N edge, and each
-releases about 8 fC of charge into RAMP through its coupling capacitor. The hold capacitor takes the
-40 columns' charge with a step of about 7 mV at tt and 11 mV at ff_hot, and since RAMP is still
-moving while the switches open, every comparator keeps a common offset from it: about 1.5 mV at
-ff_hot, against STEP's 10 mV (hand runs of the array at code 16, extracted column). Without the hold
-capacitor RAMP's only capacitance to VSS is rampbuf's output: RAMP moved by 42 mV, the common offset
-was 7.6 mV, CMP stayed high through the reset ramp's blanking, and the counter lost the reset
-sample. A wider array needs a ramp generator of its own, since these benches show 40 columns and no
-more.
+- RAMP carries each column's 0.5 pF coupling capacitor and the line's wire, and nothing else may load
+  or switch it. rampbuf holds RAMP with its own 20 pF MIM: at the end of auto-zero every comparator
+  opens its ramp-side switch on the same AZ_N edge and releases about 8 fC into RAMP, which the hold
+  capacitor takes with a step of about 7 mV at tt and 11 mV at ff_hot.
+- VBNCOL carries the column sinks alone. It sets every column's sink current, and so its column
+  line, between the two samples of a conversion, so no device whose drain moves may take its gate
+  from VBNCOL, and no switching line may run beside it: the column core draws VBN above the gain
+  stage's band only, apart from AZ_N's tracks, with VSS between it and the comparator's tail.
+- VBNKCOL carries the comparators' second-stage sinks and VBNTCOL their tails, which all 40 columns
+  switch together when they decide, clear and release auto-zero; their kicks move only the
+  comparators' own currents.
+- VBNCCOL (cascode gates) and VBPCOL (the gain stages' tails) carry the 40 columns' gates; each column
+  line is a 2 pF load of its own.
 
-The analog top stands for the other 39 columns on RAMP with their comparators' first stages, 39 in
-parallel (cells/other_columns.spice: each device with m=39, the coupling capacitors as one MIM of
-their capacitance, the drawn column's wiring at the gates, their tails on a line of their own), so
-that every bench sees their release and their load on RAMP. The array bench (benches/array.py) puts
-the columns themselves in its place: the run's column core as 39 copies in parallel on RAMP and on
-every shared line, which gives the same result as 39 separate copies while their devices are alike
-(at ff_hot the landing within 0.001 count and the crossings' count within 0.03, `make
-array-separate C=ff_hot` on the extracted column). With the real columns the reset sample lands
-26.1 to 36.8 counts into the reset ramp, and CMP is low again 0.3 to 1.6 counts after the ramp's
-release, against the 8 counts that the synchroniser allows (rows array_landing and array_cmp_clear,
-CI run). The columns share the bias lines as well, where the stand-in carries only their wire: at
-their release their comparators' second stages kick VBNCOL by about 7 mV (tt, hand run), and the
-reset sample lands 1.4 to 3.5 counts earlier than in the trim bench's conversion with the stand-in
-(the same CI run). At x8 these lines settle too slowly after TX with 40 columns on them (Rows not
-met, below).
+A wider array needs a ramp generator and bias lines of its own, since these benches show 40 columns
+and no more.
+
+The trim bench puts the other 39 columns themselves on every line: the run's column core as 39 copies
+in parallel (each device with m=39, each MIM repeated), with their column lines, CMP wires and
+photodiodes (benches/chip.py, array_top). While the 39 are alike and see the same charge, that is the
+same circuit as 39 separate copies. Its trim runs on the array, every pixel taking VRD_T through
+VRD_PIX, and it converts three scenes at the trimmed code: this column at 100 mV with the others
+dark (the locked 100 mV rows), a flat field with every photodiode at the same charge, and a dark
+frame. ARRAY_FIGURES
+
+The other benches keep the analog top's stand-in for the 39 columns (cells/other_columns.spice):
+their whole comparators in parallel on RAMP, AZ, AZ_N, VBNCOL and VBNKCOL, with their column side
+held (dark columns), and their sinks on VBNCOL and VBNCCOL. It does not carry their gain stages'
+loads on VBPCOL and VBNCCOL, which only the trim bench has (Rows not met, below, for x8).
 
 ### Trim DAC
 
@@ -228,13 +241,15 @@ output (flow/constraint.sdc).
 | AZ_IN | sequencer (AZ) | azdrv | 1.2 V | auto-zero request, high while idle |
 | AZ, AZ_N | azdrv | comparators | 0/VDDA, 20 pF each | auto-zero switches closed while AZ is high |
 | RAMP_RST | sequencer | rampgen | 1.2 V | high: C_INT shorted, ramp held |
-| STEP | sequencer | rampgen | 1.2 V | high: held level stepped up by about 10 mV at RAMP |
+| STEP | sequencer | rampgen | 1.2 V | high: held level stepped up by about 12 mV at RAMP |
 | VRD_SEL | sequencer | vrdmux | 1.2 V | high: reset drain switched to VRD_T |
 | CMP | lvlshift | counter | 1.2 V | high once the falling ramp crossed the column |
 | COL | pixel | comparator, col_sink | analog, about 0.9-1.4 V | column line, 2 pF of array wire |
 | RAMPI | rampgen | rampbuf | analog | integrator output |
 | VBN, VBNC, VBC, VBO | bias | rampgen, rampbuf | analog | sink gate, NMOS cascode gate, PMOS cascode gate, PMOS source gate |
 | VBNCOL, VBNCCOL | bias | column cores (their VBN and VBNC pins) | analog | the columns' sink gate and NMOS cascode gate |
+| VBNKCOL | bias | column cores (their VBNK pin) | analog | the comparators' second-stage sink gate (2u/2u per 4 uA) |
+| VBNTCOL | bias | column cores (their VBNT pin) | analog | the comparators' tail gate (1u/4u per uA) |
 | VBPCOL | bias | column cores (their VBP pin) | analog | the gain stages' tail gate (2u/4u per uA) |
 | AMP_RST_IN, BYP_IN, SB_IN, SC_IN | sequencer | gaindrv | 1.2 V | gain stage requests: reset, x1 bypass, unit B on the output (x2, x4), units C on the output (x2) |
 | AMP_RST, BYP, BYP_N, SB, SB_N, SC, SC_N | gaindrv | column cores | 0/VDDA, 5 pF each | the stage's reset switch, bypass and gain-path switches, unit selects |
@@ -325,9 +340,9 @@ array_landing), inside the 12 to 56 counts that the 64-count ramp leaves for off
 
 Raise VDDA, VDDD, VRD and IREF together; hold RST_N low for at least two clocks after VDDD is up.
 When the supplies rise in 10 us, the ramp slope is within 0.1% and the held level within 1 mV of
-their final values after at most 18.8 us (ss_cold, row powerup_ready), so allow 20 us before the
-first conversion that counts. While idle the comparator stays in auto-zero (AZ high), so its coupled gates are never
-left floating.
+their final values after at most 16.8 us (ss_cold and ff_hot, row powerup_ready, CI run of
+2026-12-27), so allow 20 us before the first conversion that counts. While idle the comparator
+stays in auto-zero (AZ high), so its coupled gates are never left floating.
 
 ## Operating conditions
 
@@ -483,9 +498,13 @@ the drop over counts 10 to 1088.
   TX pulse (TX's threshold); the column's own part is 17 uV (row hg_stage_offset_sigma, met)
   (doc/attempts/hg_offset_sigma.md).
 - **x8 settling with the array** (no row yet): with the 39 other columns themselves on every shared
-  line, the x8 dark code moves 0.47 LSB of x8 between settles of 60 and 120 counts at ss_cold,
-  against 0.1 (0.06 with the stand-in, row hg_settle). The columns' bias lines, VBPCOL among them,
-  settle too slowly after TX with 40 columns' loads and kicks (hand run, doc/failures.md).
+  line, the x8 dark code moves 0.31 LSB of x8 between settles of 60 and 120 counts at ss_cold,
+  against 0.1 (0.040 with the stand-in, row hg_settle), and the x8 dark result is 16.0 LSB of x8
+  against 9.9 with the stand-in. The columns' gain stages load and kick VBPCOL and VBNCCOL, which
+  settle too slowly after TX at x8 with 40 columns on them; the stand-in does not carry the gain
+  stages (hand run at ss_cold, 2026-12-27, doc/failures.md). At ff_hot the x8 conversion of 12.5 mV
+  with the columns themselves lost its reset sample (CMP still high at the blanking's last sample),
+  so the trim bench takes its x8/x1 ratio with the stand-in.
 
 These rows stand in signoff/pending with their figures; doc/failures.md keeps the causes found so
 far.
@@ -619,10 +638,9 @@ ngspice; command benches are Python scripts that build their decks from benches/
 
 | Bench | File | What it runs | Figures it prints |
 |---|---|---|---|
-| trim | benches/trim.py | the trim at the test condition on the corner's process (one pair a trial), then a conversion of about 100 mV at the corner with that code; the FD step must lie within 100 +- 10 mV and the code is referred to 100 mV | trim_code, delta_fd_mv, code_raw, code_100mv |
+| trim | benches/trim.py | with the 39 other columns themselves on every shared line (the run's column core, 39 in parallel): the trim at the test condition on the corner's process (one pair a trial, every column converting the trim's steps), then at the corner with that code a conversion of about 100 mV with the others dark, a dark frame and a flat field (every column at the same charge); then, with the analog top's stand-in, the x8/x1 gain ratio from 100 mV at x1, 12.5 mV at x8 and dark conversions at each gain; the lit FD steps must lie within 100 +- 10 mV and codes are referred to 100 mV | trim_code, delta_fd_mv, code_raw, code_100mv, cmp_clear, landing_counts, code_less_crossings, flat_code_100mv, flat_less_alone_counts, dark_counts, dark_neg, dark_own_step_lsb, dark_less_own_lsb, counts_x8, hg_gain_ratio |
 | conv | benches/conv.py | one conversion of about 100 mV at the untrimmed code 16, 320-count ramp | conv_code, conv_delta_fd_mv |
 | power | benches/power.py | the mean of VDDA x I(VDDA) + VDDD x I(VDDD) over one conversion, START to DONE, less the stand-in for the other columns (its own supply branch), plus the counter's synthesised netlist counting at 100 MHz (benches/logic_power.sp) | analog_uw, counter_uw, power_mw |
-| array | benches/array.py | the conversion of about 100 mV with the other 39 columns themselves in place of their stand-in, on RAMP and every shared line (the run's column core, 39 in parallel), at the trim bench's code for the process (19 tt, 27 ss, 10 ff) | array_cmp_clear, array_landing_counts, array_cmp_cleared_counts, array_code_less_crossings, array_code_100mv |
 | dark | benches/dark.sp | a dark conversion, one mismatch sample a run; the offset is real-valued, from each ramp's CMP edge counted from that ramp's release | reset_landing_counts, offset_lsb |
 | dark_settle | benches/dark_settle.py | the dark conversion with the settle after TX at 60 counts and, from a second build of the logic, 60 counts longer | dark_settle_shift_lsb |
 | noise | benches/noise.sp | the column at the trip point in .noise and its FD-to-out1 gain, for serlume/cdsnoise.py | vbal_err_mv, read_noise_mv, read_noise_dark_mv, read_noise_limit_change_pct |

@@ -152,7 +152,38 @@ within each block.
   so that it stands for the columns on RAMP only. The array itself at x8 (dark_settle_hg by hand on
   the analog top with the 39 columns in place) gives 0.47 LSB at ss_cold, and 0.31 with the
   columns' VBNCOL and VBNCCOL kept apart: the columns' lines, VBPCOL among them, settle too slowly
-  with 40 columns' loads and kicks at x8. Not fixed; it stands in signoff/pending.
+  with 40 columns' loads and kicks at x8. Not fixed; it stands in signoff/pending. The twin line
+  went with the second stages' move to VBNKCOL (below): the stand-in's tails are on VBNCOL again and
+  give 0.040 at ss_cold, and the array itself 0.31 (hand runs).
+- **The columns' joint decisions on VBNCOL.** VBNCOL set every column's sink current and biased
+  its comparator's tail and second-stage sinks. The 40 comparators clear, release and decide
+  together, and their second stages' sinks (2 x w=1u l=4u each), entering and leaving their linear
+  region as OUT2 swings, kicked the line; the drawing also ran 0.77 fF of AZ_N beside VBN per
+  column. The line moved the sinks' current, and so every column line, before each sample, by
+  different amounts in the two ramps. With the columns themselves on every line at tt, trim code 19
+  (hand runs): a flat field read 210.1 for 100 mV where the column with the others dark read 205.8,
+  and a dark frame read 0.26 counts for a pixel step of 3.6 LSB. The array bench lit this column
+  alone and converted at a single column's trim code, so no two columns' signal decisions met, and
+  the stand-in's tails drew from a line of their own. Attempts: the second-stage sinks on a line of
+  their own in the netlist only: flat less alone +4.3 to +1.0 code, the dark frame unchanged; then
+  drawn, with VBN kept above the gain stage's band, away from AZ_N (the dark frame within 0.1 LSB of
+  its step, flat less alone +0.9); a 1 uF diagnostic on that line then gave -0.2, so the remaining
+  kick was the second stages' own; a w=1u l=2u sink took it to +0.2. Then, with the stand-in
+  carrying the other comparators' second stages, the x8 conversion at ff_hot lost its reset sample
+  (CMP still high 8 counts after the ramp's release): at AZ's release the gain stage's output kicks
+  CIN toward the crossing, and the drawn AZ_N beside VBN, which had pulled every column line down at
+  that instant, had hidden the thin margin (7.56 counts of 8 before). Neither 10 pF nor 16 uA on
+  VBNKCOL, nor the tails off VBNCOL, nor a 4 uA second stage alone cleared it in time (hand runs of
+  the x8 deck at code 10). Fix: the comparator's tails on VBNTCOL and its second-stage sink (one
+  w=2u l=2u on 4 uA) on VBNKCOL, a 16 uA replica held by 10 pF, so that VBNCOL carries the column
+  sinks alone (cells/bias.spice, cells/comparator.spice, layout/column.py: VBN and VBNT above the
+  gain stage's band, VBNK below it), and STEP 14 mV at the integrator instead of 11.7
+  (cells/rampgen.spice): the x8 conversion clears after 7.07 counts at ff_hot (hand run). The trim
+  bench now trims and converts at x1 with the 39 columns themselves on every line, the flat field and
+  the dark frame among its conversions, and takes the x8/x1 ratio with the stand-in; the analog top's
+  stand-in carries the other columns' whole comparators on their own lines and their sinks
+  (cells/other_columns.spice). With the columns themselves, the x8 conversion at ff_hot had lost its
+  reset sample as well; the array's x8 case stands in signoff/pending.
 - **The stand-in's first forms.** The other columns' whole comparators in parallel, with their column
   side on one node, moved VBNCOL by 17 mV where the real columns moved it by 7 mV, and landed 10
   counts early; the first stages alone land with the real columns. With their column lines as a
