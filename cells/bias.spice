@@ -27,7 +27,7 @@ XN5B NRCC    VBNCCOL VSS  VSS  sg13_hv_nmos w=4u l=8u ng=4 $ 4 x XN2B
 *     Sixteen units and 10 pF, so that the line holds when the 40 sinks kick it together as CMP clears
 *     after AZ's release (four units and 1 pF slowed that clearing by 2 counts at ff_hot)
 XP7  VBNKCOL VBO     VDDA VDDA sg13_hv_pmos w=32u l=4u ng=16 $ 16 unit fingers, 16 uA
-XN7  VBNKCOL VBNKCOL VSS  VSS  sg13_hv_nmos w=8u l=2u ng=4   $ four fingers of the stage-2 sink (w=2u l=2u), 4 uA each
+XN7  VBNKCOL VBNKCOL VSS  VSS  sg13_hv_nmos w=8u l=2u ng=8   $ eight fingers of the stage-2 sink (w=1u l=2u), 2 uA each
 * --- the comparators' tails: a line of their own as well, so that VBNCOL carries the column sinks alone.
 *     The 40 tails' drains jump together when the comparators release auto-zero and at STEP; on VBNCOL
 *     that moved every sink's current, and at x8 the column line's shift came out 8 times larger

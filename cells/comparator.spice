@@ -39,15 +39,15 @@ XCL out1 out1 VDDA VDDA sg13_hv_pmos w=0.3u l=4u ng=1
 * (~6 MHz, tau1 ~ 25 ns). No extra MIM: 10 fF more cost 1.5-3 counts of delay at ss_hot.
 * stage 2 coupling cap 25 fF (4u x 4u): ~65% of out1's swing reaches g2; larger loads out1.
 XC2 out1 g2 cap_cmim w=4u l=4u
-* CS PMOS w=4u l=1u on 4 uA: gain ~50 at its AZ point; when out1 falls it turns on hard and charges
-* OUT2 (~20 fF) within a few ns, and when out1 rises after AZ's release the sink pulls OUT2 down in
-* time for the blanking's end (4 uA, not 2: at x8, ff_hot, 2 uA cleared CMP after 8 counts).
+* CS PMOS w=4u l=1u on 2 uA: gain ~60 at its AZ point; when out1 falls it turns on hard and charges
+* OUT2 (~20 fF) within a few ns. Not 4 uA: its larger V_SG left the stage-2 AZ switch (XS3) too
+* little V_SG at ss_cold, and the array found no operating point there.
 XM5 OUT2 g2 VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1
-* sink on VBN2, a line of the comparators' second stages alone (the bias cell's VBNKCOL, w=2u l=2u per
-* 4 uA): all 40 columns' OUT2 swing together, and their sinks' gate charge, which moves as they leave
-* and enter their linear region, kicks that line. l=2u keeps that charge half of what l=4u units of
-* the same current would carry; its current's accuracy matters little (the stage is auto-zeroed).
-XM6 OUT2 VBN2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+* sink on VBN2, a line of the comparators' second stages alone (the bias cell's VBNKCOL, w=1u l=2u per
+* 2 uA): all 40 columns' OUT2 swing together, and their sinks' gate charge, which moves as they leave
+* and enter their linear region, kicks that line. w=1u l=2u carries a quarter of the channel charge of
+* two l=4u units; its current's accuracy matters little (the stage is auto-zeroed).
+XM6 OUT2 VBN2 VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 * stage-2 AZ: small PMOS gate-drain switch (g2 = OUT2 = VDDA - V_SG5 ~ 2.2 V during AZ),
 * w=0.6u l=0.45u: its injection onto g2 (~40 fF), referred to the input through A1, stays
 * below ~0.5 mV; half-size dummy on AZ takes part of the channel charge back. The dummy is

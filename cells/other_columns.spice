@@ -25,7 +25,7 @@ XCL out1 out1 VDDA VDDA sg13_hv_pmos w=0.3u l=4u ng=1 m=39
 * second stages: 39 x 25 fF coupling (25.0 um square), the stage's devices m=39, its sink on VBNK
 XC2 out1 g2   cap_cmim w=25.0u l=25.0u
 XM5 out2 g2   VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=39
-XM6 out2 VBNK VSS  VSS  sg13_hv_nmos w=2u l=2u ng=1 m=39
+XM6 out2 VBNK VSS  VSS  sg13_hv_nmos w=1u l=2u ng=1 m=39
 XS3 g2   AZ_N out2 VDDA sg13_hv_pmos w=0.6u l=0.45u ng=1 m=39
 XD3 g2   AZ   g2   VDDA sg13_hv_pmos w=0.3u l=0.45u ng=1 m=39
 COUT out2 VSS 780f                                        $ 20 fF each: the level shifter's input and OUT2's wire

@@ -24,7 +24,7 @@ XCORE RAMP RAMP X RS RS_N ST ST_N TN0 TN1 TN2 TN3 TN4 VBN VBNC VBC VBO VDDA VSS 
 *     charge with them; at 2 uA that recovery took ~1 us and bent the ramp's first 100 counts.
 XPV1 VRA  VBO  VDDA VDDA sg13_hv_pmos w=10u l=4u ng=5    $ 5 unit fingers: 5 uA
 XPV2 VRA  VBO  VDDA VDDA sg13_hv_pmos w=10u l=4u ng=5    $ 5 uA (10 uA in all)
-XRS  VRA  VRB  VSS rppd w=2u l=11.0u                     $ 1.40 k (255 ohm/sq): 14 mV, ~12 mV at RAMP after rampbuf's gain; at x8 the
+XRS  VRA  VRB  VSS rppd w=2u l=11.8u                     $ 1.50 k (255 ohm/sq): 15 mV, ~12.8 mV at RAMP after rampbuf's gain; at x8 the
 *                                                          stage's output kicks CIN toward the crossing at AZ's release, and 10 mV
 *                                                          left CMP high past the blanking at ff_hot
 XND1 VRB  VRB  VRM  VSS sg13_hv_nmos w=10u l=4u ng=5     $ diode at unit density: ~0.95 V (with body effect)

@@ -466,6 +466,6 @@ Findings on the built chain
    * - C4
      - Columns' joint decisions kicked VBNCOL: flat field 210 at tt, dark frame below its step.
      - high
-     - Comparator on VBNKCOL, VBNTCOL; VBN away from AZ_N; STEP 14 mV.
+     - Comparator on VBNKCOL, VBNTCOL; VBN away from AZ_N; STEP 15 mV.
      - Trim bench on the array: flat_*, dark_frame_own_step.
      - C4_RESULT

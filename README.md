@@ -148,7 +148,7 @@ locked offset_sigma row, the trim bench's 5 trials a corner, the 20 x8 dark runs
 ### Layout
 
 The column core is drawn by layout/column.py from the kit's PCells (`make layout`,
-build/layout/column.gds, not committed): a strip 25.00 um wide and 271.005 um tall (6775.1 um^2),
+build/layout/column.gds, not committed): a strip 25.00 um wide and 272.805 um tall (6820.1 um^2),
 of which the gain stage's band takes 85.5 to 230.5 um. COL enters at the top on Metal4, CMP leaves
 at the bottom on Metal2, PD is a pin on the transfer gate's pad, and RG_N, TX, SEL, VRD, VBN, VBNC,
 VBP, VBNK, VBNT, RAMP, AZ, AZ_N, the gain lines (AMP_RST, BYP, SB, SC and their complements) and the
@@ -161,7 +161,7 @@ into one device each (layout/extracted.py): the netlist that every bench listing
 simulates. doc/column_layout.png shows it (layout/render.py, `make layout-plot`).
 
 `make layout` also writes build/layout/column_x2.gds, two copies abutted at the pitch. The kit's
-DRC decks (run_drc.py, deep mode, density left out) ran on it by hand on 2026-12-26, on this tree's
+DRC decks (run_drc.py, deep mode, density left out) ran on it by hand on 2026-12-27, on this tree's
 layout: no violation.
 
 ### Plots

@@ -71,7 +71,7 @@ line (its output is not on the comparator).
 |---|---|---|---|
 | pixel | cells/pixel.spice | 4T pixel: PMOS reset to VRD (active-low RG_N), so FD is reset hard at every corner; transfer gate; source follower; row select | the column sink's 3 uA |
 | col_sink | cells/col_sink.spice | cascoded NMOS column sink, three 1 uA units from the columns' VBN line under cascodes at their VBNC line | 3 uA |
-| comparator | cells/comparator.spice | two-stage comparator, AC-coupled to RAMP and COL through 0.5 pF each and auto-zeroed; OUT2 rises when the falling ramp crosses the column; tail on VBNTCOL and the second stage's sink on VBNKCOL, lines of the comparators alone | 12 uA: tail 8 uA, second stage 4 uA while OUT2 is high or balanced |
+| comparator | cells/comparator.spice | two-stage comparator, AC-coupled to RAMP and COL through 0.5 pF each and auto-zeroed; OUT2 rises when the falling ramp crosses the column; tail on VBNTCOL and the second stage's sink on VBNKCOL, lines of the comparators alone | 10 uA: tail 8 uA, second stage 2 uA while OUT2 is high or balanced |
 | lvlshift | cells/lvlshift.spice | OUT2 (0 to VDDA) to CMP (0/VDDD): a thick-oxide inverter on VDDD, then a thin-oxide inverter | none static |
 | rampgen | cells/rampgen.spice | Miller integrator with C_INT = 8.5 pF fed by the trim DAC, reset switch across C_INT, held level and STEP, own up-shifters for RAMP_RST, STEP and T0..T4 | about 91 uA: OTA 72, held level 10, trim DAC about 9 |
 | colamp | cells/colamp.spice | column gain stage: PMOS pair 120u/2u with cascodes gated from the column line, cascoded NMOS mirror, eight 200 fF feedback units, 1 pF load, reset switch, gain-select switches, bypass and gain-path switches to CIN | 20 uA at every gain |
@@ -106,7 +106,7 @@ The bias lines are defined by unit devices, and the users size their devices as 
 | VBNCOL | as VBN, four unit diodes at 4 uA fed from VBO: the columns' sink gate |
 | VBNCCOL | as VBNC, four replicas at 4 uA fed from VBO: the columns' cascode gate |
 | VBPCOL | V_SG of four unit PMOS diodes (2u/4u) at 4 uA: the gain stages' tail gate |
-| VBNKCOL | V_GS of four sg13_hv_nmos w=2u l=2u at 4 uA each, fed from VBO, held by 10 pF: the comparators' second-stage sink gate |
+| VBNKCOL | V_GS of eight sg13_hv_nmos w=1u l=2u at 2 uA each, fed from VBO, held by 10 pF: the comparators' second-stage sink gate |
 | VBNTCOL | as VBN, four unit diodes at 4 uA fed from VBO: the comparators' tail gate |
 
 Each line is held by 1 pF of MIM (VBNKCOL by 10 pF), VBN, VBNC and the columns' NMOS lines to VSS and VBO, VBC and VBPCOL to VDDA.
@@ -132,14 +132,14 @@ capacitors store the input minus the balance level, VDDA less the mirror's V_SG.
 PMOS on out1 sets the first stage's gain to about 28, so the stage tracks the ramp with a short lag
 instead of railing after STEP. The second stage is a common-source PMOS coupled from out1 through
 25 fF, with its own auto-zero switch; when out1 falls it turns on hard and OUT2 rises. Its sink, one
-w=2u l=2u on 4 uA, takes its gate from VBNKCOL, and the first stage's tail from VBNTCOL, lines that no
+w=1u l=2u on 2 uA, takes its gate from VBNKCOL, and the first stage's tail from VBNTCOL, lines that no
 other block of the column uses.
 
 ### Ramp generator
 
 While RAMP_RST is high the reset switch shorts C_INT and the OTA follows its input VP, so the ramp
-holds. VP is VRB, two stacked NMOS diodes at 10 uA, or with STEP high VRA = VRB + 10 uA x 1.40 kOhm,
-about 14 mV higher (about 12 mV at RAMP after rampbuf). When RAMP_RST falls the integrator starts
+holds. VP is VRB, two stacked NMOS diodes at 10 uA, or with STEP high VRA = VRB + 10 uA x 1.50 kOhm,
+about 15 mV higher (about 13 mV at RAMP after rampbuf). When RAMP_RST falls the integrator starts
 from that level and the DAC current I_INT = (62 + code) x I_U falls the ramp at I_INT / C_INT. The
 ramp at the columns is the integrator's output through rampbuf, whose gain of about 0.85 follows the
 pixel follower's over temperature. The OTA's output swings from about 0.45 V to VDDA - 0.5 V, and
@@ -241,14 +241,14 @@ output (flow/constraint.sdc).
 | AZ_IN | sequencer (AZ) | azdrv | 1.2 V | auto-zero request, high while idle |
 | AZ, AZ_N | azdrv | comparators | 0/VDDA, 20 pF each | auto-zero switches closed while AZ is high |
 | RAMP_RST | sequencer | rampgen | 1.2 V | high: C_INT shorted, ramp held |
-| STEP | sequencer | rampgen | 1.2 V | high: held level stepped up by about 12 mV at RAMP |
+| STEP | sequencer | rampgen | 1.2 V | high: held level stepped up by about 13 mV at RAMP |
 | VRD_SEL | sequencer | vrdmux | 1.2 V | high: reset drain switched to VRD_T |
 | CMP | lvlshift | counter | 1.2 V | high once the falling ramp crossed the column |
 | COL | pixel | comparator, col_sink | analog, about 0.9-1.4 V | column line, 2 pF of array wire |
 | RAMPI | rampgen | rampbuf | analog | integrator output |
 | VBN, VBNC, VBC, VBO | bias | rampgen, rampbuf | analog | sink gate, NMOS cascode gate, PMOS cascode gate, PMOS source gate |
 | VBNCOL, VBNCCOL | bias | column cores (their VBN and VBNC pins) | analog | the columns' sink gate and NMOS cascode gate |
-| VBNKCOL | bias | column cores (their VBNK pin) | analog | the comparators' second-stage sink gate (2u/2u per 4 uA) |
+| VBNKCOL | bias | column cores (their VBNK pin) | analog | the comparators' second-stage sink gate (1u/2u per 2 uA) |
 | VBNTCOL | bias | column cores (their VBNT pin) | analog | the comparators' tail gate (1u/4u per uA) |
 | VBPCOL | bias | column cores (their VBP pin) | analog | the gain stages' tail gate (2u/4u per uA) |
 | AMP_RST_IN, BYP_IN, SB_IN, SC_IN | sequencer | gaindrv | 1.2 V | gain stage requests: reset, x1 bypass, unit B on the output (x2, x4), units C on the output (x2) |
@@ -690,8 +690,8 @@ only while DONE is high, because each toggle would be a breakpoint of the whole 
 
 The column core (pixel, column sink, gain stage, comparator and level shifter) is drawn from the
 kit's PCells by layout/column.py (`make layout`, build/layout/column.gds, not committed). It is a
-strip 25.00 um wide and 271.505 um tall (6787.6 um^2), of which the gain stage's band takes 85.5 to
-231.0 um. Its extraction passes LVS and DRC in `signoff run signoff/column.toml`, and every bench
+strip 25.00 um wide and 272.805 um tall (6820.1 um^2), of which the gain stage's band takes 85.5 to
+230.5 um. Its extraction passes LVS and DRC in `signoff run signoff/column.toml`, and every bench
 that lists the column simulates its C-only extraction with parallel fingers merged (make extract,
 layout/extracted.py).
 
@@ -701,41 +701,44 @@ The pitch is set by the comparator's two 0.5 pF coupling MIMs and the gain stage
 two columns of four. Copies abut at the 25 um pitch: the row, gain and bias lines and the supplies
 cross the strip on full-width Metal3 tracks at fixed heights and join the next copy. `make layout`
 also writes build/layout/column_x2.gds, two copies abutted at the pitch; the kit's DRC decks
-(run_drc.py, deep mode, density left out) found no violation in it (hand run of 2026-12-26 on this
+(run_drc.py, deep mode, density left out) found no violation in it (hand run of 2026-12-27 on this
 tree's layout).
 
 | Pin | Layer | Where | Height (um) |
 |---|---|---|---|
 | CMP | Metal2 | bottom edge, x = 13.53 um | 0 |
-| VSS | Metal3 | crossing | 0.50, 9.51, 41.53, 86.03, 209.47, 229.28, 235.59, 241.99, 248.40, 254.20, 268.61 |
+| VSS | Metal3 | crossing | 0.50, 9.51, 41.52, 86.03, 209.47, 229.28, 235.09, 242.09, 249.09, 255.50, 269.91 |
 | VDDD | Metal3 | crossing | 1.10 |
-| VBN | Metal3 | crossing | 10.11, 234.99, 241.39, 247.80 |
+| VBNK | Metal3 | crossing | 10.11 |
 | AZ_N | Metal3 | crossing | 13.51, 31.12 |
 | AZ | Metal3 | crossing | 14.11 |
-| VDDA | Metal3 | crossing | 22.92, 32.92, 42.73, 200.67, 210.67, 268.01 |
+| VDDA | Metal3 | crossing | 22.91, 32.92, 42.73, 200.66, 210.67, 269.31 |
 | RAMP | Metal3 | crossing | 61.33 |
-| BYP | Metal3 | crossing | 86.63 |
+| BYP | Metal3 | crossing | 86.62 |
 | BYP_N | Metal3 | crossing | 87.23 |
-| VBNC | Metal3 | crossing | 98.83, 254.80 |
-| VBP | Metal3 | crossing | 200.07, 211.27 |
-| SB | Metal3 | crossing | 219.48 |
+| VBNC | Metal3 | crossing | 98.83, 256.10 |
+| VBP | Metal3 | crossing | 200.06, 211.27 |
+| SB | Metal3 | crossing | 219.47 |
 | SB_N | Metal3 | crossing | 220.08 |
 | SC | Metal3 | crossing | 220.68 |
 | SC_N | Metal3 | crossing | 221.28 |
 | AMP_RST | Metal3 | crossing | 221.88 |
-| TX | Metal3 | crossing | 256.60 |
-| RG_N | Metal3 | crossing | 257.20 |
-| PD | Metal2 | the transfer gate's pad, x = 2.53 um | 258.85 |
-| SEL | Metal3 | crossing | 269.21 |
-| VRD | Metal3 | crossing | 270.41 |
-| COL | Metal4 | top edge, x = 21.30 um | 271.505 |
+| VBN | Metal3 | crossing | 234.49, 241.49, 248.50 |
+| VBNT | Metal3 | crossing | 235.69, 242.69, 249.69 |
+| TX | Metal3 | crossing | 257.90 |
+| RG_N | Metal3 | crossing | 258.50 |
+| PD | Metal2 | the transfer gate's pad, x = 2.53 um | 260.15 |
+| SEL | Metal3 | crossing | 270.50 |
+| VRD | Metal3 | crossing | 271.70 |
+| COL | Metal4 | top edge, x = 21.30 um | 272.805 |
 
 Heights are track centres from the strip's lower edge (label positions of the drawn GDS). COL leaves
 at the top towards the pixel array's column line and CMP at the bottom towards the counter. PD has
 no track: the photodiode abuts the transfer gate, and a wire on PD would add a capacitance that the
 pixel does not have. The comparator's input pair is drawn A B B A between dummies, the mirror with
 dummies, the two coupling MIMs as identical neighbours, and the column sink's and the comparator
-tail's unit sinks share one centroid. The gain stage's input pair is a common centroid in four rows,
+tail's unit sinks share one centroid, their gates on VBN and VBNT, with a VSS track between the two
+lines. The gain stage's input pair is a common centroid in four rows,
 its cascodes and mirror matched neighbours, and its eight feedback units one array over the pair's
 channels, every top plate on the (-) input. FD lies on the pixel channel's lowest track, away from
 the RG_N and TX tracks.

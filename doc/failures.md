@@ -174,11 +174,13 @@ within each block.
   CIN toward the crossing, and the drawn AZ_N beside VBN, which had pulled every column line down at
   that instant, had hidden the thin margin (7.56 counts of 8 before). Neither 10 pF nor 16 uA on
   VBNKCOL, nor the tails off VBNCOL, nor a 4 uA second stage alone cleared it in time (hand runs of
-  the x8 deck at code 10). Fix: the comparator's tails on VBNTCOL and its second-stage sink (one
-  w=2u l=2u on 4 uA) on VBNKCOL, a 16 uA replica held by 10 pF, so that VBNCOL carries the column
-  sinks alone (cells/bias.spice, cells/comparator.spice, layout/column.py: VBN and VBNT above the
-  gain stage's band, VBNK below it), and STEP 14 mV at the integrator instead of 11.7
-  (cells/rampgen.spice): the x8 conversion clears after 7.07 counts at ff_hot (hand run). The trim
+  the x8 deck at code 10); a 4 uA second stage with them cleared it, but left the stage-2 AZ switch
+  too little V_SG at ss_cold, where the array and 7 of 20 dark samples found no operating point (CI
+  run, stopped). Fix: the comparator's tails on VBNTCOL and its second-stage sink (one w=1u l=2u on
+  2 uA) on VBNKCOL, a 16 uA replica held by 10 pF, so that VBNCOL carries the column sinks alone
+  (cells/bias.spice, cells/comparator.spice, layout/column.py: VBN and VBNT above the gain stage's
+  band, VBNK below it), and STEP 15 mV at the integrator instead of 11.7 (cells/rampgen.spice):
+  the x8 conversion clears after 7.33 counts at ff_hot, against 7.56 before (hand runs). The trim
   bench now trims and converts at x1 with the 39 columns themselves on every line, the flat field and
   the dark frame among its conversions, and takes the x8/x1 ratio with the stand-in; the analog top's
   stand-in carries the other columns' whole comparators on their own lines and their sinks
