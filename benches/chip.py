@@ -166,7 +166,13 @@ def probe_name_in(path, circuit):
 # the shared lines this is the same circuit as 39 separate copies while their devices and charges are
 # alike (no mismatch), at a tenth of the CPU time (make array-separate runs the separate copies).
 OTHER_COLUMNS = 39
-ARRAY_OPTIONS = "option gminfactor=10"
+# With the other columns in place, dynamic gmin stepping at the configuration's factor of 3 found no
+# operating point at ss_cold, and ngspice's transient fallback left the trim DAC's reference unsettled,
+# so that the ramp stalled. No one factor served every corner (10 failed at ss_hot, 2 at both), so an
+# array deck whose operating point falls back to the transient runs again at the next factor, a count
+# of three in all.
+ARRAY_GMIN_FACTORS = (10, 5, 20)
+OP_FALLBACK = "source stepping failed"
 KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -303,10 +309,26 @@ def run_circuit(name, title, circuit, control, at_trim_condition=False):
 
 
 def run_deck(name, params, control, at_trim_condition=False, extra_circuit="", array=False):
-    """Write and run one conversion deck; returns the lines that the control section printed with 'chip:'."""
+    """Write and run one conversion deck; returns the lines that the control section printed with 'chip:'.
+    With array, the deck runs at the gmin stepping factors of ARRAY_GMIN_FACTORS in turn until its
+    operating point is found by stepping, not by the transient fallback; none found is a ChipError."""
     circuit = circuit_part(array) + "\n" + ".param " + " ".join(f"{key}={value}" for key, value in params.items())
     circuit += "\n" + extra_circuit
-    return run_circuit(name, "Serlume conversion bench (benches/chip.py)", circuit, control, at_trim_condition)
+    if not array:
+        return run_circuit(name, "Serlume conversion bench (benches/chip.py)", circuit, control, at_trim_condition)
+    folder = pathlib.Path(env("SIGNOFF_DIR"))
+    for attempt, factor in enumerate(ARRAY_GMIN_FACTORS):
+        tag = name if attempt == 0 else f"{name}_gmin{factor}"
+        try:
+            lines = run_circuit(tag, "Serlume conversion bench (benches/chip.py)", circuit,
+                                f"option gminfactor={factor}\n{control}", at_trim_condition)
+        except ChipError:
+            if OP_FALLBACK not in (folder / f"{tag}.log").read_text():
+                raise
+            continue
+        if OP_FALLBACK not in (folder / f"{tag}.log").read_text():
+            return lines
+    raise ChipError(f"{name}: no operating point by gmin stepping at factors {ARRAY_GMIN_FACTORS}; see {folder / tag}.log")
 
 
 def measure_conversion(index, vddd, rise=1):
@@ -452,11 +474,6 @@ def conversions(name, code, plan, power=False, last_counts_only=False, array=Fal
     vdd, vddd = corner_number("vdd"), corner_number("vddd")
     fd = probe("xa.xcol.xpix.fd")
     control, _ = sequence_control(plan, vdd, vddd, fd, power, last_counts_only)
-    if array:
-        # With the other columns in place, dynamic gmin stepping at the configuration's factor of 3
-        # found no operating point at ss_cold, and ngspice's transient fallback left the trim DAC's
-        # reference unsettled, so that the ramp stalled; a factor of 10 converges.
-        control = [ARRAY_OPTIONS] + control
     params = {"trim_mode": 0, "long": 0, "qph": plan[0][1], "tstart2": T_START + PERIOD}
     params |= dict(word.split("=") for word in bits(code).split())
     if array:
@@ -527,8 +544,7 @@ class SpiceChip:
         self.trials += 1
         vddd = corner_number("trim_vddd")
         second = self.tstop  # the second START, after the first conversion's DONE
-        control = ([ARRAY_OPTIONS] if self.array else []) + [
-            "save v(done) v(neg) v(ovf) " + " ".join(f"v(code{bit})" for bit in range(10)), f"tran 2n {2 * self.tstop}"]
+        control = ["save v(done) v(neg) v(ovf) " + " ".join(f"v(code{bit})" for bit in range(10)), f"tran 2n {2 * self.tstop}"]
         control += measure_conversion(1, vddd, rise=1) + measure_conversion(2, vddd, rise=2)
         params = {"trim_mode": 1, "long": 0, "vrd_hi": vrd_t, "vrd_lo": vrd_t - delta1, "vrd_lo2": vrd_t - delta2,
                   "qph": 0, "tstart2": second, "tstop": 2 * self.tstop}

@@ -468,4 +468,4 @@ Findings on the built chain
      - high
      - Comparator on VBNKCOL, VBNTCOL; VBN away from AZ_N; STEP 15 mV.
      - Trim bench on the array: flat_*, dark_frame_own_step.
-     - C4_RESULT
+     - Flat -0.12..-0.08 count; dark +0.06..+0.28 LSB (CI).

@@ -69,3 +69,48 @@ def test_other_columns_charges_need_the_array(monkeypatch, tmp_path):
         chip.conversions("x", 16, [(0, chip.Q_100MV)], others=[chip.Q_100MV])
     with pytest.raises(chip.ChipError, match="other columns' charges"):
         chip.conversions("x", 16, [(0, chip.Q_100MV)], array=True, others=[0.0, 0.0])
+
+
+def fake_runs(monkeypatch, tmp_path, outcomes):
+    """run_circuit replaced by one that writes each attempt's log from outcomes: 'ok', 'fallback' (the
+    operating point by the transient fallback, no error), 'fallback-error' or 'error'."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(chip, "circuit_part", lambda array: "* circuit")
+    tried = []
+
+    def run_circuit(name, title, circuit, control, at_trim_condition=False):
+        outcome = outcomes[len(tried)]
+        tried.append(control.split("\n")[0])
+        log = f"Warning: {chip.OP_FALLBACK}\n" if outcome.startswith("fallback") else "Note: Dynamic gmin stepping completed\n"
+        (tmp_path / f"{name}.log").write_text(log)
+        if outcome.endswith("error"):
+            raise chip.ChipError(f"ngspice failed in {name}")
+        return ["conversion 1 code 7 neg 0 ovf 0 done 1"]
+
+    monkeypatch.setattr(chip, "run_circuit", run_circuit)
+    return tried
+
+
+def test_array_deck_runs_again_at_the_next_factor(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, tmp_path, ["fallback", "fallback-error", "ok"])
+    assert chip.run_deck("d", {"a": 1}, "tran 2n 1u", array=True) == ["conversion 1 code 7 neg 0 ovf 0 done 1"]
+    assert tried == [f"option gminfactor={factor}" for factor in chip.ARRAY_GMIN_FACTORS]
+
+
+def test_array_deck_without_an_operating_point_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, ["fallback"] * 3)
+    with pytest.raises(chip.ChipError, match="no operating point by gmin stepping"):
+        chip.run_deck("d", {"a": 1}, "tran 2n 1u", array=True)
+
+
+def test_array_deck_error_with_its_operating_point_is_not_retried(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, tmp_path, ["error", "ok", "ok"])
+    with pytest.raises(chip.ChipError, match="ngspice failed in d"):
+        chip.run_deck("d", {"a": 1}, "tran 2n 1u", array=True)
+    assert len(tried) == 1
+
+
+def test_single_column_deck_runs_once_as_written(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, tmp_path, ["fallback", "ok", "ok"])
+    chip.run_deck("d", {"a": 1}, "tran 2n 1u")
+    assert tried == ["tran 2n 1u"]

@@ -48,8 +48,9 @@ serlume.cdsnoise`) and the trim procedure (serlume/trim.py).
 
 ## Results
 
-All figures below come from the whole `.ci/run` on a clean clone of this tree (2026-12-27, empty
-HOME, 8 cores), whose tables are build/signoff/serlume/spec/table.md and
+The rows below that this work changed come from the whole `.ci/run` on a clean clone of commit d975d03
+(2026-12-27, empty HOME, 8 cores; at ss_hot its trim bench gave no figure, see the datasheet), the
+others from the CI run of 2026-12-27 before it, whose tables are build/signoff/serlume/spec/table.md and
 build/signoff/column/spec/table.md, unless another run is named. The column core (pixel, column
 sink, gain stage, comparator, level shifter) is its C-only extraction in every bench that lists
 the cell column: such figures are marked **extracted**. The ramp generator, rampbuf, the bias and
@@ -65,22 +66,22 @@ SIGNOFF OPEN (every miss is on signoff/pending). Only SIGNOFF PASS is signed off
 
 | row | limit | figure (worst corner first) | from |
 |---|---|---|---|
-| 100 mV FD step after trim, typical | 205 +- 4 | 206.5 (trim code 18, FD step 98.3 mV) | extracted column, trim bench |
-| 100 mV FD step after trim, every corner | 205 +- 8 | 206.5 at tt; 205.1 ff_hot, 204.3 ss_hot, 204.0 ss_cold (trim codes 18, 11, 27, 27) | extracted column, trim bench |
+| 100 mV FD step after trim, typical, trimmed and converted with the 39 other columns themselves on every line | 205 +- 4 | 204.5 (trim code 19, FD step 98.8 mV) | extracted column, trim bench |
+| 100 mV FD step after trim, every corner, the same | 205 +- 8 | 203.9 at ss_cold, 204.5 tt, 205.5 ff_hot (trim codes 27, 19, 11); ss_hot no figure (operating point, see below) | extracted column, trim bench |
 | full scale after trim | 0.500 V +- 1.5% | 502.2 mV at ss_cold; 500.8 tt, 500.7 ss_hot, 499.2 ff_hot (the model's trim codes 27, 19, 27, 11) | model, model bench |
 | full scale before trim (code 16), reported | none | -12.2% at ss_hot; -12.0% ss_cold, -3.6% tt, +6.7% ff_hot | model, model bench |
 | read noise at FD, CDS-weighted .noise estimate | <= 0.8 mV (stretch 0.5) | 0.236 mV at ff_hot; 0.205 tt, 0.188 ss_cold, 0.228 ss_hot; dark (samples 1.72 us apart) 0.178-0.218 | extracted column, noise bench + serlume.cdsnoise |
 | read noise of the column alone (column configuration) | <= 0.8 mV | 0.236 mV at ff_hot, 0.188-0.236 | extracted column, signoff/column.toml |
-| column offset sigma after CDS, dark: one column's spread over 20 mismatch samples a corner, each column alone on the ramp and bias lines (the spread between columns that share those lines is not in the figure) | <= 1 LSB | 0.413 LSB at tt; 0.121 ff_hot, 0.057 ss_hot, 0.038 ss_cold; 80 of 80 runs, each operating point by gmin stepping | extracted column, dark bench |
+| column offset sigma after CDS, dark: one column's spread over 20 mismatch samples a corner, each column with the analog top's stand-in for the other 39 (the spread between columns that share the lines is not in the figure) | <= 1 LSB | 0.332 LSB at tt, 0.028 to 0.332 over the corners; 80 of 80 runs, each operating point by gmin stepping | extracted column, dark bench |
 | INL FD to code | <= 0.5% FS (stretch 0.2) | 0.072% at ff_hot; 0.055 tt, 0.032 ss_cold, 0.067 ss_hot | model, model bench |
-| power: column, ramp generator with rampbuf, bias, AZ and gain drivers, counter | <= 0.9 mW | 0.621 mW at tt (0.642 at x8) | extracted column and schematics, the counter's synthesised netlist, power bench |
+| power: column, ramp generator with rampbuf, bias, AZ and gain drivers, counter | <= 0.9 mW | 0.689 mW at tt (0.710 at x8) | extracted column and schematics, the counter's synthesised netlist, power bench |
 | model against transistors, 100 mV code | <= 3 LSB | 2 LSB at tt, 1 at ss_cold, 0 at ss_hot and ff_hot | model and extracted column, model bench |
 | ramp integrator phase margin into 20 pF | >= 60 deg | 85.1 deg at ff_hot (OTA gain 80.0 dB worst) | schematic, rampac |
 | comparator first stage, AZ loop phase margin | >= 60 deg | 99.7 deg at ff_hot, up to 102.4 | extracted column, azac |
 | logic against its reference model / unknowns after reset | 0 / 0 | 0 / 0 | RTL, logic bench (Icarus) |
 | stock flow: route violations, setup and hold slack (slow and fast, 5% derate) | 0, >= 0, >= 0 | 0, 5.9 ns, 0.109 ns | routed logic |
 | logic on its routed netlist against the same reference model / unknowns after reset | 0 / 0 | 0 / 0 | routed logic, zero-delay with the kit's cell models, flow bench |
-| the 100 mV conversion with the 39 other columns themselves on the ramp and every shared line: CMP low at the synchroniser's last sample of each blanking, reset landing, code against the crossings' count, code | 1; 12..56 counts; +-1 count; 205 +- 8 | 1 at every corner; 26.1 (ff_hot) to 36.8 (ss_hot) counts; -0.52 to +0.52; 203.9 (ss_cold) to 207.8 (ff_hot) | extracted column, array bench |
+| with the 39 other columns themselves on every shared line: CMP low at the synchroniser's last sample of each blanking, reset landing, code against the crossings' count; a flat field and a dark frame | 1; 12..56 counts; +-1 count; flat less alone +-0.5 count; dark frame within 1 LSB of its pixels' own step | 1; 34.8 (ff_hot) to 44.3 (ss_cold) counts; -0.09 to +0.65; -0.12 to -0.08; +0.06 to +0.28 (tt, ss_cold, ff_hot) | extracted column, trim bench |
 
 The project's own rows (the same run; the column's rows are extracted): FD after reset
 2.220-2.227 V; column headroom 0.501 V at ss_hot; follower V_GS 0.937 V at ss_cold; comparator

@@ -178,7 +178,12 @@ photodiodes (benches/chip.py, array_top). While the 39 are alike and see the sam
 same circuit as 39 separate copies. Its trim runs on the array, every pixel taking VRD_T through
 VRD_PIX, and it converts three scenes at the trimmed code: this column at 100 mV with the others
 dark (the locked 100 mV rows), a flat field with every photodiode at the same charge, and a dark
-frame. ARRAY_FIGURES
+frame. In the CI run of 2026-12-27 (extracted column) the flat field reads 0.08-0.12 counts below the
+conversion with the others dark, for 100 mV at FD (row flat_less_alone), and the dark frame reads its
+pixels' own dark FD step within 0.06 to 0.28 LSB, NEG low (row dark_frame_own_step), at tt, ss_cold
+and ff_hot. At ss_hot that run's first array conversion found no operating point at a gmin stepping
+factor of 10 and gave no figure; such a deck now runs again at factors 5 and then 20
+(benches/chip.py).
 
 The other benches keep the analog top's stand-in for the 39 columns (cells/other_columns.spice):
 their whole comparators in parallel on RAMP, AZ, AZ_N, VBNCOL and VBNKCOL, with their column side
@@ -363,7 +368,8 @@ four corners.
 ## Electrical characteristics
 
 Every figure comes from the whole CI run (`.ci/run`) on a clean clone of this tree on 2026-12-27,
-unless another run is named. The table is doc/rows_table.py's, from that run's values, with the
+unless another run is named (commit d975d03, before array decks ran again at other gmin factors; the trim bench's figures at tt, ss_cold and ff_hot; at ss_hot that run
+gave none). The table is doc/rows_table.py's, from that run's values, with the
 offset_sigma row's parameter written out.
 Typ is the tt figure, and min and max are taken over the corners at which the row runs, with the
 corner in brackets. A dash means that the run gives no separate figure there. The source column
@@ -380,20 +386,19 @@ The rows and their limits are those of signoff/serlume.limits.toml, signoff/colu
 
 | Row | Parameter | Limit | Min | Typ | Max | Unit | Source | Result |
 |---|---|---|---|---|---|---|---|---|
-| code_100mv_tt | 100 mV FD step after trim, code 205 +-4 at typical (transistors, extracted column) | 201 to 209 | - | 206.5 | - | code | extracted, trim | met |
-| code_100mv | 100 mV FD step after trim, code 205 +-8 at every corner (transistors, extracted column) | 197 to 213 | 204 (ss_cold) | 206.5 | 206.5 (tt) | code | extracted, trim | met |
-| fs_trimmed | full scale at FD after trim, 0.500 V +-1.5% (model, ramp slope from transistors) | 492.5 to 507.5 | 499.2 (ff_hot) | 500.8 | 502.2 (ss_cold) | mV | model | met |
-| fs_untrimmed | full-scale error before trim, reported (model) | reported | -12.23 (ss_hot) | -3.557 | 6.663 (ff_hot) | % | model | reported |
-| read_noise | read noise at FD, CDS-weighted .noise estimate (extracted column) | at most 0.8 | 0.1876 (ss_cold) | 0.2049 | 0.2357 (ff_hot) | mV | extracted, noise | met |
-| read_noise_stretch | read noise at FD, stretch (estimate) | at most 0.5 (goal) | 0.1876 (ss_cold) | 0.2049 | 0.2357 (ff_hot) | mV | extracted, noise | goal met |
-| column_read_noise | read noise at FD of the extracted column, CDS-weighted .noise estimate (quantization and row-common ramp noise excluded) | at most 0.8 | 0.1876 (ss_cold) | 0.2049 | 0.2357 (ff_hot) | mV | extracted, noise | met |
-| offset_sigma | one column's offset sigma after CDS, dark, over 20 mismatch samples, each column alone on the ramp and bias lines (the spread between columns that share those lines is not in it) | at most 1 | 0.0377 (ss_cold) | 0.4125 | 0.4125 (tt) | LSB | extracted, dark | met |
-| inl | INL from FD to code (model) | at most 0.5 | 0.03211 (ss_cold) | 0.0551 | 0.07163 (ff_hot) | % FS | model | met |
-| inl_stretch | INL from FD to code, stretch (model) | at most 0.2 (goal) | 0.03211 (ss_cold) | 0.0551 | 0.07163 (ff_hot) | % FS | model | goal met |
-| power | power of one column, the ramp generator and the counter (transistors) | at most 0.9 | - | 0.6207 | - | mW | extracted, power | met |
-| agreement | model and transistors agree on the 100 mV code | at most 3 | 0 (ss_hot) | 2 | 2 (tt) | LSB | model | met |
-| ramp_pm | phase margin of the ramp integrator loop into its 20 pF load | at least 60 | 85.14 (ff_hot) | 85.51 | 86.04 (ss_hot) | deg | schematic, rampac | met |
-| az_pm | phase margin of the comparator first stage in its auto-zero loop | at least 60 | 99.71 (ff_hot) | 101 | 102.4 (ss_hot) | deg | extracted, azac | met |
+| code_100mv_tt | 100 mV FD step after trim, code 205 +-4 at typical (transistors, extracted column) | 201 to 209 | 204.5 (tt) | 204.5..204.5 | 204.5 (tt) | code | extracted, trim | met |
+| code_100mv | 100 mV FD step after trim, code 205 +-8 at every corner (transistors, extracted column) | 197 to 213 | 203.9 (ss_cold) | 204.5 | 205.5 (ff_hot) | code | extracted, trim | met |
+| fs_trimmed | full scale at FD after trim, 0.500 V +-1.5% (model, ramp slope from transistors) | 492.5 to 507.5 | 499.5 (ff_hot) | 500.8 | 502.2 (ss_cold) | mV | model | met |
+| fs_untrimmed | full-scale error before trim, reported (model) | reported | -12.19 (ss_hot) | -3.537 | 6.717 (ff_hot) | % | model | reported |
+| read_noise | read noise at FD, CDS-weighted .noise estimate (extracted column) | at most 0.8 | 0.1875 (ss_cold) | 0.2045 | 0.235 (ff_hot) | mV | extracted, noise | met |
+| read_noise_stretch | read noise at FD, stretch (estimate) | at most 0.5 (goal) | 0.1875 (ss_cold) | 0.2045 | 0.235 (ff_hot) | mV | extracted, noise | goal met |
+| offset_sigma | one column's offset sigma after CDS, dark, over 20 mismatch samples, each column with the analog top's stand-in for the other 39 (alike, dark) on the ramp and bias lines (the spread between columns that share those lines is not in it) | at most 1 | 0.02813 (ss_cold) | 0.3324 | 0.3324 (tt) | LSB | extracted, dark | met |
+| inl | INL from FD to code (model) | at most 0.5 | 0.03439 (ss_cold) | 0.07328 | 0.07394 (ff_hot) | % FS | model | met |
+| inl_stretch | INL from FD to code, stretch (model) | at most 0.2 (goal) | 0.03439 (ss_cold) | 0.07328 | 0.07394 (ff_hot) | % FS | model | goal met |
+| power | power of one column, the ramp generator and the counter (transistors) | at most 0.9 | - | 0.6888 | - | mW | extracted, power | met |
+| agreement | model and transistors agree on the 100 mV code | at most 3 | 0 (ss_cold) | 1 | 1 (tt) | LSB | model | met |
+| ramp_pm | phase margin of the ramp integrator loop into its 20 pF load | at least 60 | 85.13 (ff_hot) | 85.5 | 86.04 (ss_hot) | deg | schematic, rampac | met |
+| az_pm | phase margin of the comparator first stage in its auto-zero loop | at least 60 | 99.72 (ff_hot) | 101 | 102.4 (ss_hot) | deg | extracted, azac | met |
 | logic_bench | mismatches of the counter and sequencer against their reference model | at most 0 | - | 0 | - | count | RTL, logic | met |
 | logic_reset | outputs unknown after reset | at most 0 | - | 0 | - | count | RTL, logic | met |
 | route_violations | violations after routing in the stock flow | at most 0 | - | 0 | - | count | routed, flow | met |
@@ -401,57 +406,60 @@ The rows and their limits are those of signoff/serlume.limits.toml, signoff/colu
 | hold_slack | worst hold slack at the slow and fast corners, 5% derate | at least 0 | - | 0.109 | - | ns | routed, flow | met |
 | conv_code_untrimmed | the 100 mV conversion at the untrimmed code 16, printed for the record (transistors) | reported | - | 209 | - | code | extracted, conv | reported |
 | fd_reset_hard | R4: FD after reset is VRD (2.20 V) plus the reset's upward feedthrough at every corner | 2.2 to 2.3 | 2.22 (ss_cold) | 2.223 | 2.227 (ff_hot) | V | extracted, pixel | met |
-| column_headroom | R4: column line at full scale at least 0.3 V above the sink's compliance | at least 0.3 | 0.5009 (ss_hot) | 0.5992 | 0.6503 (ff_hot) | V | extracted, pixel | met |
+| column_headroom | R4: column line at full scale at least 0.3 V above the sink's compliance | at least 0.3 | 0.5007 (ss_hot) | 0.5992 | 0.6503 (ff_hot) | V | extracted, pixel | met |
 | sf_vgs | source follower V_GS at most 1.10 V | at most 1.1 | 0.7582 (ff_hot) | 0.8511 | 0.9371 (ss_cold) | V | extracted, pixel | met |
-| transfer_complete | R8: a second TX pulse moves FD by less than 0.1 LSB (complete transfer) | at most 0.1 | 0.04301 (ff_hot) | 0.2499 | 0.9359 (ss_hot) | LSB | extracted, pixel | **not met** |
-| transfer_gain | R8: the FD step equals the photodiode's charge over C_FD within 1% | -1 to 1 | -2.983 (tt) | -2.983 | -1.235 (ss_cold) | % | extracted, pixel | **not met** |
-| cmp_delay | R9: comparator and shifter delay after the crossing, recovery from STEP included | at most 8 | 6.011 (ss_cold) | 6.183 | 6.908 (ss_hot) | count | extracted, comparator | met |
-| cmp_landing | R9: the reset ramp's crossing lands at count 12..56 | 12 to 56 | 28.49 (ff_hot) | 28.74 | 30.17 (ss_hot) | count | extracted, comparator | met |
+| transfer_complete | R8: a second TX pulse moves FD by less than 0.1 LSB (complete transfer) | at most 0.1 | 0.1475 (ff_hot) | 0.2744 | 0.938 (ss_hot) | LSB | extracted, pixel | **not met** |
+| transfer_gain | R8: the FD step equals the photodiode's charge over C_FD within 1% | -1 to 1 | -3.224 (ss_hot) | -2.983 | -1.236 (ss_cold) | % | extracted, pixel | **not met** |
+| cmp_delay | R9: comparator and shifter delay after the crossing, recovery from STEP included | at most 8 | 5.89 (ss_cold) | 6.063 | 6.785 (ss_hot) | count | extracted, comparator | met |
+| cmp_landing | R9: the reset ramp's crossing lands at count 12..56 | 12 to 56 | 27.93 (ff_hot) | 28.18 | 29.68 (ss_hot) | count | extracted, comparator | met |
 | cmp_clear_after_step | second review, case 1: CMP is low again within the blanking after STEP | at least 1 | 1 (tt) | 1 | 1 (tt) | flag | extracted, comparator | met |
-| cmp_edge | level shifter's edge into the counter at most 2 ns | at most 2 | 1.46 (tt) | 1.46 | 1.832 (ss_hot) | ns | extracted, comparator | met |
-| ota_gain | integrator OTA DC gain at least 60 dB | at least 60 | 79.99 (ss_hot) | 81.69 | 82.38 (ss_cold) | dB | schematic, rampac | met |
-| ramp_swing | ramp swing below the stepped level at the fastest trim code | at least 0.6 | 0.7313 (ss_hot) | 0.8098 | 0.905 (ff_hot) | V | schematic, ramp | met |
-| ramp_buf_headroom | rampbuf's slope at count 1400 of the fastest code at least 95% of its mean: its sink stays saturated past the longest ramp | at least 95 | 97.56 (ff_hot) | 98.71 | 99.23 (ss_cold) | % | schematic, ramp | met |
-| trim_monotonic | each trim code's slope increment at least half the mean step (monotonic trim) | at least 0.5 | 0.9975 (ss_hot) | 0.998 | 0.9985 (ss_cold) | step | schematic, ramp | met |
+| cmp_edge | level shifter's edge into the counter at most 2 ns | at most 2 | 1.442 (tt) | 1.442 | 1.823 (ss_hot) | ns | extracted, comparator | met |
+| ota_gain | integrator OTA DC gain at least 60 dB | at least 60 | 79.99 (ss_hot) | 81.69 | 82.37 (ss_cold) | dB | schematic, rampac | met |
+| ramp_swing | ramp swing below the stepped level at the fastest trim code | at least 0.6 | 0.7302 (ss_hot) | 0.8092 | 0.9044 (ff_hot) | V | schematic, ramp | met |
+| ramp_buf_headroom | rampbuf's slope at count 1400 of the fastest code at least 95% of its mean: its sink stays saturated past the longest ramp | at least 95 | 97.61 (ff_hot) | 98.76 | 99.3 (ss_hot) | % | schematic, ramp | met |
+| trim_monotonic | each trim code's slope increment at least half the mean step (monotonic trim) | at least 0.5 | 0.9953 (ss_hot) | 0.997 | 0.9979 (ss_cold) | step | schematic, ramp | met |
 | lvlup_mixed_supplies | second review, case 4: every 1.2 to 3.3 V shifter switches fully at VDDD 1.08/1.32 V against VDDA 3.0/3.6 V with its real load | at least 1 | 1 (tt) | 1 | 1 (tt) | flag | schematic, lvlup | met |
 | lvlup_delay | second review, case 4: worst up-shifter delay over the mixed supply pairs | at most 10 | 5.78 (ff_hot) | 5.99 | 8.15 (ss_hot) | ns | schematic, lvlup | met |
-| noise_bias_point | R3: first stage balanced through the weakly-on AZ switches in the noise deck | at most 1 | 2.437e-05 (ss_cold) | 0.002195 | 0.836 (ff_hot) | mV | extracted, noise | met |
-| noise_upper_limit | R2: the CDS-weighted integral agrees within 2% at 1 GHz and 10 GHz upper limits | at most 2 | 0.1553 (ss_hot) | 0.1868 | 0.1918 (ss_cold) | % | extracted, noise | met |
-| dark_landing | R9: the reset crossing lands at count 12..56 in every mismatch sample | 12 to 56 | 26.74 (ff_hot) | 32.89..35.14 | 45.31 (ss_hot) | count | extracted, dark | met |
-| gain_drift | T9: FD-to-code gain at trim code 26 moves by at most 0.4% from -20 to 85 C at the slow process | -0.4 to 0.4 | 0.3733 (ss_cold) | - | 0.3733 (ss_cold) | % | extracted, gaindrift | met |
-| settle_after_tx | R10: the dark code moves by less than 0.1 LSB when the settle after TX goes from 60 to 120 counts | at most 0.1 | 0.0017 (ff_hot) | 0.0184 | 0.0228 (ss_cold) | LSB | extracted, dark_settle | met |
-| powerup_ready | supplies and IREF from 0 in 10 us: ramp slope within 0.1% and held level within 1 mV of their final values | at most 20 | 16.8 (ss_cold) | - | 16.8 (ss_cold) | us | schematic, powerup | met |
-| powerup_settled | the power-up run ends settled: its last three ramp slopes agree within 0.01% | at most 100 | 0 (ss_cold) | - | 27.7 (ff_hot) | ppm | schematic, powerup | met |
+| noise_bias_point | R3: first stage balanced through the weakly-on AZ switches in the noise deck | at most 1 | 5.667e-05 (ss_cold) | 0.002175 | 0.836 (ff_hot) | mV | extracted, noise | met |
+| noise_upper_limit | R2: the CDS-weighted integral agrees within 2% at 1 GHz and 10 GHz upper limits | at most 2 | 0.1546 (ss_hot) | 0.1864 | 0.191 (ss_cold) | % | extracted, noise | met |
+| dark_landing | R9: the reset crossing lands at count 12..56 in every mismatch sample | 12 to 56 | 32.46 (ff_hot) | 39.4..41.96 | 53.64 (ss_hot) | count | extracted, dark | met |
+| gain_drift | T9: FD-to-code gain at trim code 26 moves by at most 0.4% from -20 to 85 C at the slow process | -0.4 to 0.4 | 0.2498 (ss_cold) | - | 0.2498 (ss_cold) | % | extracted, gaindrift | met |
+| settle_after_tx | R10: the dark code moves by less than 0.1 LSB when the settle after TX goes from 60 to 120 counts | at most 0.1 | 0.0013 (ff_hot) | 0.024 | 0.0322 (ss_cold) | LSB | extracted, dark_settle | met |
+| powerup_ready | supplies and IREF from 0 in 10 us: ramp slope within 0.1% and held level within 1 mV of their final values | at most 20 | 16.8 (ff_hot) | - | 18.8 (ss_cold) | us | schematic, powerup | met |
+| powerup_settled | the power-up run ends settled: its last three ramp slopes agree within 0.01% | at most 100 | 0 (ss_cold) | - | 0 (ss_cold) | ppm | schematic, powerup | met |
 | routed_logic_bench | the logic bench against its reference model on the routed netlist (6_final.v) with the kit's cell models, zero-delay in Icarus: the flow writes no SDF, and Icarus does not take OpenSTA's as written | at most 0 | - | 0 | - | count | routed, flow | met |
 | routed_logic_reset | outputs unknown after reset on the routed netlist (6_final.v) with the kit's cell models, zero-delay in Icarus | at most 0 | - | 0 | - | count | routed, flow | met |
-| array_cmp_clear | with the 39 other columns on the ramp, CMP is low 8 counts after each ramp's release, before the synchroniser's last sample in the blanking (their AZ release together with this column's) | at least 1 | 1 (tt) | 1 | 1 (tt) | flag | extracted, array | met |
-| array_landing | R9 with the 39 other columns on the ramp: the reset crossing lands at count 12..56 | 12 to 56 | 26.06 (ff_hot) | 30.71 | 36.78 (ss_hot) | count | extracted, array | met |
-| array_code_crossings | with the 39 other columns on the ramp, the logic's code equals N_signal - N_reset from the comparator's crossings within a count (no sample lost to the blanking) | -1 to 1 | -0.524 (ff_hot) | 0.366 | 0.52 (ss_hot) | count | extracted, array | met |
-| array_code_100mv | with the 39 other columns on the ramp, the 100 mV FD step at a code that the shipped trim lands on for the process, 205 +- 8 | 197 to 213 | 203.9 (ss_cold) | 205.8 | 207.8 (ff_hot) | code | extracted, array | met |
+| array_cmp_clear | with the 39 other columns on every shared line, CMP is low 8 counts after each ramp's release, before the synchroniser's last sample in the blanking, in the 100 mV conversion, the flat field and the dark frame | at least 1 | 1 (tt) | 1 | 1 (tt) | flag | extracted, trim | met |
+| array_landing | R9 with the 39 other columns on every shared line: the reset crossing lands at count 12..56 | 12 to 56 | 34.81 (ff_hot) | 39.65 | 44.26 (ss_cold) | count | extracted, trim | met |
+| array_code_crossings | with the 39 other columns on every shared line, the logic's code equals N_signal - N_reset from the comparator's crossings within a count (no sample lost to the blanking) | -1 to 1 | -0.094 (ss_cold) | -0.015 | 0.65 (ff_hot) | count | extracted, trim | met |
+| flat_code_100mv_tt | a flat field, every column's photodiode at the 100 mV charge, after the trim on the array: this column's code for 100 mV at FD, 205 +- 4 at typical | 201 to 209 | 204.5 (tt) | 204.5..204.5 | 204.5 (tt) | code | extracted, trim | met |
+| flat_code_100mv | a flat field, every column's photodiode at the 100 mV charge, after the trim on the array: this column's code for 100 mV at FD, 205 +- 8 | 197 to 213 | 203.9 (ss_cold) | 204.5 | 204.6 (ff_hot) | code | extracted, trim | met |
+| flat_less_alone | the flat field's count less the count with the other columns dark (N_signal - N_reset from the comparator's crossings, each for 100 mV at FD): a column's result does not depend on what the others convert, within half an LSB | -0.5 to 0.5 | -0.1232 (ss_cold) | -0.1184 | -0.07799 (ff_hot) | count | extracted, trim | met |
+| dark_frame_own_step | a dark frame, every column dark: this column's result from the comparator's crossings less its pixel's own FD step over TX at the column's gain, within 1 LSB | -1 to 1 | 0.0607 (ss_cold) | 0.1428 | 0.2819 (ff_hot) | LSB | extracted, trim | met |
 | amp_gain_x2 | gain stage's closed-loop gain at x2 over a full-scale step at its output (0.25 V at FD), within 1.5% | 1.97 to 2.03 | 2.002 (ss_hot) | 2.004 | 2.005 (ff_hot) | V/V | extracted, colamp | met |
-| amp_gain_x4 | gain stage's closed-loop gain at x4 over a full-scale step at its output, within 1.5% | 3.94 to 4.06 | 4 (ss_hot) | 4.005 | 4.007 (ff_hot) | V/V | extracted, colamp | met |
+| amp_gain_x4 | gain stage's closed-loop gain at x4 over a full-scale step at its output, within 1.5% | 3.94 to 4.06 | 4 (ss_hot) | 4.004 | 4.006 (ff_hot) | V/V | extracted, colamp | met |
 | amp_gain_x8 | gain stage's closed-loop gain at x8 over a full-scale step at its output, within 1.5% | 7.88 to 8.12 | 7.975 (ss_hot) | 7.988 | 7.989 (ff_hot) | V/V | extracted, colamp | met |
-| amp_pm_x8 | phase margin of the gain stage amplifying at x8 into its load, the comparator in its comparison phase | at least 60 | 105.4 (ss_cold) | 106.8 | 107.3 (ff_hot) | deg | extracted, colamp_ac | met |
-| amp_pm_x2 | phase margin of the gain stage amplifying at x2 into its load | at least 60 | 79.46 (ff_hot) | 79.52 | 79.85 (ss_hot) | deg | extracted, colamp_ac | met |
-| amp_pm_x8_reset | phase margin of the gain stage in reset (a follower through its reset switch) at x8 | at least 60 | 76.43 (ss_hot) | 77.14 | 77.14 (tt) | deg | extracted, colamp_ac | met |
-| amp_pm_x2_reset | phase margin of the gain stage in reset at x2 | at least 60 | 75.29 (ss_hot) | 75.88 | 75.88 (tt) | deg | extracted, colamp_ac | met |
-| hg_read_noise | read noise at FD at x8, CDS-weighted .noise estimate (quantization and row-common ramp noise excluded) | at most 0.15 | 0.1029 (ss_cold) | 0.1141 | 0.1438 (ff_hot) | mV | extracted, colamp_ac | met |
-| hg_read_noise_goal | read noise at FD at x8, goal (estimate) | at most 0.12 (goal) | 0.1029 (ss_cold) | 0.1141 | 0.1438 (ff_hot) | mV | extracted, colamp_ac | goal not met |
-| hg_noise_bias_point | R3 at x8: the comparator's first stage balanced through its weakly-on AZ switches in the noise deck | at most 1 | 2.437e-05 (ss_cold) | 0.002155 | 0.836 (ff_hot) | mV | extracted, colamp_ac | met |
-| hg_noise_upper_limit | R2 at x8: the CDS-weighted integral agrees within 2% at 1 GHz and 10 GHz upper limits | at most 2 | 0.007084 (ff_hot) | 0.009402 | 0.009951 (ss_cold) | % | extracted, colamp_ac | met |
-| hg_offset_sigma | column offset sigma at x8 after CDS, dark, at FD through each sample's own ramp slope (the shared ramp's spread is a die's, which the trim takes out): 1 LSB of x8 | at most 61 | - | 146.3 | - | uV | extracted, dark_hg | **not met** |
-| hg_stage_offset_sigma | the column's own part of hg_offset_sigma (follower, gain stage, comparator): each sample's offset at FD less its own dark FD step over the TX pulse, 1 LSB of x8 | at most 61 | - | 17.05 | - | uV | extracted, dark_hg | met |
-| hg_dark_landing | R9 at x8: the reset crossing lands at count 12..56 in every mismatch sample | 12 to 56 | 31.4 (tt) | 31.4..34.21 | 34.21 (tt) | count | extracted, dark_hg | met |
+| amp_pm_x8 | phase margin of the gain stage amplifying at x8 into its load, the comparator in its comparison phase | at least 60 | 84.88 (ff_hot) | 85.18 | 85.77 (ss_hot) | deg | extracted, colamp_ac | met |
+| amp_pm_x2 | phase margin of the gain stage amplifying at x2 into its load | at least 60 | 80.71 (ff_hot) | 80.89 | 81.24 (ss_hot) | deg | extracted, colamp_ac | met |
+| amp_pm_x8_reset | phase margin of the gain stage in reset (a follower through its reset switch) at x8 | at least 60 | 77.07 (ss_hot) | 77.72 | 77.72 (tt) | deg | extracted, colamp_ac | met |
+| amp_pm_x2_reset | phase margin of the gain stage in reset at x2 | at least 60 | 75.8 (ss_hot) | 76.31 | 76.37 (ss_cold) | deg | extracted, colamp_ac | met |
+| hg_read_noise | read noise at FD at x8, CDS-weighted .noise estimate (quantization and row-common ramp noise excluded) | at most 0.15 | 0.1053 (ss_cold) | 0.1165 | 0.1459 (ff_hot) | mV | extracted, colamp_ac | met |
+| hg_read_noise_goal | read noise at FD at x8, goal (estimate) | at most 0.12 (goal) | 0.1053 (ss_cold) | 0.1165 | 0.1459 (ff_hot) | mV | extracted, colamp_ac | goal not met |
+| hg_noise_bias_point | R3 at x8: the comparator's first stage balanced through its weakly-on AZ switches in the noise deck | at most 1 | 5.667e-05 (ss_cold) | 0.002175 | 0.836 (ff_hot) | mV | extracted, colamp_ac | met |
+| hg_noise_upper_limit | R2 at x8: the CDS-weighted integral agrees within 2% at 1 GHz and 10 GHz upper limits | at most 2 | 0.006844 (ff_hot) | 0.008968 | 0.009462 (ss_cold) | % | extracted, colamp_ac | met |
+| hg_offset_sigma | column offset sigma at x8 after CDS, dark, at FD through each sample's own ramp slope (the shared ramp's spread is a die's, which the trim takes out): 1 LSB of x8 | at most 61 | - | 143.7 | - | uV | extracted, dark_hg | **not met** |
+| hg_stage_offset_sigma | the column's own part of hg_offset_sigma (follower, gain stage, comparator): each sample's offset at FD less its own dark FD step over the TX pulse, 1 LSB of x8 | at most 61 | - | 8.146 | - | uV | extracted, dark_hg | met |
+| hg_dark_landing | R9 at x8: the reset crossing lands at count 12..56 in every mismatch sample | 12 to 56 | 40.07 (tt) | 40.07..42.71 | 42.71 (tt) | count | extracted, dark_hg | met |
 | hg_cmp_clear | second review, case 1, at x8: CMP is low at the end of each ramp's blanking in every mismatch sample (the stage still settling from its reset's release had held it high past the reset ramp's blanking at ss_hot) | at least 1 | 1 (tt) | 1..1 | 1 (tt) | flag | extracted, dark_hg | met |
-| hg_settle | R10 at x8: the x8 dark code moves by less than 0.1 LSB of x8 when the settle after TX grows by 60 counts | at most 0.1 | 0.0635 (ss_cold) | - | 0.0635 (ss_cold) | LSB | extracted, dark_settle_hg | met |
-| gain_switch | the first x8 dark conversion after x1 (gain pins changed at DONE) within 1 LSB of x8 of the settled one | at most 1 | 0.1512 (ss_cold) | - | 0.2742 (ff_hot) | LSB | extracted, gainswitch | met |
+| hg_settle | R10 at x8: the x8 dark code moves by less than 0.1 LSB of x8 when the settle after TX grows by 60 counts | at most 0.1 | 0.0423 (ss_cold) | - | 0.0423 (ss_cold) | LSB | extracted, dark_settle_hg | met |
+| gain_switch | the first x8 dark conversion after x1 (gain pins changed at DONE) within 1 LSB of x8 of the settled one | at most 1 | 0.1344 (ss_cold) | - | 0.2083 (ff_hot) | LSB | extracted, gainswitch | met |
 | hg_overload_code | a 0.5 V FD step at x8 (eight times its full scale) reads 1023 | 1023 to 1023 | 1023 (ss_cold) | - | 1023 (ss_cold) | code | extracted, gainswitch | met |
 | hg_overload_flag | the overload at x8 sets OVF | at least 1 | 1 (ss_cold) | - | 1 (ss_cold) | flag | extracted, gainswitch | met |
-| hg_overload_recovery | the x8 dark conversion after the overload within 1 LSB of x8 of a dark after dark | at most 1 | 0.001 (ss_cold) | - | 0.007 (ff_hot) | LSB | extracted, gainswitch | met |
-| hg_gain_ratio | FD-to-code gain at x8 over x1 on the same chip after its trim: 12.5 mV and 100 mV steps, each over a dark conversion, within 2% | 7.84 to 8.16 | 7.878 (tt) | 7.878 | 7.999 (ss_hot) | ratio | extracted, trim | met |
-| power_hg | power of one column at x8, the ramp generator and the counter | at most 0.9 | - | 0.6418 | - | mW | extracted, power | met |
-| hg_inl | INL at x8 from FD to code over the x8 full scale (model) | at most 0.5 | 0.1215 (ss_cold) | 0.1307 | 0.1928 (ff_hot) | % FS | model | met |
-| hg_agreement | model and transistors agree on the 12.5 mV code at x8, in LSB of x8 | at most 3 | 1 (ss_cold) | 3 | 3 (tt) | LSB | model | met |
+| hg_overload_recovery | the x8 dark conversion after the overload within 1 LSB of x8 of a dark after dark | at most 1 | 0.001 (ss_cold) | - | 0.006 (ff_hot) | LSB | extracted, gainswitch | met |
+| hg_gain_ratio | FD-to-code gain at x8 over x1 on the same chip after its trim: 12.5 mV and 100 mV steps, each over a dark conversion, within 2% | 7.84 to 8.16 | 7.957 (ff_hot) | 7.975 | 7.975 (tt) | ratio | extracted, trim | met |
+| power_hg | power of one column at x8, the ramp generator and the counter | at most 0.9 | - | 0.71 | - | mW | extracted, power | met |
+| hg_inl | INL at x8 from FD to code over the x8 full scale (model) | at most 0.5 | 0.1278 (ss_cold) | 0.1347 | 0.2126 (ff_hot) | % FS | model | met |
+| hg_agreement | model and transistors agree on the 12.5 mV code at x8, in LSB of x8 | at most 3 | 1 (tt) | 1 | 3 (ss_hot) | LSB | model | met |
 | cosim_ovf_code | a signal ramp without a crossing reads 1023 in d_cosim (the counter's overload at the short ramp) | 1023 to 1023 | 1023 (tt) | 1023 | 1023 (tt) | code | RTL, cosim_smoke | met |
 | cosim_ovf_flag | and sets OVF | at least 1 | 1 (tt) | 1 | 1 (tt) | flag | RTL, cosim_smoke | met |
 | cosim_amp_rst | AMP_RST falls at count 60 of an x8 conversion in d_cosim (timing table), given from that conversion's START | 0.72 to 0.73 | 0.7253 (ff_hot) | 0.7253 | 0.7253 (ss_cold) | us | RTL, cosim_smoke | met |
@@ -460,24 +468,23 @@ The rows and their limits are those of signoff/serlume.limits.toml, signoff/colu
 | cosim_done_time | DONE comes 590 counts after count 0 (timing table with the 320-count signal ramp) | 5.89 to 5.91 | 5.9 (ss_cold) | 5.9 | 5.9 (tt) | us | RTL, cosim_smoke | met |
 
 The logic and flow rows run once: the logic bench has no process corner, and the flow times its own
-slow and fast corners in one run. The trim codes that the trim bench found are 18 (tt), 27 (ss_cold),
-27 (ss_hot) and 11 (ff_hot), and the FD step of the 100 mV rows is 98.3-99.5 mV; the code is referred
-to 100 mV. The chain model's own trim, on 1024 noisy pairs a trial, gives codes 19, 27, 27 and 11;
-the agreement row compares the model and one transistor conversion at the model's code. The
-transistor trim bench is noiseless and runs one pair a trial, so its trials read integer codes
-(about 180 over the segment, a quantization of 0.55%), and it lands one code below the model's at
-tt and on the model's code at the other corners. The offset_sigma figures per corner are 0.413 LSB
-(tt), 0.038 (ss_cold), 0.057 (ss_hot) and 0.121 (ff_hot), from 20 samples each. Each is the spread
-of one column from sample to sample: the dark bench holds one column in each mismatch sample, alone
-on the ramp and the bias lines, so the spread between the columns of one array, which share those
-lines, is not in the figure. Every conversion bench found its operating point by gmin stepping,
-with no transient fallback.
+slow and fast corners in one run. The trim bench trims on the array; its codes are 19 (tt), 27
+(ss_cold) and 11 (ff_hot), and the FD step of the 100 mV rows is 98.8-100.2 mV; the code is referred
+to 100 mV. Its ss_hot run gave no figure: its first array conversion found no operating point at a
+gmin stepping factor of 10 (an array deck now runs again at factors 5 and 20), so the trim bench's
+rows above show tt, ss_cold and ff_hot only. The chain model's own trim, on 1024 noisy pairs a
+trial, is the model bench's; the agreement row compares the model and one transistor conversion at
+the model's code. The transistor trim bench is noiseless and runs one pair a trial, so its trials
+read integer codes (about 180 over the segment, a quantization of 0.55%). The offset_sigma figures
+come from 20 samples a corner. Each is the spread of one column from sample to sample: the dark
+bench holds one column in each mismatch sample with the analog top's stand-in for the other 39,
+alike and dark, so the spread between the columns of one array, which share the ramp and bias
+lines, is not in the figure. Every dark sample found its operating point by gmin stepping.
 
-The array rows (array_*) convert with the 39 other columns themselves on the ramp and every shared
-line, at trim codes 19 (tt), 27 (ss) and 10 (ff), one from each process's pair of codes that the
-trim lands on between runs (benches/array.py). The trim bench's conversion at the same corner, with
-the analog top's stand-in, lands at 33.2 (tt), 37.1 (ss_cold), 40.3 (ss_hot) and 28.4 (ff_hot)
-counts, and its CMP is low again 1.2-3.1 counts after the reset ramp's release (the same run).
+With the 39 other columns themselves on every line, the trim bench's 100 mV conversion lands 39.7
+(tt), 44.3 (ss_cold) and 34.8 (ff_hot) counts into the reset ramp, and its CMP is low again 1.3-3.5
+counts after the ramp's release (rows array_landing and array_cmp_clear). STEP, 15 mV at the
+integrator, sets those landings; the dark samples land at 32.5 to 53.6 counts (row dark_landing).
 
 Block figures of the model bench: C_FD 6.45-6.51 fF on the extraction over the corners, and the T13
 term (the trim's segment against the end-point full scale) +0.40 to +0.48%. Block figures of the

@@ -199,6 +199,10 @@ within each block.
   AZ closed and release it before STEP, as a conversion does. With the 39 columns in place, dynamic
   gmin stepping at the configuration's factor of 3 failed at ss_cold and the fallback left the trim
   DAC's reference unsettled (the reset ramp never crossed); the array bench sets a factor of 10.
+  With the comparator's lines apart, a factor of 10 failed at ss_hot in the trim bench's first
+  array conversion (CI run, 2026-12-27; factors 3, 5, 20 and 30 converge there by hand, 2 does not):
+  an array deck whose operating point falls back to the transient now runs again at factors 5 and
+  then 20 (benches/chip.py, run_deck).
 
 ## The chain
 
