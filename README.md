@@ -96,7 +96,7 @@ ss_cold and ff_hot (limit 20 us). The gain stage's rows, all in the datasheet's 
 4.00 and 7.97-7.99 at x2, x4 and x8; phase margin at least 75.3 deg; read noise at x8 0.144 mV at
 ff_hot (limit 0.15); x8/x1 ratio 7.88-8.00; x8 settle 0.064 LSB of x8 at ss_cold. Missed and on
 signoff/pending: complete transfer at full scale (second TX pulse 0.94 LSB at ss_hot, transfer error
--2.98% at tt; design review R8); hg_offset_sigma, 146 uV at tt against 61; and, with the array's
+-2.98% at tt; design review R8); hg_offset_sigma, 144 uV at tt against 61; and, with the array's
 columns on every shared line, the x8 settle (0.47 LSB of x8 at ss_cold, a hand run).
 
 Blocks (the same run, or the crossing runs of doc/crossings.md): C_FD 6.45-6.52 fF on the
@@ -140,11 +140,13 @@ parallel, as the trim bench runs every deck, took 173 s of CPU at tt against 119
 top's stand-in (hand runs side by side, 2026-12-27); with 39 separate columns (`make
 array-separate`) about ten times.
 
-The whole `.ci/run` takes CI_WALL wall and CI_CPU CPU-minutes (user + sys, printed at its end) on 8
-cores, both configurations, extraction and the faults included (CI run of 2026-12-27). That is
-above the aim of 30 minutes and 150 CPU-minutes, and a 2-core machine would pass CI's 120-minute
-stop: the item stands in signoff/pending (ci-time). The largest shares are the 80 dark runs of the
-locked offset_sigma row, the trim bench's 5 trials a corner, the 20 x8 dark runs and the model bench.
+The whole `.ci/run` took 73 min 46 s of wall time and 370.9 CPU-minutes (user + sys, printed at its
+end) on 8 cores, both configurations, extraction and the faults included (CI run of d975d03,
+2026-12-27). That is above the aim of 30 minutes and 150 CPU-minutes, and on a 2-core machine it
+would not finish within CI's 120-minute stop: the item stands in signoff/pending (ci-time). The
+largest shares are the trim bench, which trims and converts with the 39 other columns themselves (5
+trials and 5 conversions a corner), the 80 dark runs of the locked offset_sigma row, the 20 x8 dark
+runs and the model bench.
 
 ### Layout
 

@@ -501,8 +501,8 @@ the drop over counts 10 to 1088.
   still in its linear region, so part of its channel charge stays on the photodiode side
   (doc/attempts/transfer.md). At the 100 mV step of the main rows the second pulse moves FD by
   0.035 LSB at tt (hand run).
-- **hg_offset_sigma**: 146 uV at tt against 61 uV. The spread is the pixel's dark FD step over the
-  TX pulse (TX's threshold); the column's own part is 17 uV (row hg_stage_offset_sigma, met)
+- **hg_offset_sigma**: 144 uV at tt against 61 uV. The spread is the pixel's dark FD step over the
+  TX pulse (TX's threshold); the column's own part is 8 uV (row hg_stage_offset_sigma, met)
   (doc/attempts/hg_offset_sigma.md).
 - **x8 settling with the array** (no row yet): with the 39 other columns themselves on every shared
   line, the x8 dark code moves 0.31 LSB of x8 between settles of 60 and 120 counts at ss_cold,
