@@ -91,8 +91,8 @@ slope at count 1400 97.6% of its mean; trim steps 0.998 of the mean; shifters sw
 supply pair, 8.15 ns worst; noise-deck balance 0.84 mV at ff_hot; the CDS integral moves 0.19%
 between 1 and 10 GHz; dark landing at count 26.7-45.3 in all 80 samples; FD-to-code gain drift from
 -20 to 85 C at ss 0.37% (row gain_drift, limit 0.4%); the dark code moves 0.023 LSB at most when
-the settle after TX goes from 60 to 120 counts (R10, limit 0.1); power-up ready in 16.8 us at
-ss_cold and ff_hot (limit 20 us). The gain stage's rows, all in the datasheet's table: gain 2.00,
+the settle after TX goes from 60 to 120 counts (R10, limit 0.1); power-up ready in 18.8 us at
+ss_cold and 16.8 at ff_hot (limit 20 us; CI run of d975d03). The gain stage's rows, all in the datasheet's table: gain 2.00,
 4.00 and 7.97-7.99 at x2, x4 and x8; phase margin at least 75.3 deg; read noise at x8 0.144 mV at
 ff_hot (limit 0.15); x8/x1 ratio 7.88-8.00; x8 settle 0.064 LSB of x8 at ss_cold. Missed and on
 signoff/pending: complete transfer at full scale (second TX pulse 0.94 LSB at ss_hot, transfer error

@@ -345,7 +345,7 @@ array_landing), inside the 12 to 56 counts that the 64-count ramp leaves for off
 
 Raise VDDA, VDDD, VRD and IREF together; hold RST_N low for at least two clocks after VDDD is up.
 When the supplies rise in 10 us, the ramp slope is within 0.1% and the held level within 1 mV of
-their final values after at most 16.8 us (ss_cold and ff_hot, row powerup_ready, CI run of
+their final values after at most 18.8 us (ss_cold, row powerup_ready, CI run of d975d03,
 2026-12-27), so allow 20 us before the first conversion that counts. While idle the comparator
 stays in auto-zero (AZ high), so its coupled gates are never left floating.
 
