@@ -26,7 +26,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout: build/layout/column.gds
 
-build/layout/column.gds: layout/column.py cells/pixel.spice cells/col_sink.spice cells/colamp.spice cells/comparator.spice \
+build/layout/column.gds: layout/column.py layout/ties.py cells/pixel.spice cells/col_sink.spice cells/colamp.spice cells/comparator.spice \
 		cells/lvlshift.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/column.py
 

@@ -5,7 +5,7 @@ This table keeps the findings of Serlume's design reviews: the review of the pla
 circuit (R1-R12), the second review of the plan (S1-S4), the review of the typical chain and of the
 plan for the drawn column (T1-T13), the review of the replica ramp follower that T9 brought in
 (V1-V9), the review of the columns' own bias lines (B1-B6), and findings on the built chain
-(C1-C3). Each row gives the failing case, its severity, the fix or
+(C1-C5). Each row gives the failing case, its severity, the fix or
 the reason for none, the test or run that covers it and its result. Figures name their bench and
 say whether they come from the schematic, the extracted column or the model. The whole sign-off
 run (``signoff run signoff/serlume.toml`` and ``signoff run signoff/column.toml``, both in
@@ -469,3 +469,9 @@ Findings on the built chain
      - Comparator on VBNKCOL, VBNTCOL; VBN away from AZ_N; STEP 15 mV.
      - Trim bench on the array: flat_*, dark_frame_own_step.
      - Flat -0.12..-0.08 count; dark +0.06..+0.28 LSB (CI).
+   * - C5
+     - Unit rows g1, g3: 1.1 um of N+ beyond LU.b's 20 um from the row's one tie (kit deck: per shape).
+     - high
+     - A second tie at each unit row's right end; make layout stops on any N+ part out of reach.
+     - layout/ties.py in layout/column.py; tests/test_ties.py; kit DRC decks on column_x2.
+     - No part out of reach; decks clean (hand run, 2026-12-27).

@@ -6,6 +6,9 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ties import REACH_UM, far_from_ties  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout")
 
@@ -765,6 +768,10 @@ def build(layout):
             x = column.mos(key, x, y) + GAP
         height = max(devices[key][2]["w"] for key in pattern)
         hv_box(1.0, y, x - GAP, y + max(height, 0.78))
+        # A second tie at the row's right end: four 4 um units reach 22.9 um, past the 20 um that LU.b
+        # allows from the left tie. It sits outside the thick-oxide box (0.27 um from its edge, TGO.b),
+        # since that box cannot reach the next copy's (TGO.e)
+        column.tap("ptap1", x - GAP + 0.7 + 0.3, y, "VSS")
         return height
 
     def row_cascode(y):
@@ -918,6 +925,12 @@ def main():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     top, height = build(layout)
+    # Every part of the N+ active within LU.b's reach of a substrate tie, the column alone (an abutted
+    # copy only adds ties)
+    far = far_from_ties(layout, top)
+    if far:
+        stop("N+ Activ farther than %.1f um from every substrate tie (LU.b):\n  " % REACH_UM
+             + "\n  ".join("%.2f, %.2f to %.2f, %.2f" % box for box in far))
     os.makedirs(OUT, exist_ok=True)
     path = os.path.join(OUT, "column.gds")
     layout.write(path)

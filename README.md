@@ -163,9 +163,12 @@ channels. `make extract` extracts it (Magic, through `signoff extract`) and merg
 into one device each (layout/extracted.py): the netlist that every bench listing the column
 simulates. doc/column_layout.png shows it (layout/render.py, `make layout-plot`).
 
+Each row of the sink and tail units has a substrate tie at both ends, and `make layout` stops when
+any part of N+ active outside the N-well lies farther than 20 um from every substrate tie (rule LU.b,
+which the kit's deck judges one active shape at a time; layout/ties.py, tests/test_ties.py).
 `make layout` also writes build/layout/column_x2.gds, two copies abutted at the pitch. The kit's
-DRC decks (run_drc.py, deep mode, density left out) ran on it by hand on 2026-12-27, on this tree's
-layout: no violation.
+DRC decks (run_drc.py, deep mode, density left out, with the maximal rule set) ran by hand on it and
+on the column alone on 2026-12-27, on this tree's layout: no violation.
 
 ### Plots
 
@@ -204,11 +207,12 @@ SIGNOFF OPEN means that all that failed is on the pending list.
 - benches/: plain ngspice decks and the command benches (trim, power, conv, dark_settle, gaindrift,
   gainswitch, colamp_ac, model) with their chip driver (benches/chip.py).
 - model/: the chain model (real-number SystemVerilog around the logic's RTL) and its testbench.
-- serlume/: the noise integrator, the trim procedure and the transfer figures; tests/ their tests
-  and the model's.
+- serlume/: the noise integrator, the trim procedure and the transfer figures; tests/ their tests,
+  the model's and the layout scripts'.
 - flow/: the stock OpenROAD flow on the logic, and the counter's netlist for the power bench.
 - signoff/: the configuration, the locked limits (a copy) and the pending list.
-- layout/: the column core's layout script and its picture's generator.
+- layout/: the column core's layout script, its substrate-tie reach check (layout/ties.py), the
+  merge of the extraction's parallel fingers and its picture's generator.
 - doc/: the datasheet (doc/datasheet.md), the design-review table, the design-failure notes, the
   crossing runs, the records of attempts, the plots with their generator (doc/plots.py), and the
   generator of the datasheet's table of rows (doc/rows_table.py).

@@ -708,8 +708,11 @@ The pitch is set by the comparator's two 0.5 pF coupling MIMs and the gain stage
 two columns of four. Copies abut at the 25 um pitch: the row, gain and bias lines and the supplies
 cross the strip on full-width Metal3 tracks at fixed heights and join the next copy. `make layout`
 also writes build/layout/column_x2.gds, two copies abutted at the pitch; the kit's DRC decks
-(run_drc.py, deep mode, density left out) found no violation in it (hand run of 2026-12-27 on this
-tree's layout).
+(run_drc.py, deep mode, density left out, with the maximal rule set) found no violation in it or in
+the column alone (hand runs of 2026-12-27 on this tree's layout). Each row of the sink and tail units
+has a substrate tie at both ends: no part of the N+ active outside the N-well lies farther than
+20 um from a tie (LU.b). The kit's deck judges that rule one active shape at a time, so the layout
+script checks it for every part (layout/ties.py) and stops on a miss.
 
 | Pin | Layer | Where | Height (um) |
 |---|---|---|---|

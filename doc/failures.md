@@ -111,6 +111,14 @@ within each block.
   below the shifter's threshold in the reset ramp, and the crossing came at count 202 (dark bench,
   tt, extracted). Fix: the AZ switch gates come from the channel below and OUT2's spine runs
   between VSS and VDDA: 0.03 fF from AZ_N on each gate, landing 20.7 counts.
+- **N+ active out of a substrate tie's reach in the drawn column.** The unit rows g1 and g3 (four
+  4 um units each, sinks and comparator tails) had one substrate tie, at their left end, and their
+  rightmost source and drain ran to 22.9 um: 1.1 um of N+ active lay beyond the 20 um of the kit's
+  LU.b. The kit's KLayout deck judges LU.b a whole active shape at a time, and each of those shapes
+  had its left part in reach, so the sign-off's DRC passed. Fix (layout/column.py): a second tie at
+  the right end of each unit row, outside the thick-oxide box; the layout script now finds every
+  part of N+ active farther than 20 um from every tie (layout/ties.py, tests/test_ties.py) and
+  stops make layout on one.
 
 ## Shared analog (bias, ramp generator, AZ driver, shifters)
 
