@@ -140,9 +140,9 @@ parallel, as the trim bench runs every deck, took 173 s of CPU at tt against 119
 top's stand-in (hand runs side by side, 2026-12-27); with 39 separate columns (`make
 array-separate`) about ten times.
 
-The whole `.ci/run` took 73 min 46 s of wall time and 370.9 CPU-minutes (user + sys, printed at its
-end) on 8 cores, both configurations, extraction and the faults included (CI run of d975d03,
-2026-12-27). That is above the aim of 30 minutes and 150 CPU-minutes, and on a 2-core machine it
+The whole `.ci/run` took 56 min 44 s of wall time and 315.3 CPU-minutes (user + sys, printed at its
+end) on 8 cores, both configurations, extraction and the faults included (CI run of 959d273 on a
+clean clone, 2026-12-27). That is above the aim of 30 minutes and 150 CPU-minutes, and on a 2-core machine it
 would not finish within CI's 120-minute stop: the item stands in signoff/pending (ci-time). The
 largest shares are the trim bench, which trims and converts with the 39 other columns themselves (5
 trials and 5 conversions a corner), the 80 dark runs of the locked offset_sigma row, the 20 x8 dark
