@@ -677,7 +677,9 @@ def build(layout):
 
     # Rows bottom up: (name, channel below, channel above, draw(x0, y0) -> None, height)
     def hv_box(x1, y1, x2, y2):
+        # returns the box's right edge
         column.box("ThickGateOx", x1 - 0.7, y1 - 0.7, x2 + 0.7, y2 + 1.4)
+        return x2 + 0.7
 
     def row_lvlshift(y):
         column.row("bottom", "lvl")
@@ -767,11 +769,11 @@ def build(layout):
         for key in pattern:
             x = column.mos(key, x, y) + GAP
         height = max(devices[key][2]["w"] for key in pattern)
-        hv_box(1.0, y, x - GAP, y + max(height, 0.78))
+        edge = hv_box(1.0, y, x - GAP, y + max(height, 0.78))
         # A second tie at the row's right end: four 4 um units reach 22.9 um, past the 20 um that LU.b
-        # allows from the left tie. It sits outside the thick-oxide box (0.27 um from its edge, TGO.b),
+        # allows from the left tie. It sits 0.3 um outside the thick-oxide box (at least 0.27, TGO.b),
         # since that box cannot reach the next copy's (TGO.e)
-        column.tap("ptap1", x - GAP + 0.7 + 0.3, y, "VSS")
+        column.tap("ptap1", edge + 0.3, y, "VSS")
         return height
 
     def row_cascode(y):

@@ -23,8 +23,7 @@ CASES = {
     "in_nwell": TIE + [("Activ", 15.0, 0.0, 16.0, 1.0), ("Activ", 40.0, 0.0, 41.0, 1.0),
                        ("NWell", 39.0, -1.0, 42.0, 2.0)],
     # p+ in an N-well is no substrate tie
-    "tie_in_nwell": [("Activ", 0.0, 0.0, 0.78, 0.78), ("pSD", -0.03, -0.03, 0.81, 0.81),
-                     ("NWell", -1.0, -1.0, 1.78, 1.78), ("Activ", 10.0, 0.0, 11.0, 1.0)],
+    "tie_in_nwell": TIE + [("NWell", -1.0, -1.0, 1.78, 1.78), ("Activ", 10.0, 0.0, 11.0, 1.0)],
     "no_n_active": TIE,
 }
 
