@@ -41,27 +41,27 @@ Plan review
      - Logic bench (benches/logic_tb.sv) checks the STEP and RAMP_RST pattern around both ramps,
        on the RTL and on the routed netlist (flow bench, rows routed_logic_bench and
        routed_logic_reset); dark bench (rows offset_sigma, dark_landing).
-     - Logic bench: 0 failures, 0 unknowns after reset (RTL); the same on the routed netlist, zero-delay with the kit's cell models (``signoff sim signoff/serlume.toml flow``, 2026-12-25). Dark bench (CI run of 2026-12-25, extracted column): pedestal 0.2-3.0 LSB over the corners; offset_sigma is open because 2 of 80 runs give no value (T6).
+     - Logic bench: 0 failures, 0 unknowns after reset (RTL); the same on the routed netlist, zero-delay with the kit's cell models (CI run of 959d273, 2026-12-27). Dark bench (CI run of 959d273, 2026-12-27, extracted column): pedestal 1.2-5.7 LSB over the corners, 80 of 80 runs with a value; offset_sigma met (T6).
    * - R2
      - Noise integral set by its upper limit (4-7 mV when integrated to 10 GHz).
      - high
      - Weight the first-stage output PSD by the CDS transfer, refer it to FD by the mid-band gain.
      - tests/test_cdsnoise.py (one-pole and white PSDs with known answers); noise bench row
        noise_upper_limit (1 GHz against 10 GHz within 2%).
-     - tests/test_cdsnoise.py passes; the integral moves 0.16-0.19% between the two limits (CI run of 2026-12-25, extracted column).
+     - tests/test_cdsnoise.py passes; the integral moves 0.15-0.19% between the two limits (CI run of 959d273, 2026-12-27, extracted column).
    * - R3
      - Noise bias point undefined with the AZ switches off: the first-stage gates float.
      - high
      - AZ switches held weakly on (10 GOhm) in the noise deck.
      - Noise bench row noise_bias_point (gate to drain below 1 mV).
-     - 0.84 mV at ff_hot, 3e-5 mV at the cold corners (CI run of 2026-12-25, extracted column); met with 16% margin, the hot figure being the diffusions' leakage through the 10 GOhm hold.
+     - 0.84 mV at ff_hot, 6e-5 mV at ss_cold (CI run of 959d273, 2026-12-27, extracted column); met with 16% margin, the hot figure being the diffusions' leakage through the 10 GOhm hold.
    * - R4
      - An NMOS reset at ss_cold ends soft and couples FD down, so the column line falls below the
        sink's compliance.
      - high
      - PMOS reset (active-low RG_N), hard reset at VRD = 2.2 V.
      - Pixel bench rows fd_reset_hard (2.2 to 2.3 V) and column_headroom (at least 0.3 V).
-     - FD after reset 2.220-2.227 V; column headroom 0.501 V at ss_hot (CI run of 2026-12-25, extracted column).
+     - FD after reset 2.220-2.227 V; column headroom 0.501 V at ss_hot (CI run of 959d273, 2026-12-27, extracted column).
    * - R5
      - The trim truncates and quantizes: up to 2.7% before drift.
      - high
@@ -75,7 +75,7 @@ Plan review
      - Trim segment centred mid-window; k_RD from the pixel bench.
      - Pixel bench prints k_RD at every corner; the model prints FS at the trim point and the
        corner.
-     - k_RD 0.990 on the extraction (0.990-0.991 at the crossings), the procedure's constant in serlume/trim.py for both trims. The model bench measures its own k_RD (0.990-0.993) and prints the segment against the end point (T13): +0.39 to +0.48%, now scaled out in the trim; full scale after the model's trim 499.2-502.1 mV at the four corners (model bench).
+     - k_RD 0.989-0.992 on the extraction (pixel bench; 0.990-0.991 at the crossings), 0.990 the procedure's constant in serlume/trim.py for both trims. The model bench measures its own k_RD (0.990-0.992) and prints the segment against the end point (T13): +0.38 to +0.47%, now scaled out in the trim; full scale after the model's trim 499.5-502.2 mV at the four corners (model bench, CI run of 959d273, 2026-12-27).
    * - R7
      - A ramp characterised over 1024 counts leaves the top codes extrapolated.
      - medium
@@ -88,20 +88,20 @@ Plan review
      - Pinned-photodiode bench model, small TX.
      - Pixel bench rows transfer_complete (second TX pulse below 0.1 LSB) and transfer_gain
        (within 1%).
-     - Missed at full scale: second pulse 0.13-0.86 LSB, transfer error -1.26 to -3.25% (worst ss_hot) (CI run of 2026-12-25, extracted column); signoff/pending, doc/attempts/transfer.md.
+     - Missed at full scale: second pulse 0.22-0.94 LSB, transfer error -1.24 to -3.22% (worst ss_hot) (CI run of 959d273, 2026-12-27, extracted column); signoff/pending, doc/attempts/transfer.md.
    * - R9
      - Comparator delay outside the reset ramp at ss_cold (20-40 counts).
      - high
      - Landing budget 12 to 56 counts, clamp before the band limit, delay at most 8 counts.
      - Comparator bench rows cmp_delay and cmp_landing; dark bench row dark_landing in every
        mismatch sample.
-     - Delay 6.01-6.90 counts (ss_hot worst), landing 28.3-29.6 (comparator bench); dark landing 29.6-46.0 counts in all 80 samples (CI run of 2026-12-25, extracted column).
+     - Delay 5.89-6.79 counts (ss_hot worst), landing 27.9-29.7 (comparator bench); dark landing 32.5-53.6 counts in all 80 samples (CI run of 959d273, 2026-12-27, extracted column).
    * - R10
      - Settle after TX of 20 counts leaves 1-20 mV on the column line.
      - medium
      - Settle 60 counts, I_col at least 3 uA.
      - Row settle_after_tx (bench dark_settle: settle 60 against 120 counts).
-     - Met after the columns got their own bias lines (B1-B6): 0.0023-0.024 LSB (ss_cold worst); before, 0.30-0.52 LSB (CI run of 2026-12-25, extracted column).
+     - Met after the columns got their own bias lines (B1-B6): 0.0013-0.032 LSB (ss_cold worst; CI run of 959d273, 2026-12-27, extracted column); before, 0.30-0.52 LSB.
    * - R11
      - The model's trim chosen from corner runs passes by construction.
      - medium
@@ -114,7 +114,7 @@ Plan review
      - medium
      - FD step measured, held to 100 +- 10 mV, the code referred to 100 mV.
      - Trim bench prints both.
-     - FD step 98.2-99.4 mV over the corners; codes referred to 100 mV 200.3-200.6 (trim bench at each corner with the trim's procedure after T13, extracted column).
+     - FD step 98.8-100.2 mV over the corners; codes referred to 100 mV 203.9-205.5 (trim bench at each corner, CI run of 959d273, 2026-12-27, extracted column).
 
 Second review of the plan
 -------------------------
@@ -135,7 +135,7 @@ Second review of the plan
      - The counter ignores CMP for the first 10 counts of each ramp.
      - Logic bench (inputs of 0-20 LSB with CMP high before STEP), on the RTL and on the routed
        netlist; comparator bench row cmp_clear_after_step.
-     - Logic: 0 failures (RTL, and the routed netlist zero-delay in the flow bench); CMP low after STEP at every corner (CI run of 2026-12-25, extracted column). The chain's own blanking (CMP low 14 counts after STEP) failed on the first extraction and was mended in the layout (doc/failures.md).
+     - Logic: 0 failures (RTL, and the routed netlist zero-delay in the flow bench); CMP low after STEP at every corner (CI run of 959d273, 2026-12-27, extracted column). The chain's own blanking (CMP low 14 counts after STEP) failed on the first extraction and was mended in the layout (doc/failures.md).
    * - S2
      - The macro cannot make the trim's second reset.
      - high
@@ -154,7 +154,7 @@ Second review of the plan
      - high
      - Shifters sized for VDDD 1.08 V against VDDA 3.6 V.
      - Lvlup bench rows lvlup_mixed_supplies and lvlup_delay at every corner.
-     - All four supply pairs switch at every corner; worst delay 4.03 ns (schematic AZ driver, CI run of 2026-12-25).
+     - All four supply pairs switch at every corner; worst delay 8.15 ns at ss_hot (schematic, CI run of 959d273, 2026-12-27).
 
 Review of the typical chain and of the plan for the drawn column
 ----------------------------------------------------------------
@@ -197,7 +197,7 @@ Review of the typical chain and of the plan for the drawn column
        window, dark figure printed beside it.
      - tests/test_cdsnoise.py (timing table parsed, missing and swapped entries fail); noise bench
        row read_noise.
-     - read_noise 0.186-0.234 mV at full scale, dark figure 0.177-0.216 mV beside it (CI run of 2026-12-25, extracted column).
+     - read_noise 0.188-0.235 mV at full scale, dark figure 0.178-0.217 mV beside it (CI run of 959d273, 2026-12-27, extracted column).
    * - T5
      - ``make test`` fails on a fresh clone (pytest only in CI's environment).
      - low
@@ -210,34 +210,34 @@ Review of the typical chain and of the plan for the drawn column
      - high
      - The trim DAC's gate line VBI is driven by a PMOS follower on 8 uA instead of the 0.25 uA diode; the row driver holds RG_N low until 20 ns, so FD has a DC path at the operating point.
      - Rows powerup_ready (ramp slope within 0.1% and held level within 1 mV, at most 20 us after supplies and IREF rise in 10 us) and powerup_settled at ss_cold and ff_hot; every dark sample finds its operating point without the transient fallback (the dark bench's logs).
-     - Met: power-up ready in 18.8 us (ss_cold) and 16.8 us (ff_hot), settled to 34 ppm; every one of the 80 dark samples finds its operating point by gmin stepping, with dynamic gmin steps of 3 (doc/failures.md; CI run of 2026-12-25, extracted column).
+     - Met: power-up ready in 18.8 us (ss_cold) and 16.8 us (ff_hot), settled (the last three ramps' slopes agree to 0 ppm as printed, row powerup_settled); every one of the 80 dark samples finds its operating point by gmin stepping, with dynamic gmin steps of 3 (doc/failures.md; CI run of 959d273, 2026-12-27, extracted column).
    * - T7
      - Offset sigma 0.874 LSB at tt against 0.073 at ss_cold with no mechanism; the dark offset
        moves with the time step (14.31, 14.59, 15.61 LSB).
      - high
      - Charge tolerance 1e-17 C in the conversion benches; the PD port labelled on the transfer gate's pad instead of a Metal3 track (1.3 fF that the pixel does not have); the drawn column's couplings onto FD, the comparator's gates and VBN taken out (doc/failures.md).
      - Dark bench at tt with a 2, 1 and 0.5 ns maximum step; rows offset_sigma and dark_landing, 20 mismatch samples at each corner, extracted column.
-     - Converged: 6.266, 6.231 and 6.252 LSB at a 2, 1 and 0.5 ns maximum step (tt, no mismatch). offset_sigma 0.309 LSB (tt), 0.070 (ss_hot), 0.132 (ff_hot), 0.034 (ss_cold), 80 of 80 runs: every corner below 0.8 LSB (CI run of 2026-12-25, extracted column).
+     - Converged: 6.266, 6.231 and 6.252 LSB at a 2, 1 and 0.5 ns maximum step (tt, no mismatch). offset_sigma 0.332 LSB (tt), 0.051 (ss_hot), 0.097 (ff_hot), 0.028 (ss_cold), 80 of 80 runs: every corner below 0.8 LSB (CI run of 959d273, 2026-12-27, extracted column).
    * - T8
      - The settle comparison of R10 was never built.
      - medium
      - A second build of the logic with the settle 60 counts longer, two dark decks side by side.
      - Row settle_after_tx.
-     - Built; met at 0.0023-0.024 LSB (CI run of 2026-12-25, extracted column).
+     - Built; met at 0.0013-0.032 LSB (CI run of 959d273, 2026-12-27, extracted column).
    * - T9
      - The trimmed gain falls 1.46% from -20 to 85 C at ss (codes 205.0 and 202.0), against a
        0.4% drift budget.
      - high
      - The ramp reaches the columns through rampbuf, eight copies of the pixel's source follower, so that the ramp carries the follower's gain and drift; C_INT 8.5 pF, STEP resistor 1.17 k, SEL 6 um wide. This changes the signal path; its own review is the last table below.
      - Row gain_drift (gaindrift bench: the FD-to-code gain at trim code 26 at -20 and 85 C, slow process, with its follower, ramp and comparator parts); records in doc/attempts/gain_drift.md.
-     - Met: +0.37% (CI run of 2026-12-25, extracted column; +0.25% before the columns got their own bias lines).
+     - Met: +0.25% (CI run of 959d273, 2026-12-27, extracted column).
    * - T10
      - In the flat extraction FD is xpix_fd, not xpix.fd: the 100 mV conversion's measure fails
        and code_100mv fails at every corner.
      - high
      - benches/chip.py looks each probe up in the netlist that the run is given (xa.xcol.xpix.fd on the schematic, xa.xcol.xpix_fd in the extraction) and fails with the probe's name where neither is there; the conversion and gain-drift benches are command benches (benches/conv.py, benches/gaindrift.py) so that they can do the same.
      - tests/test_probes.py (schematic and extracted names, a missing node, a missing netlist), tests/test_gaindrift.py (the deck's FD line, a missing or blank figure); conv and trim benches on the extraction, gaindrift on both.
-     - tests/test_probes.py passes; every conversion bench finds xa.xcol.xpix_fd in the extraction (CI run of 2026-12-25, extracted column).
+     - tests/test_probes.py passes; every conversion bench finds xa.xcol.xpix_fd in the extraction (CI run of 959d273, 2026-12-27, extracted column).
    * - T11
      - The comparator's dummy (pmos w=0.2u) is under the PCell's 0.30 um minimum: the PCell draws
        0.3 um silently and LVS fails.
@@ -281,13 +281,11 @@ Review of the typical chain and of the plan for the drawn column
        pass by construction (R11).
      - Model bench term t13_term_pct and row fs_trimmed at the four corners; tests/test_trim.py
        (the end-point scaling moves the code its way).
-     - t13_term_pct +0.432% (tt), +0.388% (ss_cold and ss_hot, one test process), +0.475%
-       (ff_hot); fs_mv after the model's trim 500.6 mV (tt, code 19), 502.1 (ss_cold, 27), 500.6
-       (ss_hot, 27), 499.1 (ff_hot, 11) (CI run of 2026-12-25, model). The transistor trim bench,
-       run with the same procedure, lands on codes 18 (tt), 26 (ss_cold and ss_hot) and 10
-       (ff_hot), one below the model's: noiseless, it reads one pair of integer codes a trial
-       (about 180 over the segment, 0.55% a code), where the model averages 1024 noisy pairs. Its
-       100 mV codes are 207.0-208.1, inside both rows.
+     - t13_term_pct +0.430% (tt), +0.381% (ss_cold and ss_hot, one test process), +0.467%
+       (ff_hot); fs_mv after the model's trim 500.8 mV (tt, code 19), 502.2 (ss_cold, 27), 500.9
+       (ss_hot, 27), 499.5 (ff_hot, 11) (CI run of 959d273, 2026-12-27, model). The transistor trim bench, run with the
+       same procedure on the array, lands on the same codes; its 100 mV codes are 203.9-205.5,
+       inside both rows.
 
 Review of the replica ramp follower
 -----------------------------------
@@ -314,21 +312,21 @@ changed chain. Figures are from the extracted column unless marked schematic.
      - high
      - The replica follower itself.
      - Row gain_drift (gaindrift bench at ss_cold, both temperatures).
-     - +0.37% at ss_cold (CI run of 2026-12-25, extracted column).
+     - +0.25% at ss_cold (CI run of 959d273, 2026-12-27, extracted column).
    * - V2
      - The buffer's headroom eats the ramp's swing at the lowest held level.
      - high
      - None needed: the held level leaves the buffer in saturation over the whole ramp.
      - Rows ramp_swing and ramp_buf_headroom (the buffer's slope at count 1400 of code 31 at least
        95% of its mean), ramp bench at every corner and at the crossings.
-     - Ramp swing 0.731 V at ss_hot (limit 0.6); the buffer's end slope 97.5% at ff_hot (limit 95%), 97.5-99.2% at the crossings.
+     - Ramp swing 0.730 V at ss_hot (limit 0.6); the buffer's end slope 97.6% at ff_hot (limit 95%) (CI run of 959d273, 2026-12-27, schematic); 97.5-99.2% at the crossings (doc/crossings.md).
    * - V3
      - The buffer's settling after STEP and RAMP_RST moves the start level or the landing.
      - high
      - STEP resistor 1.17 k, so the step at RAMP is about 10 mV again; an attempt without it lost
        the clearing after STEP (doc/attempts/gain_drift.md).
      - Rows cmp_landing, cmp_clear_after_step and dark_landing.
-     - Landing 28.3-29.6 counts in the comparator bench and 29.6-46.0 in the dark bench; CMP low after STEP at every corner (CI run of 2026-12-25, extracted column).
+     - Landing 27.9-29.7 counts in the comparator bench and 32.5-53.6 in the dark bench; CMP low after STEP at every corner (CI run of 959d273, 2026-12-27, extracted column).
    * - V4
      - The buffer's noise adds to the read noise.
      - medium
@@ -336,7 +334,7 @@ changed chain. Figures are from the extracted column unless marked schematic.
        its 20 pF with the follower's and sink's excess factors is about 20 uV rms after CDS
        (estimate by hand).
      - Noise bench (the column's own figure), unchanged by the buffer.
-     - read_noise 0.186-0.234 mV (CI run of 2026-12-25, extracted column).
+     - read_noise 0.188-0.235 mV (CI run of 959d273, 2026-12-27, extracted column).
    * - V5
      - The buffer's mismatch.
      - low
@@ -349,26 +347,26 @@ changed chain. Figures are from the extracted column unless marked schematic.
      - medium
      - None needed: the buffer draws 24 uA.
      - Row power (power bench at every corner).
-     - 0.538 mW at tt (limit 0.9) (CI run of 2026-12-25, extracted column).
+     - 0.689 mW at tt (limit 0.9) (CI run of 959d273, 2026-12-27, extracted column).
    * - V7
      - The integrator's phase margin with its new load.
      - high
      - rampbuf holds the integrator's 20 pF on its input, so the loop sees the load that rampac
        measures.
      - Rows ramp_pm and ota_gain at every corner and at the crossings.
-     - 85.2-86.1 deg, OTA gain 80.0-82.4 dB (CI run of 2026-12-25, schematic).
+     - 85.1-86.0 deg, OTA gain 80.0-82.4 dB (CI run of 959d273, 2026-12-27, schematic).
    * - V8
      - The trim range no longer covers every corner.
      - high
      - C_INT 8.5 pF keeps the untrimmed slope at the columns.
      - Rows code_100mv_tt and code_100mv (trim bench at every corner).
-     - Trim codes 10 (ff_hot) to 26 (ss_cold, ss_hot) of 0-31; 100 mV codes 207.0-208.1, tt at 207.4 (CI run of 2026-12-25, extracted column).
+     - Trim codes 11 (ff_hot) to 27 (ss_cold, ss_hot) of 0-31; 100 mV codes 203.9-205.5, tt at 204.5 (CI run of 959d273, 2026-12-27, extracted column).
    * - V9
      - The wider SEL breaks the drawn column or moves the pixel's rows.
      - medium
      - layout/column.py draws from the cell's sizes.
      - signoff/column.toml (DRC, LVS); pixel bench rows at every corner.
-     - DRC clean, LVS matched; FD after reset 2.220-2.227 V, headroom 0.501 V (CI run of 2026-12-25, extracted column).
+     - DRC clean, LVS matched; FD after reset 2.220-2.227 V, headroom 0.501 V (CI run of 959d273, 2026-12-27, extracted column).
 
 Review of the columns' own bias lines
 -------------------------------------
@@ -396,14 +394,14 @@ that covers it. Figures are from the extracted column.
      - None beyond the split: the column's line carries only its own sinks' kicks, and the row
        settle_after_tx bounds what remains.
      - Row settle_after_tx (dark_settle at every corner).
-     - 0.0023-0.024 LSB over the corners (limit 0.1); with unit replicas 0.096 LSB at tt and 0.118 at ff_hot, so the lines became four-unit replicas (CI run of 2026-12-25, extracted column).
+     - 0.0013-0.032 LSB over the corners (limit 0.1; CI run of 959d273, 2026-12-27, extracted column); with unit replicas 0.096 LSB at tt and 0.118 at ff_hot, so the lines became four-unit replicas.
    * - B2
      - The replica's mirror error moves the column sink's current, and with it the column's
        headroom and the follower's V_GS.
      - medium
      - Unit devices at IREF's density, so the error is a unit mirror's mismatch (a few %).
      - Rows column_headroom and sf_vgs (pixel bench at every corner).
-     - Column headroom 0.501-0.650 V, follower V_GS 0.758-0.937 V (CI run of 2026-12-25, extracted column).
+     - Column headroom 0.501-0.650 V, follower V_GS 0.758-0.937 V (CI run of 959d273, 2026-12-27, extracted column).
    * - B3
      - The new lines start slower than the ramp at power-up, or not at all.
      - high
@@ -411,19 +409,19 @@ that covers it. Figures are from the extracted column.
        the unit diode as the other lines are.
      - The operating point of every conversion bench (gmin stepping, no transient fallback), row
        powerup_ready for the ramp.
-     - 80 of 80 dark samples and every conversion bench find the operating point by gmin stepping (CI run of 2026-12-25, extracted column).
+     - 80 of 80 dark samples and every conversion bench find the operating point by gmin stepping; at ss_hot three of the trim bench's array conversions did so at factor 5 after falling back at 10 (CI run of 959d273, 2026-12-27, extracted column).
    * - B4
      - The mismatch of the columns' line moves the column offset.
      - medium
      - None needed: it is common to both samples of a conversion and cancels in CDS.
      - Row offset_sigma (dark bench, 20 samples at every corner).
-     - Sigma 0.309 LSB at tt, 0.034 at ss_cold, 0.070 at ss_hot, 0.132 at ff_hot (limit 1; CI run of 2026-12-25, extracted column).
+     - Sigma 0.332 LSB at tt, 0.028 at ss_cold, 0.051 at ss_hot, 0.097 at ff_hot (limit 1; CI run of 959d273, 2026-12-27, extracted column).
    * - B5
      - Power.
      - low
      - None needed: two more branches of four units, 8 uA.
      - Row power.
-     - 0.538 mW at tt, 0.510 before (CI run of 2026-12-25, extracted column).
+     - 0.689 mW at tt (CI run of 959d273, 2026-12-27, extracted column).
    * - B6
      - The column benches are still biased from the ramp generator's lines.
      - medium
@@ -462,16 +460,16 @@ Findings on the built chain
      - high
      - rampbuf's own 20 pF hold; stand-in of their first stages.
      - Trim bench rows array_* (the columns themselves).
-     - Met; landing 26.1-36.8 counts (CI, 2026-12-27).
+     - Met; landing 34.8-47.3 counts (CI run of 959d273, 2026-12-27).
    * - C4
      - Columns' joint decisions kicked VBNCOL: flat field 210 at tt, dark frame below its step.
      - high
      - Comparator on VBNKCOL, VBNTCOL; VBN away from AZ_N; STEP 15 mV.
      - Trim bench on the array: flat_*, dark_frame_own_step.
-     - Flat -0.12..-0.08 count; dark +0.06..+0.28 LSB (CI).
+     - Flat -0.14..-0.08 count; dark +0.06..+0.28 LSB (CI run of 959d273, 2026-12-27).
    * - C5
      - Unit rows g1, g3: 1.1 um of N+ beyond LU.b's 20 um from the row's one tie (kit deck: per shape).
      - high
      - A second tie at each unit row's right end; make layout stops on any N+ part out of reach.
      - layout/ties.py in layout/column.py; tests/test_ties.py; kit DRC decks on column_x2.
-     - No part out of reach; decks clean (hand run, 2026-12-27).
+     - No part out of reach; decks clean (hand run, 2026-12-27); signoff/column.toml SIGNOFF PASS (CI run of 959d273).

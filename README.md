@@ -48,9 +48,8 @@ serlume.cdsnoise`) and the trim procedure (serlume/trim.py).
 
 ## Results
 
-The rows below that this work changed come from the whole `.ci/run` on a clean clone of commit d975d03
-(2026-12-27, empty HOME, 8 cores; at ss_hot its trim bench gave no figure, see the datasheet), the
-others from the CI run of 2026-12-27 before it, whose tables are build/signoff/serlume/spec/table.md and
+The rows below come from the whole `.ci/run` on a clean clone of commit 959d273 (2026-12-27, empty
+HOME, 8 cores), whose tables are build/signoff/serlume/spec/table.md and
 build/signoff/column/spec/table.md, unless another run is named. The column core (pixel, column
 sink, gain stage, comparator, level shifter) is its C-only extraction in every bench that lists
 the cell column: such figures are marked **extracted**. The ramp generator, rampbuf, the bias and
@@ -67,41 +66,41 @@ SIGNOFF OPEN (every miss is on signoff/pending). Only SIGNOFF PASS is signed off
 | row | limit | figure (worst corner first) | from |
 |---|---|---|---|
 | 100 mV FD step after trim, typical, trimmed and converted with the 39 other columns themselves on every line | 205 +- 4 | 204.5 (trim code 19, FD step 98.8 mV) | extracted column, trim bench |
-| 100 mV FD step after trim, every corner, the same | 205 +- 8 | 203.9 at ss_cold, 204.5 tt, 205.5 ff_hot (trim codes 27, 19, 11); ss_hot no figure (operating point, see below) | extracted column, trim bench |
-| full scale after trim | 0.500 V +- 1.5% | 502.2 mV at ss_cold; 500.8 tt, 500.7 ss_hot, 499.2 ff_hot (the model's trim codes 27, 19, 27, 11) | model, model bench |
+| 100 mV FD step after trim, every corner, the same | 205 +- 8 | 203.9 at ss_cold, 204.4 ss_hot, 204.5 tt, 205.5 ff_hot (trim codes 27, 27, 19, 11) | extracted column, trim bench |
+| full scale after trim | 0.500 V +- 1.5% | 502.2 mV at ss_cold; 500.8 tt, 500.9 ss_hot, 499.5 ff_hot (the model's trim codes 27, 19, 27, 11) | model, model bench |
 | full scale before trim (code 16), reported | none | -12.2% at ss_hot; -12.0% ss_cold, -3.6% tt, +6.7% ff_hot | model, model bench |
-| read noise at FD, CDS-weighted .noise estimate | <= 0.8 mV (stretch 0.5) | 0.236 mV at ff_hot; 0.205 tt, 0.188 ss_cold, 0.228 ss_hot; dark (samples 1.72 us apart) 0.178-0.218 | extracted column, noise bench + serlume.cdsnoise |
-| read noise of the column alone (column configuration) | <= 0.8 mV | 0.236 mV at ff_hot, 0.188-0.236 | extracted column, signoff/column.toml |
+| read noise at FD, CDS-weighted .noise estimate | <= 0.8 mV (stretch 0.5) | 0.235 mV at ff_hot; 0.205 tt, 0.188 ss_cold, 0.228 ss_hot; dark (samples 1.72 us apart) 0.178-0.217 | extracted column, noise bench + serlume.cdsnoise |
+| read noise of the column alone (column configuration) | <= 0.8 mV | 0.235 mV at ff_hot, 0.188-0.235 | extracted column, signoff/column.toml |
 | column offset sigma after CDS, dark: one column's spread over 20 mismatch samples a corner, each column with the analog top's stand-in for the other 39 (the spread between columns that share the lines is not in the figure) | <= 1 LSB | 0.332 LSB at tt, 0.028 to 0.332 over the corners; 80 of 80 runs, each operating point by gmin stepping | extracted column, dark bench |
-| INL FD to code | <= 0.5% FS (stretch 0.2) | 0.072% at ff_hot; 0.055 tt, 0.032 ss_cold, 0.067 ss_hot | model, model bench |
+| INL FD to code | <= 0.5% FS (stretch 0.2) | 0.074% at ff_hot; 0.073 tt, 0.034 ss_cold, 0.066 ss_hot | model, model bench |
 | power: column, ramp generator with rampbuf, bias, AZ and gain drivers, counter | <= 0.9 mW | 0.689 mW at tt (0.710 at x8) | extracted column and schematics, the counter's synthesised netlist, power bench |
-| model against transistors, 100 mV code | <= 3 LSB | 2 LSB at tt, 1 at ss_cold, 0 at ss_hot and ff_hot | model and extracted column, model bench |
+| model against transistors, 100 mV code | <= 3 LSB | 1 LSB at tt and ff_hot, 0 at ss_cold and ss_hot | model and extracted column, model bench |
 | ramp integrator phase margin into 20 pF | >= 60 deg | 85.1 deg at ff_hot (OTA gain 80.0 dB worst) | schematic, rampac |
 | comparator first stage, AZ loop phase margin | >= 60 deg | 99.7 deg at ff_hot, up to 102.4 | extracted column, azac |
 | logic against its reference model / unknowns after reset | 0 / 0 | 0 / 0 | RTL, logic bench (Icarus) |
 | stock flow: route violations, setup and hold slack (slow and fast, 5% derate) | 0, >= 0, >= 0 | 0, 5.9 ns, 0.109 ns | routed logic |
 | logic on its routed netlist against the same reference model / unknowns after reset | 0 / 0 | 0 / 0 | routed logic, zero-delay with the kit's cell models, flow bench |
-| with the 39 other columns themselves on every shared line: CMP low at the synchroniser's last sample of each blanking, reset landing, code against the crossings' count; a flat field and a dark frame | 1; 12..56 counts; +-1 count; flat less alone +-0.5 count; dark frame within 1 LSB of its pixels' own step | 1; 34.8 (ff_hot) to 44.3 (ss_cold) counts; -0.09 to +0.65; -0.12 to -0.08; +0.06 to +0.28 (tt, ss_cold, ff_hot) | extracted column, trim bench |
+| with the 39 other columns themselves on every shared line: CMP low at the synchroniser's last sample of each blanking, reset landing, code against the crossings' count; a flat field and a dark frame | 1; 12..56 counts; +-1 count; flat less alone +-0.5 count; dark frame within 1 LSB of its pixels' own step | 1; 34.8 (ff_hot) to 47.3 (ss_hot) counts; -0.15 to +0.65; -0.14 to -0.08; +0.06 to +0.28 | extracted column, trim bench |
 
 The project's own rows (the same run; the column's rows are extracted): FD after reset
 2.220-2.227 V; column headroom 0.501 V at ss_hot; follower V_GS 0.937 V at ss_cold; comparator
-delay 6.91 counts at ss_hot, reset crossing at count 28.5-30.2, CMP low after STEP at every
-corner, CMP edge 1.83 ns at ss_hot; OTA gain 80.0 dB; ramp swing 0.731 V at ss_hot; rampbuf's
-slope at count 1400 97.6% of its mean; trim steps 0.998 of the mean; shifters switch at every mixed
+delay 6.79 counts at ss_hot, reset crossing at count 27.9-29.7, CMP low after STEP at every
+corner, CMP edge 1.83 ns at ss_hot; OTA gain 80.0 dB; ramp swing 0.730 V at ss_hot; rampbuf's
+slope at count 1400 97.6% of its mean; trim steps at least 0.995 of the mean; shifters switch at every mixed
 supply pair, 8.15 ns worst; noise-deck balance 0.84 mV at ff_hot; the CDS integral moves 0.19%
-between 1 and 10 GHz; dark landing at count 26.7-45.3 in all 80 samples; FD-to-code gain drift from
--20 to 85 C at ss 0.37% (row gain_drift, limit 0.4%); the dark code moves 0.023 LSB at most when
+between 1 and 10 GHz; dark landing at count 32.5-53.6 in all 80 samples; FD-to-code gain drift from
+-20 to 85 C at ss 0.25% (row gain_drift, limit 0.4%); the dark code moves 0.032 LSB at most when
 the settle after TX goes from 60 to 120 counts (R10, limit 0.1); power-up ready in 18.8 us at
-ss_cold and 16.8 at ff_hot (limit 20 us; CI run of d975d03). The gain stage's rows, all in the datasheet's table: gain 2.00,
-4.00 and 7.97-7.99 at x2, x4 and x8; phase margin at least 75.3 deg; read noise at x8 0.144 mV at
-ff_hot (limit 0.15); x8/x1 ratio 7.88-8.00; x8 settle 0.064 LSB of x8 at ss_cold. Missed and on
+ss_cold and 16.8 at ff_hot (limit 20 us). The gain stage's rows, all in the datasheet's table: gain 2.00,
+4.00 and 7.98-7.99 at x2, x4 and x8; phase margin at least 75.8 deg; read noise at x8 0.146 mV at
+ff_hot (limit 0.15); x8/x1 ratio 7.96-7.98; x8 settle 0.042 LSB of x8 at ss_cold. Missed and on
 signoff/pending: complete transfer at full scale (second TX pulse 0.94 LSB at ss_hot, transfer error
--2.98% at tt; design review R8); hg_offset_sigma, 144 uV at tt against 61; and, with the array's
-columns on every shared line, the x8 settle (0.47 LSB of x8 at ss_cold, a hand run).
+-2.99% at tt; design review R8); hg_offset_sigma, 144 uV at tt against 61; and, with the array's
+columns on every shared line, the x8 settle (0.31 LSB of x8 at ss_cold, a hand run of 2026-12-27; signoff/pending).
 
-Blocks (the same run, or the crossing runs of doc/crossings.md): C_FD 6.45-6.52 fF on the
+Blocks (the same run, or the crossing runs of doc/crossings.md): C_FD 6.45-6.51 fF on the
 extraction (3.9 fF on the schematic; the chain's photo charge is 0.65 fC so that the step is about
-100 mV), k_RD 0.989-0.992; rampbuf gain 0.84-0.85; trim span -20.5/+19.2%; ramp INL up to 0.16%.
+100 mV), k_RD 0.990-0.992; rampbuf gain 0.84-0.85; trim span -20.5/+19.2%; ramp INL up to 0.19% (ss_hot).
 
 The noise figure is an estimate: a `.noise` run of the column at its trip point, weighted by the
 CDS transfer 2(1 - cos 2 pi f T), with T from the sequencer's timing table (worst over the FD

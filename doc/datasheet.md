@@ -178,12 +178,11 @@ photodiodes (benches/chip.py, array_top). While the 39 are alike and see the sam
 same circuit as 39 separate copies. Its trim runs on the array, every pixel taking VRD_T through
 VRD_PIX, and it converts three scenes at the trimmed code: this column at 100 mV with the others
 dark (the locked 100 mV rows), a flat field with every photodiode at the same charge, and a dark
-frame. In the CI run of 2026-12-27 (extracted column) the flat field reads 0.08-0.12 counts below the
-conversion with the others dark, for 100 mV at FD (row flat_less_alone), and the dark frame reads its
-pixels' own dark FD step within 0.06 to 0.28 LSB, NEG low (row dark_frame_own_step), at tt, ss_cold
-and ff_hot. At ss_hot that run's first array conversion found no operating point at a gmin stepping
-factor of 10 and gave no figure; such a deck now runs again at factors 5 and then 20
-(benches/chip.py).
+frame. In the CI run of 959d273 (2026-12-27, extracted column) the flat field reads 0.08-0.14 counts
+below the conversion with the others dark, for 100 mV at FD (row flat_less_alone), and the dark
+frame reads its pixels' own dark FD step within 0.06 to 0.28 LSB, NEG low (row
+dark_frame_own_step), at every corner. An array deck whose operating point falls back to the
+transient runs again at gmin stepping factors 5 and then 20 (benches/chip.py).
 
 The other benches keep the analog top's stand-in for the 39 columns (cells/other_columns.spice):
 their whole comparators in parallel on RAMP, AZ, AZ_N, VBNCOL and VBNKCOL, with their column side
@@ -345,7 +344,7 @@ array_landing), inside the 12 to 56 counts that the 64-count ramp leaves for off
 
 Raise VDDA, VDDD, VRD and IREF together; hold RST_N low for at least two clocks after VDDD is up.
 When the supplies rise in 10 us, the ramp slope is within 0.1% and the held level within 1 mV of
-their final values after at most 18.8 us (ss_cold, row powerup_ready, CI run of d975d03,
+their final values after at most 18.8 us (ss_cold, row powerup_ready, CI run of 959d273,
 2026-12-27), so allow 20 us before the first conversion that counts. While idle the comparator
 stays in auto-zero (AZ high), so its coupled gates are never left floating.
 
@@ -367,9 +366,8 @@ four corners.
 
 ## Electrical characteristics
 
-Every figure comes from the whole CI run (`.ci/run`) on a clean clone of this tree on 2026-12-27,
-unless another run is named (commit d975d03, before array decks ran again at other gmin factors; the trim bench's figures at tt, ss_cold and ff_hot; at ss_hot that run
-gave none). The table is doc/rows_table.py's, from that run's values, with the
+Every figure comes from the whole CI run (`.ci/run`) on a clean clone of commit 959d273 on
+2026-12-27, unless another run is named. The table is doc/rows_table.py's, from that run's values, with the
 offset_sigma row's parameter written out.
 Typ is the tt figure, and min and max are taken over the corners at which the row runs, with the
 corner in brackets. A dash means that the run gives no separate figure there. The source column
@@ -386,19 +384,19 @@ The rows and their limits are those of signoff/serlume.limits.toml, signoff/colu
 
 | Row | Parameter | Limit | Min | Typ | Max | Unit | Source | Result |
 |---|---|---|---|---|---|---|---|---|
-| code_100mv_tt | 100 mV FD step after trim, code 205 +-4 at typical (transistors, extracted column) | 201 to 209 | 204.5 (tt) | 204.5..204.5 | 204.5 (tt) | code | extracted, trim | met |
+| code_100mv_tt | 100 mV FD step after trim, code 205 +-4 at typical (transistors, extracted column) | 201 to 209 | - | 204.5 | - | code | extracted, trim | met |
 | code_100mv | 100 mV FD step after trim, code 205 +-8 at every corner (transistors, extracted column) | 197 to 213 | 203.9 (ss_cold) | 204.5 | 205.5 (ff_hot) | code | extracted, trim | met |
 | fs_trimmed | full scale at FD after trim, 0.500 V +-1.5% (model, ramp slope from transistors) | 492.5 to 507.5 | 499.5 (ff_hot) | 500.8 | 502.2 (ss_cold) | mV | model | met |
 | fs_untrimmed | full-scale error before trim, reported (model) | reported | -12.19 (ss_hot) | -3.537 | 6.717 (ff_hot) | % | model | reported |
 | read_noise | read noise at FD, CDS-weighted .noise estimate (extracted column) | at most 0.8 | 0.1875 (ss_cold) | 0.2045 | 0.235 (ff_hot) | mV | extracted, noise | met |
 | read_noise_stretch | read noise at FD, stretch (estimate) | at most 0.5 (goal) | 0.1875 (ss_cold) | 0.2045 | 0.235 (ff_hot) | mV | extracted, noise | goal met |
-| offset_sigma | one column's offset sigma after CDS, dark, over 20 mismatch samples, each column with the analog top's stand-in for the other 39 (alike, dark) on the ramp and bias lines (the spread between columns that share those lines is not in it) | at most 1 | 0.02813 (ss_cold) | 0.3324 | 0.3324 (tt) | LSB | extracted, dark | met |
+| offset_sigma | one column's offset sigma after CDS, dark, over 20 mismatch samples, each column with the analog top's stand-in for the other 39 (alike, dark) on the ramp and bias lines (the spread between columns that share those lines is not in it) | at most 1 | 0.02814 (ss_cold) | 0.3322 | 0.3322 (tt) | LSB | extracted, dark | met |
 | inl | INL from FD to code (model) | at most 0.5 | 0.03439 (ss_cold) | 0.07328 | 0.07394 (ff_hot) | % FS | model | met |
 | inl_stretch | INL from FD to code, stretch (model) | at most 0.2 (goal) | 0.03439 (ss_cold) | 0.07328 | 0.07394 (ff_hot) | % FS | model | goal met |
 | power | power of one column, the ramp generator and the counter (transistors) | at most 0.9 | - | 0.6888 | - | mW | extracted, power | met |
 | agreement | model and transistors agree on the 100 mV code | at most 3 | 0 (ss_cold) | 1 | 1 (tt) | LSB | model | met |
 | ramp_pm | phase margin of the ramp integrator loop into its 20 pF load | at least 60 | 85.13 (ff_hot) | 85.5 | 86.04 (ss_hot) | deg | schematic, rampac | met |
-| az_pm | phase margin of the comparator first stage in its auto-zero loop | at least 60 | 99.72 (ff_hot) | 101 | 102.4 (ss_hot) | deg | extracted, azac | met |
+| az_pm | phase margin of the comparator first stage in its auto-zero loop | at least 60 | 99.73 (ff_hot) | 101 | 102.4 (ss_hot) | deg | extracted, azac | met |
 | logic_bench | mismatches of the counter and sequencer against their reference model | at most 0 | - | 0 | - | count | RTL, logic | met |
 | logic_reset | outputs unknown after reset | at most 0 | - | 0 | - | count | RTL, logic | met |
 | route_violations | violations after routing in the stock flow | at most 0 | - | 0 | - | count | routed, flow | met |
@@ -406,10 +404,10 @@ The rows and their limits are those of signoff/serlume.limits.toml, signoff/colu
 | hold_slack | worst hold slack at the slow and fast corners, 5% derate | at least 0 | - | 0.109 | - | ns | routed, flow | met |
 | conv_code_untrimmed | the 100 mV conversion at the untrimmed code 16, printed for the record (transistors) | reported | - | 209 | - | code | extracted, conv | reported |
 | fd_reset_hard | R4: FD after reset is VRD (2.20 V) plus the reset's upward feedthrough at every corner | 2.2 to 2.3 | 2.22 (ss_cold) | 2.223 | 2.227 (ff_hot) | V | extracted, pixel | met |
-| column_headroom | R4: column line at full scale at least 0.3 V above the sink's compliance | at least 0.3 | 0.5007 (ss_hot) | 0.5992 | 0.6503 (ff_hot) | V | extracted, pixel | met |
+| column_headroom | R4: column line at full scale at least 0.3 V above the sink's compliance | at least 0.3 | 0.5008 (ss_hot) | 0.5992 | 0.6503 (ff_hot) | V | extracted, pixel | met |
 | sf_vgs | source follower V_GS at most 1.10 V | at most 1.1 | 0.7582 (ff_hot) | 0.8511 | 0.9371 (ss_cold) | V | extracted, pixel | met |
-| transfer_complete | R8: a second TX pulse moves FD by less than 0.1 LSB (complete transfer) | at most 0.1 | 0.1475 (ff_hot) | 0.2744 | 0.938 (ss_hot) | LSB | extracted, pixel | **not met** |
-| transfer_gain | R8: the FD step equals the photodiode's charge over C_FD within 1% | -1 to 1 | -3.224 (ss_hot) | -2.983 | -1.236 (ss_cold) | % | extracted, pixel | **not met** |
+| transfer_complete | R8: a second TX pulse moves FD by less than 0.1 LSB (complete transfer) | at most 0.1 | 0.2191 (ff_hot) | 0.254 | 0.938 (ss_hot) | LSB | extracted, pixel | **not met** |
+| transfer_gain | R8: the FD step equals the photodiode's charge over C_FD within 1% | -1 to 1 | -3.224 (ss_hot) | -2.985 | -1.236 (ss_cold) | % | extracted, pixel | **not met** |
 | cmp_delay | R9: comparator and shifter delay after the crossing, recovery from STEP included | at most 8 | 5.89 (ss_cold) | 6.063 | 6.785 (ss_hot) | count | extracted, comparator | met |
 | cmp_landing | R9: the reset ramp's crossing lands at count 12..56 | 12 to 56 | 27.93 (ff_hot) | 28.18 | 29.68 (ss_hot) | count | extracted, comparator | met |
 | cmp_clear_after_step | second review, case 1: CMP is low again within the blanking after STEP | at least 1 | 1 (tt) | 1 | 1 (tt) | flag | extracted, comparator | met |
@@ -430,12 +428,12 @@ The rows and their limits are those of signoff/serlume.limits.toml, signoff/colu
 | routed_logic_bench | the logic bench against its reference model on the routed netlist (6_final.v) with the kit's cell models, zero-delay in Icarus: the flow writes no SDF, and Icarus does not take OpenSTA's as written | at most 0 | - | 0 | - | count | routed, flow | met |
 | routed_logic_reset | outputs unknown after reset on the routed netlist (6_final.v) with the kit's cell models, zero-delay in Icarus | at most 0 | - | 0 | - | count | routed, flow | met |
 | array_cmp_clear | with the 39 other columns on every shared line, CMP is low 8 counts after each ramp's release, before the synchroniser's last sample in the blanking, in the 100 mV conversion, the flat field and the dark frame | at least 1 | 1 (tt) | 1 | 1 (tt) | flag | extracted, trim | met |
-| array_landing | R9 with the 39 other columns on every shared line: the reset crossing lands at count 12..56 | 12 to 56 | 34.81 (ff_hot) | 39.65 | 44.26 (ss_cold) | count | extracted, trim | met |
-| array_code_crossings | with the 39 other columns on every shared line, the logic's code equals N_signal - N_reset from the comparator's crossings within a count (no sample lost to the blanking) | -1 to 1 | -0.094 (ss_cold) | -0.015 | 0.65 (ff_hot) | count | extracted, trim | met |
-| flat_code_100mv_tt | a flat field, every column's photodiode at the 100 mV charge, after the trim on the array: this column's code for 100 mV at FD, 205 +- 4 at typical | 201 to 209 | 204.5 (tt) | 204.5..204.5 | 204.5 (tt) | code | extracted, trim | met |
-| flat_code_100mv | a flat field, every column's photodiode at the 100 mV charge, after the trim on the array: this column's code for 100 mV at FD, 205 +- 8 | 197 to 213 | 203.9 (ss_cold) | 204.5 | 204.6 (ff_hot) | code | extracted, trim | met |
-| flat_less_alone | the flat field's count less the count with the other columns dark (N_signal - N_reset from the comparator's crossings, each for 100 mV at FD): a column's result does not depend on what the others convert, within half an LSB | -0.5 to 0.5 | -0.1232 (ss_cold) | -0.1184 | -0.07799 (ff_hot) | count | extracted, trim | met |
-| dark_frame_own_step | a dark frame, every column dark: this column's result from the comparator's crossings less its pixel's own FD step over TX at the column's gain, within 1 LSB | -1 to 1 | 0.0607 (ss_cold) | 0.1428 | 0.2819 (ff_hot) | LSB | extracted, trim | met |
+| array_landing | R9 with the 39 other columns on every shared line: the reset crossing lands at count 12..56 | 12 to 56 | 34.81 (ff_hot) | 39.65 | 47.25 (ss_hot) | count | extracted, trim | met |
+| array_code_crossings | with the 39 other columns on every shared line, the logic's code equals N_signal - N_reset from the comparator's crossings within a count (no sample lost to the blanking) | -1 to 1 | -0.152 (ss_hot) | -0.015 | 0.65 (ff_hot) | count | extracted, trim | met |
+| flat_code_100mv_tt | a flat field, every column's photodiode at the 100 mV charge, after the trim on the array: this column's code for 100 mV at FD, 205 +- 4 at typical | 201 to 209 | - | 204.5 | - | code | extracted, trim | met |
+| flat_code_100mv | a flat field, every column's photodiode at the 100 mV charge, after the trim on the array: this column's code for 100 mV at FD, 205 +- 8 | 197 to 213 | 203.9 (ss_cold) | 204.5 | 204.7 (ff_hot) | code | extracted, trim | met |
+| flat_less_alone | the flat field's count less the count with the other columns dark (N_signal - N_reset from the comparator's crossings, each for 100 mV at FD): a column's result does not depend on what the others convert, within half an LSB | -0.5 to 0.5 | -0.137 (ss_hot) | -0.1205 | -0.0797 (ff_hot) | count | extracted, trim | met |
+| dark_frame_own_step | a dark frame, every column dark: this column's result from the comparator's crossings less its pixel's own FD step over TX at the column's gain, within 1 LSB | -1 to 1 | 0.0607 (ss_cold) | 0.145 | 0.2814 (ff_hot) | LSB | extracted, trim | met |
 | amp_gain_x2 | gain stage's closed-loop gain at x2 over a full-scale step at its output (0.25 V at FD), within 1.5% | 1.97 to 2.03 | 2.002 (ss_hot) | 2.004 | 2.005 (ff_hot) | V/V | extracted, colamp | met |
 | amp_gain_x4 | gain stage's closed-loop gain at x4 over a full-scale step at its output, within 1.5% | 3.94 to 4.06 | 4 (ss_hot) | 4.004 | 4.006 (ff_hot) | V/V | extracted, colamp | met |
 | amp_gain_x8 | gain stage's closed-loop gain at x8 over a full-scale step at its output, within 1.5% | 7.88 to 8.12 | 7.975 (ss_hot) | 7.988 | 7.989 (ff_hot) | V/V | extracted, colamp | met |
@@ -447,15 +445,15 @@ The rows and their limits are those of signoff/serlume.limits.toml, signoff/colu
 | hg_read_noise_goal | read noise at FD at x8, goal (estimate) | at most 0.12 (goal) | 0.1053 (ss_cold) | 0.1165 | 0.1459 (ff_hot) | mV | extracted, colamp_ac | goal not met |
 | hg_noise_bias_point | R3 at x8: the comparator's first stage balanced through its weakly-on AZ switches in the noise deck | at most 1 | 5.667e-05 (ss_cold) | 0.002175 | 0.836 (ff_hot) | mV | extracted, colamp_ac | met |
 | hg_noise_upper_limit | R2 at x8: the CDS-weighted integral agrees within 2% at 1 GHz and 10 GHz upper limits | at most 2 | 0.006844 (ff_hot) | 0.008968 | 0.009462 (ss_cold) | % | extracted, colamp_ac | met |
-| hg_offset_sigma | column offset sigma at x8 after CDS, dark, at FD through each sample's own ramp slope (the shared ramp's spread is a die's, which the trim takes out): 1 LSB of x8 | at most 61 | - | 143.7 | - | uV | extracted, dark_hg | **not met** |
-| hg_stage_offset_sigma | the column's own part of hg_offset_sigma (follower, gain stage, comparator): each sample's offset at FD less its own dark FD step over the TX pulse, 1 LSB of x8 | at most 61 | - | 8.146 | - | uV | extracted, dark_hg | met |
+| hg_offset_sigma | column offset sigma at x8 after CDS, dark, at FD through each sample's own ramp slope (the shared ramp's spread is a die's, which the trim takes out): 1 LSB of x8 | at most 61 | - | 143.8 | - | uV | extracted, dark_hg | **not met** |
+| hg_stage_offset_sigma | the column's own part of hg_offset_sigma (follower, gain stage, comparator): each sample's offset at FD less its own dark FD step over the TX pulse, 1 LSB of x8 | at most 61 | - | 8.157 | - | uV | extracted, dark_hg | met |
 | hg_dark_landing | R9 at x8: the reset crossing lands at count 12..56 in every mismatch sample | 12 to 56 | 40.07 (tt) | 40.07..42.71 | 42.71 (tt) | count | extracted, dark_hg | met |
 | hg_cmp_clear | second review, case 1, at x8: CMP is low at the end of each ramp's blanking in every mismatch sample (the stage still settling from its reset's release had held it high past the reset ramp's blanking at ss_hot) | at least 1 | 1 (tt) | 1..1 | 1 (tt) | flag | extracted, dark_hg | met |
 | hg_settle | R10 at x8: the x8 dark code moves by less than 0.1 LSB of x8 when the settle after TX grows by 60 counts | at most 0.1 | 0.0423 (ss_cold) | - | 0.0423 (ss_cold) | LSB | extracted, dark_settle_hg | met |
-| gain_switch | the first x8 dark conversion after x1 (gain pins changed at DONE) within 1 LSB of x8 of the settled one | at most 1 | 0.1344 (ss_cold) | - | 0.2083 (ff_hot) | LSB | extracted, gainswitch | met |
+| gain_switch | the first x8 dark conversion after x1 (gain pins changed at DONE) within 1 LSB of x8 of the settled one | at most 1 | 0.1344 (ss_cold) | - | 0.2102 (ff_hot) | LSB | extracted, gainswitch | met |
 | hg_overload_code | a 0.5 V FD step at x8 (eight times its full scale) reads 1023 | 1023 to 1023 | 1023 (ss_cold) | - | 1023 (ss_cold) | code | extracted, gainswitch | met |
 | hg_overload_flag | the overload at x8 sets OVF | at least 1 | 1 (ss_cold) | - | 1 (ss_cold) | flag | extracted, gainswitch | met |
-| hg_overload_recovery | the x8 dark conversion after the overload within 1 LSB of x8 of a dark after dark | at most 1 | 0.001 (ss_cold) | - | 0.006 (ff_hot) | LSB | extracted, gainswitch | met |
+| hg_overload_recovery | the x8 dark conversion after the overload within 1 LSB of x8 of a dark after dark | at most 1 | 0.001 (ss_cold) | - | 0.008 (ff_hot) | LSB | extracted, gainswitch | met |
 | hg_gain_ratio | FD-to-code gain at x8 over x1 on the same chip after its trim: 12.5 mV and 100 mV steps, each over a dark conversion, within 2% | 7.84 to 8.16 | 7.957 (ff_hot) | 7.975 | 7.975 (tt) | ratio | extracted, trim | met |
 | power_hg | power of one column at x8, the ramp generator and the counter | at most 0.9 | - | 0.71 | - | mW | extracted, power | met |
 | hg_inl | INL at x8 from FD to code over the x8 full scale (model) | at most 0.5 | 0.1278 (ss_cold) | 0.1347 | 0.2126 (ff_hot) | % FS | model | met |
@@ -501,7 +499,7 @@ the drop over counts 10 to 1088.
   still in its linear region, so part of its channel charge stays on the photodiode side
   (doc/attempts/transfer.md). At the 100 mV step of the main rows the second pulse moves FD by
   0.035 LSB at tt (hand run).
-- **hg_offset_sigma**: 144 uV at tt against 61 uV. The spread is the pixel's dark FD step over the
+- **hg_offset_sigma**: 143.8 uV at tt against 61 uV. The spread is the pixel's dark FD step over the
   TX pulse (TX's threshold); the column's own part is 8 uV (row hg_stage_offset_sigma, met)
   (doc/attempts/hg_offset_sigma.md).
 - **x8 settling with the array** (no row yet): with the 39 other columns themselves on every shared
