@@ -141,7 +141,9 @@ array-separate`) about ten times.
 
 The whole `.ci/run` took 56 min 44 s of wall time and 315.3 CPU-minutes (user + sys, printed at its
 end) on 8 cores, both configurations, extraction and the faults included (CI run of 959d273 on a
-clean clone, 2026-12-27). That is above the aim of 30 minutes and 150 CPU-minutes, and on a 2-core machine it
+clean clone, 2026-12-27); the whole run again on a clean clone of 7d2398b, whose changes since are
+text and a layout script that draws the same shapes, gave the same figures in every row and took
+67 min 8 s and 332.2 CPU-minutes. That is above the aim of 30 minutes and 150 CPU-minutes, and on a 2-core machine it
 would not finish within CI's 120-minute stop: the item stands in signoff/pending (ci-time). The
 largest shares are the trim bench, which trims and converts with the 39 other columns themselves (5
 trials and 5 conversions a corner), the 80 dark runs of the locked offset_sigma row, the 20 x8 dark
